@@ -1,0 +1,159 @@
+"""Slice template reader."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from belas import ROOT
+
+DEFAULT = ROOT / "template" / "slice.toml"
+
+
+class TemplateError(ValueError):
+    pass
+
+
+def _get(table, dotted):
+    node = table
+    for part in dotted.split("."):
+        if not isinstance(node, dict) or part not in node:
+            raise TemplateError(f"template: missing key {dotted}")
+        node = node[part]
+    return node
+
+
+def _number(table, dotted, positive=True):
+    value = _get(table, dotted)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise TemplateError(f"template: {dotted} = {value!r} is not a number")
+    if positive and not value > 0:
+        raise TemplateError(f"template: {dotted} = {value!r} must be positive")
+    return float(value)
+
+
+def _integer(table, dotted):
+    value = _get(table, dotted)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise TemplateError(f"template: {dotted} = {value!r} is not a whole number")
+    return value
+
+
+def _whole(value, unit):
+    return math.isclose(value / unit, round(value / unit), abs_tol=1e-9)
+
+
+def _track_table(table, dotted, names):
+    raw = _get(table, dotted)
+    if not isinstance(raw, dict) or not raw:
+        raise TemplateError(f"template: {dotted} must map a width in sites to tracks")
+    tracks = {}
+    for key, pair in raw.items():
+        if not key.isdigit():
+            raise TemplateError(f"template: {dotted}.{key} is not a width in sites")
+        sites = int(key)
+        if (not isinstance(pair, list) or len(pair) != len(names)
+                or not all(isinstance(t, int) and not isinstance(t, bool) for t in pair)):
+            raise TemplateError(f"template: {dotted}.{key} = {pair!r} must be {len(names)} tracks")
+        if len(set(pair)) != len(pair) or not all(0 <= t < sites for t in pair):
+            raise TemplateError(f"template: {dotted}.{key} = {pair!r} lies outside {sites} sites")
+        tracks[sites] = dict(zip(names, pair))
+    return tracks
+
+
+@dataclass(frozen=True)
+class Template:
+    grid_um: float
+    site_um: float
+    pitch_um: float
+    bit_sites: int
+    bit_tracks: int
+    track_um: float
+    rail_width_um: float
+    nwell_from_vss_um: float
+    psd_from_vss_um: float
+    psd_short_of_ntie_um: float
+    tie_height_um: float
+    spine_width_um: float
+    spine_origin_um: float
+    spine_tracks: dict
+    pin_width_um: float
+    pin_length_um: float
+    pin_track: int
+    pin_y_um: float
+    strap_width_um: float
+    strap_tracks: dict
+    endcap_um: float
+
+    def track_x(self, track):
+        return self.spine_origin_um + track * self.site_um
+
+    def spines(self, sites):
+        if sites not in self.spine_tracks:
+            raise TemplateError(f"template: no spine tracks for a {sites}-site slice")
+        return {net: self.track_x(t) for net, t in self.spine_tracks[sites].items()}
+
+    def straps(self, sites):
+        if sites not in self.strap_tracks:
+            raise TemplateError(f"template: no strap tracks for a {sites}-site slice")
+        return {net: self.track_x(t) for net, t in self.strap_tracks[sites].items()}
+
+    def on_grid(self, value):
+        return _whole(value, self.grid_um)
+
+
+def load(path=DEFAULT):
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise TemplateError(f"template: {path} not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise TemplateError(f"template: {path}: {error}") from None
+
+    template = Template(
+        grid_um=_number(table, "grid.manufacturing_um"),
+        site_um=_number(table, "grid.site_um"),
+        pitch_um=_number(table, "bit.pitch_um"),
+        bit_sites=_integer(table, "bit.sites"),
+        bit_tracks=_integer(table, "bit.tracks"),
+        track_um=_number(table, "bit.track_um"),
+        rail_width_um=_number(table, "rails.width_um"),
+        nwell_from_vss_um=_number(table, "nwell.from_vss_um"),
+        psd_from_vss_um=_number(table, "psd.from_vss_um"),
+        psd_short_of_ntie_um=_number(table, "psd.short_of_ntie_um"),
+        tie_height_um=_number(table, "ties.activ_height_um"),
+        spine_width_um=_number(table, "spine.width_um"),
+        spine_origin_um=_number(table, "spine.track_origin_um"),
+        spine_tracks=_track_table(table, "spine.tracks", ("CLK", "CLKB")),
+        pin_width_um=_number(table, "pins.width_um"),
+        pin_length_um=_number(table, "pins.length_um"),
+        pin_track=_integer(table, "pins.track"),
+        pin_y_um=_number(table, "pins.y_um"),
+        strap_width_um=_number(table, "straps.width_um"),
+        strap_tracks=_track_table(table, "straps.tracks", ("VSS", "VDD")),
+        endcap_um=_number(table, "heights.endcap_um"),
+    )
+    for key in ("rails.layer", "spine.layer", "pins.layer", "straps.layer"):
+        if not isinstance(_get(table, key), str):
+            raise TemplateError(f"template: {key} is not a layer name")
+
+    # check the numbers against each other
+    t = template
+    for name, value in vars(t).items():
+        if name.endswith("_um") and not t.on_grid(value):
+            raise TemplateError(f"template: {name} = {value} is off the {t.grid_um} um grid")
+    if not _whole(t.pitch_um, t.site_um):
+        raise TemplateError(f"template: bit pitch {t.pitch_um} um is no whole number of "
+                            f"{t.site_um} um sites")
+    if not math.isclose(t.pitch_um, t.bit_sites * t.site_um, abs_tol=1e-9):
+        raise TemplateError(f"template: bit pitch {t.pitch_um} um is not {t.bit_sites} sites")
+    if not math.isclose(t.pitch_um, t.bit_tracks * t.track_um, abs_tol=1e-9):
+        raise TemplateError(f"template: bit pitch {t.pitch_um} um is not {t.bit_tracks} tracks")
+    if not math.isclose(t.pin_y_um, t.pin_track * t.track_um, abs_tol=1e-9):
+        raise TemplateError(f"template: pin y {t.pin_y_um} um is not on track {t.pin_track}")
+    if not 0 < t.pin_track < t.bit_tracks:
+        raise TemplateError(f"template: pin track {t.pin_track} is outside the bit")
+    if not t.nwell_from_vss_um < t.pitch_um:
+        raise TemplateError("template: NWell starts above the bit")
+    return template
