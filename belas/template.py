@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from belas import ROOT
+from belas import ROOT, kit
 
 DEFAULT = ROOT / "template" / "slice.toml"
 
@@ -23,11 +23,12 @@ def _get(table, dotted):
     return node
 
 
-def _number(table, dotted, positive=True):
+def _number(table, dotted):
     value = _get(table, dotted)
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
+    if (isinstance(value, bool) or not isinstance(value, (int, float))
+            or not math.isfinite(value)):
         raise TemplateError(f"template: {dotted} = {value!r} is not a number")
-    if positive and not value > 0:
+    if not value > 0:
         raise TemplateError(f"template: {dotted} = {value!r} must be positive")
     return float(value)
 
@@ -37,6 +38,14 @@ def _integer(table, dotted):
     if isinstance(value, bool) or not isinstance(value, int) or value < 0:
         raise TemplateError(f"template: {dotted} = {value!r} is not a whole number")
     return value
+
+
+def _pitch_list(table, dotted):
+    value = _get(table, dotted)
+    if (not isinstance(value, list) or not value
+            or not all(isinstance(v, int) and not isinstance(v, bool) and v > 0 for v in value)):
+        raise TemplateError(f"template: {dotted} = {value!r} is not a list of pitch counts")
+    return tuple(value)
 
 
 def _whole(value, unit):
@@ -83,6 +92,9 @@ class Template:
     pin_y_um: float
     strap_width_um: float
     strap_tracks: dict
+    storage_pitches: int
+    driver_pitches: tuple
+    tap_pitches: tuple
     endcap_um: float
 
     def track_x(self, track):
@@ -105,10 +117,10 @@ class Template:
 def load(path=DEFAULT):
     path = Path(path)
     try:
-        table = tomllib.loads(path.read_text())
+        table = tomllib.loads(path.read_text(encoding="utf-8"))
     except FileNotFoundError:
         raise TemplateError(f"template: {path} not found") from None
-    except tomllib.TOMLDecodeError as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         raise TemplateError(f"template: {path}: {error}") from None
 
     template = Template(
@@ -132,17 +144,33 @@ def load(path=DEFAULT):
         pin_y_um=_number(table, "pins.y_um"),
         strap_width_um=_number(table, "straps.width_um"),
         strap_tracks=_track_table(table, "straps.tracks", ("VSS", "VDD")),
+        storage_pitches=_integer(table, "heights.storage_pitches"),
+        driver_pitches=_pitch_list(table, "heights.driver_pitches"),
+        tap_pitches=_pitch_list(table, "heights.tap_pitches"),
         endcap_um=_number(table, "heights.endcap_um"),
     )
-    for key in ("rails.layer", "spine.layer", "pins.layer", "straps.layer"):
-        if not isinstance(_get(table, key), str):
-            raise TemplateError(f"template: {key} is not a layer name")
+    names = [_get(table, key) for key in ("rails.layer", "spine.layer", "pins.layer",
+                                          "straps.layer", "routing.pins_only")]
+    names += _get(table, "routing.inside")
+    for name in names:
+        if not isinstance(name, str) or f"{name}.drawing" not in kit.layers():
+            raise TemplateError(f"template: {name!r} is no layer of the kit's layer map")
 
     # check the numbers against each other
     t = template
     for name, value in vars(t).items():
         if name.endswith("_um") and not t.on_grid(value):
             raise TemplateError(f"template: {name} = {value} is off the {t.grid_um} um grid")
+
+    # Rails, ties, spines, pins and straps are centred on a line of the grid, so an odd number
+    # of grid steps would put both of their edges off the grid.
+    for name in ("rail_width_um", "tie_height_um", "spine_width_um", "pin_width_um",
+                 "strap_width_um"):
+        value = getattr(t, name)
+        if not _whole(value, 2 * t.grid_um):
+            raise TemplateError(f"template: {name} = {value} is centred, so its edges fall off "
+                                f"the {t.grid_um} um grid")
+
     if not _whole(t.pitch_um, t.site_um):
         raise TemplateError(f"template: bit pitch {t.pitch_um} um is no whole number of "
                             f"{t.site_um} um sites")

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The BELAS plan was reviewed in one round by three reviewers. One followed normal operation, one
+looked at limits, errors and mode changes, and one recomputed the time budgets. Their findings are
+listed below, each with the fix that was taken into the architecture and the test or run that
+covers it. When you change the architecture later, the change gets the same review and its
+findings are added to this table.
+
+The status is "covered" when the covering test or run exists, "covered in part" when only some of
+it does, and "open" when none of it is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 25 8
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+     - status
+   * - R1
+     - high
+     - Bits were oriented by their index. A one-pitch clock driver after bit 3 (MX, VSS on top) was
+       placed R0 with VDD on top, and bit 4 (R0) starts with VSS, so the shared 0.44 um Metal1
+       rail joined VDD to VSS. A one-pitch tap slice caused the same short.
+     - The tiler orients every slice by its slot, the number of pitches below it, with R0 in even
+       slots and MX in odd ones. It checks that the rail nets agree at every junction and that
+       both end-caps meet VSS.
+     - Not built yet (tiler).
+     - open
+   * - R2
+     - high
+     - Qcrit was judged after the next clock edge, where D rewrites a struck slave latch. Every
+       slave node then reported "> 1000 fC" and a cut inside a slave latch went unseen. At
+       500 MHz a strike in mid-phase still drives 255 uA when the edge arrives.
+     - The flip is judged on the struck latch's output just before the edge that ends its hold
+       phase. The upset bench clocks at 100 MHz and strikes 1 ns into that phase, more than 6 tf
+       ahead of the edge.
+     - Not built yet (upset bench).
+     - open
+   * - R3
+     - critical
+     - CI must end within 60 minutes and characterise every cell, but the plan allowed 75 minutes
+       on 2 cores and moved characterisation out of CI. On the kit's 7 x 7 delay and 4 x 4
+       constraint grids, three slices alone need about 4,400 runs.
+     - ``make check`` enforces a 60-minute limit and aims at 45 minutes on 2 cores (measured with
+       ``taskset -c 0,1``), with a budget for each stage. CI characterises on a 3 x 3 delay grid
+       and a 2 x 2 constraint grid with 8 bisection steps, searches D-Q by golden section, tries
+       the cap first in the Qcrit search, strikes each pair once at the cap and measures all 8 bits
+       of a column in one run. Work that does not fit moves to a make target and is listed in
+       signoff/pending.
+     - Not built yet (characteriser).
+     - open
+   * - R4
+     - high
+     - belas_dp8 is timed at the kit's block corners (typ_1p20V_25C, slow_1p08V_125C and
+       fast_1p32V_m40C), but CI built column Liberty only at 27 C and 125 C, so the 25 C and fast
+       views were never rebuilt. The generators also wrote into committed paths, so signoff's
+       rebuilt check compared each file with itself.
+     - Generators write under build/ only, ``make views`` copies the results out, and every view
+       pair has a [[rebuilt]] entry. CI characterises the block's two columns at 25 C and at the
+       fast corner and runs the sign-off of belas_dp8.
+     - Not built yet (characteriser, block).
+     - open
+   * - R5
+     - high
+     - ``xschem -n -s -q -x`` writes the kit's devices as X lines. The kit's KLayout LVS reader
+       builds devices from M lines only, so it read empty subcircuits and every cell failed
+       ``make lvs-klayout``. The kit's symbols carry an lvs_format with the M prefix.
+     - The LVS netlist is written with ``--tcl 'set lvs_netlist 1'``, and the default netlist is
+       kept for simulation.
+     - ``make lvs-klayout`` on belas_tgff_1 compares the device count of KLayout's extraction with
+       the schematic's (tests/test_lvs_klayout.py).
+     - covered
+   * - R6
+     - high
+     - signoff handles a cell as a row cell unless told otherwise. A 3.36 um slice is not a whole
+       number of 3.78 um CoreSite rows, so the lef check failed, and the routed check failed
+       because belas_dp8 places columns, not slices.
+     - Every cell is declared with ``row = false``. Abutment is judged by the DRC of the columns and
+       of belas_col8x2_tgff, in which two columns abut left to right.
+     - signoff/belas.toml lists belas_tgff_1 with ``row = false``. The DRC and LVS of the columns
+       and of belas_col8x2_tgff are not built yet (tiler).
+     - covered in part
+   * - R7
+     - medium
+     - A DICE node that held printed "> 1000 fC", which is not a number. The spec row could never
+       pass on a clean copy, and dice_cut_seu had nothing to turn into a failure. Under a layout
+       fault, signoff sees inner nets only where they are labelled.
+     - A node that holds prints ``qcrit_fc = 1000`` with ``capped = 1``. The upset deck simulates
+       the DICE cell together with belas_tgff_1 and prints qcrit_margin_fc, whose lower bound is 0.
+       Storage nodes carry Metal1 text labels (8/25), and LEF pins are taken only from the pin
+       shapes (8/2) of the ports in cell.toml.
+     - Storage nodes get Metal1 text labels, and LEF pins come only from the pin shapes of the
+       ports in cell.toml (tests/test_lef.py). The upset deck and dice_cut_seu are not built yet
+       (upset bench).
+     - covered in part
+   * - R8
+     - high
+     - The data pins were 0.20 x 0.50 um of Metal3 (0.100 um2), under the kit's Metal3 minimum area
+       of 0.144 um2, so every slice and the CK pin of the clock driver failed DRC.
+     - The template sets the pins to 0.20 x 0.80 um.
+     - The D and Q pins of belas_tgff_1 are 0.20 um x 0.80 um of Metal3 (template/slice.toml), and
+       signoff's drc runs on belas_tgff_1 in CI. The later slices and the clock driver are not
+       drawn yet.
+     - covered in part
+   * - R9
+     - medium
+     - An optimal setup taken at the minimum D-Q is undefined on a flat curve. A transparent latch
+       keeps D-Q flat for up to 1 ns and belas_hlff_1 across its pulse, so a setup picked inside
+       the plateau failed signoff's arcs check, which expects the cell to be disturbed 30 % short
+       of the stated setup.
+     - The optimal setup is the latest offset within 1 ps of the minimum. Latches are measured from
+       their closing edge and belas_hlff_1 from the end of its pulse. Liberty setup and hold come
+       from a failure criterion close to the edge.
+     - Not built yet (characteriser).
+     - open

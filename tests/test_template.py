@@ -1,0 +1,199 @@
+"""Slice template reader tests."""
+
+import pytest
+
+from belas import template
+from belas.template import TemplateError
+
+COMMITTED = template.DEFAULT.read_text()
+
+
+def edited(tmp_path, section, key, value=None):
+    """Copy of the committed template with one key of one table replaced, or removed."""
+    lines, current, hits = [], None, 0
+    for line in COMMITTED.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("["):
+            current = stripped.split("]")[0].strip("[")
+        elif current == section and stripped.split("=")[0].strip() == key:
+            hits += 1
+            if value is None:
+                continue
+            line = f"{key} = {value}"
+        lines.append(line)
+    assert hits == 1, f"{section}.{key} found {hits} times"
+    path = tmp_path / "slice.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_committed_template():
+    print(f"loading {template.DEFAULT}")
+    slice_template = template.load()
+    spines = slice_template.spines(20)
+    print(f"  spines for 20 sites: {spines}, pin y {slice_template.pin_y_um} um")
+    assert spines["CLK"] == pytest.approx(4.56, abs=1e-9)
+    assert spines["CLKB"] == pytest.approx(5.04, abs=1e-9)
+    assert slice_template.pin_y_um == pytest.approx(1.68, abs=1e-9)
+    assert slice_template.pitch_um == pytest.approx(7 * 0.48, abs=1e-9)
+
+
+def test_unchanged_copy_loads(tmp_path):
+    print("loading an unedited copy")
+    path = edited(tmp_path, "bit", "pitch_um", "3.36")
+    assert template.load(path) == template.load()
+
+
+MISSING = ["grid.manufacturing_um", "grid.site_um", "bit.pitch_um", "bit.sites", "rails.width_um",
+           "rails.layer", "nwell.from_vss_um", "spine.track_origin_um", "spine.tracks.20",
+           "pins.y_um", "pins.track", "straps.tracks.20", "heights.endcap_um"]
+
+
+@pytest.mark.parametrize("dotted", MISSING)
+def test_missing_key_fails(tmp_path, dotted):
+    section, key = dotted.rsplit(".", 1)
+    print(f"case: {dotted} removed")
+    with pytest.raises(TemplateError) as caught:
+        template.load(edited(tmp_path, section, key))
+    print(f"  {caught.value}")
+
+
+GARBLED = {
+    "string for a number": ("bit", "pitch_um", '"3.36"', "not a number"),
+    "number with a unit": ("bit", "pitch_um", "3.36 um", "at line"),
+    "unclosed array": ("spine.tracks", "20", "[9, 10", "at line"),
+    "negative width": ("rails", "width_um", "-0.44", "must be positive"),
+    "zero width": ("spine", "width_um", "0", "must be positive"),
+    "boolean width": ("pins", "width_um", "true", "not a number"),
+    "boolean count": ("bit", "sites", "true", "not a whole number"),
+    "fraction for a count": ("bit", "sites", "7.0", "not a whole number"),
+    "infinite width": ("straps", "width_um", "inf", "not a number"),
+    "number for a layer": ("spine", "layer", "2", "no layer of the kit's layer map"),
+    "unknown layer": ("spine", "layer", '"Metal9"', "no layer of the kit's layer map"),
+    "unknown inside layer": ("routing", "inside", '["GatPoly", "Metal11"]', "no layer of the kit's layer map"),
+    "zero driver height": ("heights", "driver_pitches", "[0, 2]", "not a list of pitch counts"),
+    "missing tap heights": ("heights", "tap_pitches", "[]", "not a list of pitch counts"),
+    "single spine track": ("spine.tracks", "20", "[9]", "must be 2 tracks"),
+}
+
+
+@pytest.mark.parametrize("name", GARBLED)
+def test_garbled_value_fails(tmp_path, name):
+    section, key, value, message = GARBLED[name]
+    print(f"case: {name}, {section}.{key} = {value}")
+    with pytest.raises(TemplateError) as caught:
+        template.load(edited(tmp_path, section, key, value))
+    print(f"  {caught.value}")
+    assert message in str(caught.value)
+
+
+def test_track_table_key_fails(tmp_path):
+    print("case: spine tracks keyed by a word, not a width in sites")
+    path = tmp_path / "slice.toml"
+    path.write_text(COMMITTED.replace("20 = [9, 10]", "twenty = [9, 10]"))
+    with pytest.raises(TemplateError, match="is not a width in sites"):
+        template.load(path)
+
+
+def test_unreadable_files_fail(tmp_path):
+    print("case: file not found")
+    with pytest.raises(TemplateError, match="not found"):
+        template.load(tmp_path / "absent.toml")
+
+    print("case: bytes that are no UTF-8")
+    binary = tmp_path / "binary.toml"
+    binary.write_bytes(b"\xff\xfe[grid]\n")
+    with pytest.raises(TemplateError, match="utf-8"):
+        template.load(binary)
+
+    print("case: a folder")
+    with pytest.raises(TemplateError):
+        template.load(tmp_path)
+
+
+@pytest.mark.parametrize("pitch, good", [("3.36", True), ("3.38", False)])
+def test_pitch_in_whole_sites(tmp_path, pitch, good):
+    print(f"case: bit pitch {pitch} um")
+    path = edited(tmp_path, "bit", "pitch_um", pitch)
+    if good:
+        assert template.load(path).pitch_um == float(pitch)
+        return
+    with pytest.raises(TemplateError, match="no whole number of 0.48 um sites"):
+        template.load(path)
+
+
+@pytest.mark.parametrize("section, key, value, good", [
+    ("rails", "width_um", "0.44", True),
+    ("rails", "width_um", "0.442", False),
+    ("psd", "short_of_ntie_um", "0.185", True),
+    ("psd", "short_of_ntie_um", "0.184", False),
+    ("pins", "length_um", "0.801", False),
+])
+def test_grid(tmp_path, section, key, value, good):
+    print(f"case: {section}.{key} = {value}")
+    path = edited(tmp_path, section, key, value)
+    if good:
+        template.load(path)
+        return
+    with pytest.raises(TemplateError, match="off the 0.005 um grid"):
+        template.load(path)
+
+
+@pytest.mark.parametrize("section, key, value, good", [
+    ("rails", "width_um", "0.45", True),
+    ("rails", "width_um", "0.445", False),
+    ("spine", "width_um", "0.205", False),
+    ("pins", "width_um", "0.215", False),
+    ("straps", "width_um", "0.195", False),
+    ("ties", "activ_height_um", "0.305", False),
+])
+def test_centred_edges_on_grid(tmp_path, section, key, value, good):
+    print(f"case: centred {section}.{key} = {value}")
+    path = edited(tmp_path, section, key, value)
+    if good:
+        template.load(path)
+        return
+    with pytest.raises(TemplateError, match="edges fall off the 0.005 um grid"):
+        template.load(path)
+
+
+@pytest.mark.parametrize("key, value", [("y_um", "1.685"), ("y_um", "1.26"), ("track", "3")])
+def test_pin_off_track_fails(tmp_path, key, value):
+    print(f"case: pins.{key} = {value}")
+    with pytest.raises(TemplateError, match="is not on track"):
+        template.load(edited(tmp_path, "pins", key, value))
+
+
+def test_pin_track_outside_bit_fails(tmp_path):
+    print("case: pin on track 8 of an 8-track bit")
+    path = edited(tmp_path, "pins", "track", "8")
+    path.write_text(path.read_text().replace("y_um = 1.68", "y_um = 3.36"))
+    with pytest.raises(TemplateError, match="outside the bit"):
+        template.load(path)
+
+
+@pytest.mark.parametrize("section, tracks, good", [
+    ("spine.tracks", "[9, 19]", True),
+    ("spine.tracks", "[9, 20]", False),
+    ("spine.tracks", "[-1, 10]", False),
+    ("spine.tracks", "[9, 9]", False),
+    ("straps.tracks", "[0, 19]", True),
+    ("straps.tracks", "[1, 20]", False),
+])
+def test_tracks_inside_slice(tmp_path, section, tracks, good):
+    print(f"case: {section} for 20 sites = {tracks}")
+    path = edited(tmp_path, section, "20", tracks)
+    if good:
+        loaded = template.load(path)
+        print(f"  spines {loaded.spines(20)}, straps {loaded.straps(20)}")
+        return
+    with pytest.raises(TemplateError, match="lies outside 20 sites"):
+        template.load(path)
+
+
+def test_unknown_width_fails():
+    print("case: spines asked for a 21-site slice")
+    with pytest.raises(TemplateError, match="no spine tracks for a 21-site slice"):
+        template.load().spines(21)
+    with pytest.raises(TemplateError, match="no strap tracks for a 21-site slice"):
+        template.load().straps(21)

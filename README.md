@@ -1,0 +1,68 @@
+# BELAS
+
+BELAS is a library of register slices for the bit-sliced datapath of a space-electronics
+controller on IHP SG13G2. Its storage elements are ported from the survey "Digital System
+Clocking: Storage Elements in High-Performance and Low-Power Systems", and DICE variants that
+survive a single-node upset are placed beside them. Slices are stacked into 8-bit columns that you
+place as macros, and every cell is specified from -40 C to 150 C. The specification is
+spec/belas.md.
+
+## Requirements
+
+The flow uses these tools from the machine:
+
+- KLayout 0.30 with its Python module
+- xschem 3.4
+- ngspice
+- Magic
+- netgen
+- the IHP SG13G2 PDK in `$PDK_ROOT` (ihp-sg13g2)
+- Python 3.11, with the pinned dependencies of pyproject.toml
+
+You also need `signoff`, the project's sign-off command, which is not shipped here. A run is
+signed off only when the last line that signoff prints is `SIGNOFF PASS`.
+
+## Usage
+
+```
+make
+make check
+```
+
+`make` builds every view and signs off at the CI corners (tt_1p20V_27C and ss_1p08V_125C).
+`make check` runs the tests as CI does, and .ci/run calls it.
+
+The other targets run single steps.
+
+| target | action |
+|---|---|
+| `make netlist` | netlists every schematic with xschem into build/netlist/, once for simulation and once for LVS |
+| `make gds` | writes build/gds/ from each cell's layout generator |
+| `make lvs-klayout` | runs the PDK's KLayout LVS of each layout against its LVS netlist |
+| `make lef` | writes build/lef/ from the GDS |
+| `make views` | copies the built views from build/ into cells/ and lib/ |
+| `make signoff` | runs signoff on signoff/belas.toml |
+| `make corners` | signs off at every corner, including the cold and hot ones (not built yet) |
+| `make study` | runs the long searches that do not fit in CI (not built yet) |
+| `make block` | builds and signs off the belas_dp8 demo block (not built yet) |
+
+Everything that is built goes under build/, which is never committed.
+
+## Layout
+
+| path | contents |
+|---|---|
+| cells/CELL/ | schematic, symbol, layout generator, cell.toml (ports, storage nodes, width) and the committed views of each cell |
+| template/slice.toml | the slice template that every layout generator reads |
+| belas/ | the belas Python package, which the generators, view writers and checks import |
+| benches/ | SPICE decks for signoff's benches |
+| lib/ | committed Liberty, one file for each corner |
+| signoff/ | sign-off configurations, the locked limits files and pending |
+| spec/ | the specification |
+| tests/ | pytest suites, with inputs written by the project in tests/cases/ and files from elsewhere in tests/fixtures/ |
+| doc/ | the design review table |
+
+## Open items
+
+signoff/pending lists every unmet figure and every cell, row and fault that is not built yet, one
+row each with its reason. CI prints it, and no release is cut while it holds a row.

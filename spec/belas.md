@@ -1,0 +1,187 @@
+# BELAS specification
+
+## Design
+
+BELAS is a library of register slices for the bit-sliced datapath of a space-electronics
+controller on IHP SG13G2. Every device is a thin-oxide sg13_lv_nmos or sg13_lv_pmos on the core
+supply. The storage elements are ported from the survey "Digital System Clocking: Storage
+Elements in High-Performance and Low-Power Systems" (V. G. Oklobdzija, ISSCC 2002 microprocessor
+workshop). DICE variants, which survive an upset of any single storage node, are placed beside them.
+
+Slices are stacked into 8-bit columns with a clock driver in the middle, and you place a column as
+a macro in your block. The slice geometry (bit pitch, rails, wells, clock spines and pins) is kept
+in template/slice.toml, which every layout generator reads.
+
+| cell | function | compared with | release |
+|---|---|---|---|
+| belas_tgff_1 | transmission-gate master-slave flip-flop (PowerPC 603 style) with two-phase CLK and CLKB | sg13g2_dfrbp_1 with RESET_B high | first |
+| belas_clkdrv_W | column clock driver, takes CK and drives the CLK and CLKB spines | sg13g2_buf_4 | first |
+| belas_endcap_W, belas_tap_W | end-cap and tap slices | | first |
+| belas_dicelat_1 | DICE latch, transparent while CLK is high | sg13g2_dlhq_1 | first |
+| belas_diceff_1 | DICE master-slave flip-flop | sg13g2_dfrbp_1 | first |
+| belas_col8_tgff, belas_col8_dicelat, belas_col8_diceff | 8-bit columns built by the tiler | eight kit cells | first |
+| belas_col8x2_tgff | two TG columns abutted left to right, for the abutment DRC | | first |
+| belas_dp8 | demo block with two columns placed as macros among sg13g2_stdcell logic | | first |
+| belas_c2msff_1 | C2MOS master-slave flip-flop | sg13g2_dfrbp_1 | later |
+| belas_sabff_1 | sense-amplifier flip-flop with the symmetric push-pull second stage | sg13g2_dfrbp_1 | later |
+| belas_hlff_1 | hybrid latch flip-flop, pulsed, single-phase CLK | sg13g2_dfrbp_1 | later |
+| belas_detglm_1 | dual-edge transmission-gate latch-mux | sg13g2_dfrbp_1 | later |
+| belas_dicesabff_1 | SAbFF with a DICE latch as its second stage | sg13g2_dfrbp_1 | later |
+
+W is the column width in sites (belas_clkdrv_20 serves 20-site columns).
+
+## Corners
+
+The corners are locked in signoff/belas.limits.toml, which CI runs, and
+signoff/belas_corners.limits.toml, which `make corners` runs. The project may tighten these
+files but never loosens them.
+
+| corner | process | supply | temperature | run by |
+|---|---|---|---|---|
+| tt_1p20V_27C | tt | 1.20 V | 27 C | CI |
+| ss_1p08V_125C | ss | 1.08 V | 125 C | CI |
+| ff_1p32V_m40C | ff | 1.32 V | -40 C | `make corners` |
+| ss_1p08V_m40C | ss | 1.08 V | -40 C | `make corners` |
+| ss_1p08V_150C | ss | 1.08 V | 150 C | `make corners` |
+
+The limits files pair the ss corners with the wcs resistor and capacitor corner and
+ff_1p32V_m40C with bcs.
+
+tt_1p20V_27C is the nominal corner. ss_1p08V_125C is the slow end at the usual upper temperature,
+which normally sets setup and delay. These two are run in CI, and the other three are left to
+`make corners` to keep CI within its time budget. Hold is tightest at ff_1p32V_m40C, which has the
+fastest devices.
+
+ss_1p08V_m40C is run because of temperature inversion. At the low supply the gate overdrive is
+small, and the rise of the threshold voltage as the die cools outweighs the gain in mobility. A slow
+cell can then be slower cold than hot, so the slow corner at the low supply is also run cold.
+
+ss_1p08V_150C is the hot corner. The controller can be mounted on a motor and its power
+electronics, and the ambient there reaches the top of the range that automotive parts call
+grade 0.
+
+### Model validity at the hot corner
+
+The kit states no temperature range for its MOS models that reaches the hot corner. The headers of
+the low-voltage MOS model files (libs.tech/ngspice/models/cornerMOSlv.lib and
+sg13g2_moslv_parm.lib, in the comment block headed "Low Voltage (lv) MOS Transistors", PSP 103.6)
+give the extraction temperature and a geometric range only:
+
+    * Nom. Temperature  (TNOM):             27 grd C
+    * Meas. Temperature (TEMP):             27 grd C
+    * Valid range for model:                L = (0.13 - 10)um
+    *                                       W = (0.15 - 10)um
+
+The only range that covers the MOS devices is in "SG13G2 Process Specification Rev. 1.2"
+(libs.doc/doc/SG13G2_os_process_spec.pdf), section 1.2 "Process Control":
+
+> Electrical measurements are typically performed at T0 = 27°C (300K). Coefficients describing
+> the temperature behavior of parameters are extracted for the temperature range -40°C < T < 125°C.
+
+Note that this sentence is about the process-control parameters, not the simulation models. The
+diode model headers give the same range (diodes.lib, "Temperature range: -40°C ... +125°C", and
+sg13g2_dschottky_nbl1_mod.lib). The documented range stops below the hot corner, so every figure
+at ss_1p08V_150C is marked "extrapolated".
+
+## Bench conditions
+
+The benches follow the survey's "Simulation Conditions" slide, ported to this kit.
+
+| item | condition |
+|---|---|
+| load | Q drives 14 sg13g2_inv_1 taken from their extracted netlist |
+| data and clock | ideal linear ramps of 100 ps from 0 to 100 % |
+| clock frequency | 500 MHz, or 250 MHz for belas_detglm_1 to keep the same data rate |
+| CLKB | the ideal complement of CLK for slices |
+| columns | driven through their own belas_clkdrv_W and measured on bits 0, 3 and 7 |
+| supply and temperature | those of the corner |
+
+Kit cells run in the same decks. For context, the survey's process ran at VDD = 1.8 V nominal and
+the same nominal temperature as tt_1p20V_27C, with a fan-out-of-4 delay of 75 ps and transistor
+widths from 0.36 um to 10 um. Its load was the same number of minimal inverters of that process.
+
+## Timing
+
+The D-Q bench steps the offset of D before the clock edge towards and past that edge, once for a
+rising and once for a falling D. The terms follow the survey's "Timing Characteristics" slide.
+
+| term | definition |
+|---|---|
+| D-Q | the data-to-clock offset plus Clk-Q |
+| minimum D-Q | the minimum of D-Q over the offset, found by a golden-section search for each data edge. The worse edge is the cell's figure |
+| optimal setup | the latest offset whose D-Q lies within 1 ps of the minimum |
+| hold | the last offset after the edge at which Q still settles to the right rail and Clk-Q stays near its unstressed value, both within 10 % |
+| Liberty setup and hold | taken from a failure criterion close to the edge, so that signoff's arcs check finds the cell working at the stated value and disturbed 30 % short of it |
+| FO4 | the fan-out-of-4 delay of sg13g2_inv_1, measured in the same run. Every delay is also given in FO4 units |
+
+The optimal setup is taken at the latest offset near the minimum because a transparent latch or a
+pulsed flip-flop has a flat D-Q curve, on which the position of the minimum is arbitrary. Latches
+are measured from their closing edge and belas_hlff_1 from the end of its pulse.
+
+## Power and EDP
+
+Power is split as on the survey's "Power Consumption" slide.
+
+| figure | drawn from |
+|---|---|
+| P_CLK | the clock sources |
+| P_D | the data source |
+| P_INT | the cell's VDD, with the CV² of the load merged into it |
+| P_TOT | the sum of the three |
+
+Each cell is run with the data patterns 0000, 1111 and 0101 and with a 32-cycle random sequence of
+50 % activity from a fixed seed. EDP is P_TOT at the fixed clock frequency times the minimum D-Q, in
+fJ, as on the survey's "State Element Performance Metrics" slide. The survey's "Transmission Gate
+MS Latch" slide checks the definition, since 123.2 uW times 300 ps gives the 36.9 fJ it lists.
+A column counts its clock driver in P_INT, and per-bit figures divide the column's figure by its
+bit count.
+
+## Hardening
+
+### Strike pulse
+
+A particle strike is modelled as a double-exponential current into the struck node:
+
+    I(t) = Q / (tf - tr) * (exp(-t/tf) - exp(-t/tr))
+
+The pulse carries exactly the charge Q. The rise constant tr is 10 ps and the fall constant tf is
+150 ps at every corner. A sensitivity study repeats the search at tt with (tr, tf) = (5 ps, 50 ps)
+and (50 ps, 300 ps). A node at 1 is discharged, as when an n+ drain is hit, and a node at 0 is
+charged, as when a p+ drain is hit.
+
+### Critical charge
+
+Qcrit is searched for every storage node listed in cells/CELL/cell.toml and for both stored values.
+The upset bench clocks at 100 MHz and strikes 1 ns into the phase in which the struck latch holds,
+which leaves more than 6 tf before the edge that ends that phase. The flip is judged on the struck
+latch's output just before that edge, and the peak excursion of Q is recorded.
+
+The search first strikes with the cap of 1000 fC and stops if the node holds. Such a node prints
+`qcrit_fc = 1000` with `capped = 1`. Otherwise the search bisects to a resolution of 0.5 fC, over
+0 to 100 fC for unhardened cells and below the cap for hardened ones. sg13g2_dfrbp_1 and
+sg13g2_dlhq_1 are searched the same way.
+
+The upset deck simulates a DICE cell together with belas_tgff_1 and prints qcrit_margin_fc, the
+Qcrit of the weakest DICE node less that of belas_tgff_1's weakest node at the same corner. The
+bound is given under Limits. Misses are listed in signoff/pending and in the datasheet.
+
+### Sensitive-pair spacing
+
+The pair bench strikes every pair of storage nodes of a hardened cell at once with the cap charge.
+The pairs that flip are the cell's sensitive pairs, and they are written to cells/CELL/pairs.toml.
+
+The source/drain Activ of the two nodes of a sensitive pair must lie at least 2.0 um apart, edge to
+edge, within one bit. The reason is charge sharing. A DICE cell recovers from an upset of one node
+because its neighbours restore it, but a single particle strike can collect charge on two nearby
+drains at once. If those two drains belong to a sensitive pair, the one strike flips both nodes and
+defeats the redundancy.
+
+## Limits
+
+| figure | bound | corners |
+|---|---|---|
+| qcrit_margin_fc | >= 0 | every corner |
+| minimum D-Q | set when the bench lands | |
+| optimal setup | set when the bench lands | |
+| hold | set when the bench lands | |
+| P_TOT and EDP | set when the bench lands | |
