@@ -32,8 +32,8 @@ def test_committed_template():
     slice_template = template.load()
     spines = slice_template.spines(20)
     print(f"  spines for 20 sites: {spines}, pin y {slice_template.pin_y_um} um")
-    assert spines["CLK"] == pytest.approx(4.56, abs=1e-9)
-    assert spines["CLKB"] == pytest.approx(5.04, abs=1e-9)
+    assert spines["CLK"] == pytest.approx(0.24, abs=1e-9)
+    assert spines["CLKB"] == pytest.approx(9.36, abs=1e-9)
     assert slice_template.pin_y_um == pytest.approx(1.68, abs=1e-9)
     assert slice_template.pitch_um == pytest.approx(7 * 0.48, abs=1e-9)
 
@@ -90,7 +90,7 @@ def test_garbled_value_fails(tmp_path, name):
 def test_track_table_key_fails(tmp_path):
     print("case: spine tracks keyed by a word, not a width in sites")
     path = tmp_path / "slice.toml"
-    path.write_text(COMMITTED.replace("20 = [9, 10]", "twenty = [9, 10]"))
+    path.write_text(COMMITTED.replace("20 = [0, 19]", "twenty = [0, 19]"))
     with pytest.raises(TemplateError, match="is not a width in sites"):
         template.load(path)
 

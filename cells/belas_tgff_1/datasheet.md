@@ -1,0 +1,50 @@
+# belas_tgff_1
+
+belas_tgff_1 is the transmission-gate master-slave flip-flop of the survey's "Transmission Gate MS
+Latch" slide (PowerPC 603 style). Q takes the value of D at the rising edge of CLK. The cell takes
+the two clock phases from the column's CLK and CLKB spines and has no clock inverter of its own.
+
+| port | direction | layer | notes |
+|---|---|---|---|
+| D | input | Metal3 | left slice edge, bit track 4 |
+| CLK | input | Metal2 | column spine |
+| CLKB | input | Metal2 | column spine, the complement of CLK |
+| Q | output | Metal3 | right slice edge, bit track 4 |
+| VDD, VSS | supply | Metal1 | rails on the bit boundaries |
+
+The master latch is open while CLK is low and the slave latch while CLK is high. Each latch holds
+its state through an inverter and a transmission gate that closes while the latch's input gate is
+open, so the keeper never fights a write. The storage nodes are m1 and m2 in the master and s1 and Q
+in the slave.
+
+## Device sizes
+
+Every device has l = 0.13 um. The widths are chosen for the survey's load of 14 sg13g2_inv_1 on Q
+and for the slice's bands.
+
+| devices | nMOS w | pMOS w | reason |
+|---|---|---|---|
+| MN6, MP6 (output inverter) | 1.00 um (2 fingers) | 1.60 um (2 fingers) | Q drives 14 sg13g2_inv_1, about 26 um of gate width, so the output stage takes the most width. Two fingers of the widest device that fits each band keep the fanout of this stage near 10 |
+| MN1, MP1, MN5, MP5 (input gates) | 0.50 um | 0.80 um | the widest single finger that fits each band. The pMOS is wider to match the nMOS conductance for a rising data edge |
+| MN2, MP2 (master inverter) | 0.50 um | 0.80 um | drives the slave input gate and the 2.6 um of gate of the output inverter |
+| MN3, MP3, MN4, MP4, MN7, MP7, MN8, MP8 (keepers) | 0.50 um | 0.80 um | the keeper gates are open only while the input gates are closed, so the keeper width does not limit writing. They take the same widths as the forward path in this drawing, which costs clock load that the power bench will show |
+
+The bands set the widest finger. The nMOS band lies between the p+ tie under VSS and the gate
+contacts in the middle of the slice, and the pMOS band between those contacts and the pSD edge
+0.18 um short of the n+ tie under VDD.
+
+## Area
+
+| cell | boundary | area |
+|---|---|---|
+| belas_tgff_1 | 9.60 um x 3.36 um (20 sites, one bit pitch) | 32.26 um2 |
+| sg13g2_dfrbp_1 | 13.92 um x 3.78 um | 52.62 um2 |
+
+The kit's flip-flop also carries an asynchronous reset, a Q_N output and its own clock inverters,
+while belas_tgff_1 takes CLKB from the column's clock driver. The boundary area comes from the
+prBoundary shape written by cells/belas_tgff_1/layout.py. signoff's area figure is the bounding box
+of every drawn shape, which includes the rail and NWell overhang around the boundary.
+
+## Timing and power
+
+Not measured yet. The D-Q, setup, hold and power figures come with the timing and power benches.
