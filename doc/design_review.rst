@@ -117,3 +117,28 @@ it does, and "open" when none of it is built yet.
        from a failure criterion close to the edge.
      - Not built yet (characteriser).
      - open
+   * - R10
+     - high
+     - The clock spines on tracks 9 and 10 split the 20-site slice in two for Metal2. With Metal1
+       limited to the bands and two levels between them, the nets that cross the middle of
+       belas_tgff_1 (m2 from master to slave, the clocks of both latches) had no free layer, so the
+       proposed tracks could not be routed clean.
+     - The spines move to the slice edges, CLK on track 0 and CLKB on track 19
+       (template/slice.toml). Each clock reaches its gates on a Metal2 row over a rail, at least
+       0.105 um inside the slice edge, so mirrored neighbours keep 0.21 um between their rows. The
+       CLKB spine of one column and the CLK spine of the column to its right are 0.28 um apart.
+       Every later slice, the clock driver included, must keep its own Metal2 0.105 um from its top
+       and bottom edges.
+     - signoff's drc, lvs and pex of belas_tgff_1 in CI. The abutment DRC of the columns and of
+       belas_col8x2_tgff is not built yet.
+     - covered in part
+   * - R11
+     - low
+     - D reaches the master's far input node and Q leaves the output inverter some way inside the
+       slice, and the plan keeps Metal3 for pins only.
+     - The D and Q pin shapes stay 0.20 x 0.80 um at the slice edges (LEF pins come only from them).
+       The same net continues on Metal3 along bit track 4 inside the slice, to x = 2.59 um for D
+       and from x = 7.42 um for Q, and is written to the LEF as OBS. Track 4 is the pin track, so
+       no other Metal3 route of the column uses it.
+     - signoff's lef check of belas_tgff_1 (every metal under a PIN or OBS) and the LEF tests.
+     - covered

@@ -98,6 +98,12 @@ def test_device_counts_judged(clean_run):
     short_schematic = lvs.judge(replace(report, schematic_devices=DEVICES - 1), DEVICES)
     print(f"  schematic short: {short_schematic}")
     assert short_schematic and f"kit read {DEVICES - 1} devices" in short_schematic
+    extra_layout = lvs.judge(replace(report, layout_devices=DEVICES + 1), DEVICES)
+    print(f"  layout over: {extra_layout}")
+    assert extra_layout and f"layout has {DEVICES + 1} devices" in extra_layout
+    extra_schematic = lvs.judge(replace(report, schematic_devices=DEVICES + 1), DEVICES)
+    print(f"  schematic over: {extra_schematic}")
+    assert extra_schematic and f"kit read {DEVICES + 1} devices" in extra_schematic
 
 
 def test_port_label_on_pin_layer_fails(gds, schematic, tmp_path):
