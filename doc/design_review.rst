@@ -142,3 +142,43 @@ it does, and "open" when none of it is built yet.
        no other Metal3 route of the column uses it.
      - signoff's lef check of belas_tgff_1 (every metal under a PIN or OBS) and the LEF tests.
      - covered
+   * - R12
+     - high
+     - Second review, case 1. A strike on a drain of the unhardened clock driver of a DICE column
+       sends a false clock pulse down the spines, so all eight slaves open and copy their masters.
+       The upset bench strikes only the storage nodes of cell.toml, so every DICE row still
+       passes at the cap.
+     - DICE columns take a hardened clock driver. The column bench strikes every node of the driver
+       and the spines with D different from Q and holds the result to the same Qcrit margin
+       (spec/belas.md, "Critical charge").
+     - Not built yet (clock driver, column upset bench); listed in signoff/pending.
+     - open
+   * - R13
+     - high
+     - Second review, case 2. A hardened master node struck close to the edge that ends its hold
+       phase is still wrong when the slave closes, and the slave stores the wrong bit. The bench
+       strikes 1 ns into the phase and judges the struck latch before the edge, so it reports a
+       capped Qcrit for a flip-flop that one strike upsets.
+     - Hardened flip-flops are also struck at steps up to and across that edge, with Q judged after
+       it, and belas_diceff_1's slave is written from two separate master nodes.
+     - Not built yet (upset bench, belas_diceff_1); listed in signoff/pending.
+     - open
+   * - R14
+     - high
+     - Second review, case 3. Liberty setup taken near the failure point pairs a constraint at which
+       Clk-Q has grown steeply with delay tables that give the unstressed Clk-Q, so a register fed
+       at its setup limit drives the next path late. The arcs check does not see it.
+     - Liberty setup and hold are taken at 10 % Clk-Q growth (spec/belas.md, "Timing"). Where
+       signoff's arcs check cannot accept constraints taken this way, a 'tool:' row goes into
+       signoff/pending.
+     - Not built yet (characteriser); listed in signoff/pending.
+     - open
+   * - R15
+     - medium
+     - Second review, case 4. CI signs off only at tt and ss 125 C, so after a change of devices a
+       release could carry Liberty at -40 C and 150 C, and sensitive pairs, that describe the old
+       cell while signoff/pending is empty.
+     - A release is tagged only when `make corners` and the full pair search pass on that commit
+       with every rebuilt view equal to the committed one (spec/belas.md, "Release").
+     - Not built yet (make corners, pair search, release check); listed in signoff/pending.
+     - open

@@ -15,7 +15,7 @@ in template/slice.toml, which every layout generator reads.
 | cell | function | compared with | release |
 |---|---|---|---|
 | belas_tgff_1 | transmission-gate master-slave flip-flop (PowerPC 603 style) with two-phase CLK and CLKB | sg13g2_dfrbp_1 with RESET_B high | first |
-| belas_clkdrv_W | column clock driver, takes CK and drives the CLK and CLKB spines | sg13g2_buf_4 | first |
+| belas_clkdrv_W | column clock driver, takes CK and drives the CLK and CLKB spines. DICE columns take a hardened variant | sg13g2_buf_4 | first |
 | belas_endcap_W, belas_tap_W | end-cap and tap slices | | first |
 | belas_dicelat_1 | DICE latch, transparent while CLK is high | sg13g2_dlhq_1 | first |
 | belas_diceff_1 | DICE master-slave flip-flop | sg13g2_dfrbp_1 | first |
@@ -111,12 +111,17 @@ rising and once for a falling D. The terms follow the survey's "Timing Character
 | minimum D-Q | the minimum of D-Q over the offset, found by a golden-section search for each data edge. The worse edge is the cell's figure |
 | optimal setup | the latest offset whose D-Q lies within 1 ps of the minimum |
 | hold | the last offset after the edge at which Q still settles to the right rail and Clk-Q stays near its unstressed value, both within 10 % |
-| Liberty setup and hold | taken from a failure criterion close to the edge, so that signoff's arcs check finds the cell working at the stated value and disturbed 30 % short of it |
+| Liberty setup and hold | the offsets at which Clk-Q has grown by 10 % over its unstressed value, so that signoff's arcs check finds the cell working at the stated value and disturbed 30 % short of it |
 | FO4 | the fan-out-of-4 delay of sg13g2_inv_1, measured in the same run. Every delay is also given in FO4 units |
 
 The optimal setup is taken at the latest offset near the minimum because a transparent latch or a
 pulsed flip-flop has a flat D-Q curve, on which the position of the minimum is arbitrary. Latches
 are measured from their closing edge and belas_hlff_1 from the end of its pulse.
+
+Liberty setup and hold are not taken at the point where capture fails. Close to that point Clk-Q
+grows steeply, while the delay tables give the unstressed value, so a path that meets setup at the
+next register on paper could arrive late in silicon. Taking the constraints at 10 % growth keeps the
+delay tables true for data that meets them.
 
 ## Power and EDP
 
@@ -156,6 +161,15 @@ The upset bench clocks at 100 MHz and strikes 1 ns into the phase in which the s
 which leaves more than 6 tf before the edge that ends that phase. The flip is judged on the struck
 latch's output just before that edge, and the peak excursion of Q is recorded.
 
+A hardened flip-flop is also struck at steps up to and across the edge that ends the hold phase,
+and then Q is judged after that edge. A hardened node recovers within the phase, but struck close to
+the edge it can still be wrong when the next latch closes, and that latch stores the wrong bit. For
+the same reason the slave of belas_diceff_1 is written from two separate master nodes.
+
+A hardened column is struck at column level as well. Every node of its clock driver and its spines
+is struck with D different from Q, because one false clock pulse overwrites every bit of the column,
+and the result is held to the same margin. DICE columns therefore need a hardened clock driver.
+
 The search first strikes with the cap of 1000 fC and stops if the node holds. Such a node prints
 `qcrit_fc = 1000` with `capped = 1`. Otherwise the search bisects to a resolution of 0.5 fC, over
 0 to 100 fC for unhardened cells and below the cap for hardened ones. sg13g2_dfrbp_1 and
@@ -175,6 +189,13 @@ edge, within one bit. The reason is charge sharing. A DICE cell recovers from an
 because its neighbours restore it, but a single particle strike can collect charge on two nearby
 drains at once. If those two drains belong to a sensitive pair, the one strike flips both nodes and
 defeats the redundancy.
+
+## Release
+
+A release is tagged only when signoff/pending is empty and when `make corners` and the full pair
+search have passed on that exact commit, with every rebuilt Liberty file and every pairs.toml equal
+to the committed ones. Without the last condition a change of devices could be released with views
+at -40 C and 150 C, and sensitive pairs, that were proven on the old cell.
 
 ## Limits
 
