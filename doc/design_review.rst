@@ -1,11 +1,12 @@
 Design review
 =============
 
-The BELAS plan was reviewed in one round by three reviewers. One followed normal operation, one
-looked at limits, errors and mode changes, and one recomputed the time budgets. Their findings are
-listed below, each with the fix that was taken into the architecture and the test or run that
-covers it. When you change the architecture later, the change gets the same review and its
-findings are added to this table.
+Findings R1 to R9 come from the architecture's own design review ("Design review of the
+architecture"), which looked at normal operation, at limits, errors and mode changes, and at the
+time budgets. R10 and R11 record changes made while belas_tgff_1 was drawn, and R12 to R15 the
+cases of a second review of the architecture. Each finding is listed with its fix and the test or
+run that covers it. When you change the architecture later, add the change and its findings to this
+table.
 
 The status is "covered" when the covering test or run exists, "covered in part" when only some of
 it does, and "open" when none of it is built yet.
@@ -42,7 +43,7 @@ it does, and "open" when none of it is built yet.
      - open
    * - R3
      - critical
-     - CI must end within 60 minutes and characterise every cell, but the plan allowed 75 minutes
+     - CI must end within 60 minutes and characterise every cell, but the architecture allowed 75 minutes
        on 2 cores and moved characterisation out of CI. On the kit's 7 x 7 delay and 4 x 4
        constraint grids, three slices alone need about 4,400 runs.
      - ``make check`` enforces a 60-minute limit and aims at 45 minutes on 2 cores (measured with
@@ -135,7 +136,7 @@ it does, and "open" when none of it is built yet.
    * - R11
      - low
      - D reaches the master's far input node and Q leaves the output inverter some way inside the
-       slice, and the plan keeps Metal3 for pins only.
+       slice, and the slice template keeps Metal3 for pins only.
      - The D and Q pin shapes stay 0.20 x 0.80 um at the slice edges (LEF pins come only from them).
        The same net continues on Metal3 along bit track 4 inside the slice, to x = 2.59 um for D
        and from x = 7.42 um for Q, and is written to the LEF as OBS. Track 4 is the pin track, so
