@@ -2,70 +2,28 @@
 
 import argparse
 import sys
-import tomllib
-from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as db
 
 from belas import ROOT, kit, template
+from belas.cell import METALS, CellError, load as load_cell
 
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 UPPER_METALS = ("Metal5", "TopMetal1", "TopMetal2")
-DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
-USES = {"signal": "SIGNAL", "power": "POWER", "ground": "GROUND"}
+LEF_DIRECTION = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+LEF_USE = {"signal": "SIGNAL", "power": "POWER", "ground": "GROUND"}
 
 
 class LefError(RuntimeError):
     pass
 
 
-@dataclass(frozen=True)
-class Port:
-    name: str
-    direction: str
-    use: str
-    layer: str
-
-
 def read_ports(path, cell_name):
-    path = Path(path)
     try:
-        table = tomllib.loads(path.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise LefError(f"{path} not found") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise LefError(f"{path}: {error}") from None
-    if table.get("name") != cell_name:
-        raise LefError(f"{path} names cell {table.get('name')!r}, not {cell_name}")
-
-    entries = table.get("port")
-    if not isinstance(entries, list) or not entries:
-        raise LefError(f"{path}: no [[port]] entries")
-    ports = []
-    for number, entry in enumerate(entries, 1):
-        if not isinstance(entry, dict):
-            raise LefError(f"{path}: port {number} is not a table")
-        name = entry.get("name")
-        if (not isinstance(name, str) or not name
-                or any(character.isspace() or character in ';#"' for character in name)):
-            raise LefError(f"{path}: port {number} has no usable name ({name!r})")
-        direction = entry.get("direction")
-        if not isinstance(direction, str) or direction not in DIRECTIONS:
-            raise LefError(f"{path}: port {name} has direction {direction!r}, "
-                           f"not one of {', '.join(DIRECTIONS)}")
-        use = entry.get("use", "signal")
-        if not isinstance(use, str) or use not in USES:
-            raise LefError(f"{path}: port {name} has use {use!r}, not one of {', '.join(USES)}")
-        layer = entry.get("layer")
-        if not isinstance(layer, str) or layer not in METALS:
-            raise LefError(f"{path}: port {name} has layer {layer!r}, not one of "
-                           f"{', '.join(METALS)}")
-        if any(port.name == name for port in ports):
-            raise LefError(f"{path}: port {name} is listed twice")
-        ports.append(Port(name, direction, use, layer))
-    return ports
+        return list(load_cell(path, cell_name).ports)
+    except CellError as error:
+        raise LefError(str(error)) from None
 
 
 def read_layout(path, cell_name):
@@ -233,8 +191,8 @@ class Writer:
         for port in self.ports:
             lines += [
                 f"  PIN {port.name}",
-                f"    DIRECTION {DIRECTIONS[port.direction]} ;",
-                f"    USE {USES[port.use]} ;",
+                f"    DIRECTION {LEF_DIRECTION[port.direction]} ;",
+                f"    USE {LEF_USE[port.use]} ;",
                 "    PORT",
             ]
             self.geometry(lines, pins[port.name], "      ")

@@ -7,11 +7,11 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from belas import ROOT
+from belas.cell import CellError, load as load_cell
 from belas.kit import KitError, pdk_root
 
 OUT_DIR = ROOT / "build" / "netlist"
@@ -85,15 +85,9 @@ def subcircuit(text, cell):
 
 def expected_ports(cell_toml):
     try:
-        table = tomllib.loads(cell_toml.read_text(encoding="utf-8"))
-    except FileNotFoundError:
-        raise NetlistError(f"netlist: {cell_toml} not found") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise NetlistError(f"netlist: {cell_toml}: {error}") from None
-    entries = table.get("port")
-    if not isinstance(entries, list) or not entries:
-        raise NetlistError(f"netlist: {cell_toml} has no [[port]] entries")
-    return [entry.get("name") if isinstance(entry, dict) else None for entry in entries]
+        return [port.name for port in load_cell(cell_toml).ports]
+    except CellError as error:
+        raise NetlistError(f"netlist: {error}") from None
 
 
 def check(path, cell, flavour, devices, ports):

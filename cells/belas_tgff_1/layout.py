@@ -1,13 +1,13 @@
 """belas_tgff_1 layout."""
 
 import sys
-import tomllib
 from pathlib import Path
 
 # Put the repository first on the path, so the generator runs under any Python with klayout.
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent.parent))
 
+from belas.cell import load as load_cell  # noqa: E402
 from belas.layout import PCELL_STRIP_UM, STRIP_UM, Slice, output_path  # noqa: E402
 
 CELL = "belas_tgff_1"
@@ -61,8 +61,7 @@ def strip(gate, side):
 
 
 def width_sites():
-    with open(HERE / "cell.toml", "rb") as handle:
-        return tomllib.load(handle)["width_sites"]
+    return load_cell(HERE / "cell.toml", CELL).width_sites
 
 
 def metal2_line(cell, x, y1, y2):

@@ -1,0 +1,85 @@
+"""Cell description reader (cells/CELL/cell.toml)."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from belas import ROOT
+
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+DIRECTIONS = ("input", "output", "inout")
+USES = ("signal", "power", "ground")
+
+
+class CellError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    direction: str
+    use: str
+    layer: str
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    width_sites: int
+    ports: tuple
+    storage: tuple
+
+
+def path_of(name):
+    return ROOT / "cells" / name / "cell.toml"
+
+
+def _ports(path, entries):
+    if not isinstance(entries, list) or not entries:
+        raise CellError(f"{path}: no [[port]] entries")
+    ports = []
+    for number, entry in enumerate(entries, 1):
+        if not isinstance(entry, dict):
+            raise CellError(f"{path}: port {number} is not a table")
+        name = entry.get("name")
+        if (not isinstance(name, str) or not name
+                or any(character.isspace() or character in ';#"' for character in name)):
+            raise CellError(f"{path}: port {number} has no usable name ({name!r})")
+        direction = entry.get("direction")
+        if not isinstance(direction, str) or direction not in DIRECTIONS:
+            raise CellError(f"{path}: port {name} has direction {direction!r}, "
+                            f"not one of {', '.join(DIRECTIONS)}")
+        use = entry.get("use", "signal")
+        if not isinstance(use, str) or use not in USES:
+            raise CellError(f"{path}: port {name} has use {use!r}, not one of {', '.join(USES)}")
+        layer = entry.get("layer")
+        if not isinstance(layer, str) or layer not in METALS:
+            raise CellError(f"{path}: port {name} has layer {layer!r}, not one of "
+                            f"{', '.join(METALS)}")
+        if any(port.name == name for port in ports):
+            raise CellError(f"{path}: port {name} is listed twice")
+        ports.append(Port(name, direction, use, layer))
+    return tuple(ports)
+
+
+def load(path, cell_name=None):
+    """Read and check a cell.toml; cell_name, when given, must be the one it names."""
+    path = Path(path)
+    try:
+        table = tomllib.loads(path.read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise CellError(f"{path} not found") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise CellError(f"{path}: {error}") from None
+
+    name = table.get("name")
+    if cell_name is not None and name != cell_name:
+        raise CellError(f"{path} names cell {name!r}, not {cell_name}")
+    width = table.get("width_sites")
+    if isinstance(width, bool) or not isinstance(width, int) or width <= 0:
+        raise CellError(f"{path}: width_sites = {width!r} is not a whole number of sites")
+    storage = table.get("storage", {}).get("nodes", [])
+    if not isinstance(storage, list) or not all(isinstance(node, str) for node in storage):
+        raise CellError(f"{path}: [storage] nodes must be a list of net names")
+    return Cell(name, width, _ports(path, table.get("port")), tuple(storage))
