@@ -70,6 +70,23 @@ def _track_table(table, dotted, names):
     return tracks
 
 
+def _clock_rows(table, dotted):
+    raw = _get(table, dotted)
+    if (not isinstance(raw, dict) or sorted(raw) != ["VDD", "VSS"]
+            or not all(isinstance(clock, str) for clock in raw.values())
+            or sorted(raw.values()) != ["CLK", "CLKB"]):
+        raise TemplateError(f"template: {dotted} = {raw!r} must give each rail, VSS and VDD, "
+                            "one clock, CLK or CLKB")
+    return dict(raw)
+
+
+def _layer_list(table, dotted):
+    value = _get(table, dotted)
+    if not isinstance(value, list) or not value:
+        raise TemplateError(f"template: {dotted} = {value!r} is not a list of layers")
+    return tuple(value)
+
+
 @dataclass(frozen=True)
 class Template:
     grid_um: float
@@ -86,11 +103,15 @@ class Template:
     spine_width_um: float
     spine_origin_um: float
     spine_tracks: dict
+    clock_rows: dict
     pin_width_um: float
     pin_length_um: float
     pin_track: int
     pin_y_um: float
     strap_width_um: float
+    strap_pad_layers: tuple
+    strap_pad_width_um: float
+    strap_pad_height_um: float
     strap_tracks: dict
     storage_pitches: int
     driver_pitches: tuple
@@ -138,11 +159,15 @@ def load(path=DEFAULT):
         spine_width_um=_number(table, "spine.width_um"),
         spine_origin_um=_number(table, "spine.track_origin_um"),
         spine_tracks=_track_table(table, "spine.tracks", ("CLK", "CLKB")),
+        clock_rows=_clock_rows(table, "clock_rows"),
         pin_width_um=_number(table, "pins.width_um"),
         pin_length_um=_number(table, "pins.length_um"),
         pin_track=_integer(table, "pins.track"),
         pin_y_um=_number(table, "pins.y_um"),
         strap_width_um=_number(table, "straps.width_um"),
+        strap_pad_layers=_layer_list(table, "straps.pad_layers"),
+        strap_pad_width_um=_number(table, "straps.pad_width_um"),
+        strap_pad_height_um=_number(table, "straps.pad_height_um"),
         strap_tracks=_track_table(table, "straps.tracks", ("VSS", "VDD")),
         storage_pitches=_integer(table, "heights.storage_pitches"),
         driver_pitches=_pitch_list(table, "heights.driver_pitches"),
@@ -152,6 +177,7 @@ def load(path=DEFAULT):
     names = [_get(table, key) for key in ("rails.layer", "spine.layer", "pins.layer",
                                           "straps.layer", "routing.pins_only")]
     names += _get(table, "routing.inside")
+    names += list(template.strap_pad_layers)
     for name in names:
         if not isinstance(name, str) or f"{name}.drawing" not in kit.layers():
             raise TemplateError(f"template: {name!r} is no layer of the kit's layer map")
@@ -165,7 +191,7 @@ def load(path=DEFAULT):
     # Rails, ties, spines, pins and straps are centred on a line of the grid, so an odd number
     # of grid steps would put both of their edges off the grid.
     for name in ("rail_width_um", "tie_height_um", "spine_width_um", "pin_width_um",
-                 "strap_width_um"):
+                 "strap_width_um", "strap_pad_width_um", "strap_pad_height_um"):
         value = getattr(t, name)
         if not _whole(value, 2 * t.grid_um):
             raise TemplateError(f"template: {name} = {value} is centred, so its edges fall off "
@@ -184,4 +210,25 @@ def load(path=DEFAULT):
         raise TemplateError(f"template: pin track {t.pin_track} is outside the bit")
     if not t.nwell_from_vss_um < t.pitch_um:
         raise TemplateError("template: NWell starts above the bit")
+
+    # check the straps against the spines
+    for sites, straps in t.strap_tracks.items():
+        if sites not in t.spine_tracks:
+            raise TemplateError(f"template: strap tracks for {sites} sites have no spine tracks")
+        spines = t.spine_tracks[sites]
+        for rail, track in straps.items():
+            for clock, spine in spines.items():
+                if track == spine:
+                    raise TemplateError(f"template: {rail} strap on track {track} lies on the "
+                                        f"{clock} spine of a {sites}-site slice")
+
+        # A clock reaches its gates on a Metal2 row that starts at its spine and runs over one
+        # rail, so a strap pad on that side of the rail would land in the row and short the two.
+        for rail, track in straps.items():
+            clock = t.clock_rows[rail]
+            other = next(name for name in spines if name != clock)
+            if abs(track - spines[clock]) <= abs(track - spines[other]):
+                raise TemplateError(f"template: {rail} strap on track {track} is on the {clock} "
+                                    f"side of a {sites}-site slice, where the {clock} row runs "
+                                    f"over the {rail} rail")
     return template

@@ -4,7 +4,9 @@ Design review
 Findings R1 to R9 come from the architecture's own design review ("Design review of the
 architecture"), which looked at normal operation, at limits, errors and mode changes, and at the
 time budgets. R10 and R11 record changes made while belas_tgff_1 was drawn, and R12 to R15 the
-cases of a second review of the architecture. Each finding is listed with its fix and the test or
+cases of a second review of the architecture. R16 to R21 come from the review of the changes after
+belas_tgff_1 ("Review of the changes after belas_tgff_1"), which looked again at the architecture
+once the spines had moved to the slice edges. Each finding is listed with its fix and the test or
 run that covers it. When you change the architecture later, add the change and its findings to this
 table.
 
@@ -161,7 +163,8 @@ it does, and "open" when none of it is built yet.
        strikes 1 ns into the phase and judges the struck latch before the edge, so it reports a
        capped Qcrit for a flip-flop that one strike upsets.
      - Hardened flip-flops are also struck at steps up to and across that edge, with Q judged after
-       it, and belas_diceff_1's slave is written from two separate master nodes.
+       it, and belas_diceff_1's slave is written from two separate master nodes. R18 replaces the
+       judgement of Q with a follower latch.
      - Not built yet (upset bench, belas_diceff_1); listed in signoff/pending.
      - open
    * - R14
@@ -182,4 +185,77 @@ it does, and "open" when none of it is built yet.
      - A release is tagged only when `make corners` and the full pair search pass on that commit
        with every rebuilt view equal to the committed one (spec/belas.md, "Release").
      - Not built yet (make corners, pair search, release check); listed in signoff/pending.
+     - open
+   * - R16
+     - high
+     - An ideal source takes back on the falling edge the energy that it gave on the rising edge.
+       Integrating v times i of belas_tgff_1's CLK and CLKB sources at tt and 500 MHz gave
+       0.04 uW, against 8.1 uW from the charge that they deliver (about 11 fF of clock gate at
+       1.2 V). P_CLK would vanish, and the TG slice would look far cheaper than sg13g2_dfrbp_1,
+       whose clock buffers count in P_INT.
+     - P_CLK and P_D are VDD times the charge that each source delivers, as a CMOS driver would
+       draw it (spec/belas.md, "Power and EDP").
+     - The power bench's hand check of P_CLK against C_CLK x VDD² x f within 30 %. Not built yet
+       (power bench); listed in signoff/pending.
+     - open
+   * - R17
+     - high
+     - With the VSS strap on track 1 and the VDD strap on track 18, the Metal4 strap stacks land
+       their Metal2 pads in the clock rows. CLK reaches its gates over the VSS rail from x = 0.14
+       to 4.655 um and CLKB over the VDD rail from x = 1.05 to 9.46 um, so a strapped column of
+       three bits shorts CLK to VSS and CLKB to VDD, and the kit's DRC reports 8 M2.b errors.
+     - The VDD strap moves to track 1 and the VSS strap to track 18, with 0.20 x 0.72 um pads on
+       Metal2 and Metal3 in the via stacks (template/slice.toml). A clock row runs over a rail
+       only on the side away from that rail's strap, and the template reader refuses a strap on
+       the side of the spine whose row crosses its rail, naming the strap and the track.
+     - The strap cases of tests/test_template.py: the old tracks fail and the swapped ones pass,
+       tracks on either side of the middle of the slice, swapped clock rows, a strap on a spine
+       track and strap lists of the wrong length. signoff's DRC of the strapped columns is not
+       built yet (tiler).
+     - covered in part
+   * - R18
+     - high
+     - The closing-edge sweep judged Q of the struck cell after the edge. In a schematic stand-in
+       for belas_dicelat_1 with Q taken from one DICE node, 1000 fC on that node 100 to 1000 ps
+       before the edge left Q low across the edge while the DICE recovered, and an
+       opposite-phase sg13g2_dlhq_1 fed from Q stored 0 instead of 1 at tt and ss. The sweep
+       passed in every case, and it started only 500 ps before the edge.
+     - Q drives an opposite-phase follower that closes at that edge, and the sweep judges what the
+       follower stores, from 1500 ps before to 100 ps after the edge, on every hardened cell,
+       latches included. Outputs and slave inputs of DICE cells come from two same-polarity nodes
+       through a guard gate (spec/belas.md, "Edge sweep").
+     - The edge sweep on belas_dicelat_1, belas_diceff_1 and belas_tgff_1, with a test that a
+       glitch on Q across the edge is seen in the follower. Not built yet (upset bench, DICE
+       cells); listed in signoff/pending.
+     - open
+   * - R19
+     - medium
+     - With 14 sg13g2_inv_1 on Q (97 ps at tt), the 10 % Clk-Q growth point leaves belas_tgff_1
+       driving one sg13g2_inv_1 17.3 % slow (97.3 to 114.1 ps), and 16.7 % at ss. The push-out is
+       about 18 ps at either load, so the fraction is largest at a light load, which is what a
+       column output feeding a few adder inputs sees.
+     - Liberty setup and hold are taken at 10 % Clk-Q growth at the lightest load of the delay
+       table (spec/belas.md, "Timing").
+     - Setup tests at the lightest and heaviest loads of the characteriser. Not built yet
+       (characteriser); listed in signoff/pending.
+     - open
+   * - R20
+     - medium
+     - The rule that no release is cut while signoff/pending holds a row refuses a tag for the
+       first release, because the rows of cells 6 to 10 stay by design.
+     - The first release is a milestone, not a tag. It is reached when no pending row names a part
+       of cells 1 to 5 or belas_dp8, and the tag waits for an empty list (spec/belas.md,
+       "Release").
+     - A milestone check that passes with a row of a later cell and fails with a row of a
+       first-release part. Not built yet (first release); listed in signoff/pending.
+     - open
+   * - R21
+     - medium
+     - Kit cells placed beside a column fail the kit's DRC at gaps of 0, 0.48 and 0.96 um (NWell
+       width and spacing, pSD and Activ rules), because the column's NWell and pSD reach 0.24 um
+       past its boundary. A gap of 1.44 um passes.
+     - belas_dp8 keeps 3 sites (1.44 um) clear on each side of every column macro, and the
+       end-cap edges are checked the same way (spec/belas.md, "Block").
+     - The DRC of belas_dp8 and a DRC case of a column beside a kit row. Not built yet (columns,
+       block); listed in signoff/pending.
      - open

@@ -34,6 +34,10 @@ def test_committed_template():
     print(f"  spines for 20 sites: {spines}, pin y {slice_template.pin_y_um} um")
     assert spines["CLK"] == pytest.approx(0.24, abs=1e-9)
     assert spines["CLKB"] == pytest.approx(9.36, abs=1e-9)
+    straps = slice_template.straps(20)
+    print(f"  straps for 20 sites: {straps}")
+    assert straps["VDD"] == pytest.approx(0.72, abs=1e-9)
+    assert straps["VSS"] == pytest.approx(8.88, abs=1e-9)
     assert slice_template.pin_y_um == pytest.approx(1.68, abs=1e-9)
     assert slice_template.pitch_um == pytest.approx(7 * 0.48, abs=1e-9)
 
@@ -46,7 +50,8 @@ def test_unchanged_copy_loads(tmp_path):
 
 MISSING = ["grid.manufacturing_um", "grid.site_um", "bit.pitch_um", "bit.sites", "rails.width_um",
            "rails.layer", "nwell.from_vss_um", "spine.track_origin_um", "spine.tracks.20",
-           "pins.y_um", "pins.track", "straps.tracks.20", "heights.endcap_um"]
+           "pins.y_um", "pins.track", "straps.tracks.20", "straps.pad_layers", "straps.pad_width_um",
+           "straps.pad_height_um", "clock_rows.VSS", "clock_rows.VDD", "heights.endcap_um"]
 
 
 @pytest.mark.parametrize("dotted", MISSING)
@@ -74,6 +79,13 @@ GARBLED = {
     "zero driver height": ("heights", "driver_pitches", "[0, 2]", "not a list of pitch counts"),
     "missing tap heights": ("heights", "tap_pitches", "[]", "not a list of pitch counts"),
     "single spine track": ("spine.tracks", "20", "[9]", "must be 2 tracks"),
+    "unknown pad layer": ("straps", "pad_layers", '["Metal2", "Metal33"]', "no layer of the kit's layer map"),
+    "empty pad layers": ("straps", "pad_layers", "[]", "not a list of layers"),
+    "pad layers as a word": ("straps", "pad_layers", '"Metal2"', "not a list of layers"),
+    "zero pad height": ("straps", "pad_height_um", "0", "must be positive"),
+    "one clock for both rails": ("clock_rows", "VDD", '"CLK"', "one clock, CLK or CLKB"),
+    "unknown clock": ("clock_rows", "VSS", '"CK"', "one clock, CLK or CLKB"),
+    "number for a clock": ("clock_rows", "VSS", "1", "one clock, CLK or CLKB"),
 }
 
 
@@ -145,6 +157,9 @@ def test_grid(tmp_path, section, key, value, good):
     ("spine", "width_um", "0.205", False),
     ("pins", "width_um", "0.215", False),
     ("straps", "width_um", "0.195", False),
+    ("straps", "pad_height_um", "0.73", True),
+    ("straps", "pad_height_um", "0.725", False),
+    ("straps", "pad_width_um", "0.205", False),
     ("ties", "activ_height_um", "0.305", False),
 ])
 def test_centred_edges_on_grid(tmp_path, section, key, value, good):
@@ -177,8 +192,9 @@ def test_pin_track_outside_bit_fails(tmp_path):
     ("spine.tracks", "[9, 20]", False),
     ("spine.tracks", "[-1, 10]", False),
     ("spine.tracks", "[9, 9]", False),
-    ("straps.tracks", "[0, 19]", True),
-    ("straps.tracks", "[1, 20]", False),
+    ("straps.tracks", "[17, 2]", True),
+    ("straps.tracks", "[20, 1]", False),
+    ("straps.tracks", "[18, -1]", False),
 ])
 def test_tracks_inside_slice(tmp_path, section, tracks, good):
     print(f"case: {section} for 20 sites = {tracks}")
@@ -197,3 +213,61 @@ def test_unknown_width_fails():
         template.load().spines(21)
     with pytest.raises(TemplateError, match="no strap tracks for a 21-site slice"):
         template.load().straps(21)
+
+
+@pytest.mark.parametrize("tracks, good, message", [
+    ("[18, 1]", True, None),
+    ("[1, 18]", False, "VSS strap on track 1 is on the CLK side"),
+    ("[18, 17]", False, "VDD strap on track 17 is on the CLKB side"),
+    ("[10, 9]", True, None),
+    ("[9, 8]", False, "VSS strap on track 9 is on the CLK side"),
+    ("[11, 10]", False, "VDD strap on track 10 is on the CLKB side"),
+])
+def test_strap_side(tmp_path, tracks, good, message):
+    print(f"case: straps for 20 sites = {tracks} (VSS, VDD), CLK spine on track 0")
+    path = edited(tmp_path, "straps.tracks", "20", tracks)
+    if good:
+        print(f"  straps {template.load(path).straps(20)}")
+        return
+    with pytest.raises(TemplateError) as caught:
+        template.load(path)
+    print(f"  {caught.value}")
+    assert message in str(caught.value)
+    assert "row runs over the" in str(caught.value)
+
+
+def test_swapped_clock_rows_move_the_straps(tmp_path):
+    print("case: CLK row over VDD and CLKB row over VSS, straps unchanged")
+    path = edited(tmp_path, "clock_rows", "VSS", '"CLKB"')
+    path.write_text(path.read_text().replace('VDD = "CLKB"', 'VDD = "CLK"'))
+    with pytest.raises(TemplateError, match="VSS strap on track 18 is on the CLKB side"):
+        template.load(path)
+
+    print("case: the same rows with the strap tracks swapped")
+    path.write_text(path.read_text().replace("20 = [18, 1]", "20 = [1, 18]"))
+    print(f"  straps {template.load(path).straps(20)}")
+
+
+@pytest.mark.parametrize("tracks, message", [
+    ("[19, 1]", "VSS strap on track 19 lies on the CLKB spine"),
+    ("[18, 0]", "VDD strap on track 0 lies on the CLK spine"),
+])
+def test_strap_on_spine_track_fails(tmp_path, tracks, message):
+    print(f"case: straps for 20 sites = {tracks}")
+    with pytest.raises(TemplateError, match=message):
+        template.load(edited(tmp_path, "straps.tracks", "20", tracks))
+
+
+@pytest.mark.parametrize("tracks", ["[18]", "[18, 1, 9]", "[]"])
+def test_strap_list_length_fails(tmp_path, tracks):
+    print(f"case: straps for 20 sites = {tracks}")
+    with pytest.raises(TemplateError, match="must be 2 tracks"):
+        template.load(edited(tmp_path, "straps.tracks", "20", tracks))
+
+
+def test_straps_without_spines_fail(tmp_path):
+    print("case: strap tracks for a 24-site slice, spine tracks for 20 sites only")
+    path = tmp_path / "slice.toml"
+    path.write_text(COMMITTED.replace("20 = [18, 1]", "20 = [18, 1]\n24 = [22, 1]"))
+    with pytest.raises(TemplateError, match="strap tracks for 24 sites have no spine tracks"):
+        template.load(path)

@@ -15,7 +15,8 @@ in template/slice.toml, which every layout generator reads.
 | cell | function | compared with | release |
 |---|---|---|---|
 | belas_tgff_1 | transmission-gate master-slave flip-flop (PowerPC 603 style) with two-phase CLK and CLKB | sg13g2_dfrbp_1 with RESET_B high | first |
-| belas_clkdrv_W | column clock driver, takes CK and drives the CLK and CLKB spines. DICE columns take a hardened variant | sg13g2_buf_4 | first |
+| belas_clkdrv_W | column clock driver, takes CK and drives the CLK and CLKB spines | sg13g2_buf_4 | first |
+| belas_clkdrvh_W | hardened column clock driver for the DICE columns | belas_clkdrv_W | first |
 | belas_endcap_W, belas_tap_W | end-cap and tap slices | | first |
 | belas_dicelat_1 | DICE latch, transparent while CLK is high | sg13g2_dlhq_1 | first |
 | belas_diceff_1 | DICE master-slave flip-flop | sg13g2_dfrbp_1 | first |
@@ -29,6 +30,12 @@ in template/slice.toml, which every layout generator reads.
 | belas_dicesabff_1 | SAbFF with a DICE latch as its second stage | sg13g2_dfrbp_1 | later |
 
 W is the column width in sites (belas_clkdrv_20 serves 20-site columns).
+
+The column is strapped on Metal4. The VDD and VSS straps lie on two reserved tracks of each width,
+and every slice brings CLK to its gates on a Metal2 row over the VSS rail and CLKB on a row over the
+VDD rail. Each strap therefore lies on the side of the slice away from the spine whose row crosses
+its rail, so that its via stack never lands in a clock row. template/slice.toml gives the tracks,
+and its reader refuses a strap on the wrong side.
 
 ## Corners
 
@@ -111,7 +118,7 @@ rising and once for a falling D. The terms follow the survey's "Timing Character
 | minimum D-Q | the minimum of D-Q over the offset, found by a golden-section search for each data edge. The worse edge is the cell's figure |
 | optimal setup | the latest offset whose D-Q lies within 1 ps of the minimum |
 | hold | the last offset after the edge at which Q still settles to the right rail and Clk-Q stays near its unstressed value, both within 10 % |
-| Liberty setup and hold | the offsets at which Clk-Q has grown by 10 % over its unstressed value, so that signoff's arcs check finds the cell working at the stated value and disturbed 30 % short of it |
+| Liberty setup and hold | the offsets at which Clk-Q has grown by 10 % over its unstressed value, measured at the lightest load of the delay table, so that signoff's arcs check finds the cell working at the stated value and disturbed 30 % short of it |
 | FO4 | the fan-out-of-4 delay of sg13g2_inv_1, measured in the same run. Every delay is also given in FO4 units |
 
 The optimal setup is taken at the latest offset near the minimum because a transparent latch or a
@@ -121,18 +128,25 @@ are measured from their closing edge and belas_hlff_1 from the end of its pulse.
 Liberty setup and hold are not taken at the point where capture fails. Close to that point Clk-Q
 grows steeply, while the delay tables give the unstressed value, so a path that meets setup at the
 next register on paper could arrive late in silicon. Taking the constraints at 10 % growth keeps the
-delay tables true for data that meets them.
+delay tables true for data that meets them. The push-out in picoseconds hardly changes with the
+load, so as a fraction of Clk-Q it is largest at the lightest load. The 10 % point is taken there,
+and the delay tables are then no more than 10 % optimistic at any load.
 
 ## Power and EDP
 
 Power is split as on the survey's "Power Consumption" slide.
 
-| figure | drawn from |
+| figure | measured as |
 |---|---|
-| P_CLK | the clock sources |
-| P_D | the data source |
-| P_INT | the cell's VDD, with the CV² of the load merged into it |
+| P_CLK | VDD times the charge that the CLK and CLKB sources deliver, over the run time |
+| P_D | VDD times the charge that the data source delivers, over the run time |
+| P_INT | the power drawn from the cell's VDD, with the CV² of the load merged into it |
 | P_TOT | the sum of the three |
+
+The clock and data sources are ideal. An ideal source takes back on a falling edge the energy that
+it gave on the rising edge, so the integral of v times i over a cycle is close to zero for a gate
+load and would leave the clock load out of the total. P_CLK and P_D therefore count only the charge
+that each source delivers, which is what a CMOS driver would draw from its own supply.
 
 Each cell is run with the data patterns 0000, 1111 and 0101 and with a 32-cycle random sequence of
 50 % activity from a fixed seed. EDP is P_TOT at the fixed clock frequency times the minimum D-Q, in
@@ -154,21 +168,15 @@ The pulse carries exactly the charge Q. The rise constant tr is 10 ps and the fa
 and (50 ps, 300 ps). A node at 1 is discharged, as when an n+ drain is hit, and a node at 0 is
 charged, as when a p+ drain is hit.
 
+Strike decks keep ngspice's default adaptive time step. A maximum step of 5 ps makes each run 6 to
+8 times slower, and the searches would no longer fit the CI time budget.
+
 ### Critical charge
 
 Qcrit is searched for every storage node listed in cells/CELL/cell.toml and for both stored values.
 The upset bench clocks at 100 MHz and strikes 1 ns into the phase in which the struck latch holds,
 which leaves more than 6 tf before the edge that ends that phase. The flip is judged on the struck
 latch's output just before that edge, and the peak excursion of Q is recorded.
-
-A hardened flip-flop is also struck at steps up to and across the edge that ends the hold phase,
-and then Q is judged after that edge. A hardened node recovers within the phase, but struck close to
-the edge it can still be wrong when the next latch closes, and that latch stores the wrong bit. For
-the same reason the slave of belas_diceff_1 is written from two separate master nodes.
-
-A hardened column is struck at column level as well. Every node of its clock driver and its spines
-is struck with D different from Q, because one false clock pulse overwrites every bit of the column,
-and the result is held to the same margin. DICE columns therefore need a hardened clock driver.
 
 The search first strikes with the cap of 1000 fC and stops if the node holds. Such a node prints
 `qcrit_fc = 1000` with `capped = 1`. Otherwise the search bisects to a resolution of 0.5 fC, over
@@ -178,6 +186,27 @@ sg13g2_dlhq_1 are searched the same way.
 The upset deck simulates a DICE cell together with belas_tgff_1 and prints qcrit_margin_fc, the
 Qcrit of the weakest DICE node less that of belas_tgff_1's weakest node at the same corner. The
 bound is given under Limits. Misses are listed in signoff/pending and in the datasheet.
+
+### Edge sweep
+
+The strike 1 ns into the hold phase finds nodes that do not recover. The edge sweep finds nodes that
+recover too slowly and output glitches that the next register captures. Q of the struck cell drives
+an opposite-phase follower (sg13g2_dlhq_1) that closes at the edge which ends the struck latch's
+hold phase. The strike time steps in 100 ps from 1500 ps before that edge to 100 ps after it, at
+the cap charge for hardened cells, and the sweep judges what the follower stores. Every hardened
+cell is swept, latches included, and belas_tgff_1 is swept as the unhardened reference.
+
+A single DICE node passes a strike straight to an output that it drives. Q and the inputs of a DICE
+slave are therefore taken from two storage nodes of the same polarity through a guard gate (a
+C-element) or an equivalent stage, and the slave of belas_diceff_1 is written from two separate
+master nodes.
+
+### Column strikes
+
+A hardened column is struck at column level as well. Every node of its clock driver and its spines
+is struck with D different from Q, because one false clock pulse overwrites every bit of the column,
+and the result is held to the same margin. DICE columns therefore take belas_clkdrvh_W, whose
+spines are driven by redundant stages that one strike cannot upset together.
 
 ### Sensitive-pair spacing
 
@@ -190,7 +219,19 @@ because its neighbours restore it, but a single particle strike can collect char
 drains at once. If those two drains belong to a sensitive pair, the one strike flips both nodes and
 defeats the redundancy.
 
+## Block
+
+belas_dp8 is the demo block. Its two columns are placed as macros among sg13g2_stdcell logic and
+routed. A column's NWell and pSD reach 0.24 um past its boundary, and kit cells placed 0, 0.48 or
+0.96 um from a column fail the kit's DRC (NWell width and spacing, pSD and Activ rules). Keep 3
+sites (1.44 um) free of other cells on each side of every column macro. The end-cap edges at the
+top and bottom of a column are checked the same way, by the kit's DRC of a column beside a kit row.
+
 ## Release
+
+The first release is a milestone, not a tag. It holds the parts marked "first" in the cell table
+and belas_dp8, and it is reached when no row of signoff/pending names a cell, check, fault, corner
+or case of those parts. Rows of later cells may stand.
 
 A release is tagged only when signoff/pending is empty and when `make corners` and the full pair
 search have passed on that exact commit, with every rebuilt Liberty file and every pairs.toml equal
