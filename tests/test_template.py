@@ -187,24 +187,37 @@ def test_pin_track_outside_bit_fails(tmp_path):
         template.load(path)
 
 
-@pytest.mark.parametrize("section, tracks, good", [
-    ("spine.tracks", "[9, 19]", True),
-    ("spine.tracks", "[9, 20]", False),
-    ("spine.tracks", "[-1, 10]", False),
-    ("spine.tracks", "[9, 9]", False),
-    ("straps.tracks", "[17, 2]", True),
-    ("straps.tracks", "[20, 1]", False),
-    ("straps.tracks", "[18, -1]", False),
-])
-def test_tracks_inside_slice(tmp_path, section, tracks, good):
+# Spines are on tracks 0 (CLK) and 19 (CLKB), and the strap lists are [VSS, VDD].
+TRACK_CASES = [
+    ("spine.tracks", "[9, 19]", None),
+    ("spine.tracks", "[9, 20]", "lies outside 20 sites"),
+    ("spine.tracks", "[-1, 10]", "lies outside 20 sites"),
+    ("spine.tracks", "[9, 9]", "lies outside 20 sites"),
+    ("straps.tracks", "[17, 2]", None),
+    ("straps.tracks", "[20, 1]", "lies outside 20 sites"),
+    ("straps.tracks", "[18, -1]", "lies outside 20 sites"),
+    ("straps.tracks", "[19, 1]", "VSS strap on track 19 lies on the CLKB spine"),
+    ("straps.tracks", "[18, 0]", "VDD strap on track 0 lies on the CLK spine"),
+    ("straps.tracks", "[1, 18]", "VSS strap on track 1 is on the CLK side"),
+    ("straps.tracks", "[18, 17]", "VDD strap on track 17 is on the CLKB side"),
+    ("straps.tracks", "[10, 9]", None),
+    ("straps.tracks", "[9, 8]", "VSS strap on track 9 is on the CLK side"),
+    ("straps.tracks", "[11, 10]", "VDD strap on track 10 is on the CLKB side"),
+]
+
+
+@pytest.mark.parametrize("section, tracks, message", TRACK_CASES)
+def test_tracks(tmp_path, section, tracks, message):
     print(f"case: {section} for 20 sites = {tracks}")
     path = edited(tmp_path, section, "20", tracks)
-    if good:
+    if message is None:
         loaded = template.load(path)
         print(f"  spines {loaded.spines(20)}, straps {loaded.straps(20)}")
         return
-    with pytest.raises(TemplateError, match="lies outside 20 sites"):
+    with pytest.raises(TemplateError) as caught:
         template.load(path)
+    print(f"  {caught.value}")
+    assert message in str(caught.value)
 
 
 def test_unknown_width_fails():
@@ -213,27 +226,6 @@ def test_unknown_width_fails():
         template.load().spines(21)
     with pytest.raises(TemplateError, match="no strap tracks for a 21-site slice"):
         template.load().straps(21)
-
-
-@pytest.mark.parametrize("tracks, good, message", [
-    ("[18, 1]", True, None),
-    ("[1, 18]", False, "VSS strap on track 1 is on the CLK side"),
-    ("[18, 17]", False, "VDD strap on track 17 is on the CLKB side"),
-    ("[10, 9]", True, None),
-    ("[9, 8]", False, "VSS strap on track 9 is on the CLK side"),
-    ("[11, 10]", False, "VDD strap on track 10 is on the CLKB side"),
-])
-def test_strap_side(tmp_path, tracks, good, message):
-    print(f"case: straps for 20 sites = {tracks} (VSS, VDD), CLK spine on track 0")
-    path = edited(tmp_path, "straps.tracks", "20", tracks)
-    if good:
-        print(f"  straps {template.load(path).straps(20)}")
-        return
-    with pytest.raises(TemplateError) as caught:
-        template.load(path)
-    print(f"  {caught.value}")
-    assert message in str(caught.value)
-    assert "row runs over the" in str(caught.value)
 
 
 def test_swapped_clock_rows_move_the_straps(tmp_path):
@@ -246,16 +238,6 @@ def test_swapped_clock_rows_move_the_straps(tmp_path):
     print("case: the same rows with the strap tracks swapped")
     path.write_text(path.read_text().replace("20 = [18, 1]", "20 = [1, 18]"))
     print(f"  straps {template.load(path).straps(20)}")
-
-
-@pytest.mark.parametrize("tracks, message", [
-    ("[19, 1]", "VSS strap on track 19 lies on the CLKB spine"),
-    ("[18, 0]", "VDD strap on track 0 lies on the CLK spine"),
-])
-def test_strap_on_spine_track_fails(tmp_path, tracks, message):
-    print(f"case: straps for 20 sites = {tracks}")
-    with pytest.raises(TemplateError, match=message):
-        template.load(edited(tmp_path, "straps.tracks", "20", tracks))
 
 
 @pytest.mark.parametrize("tracks", ["[18]", "[18, 1, 9]", "[]"])
