@@ -222,9 +222,9 @@ def load(path=DEFAULT):
                     raise TemplateError(f"template: {rail} strap on track {track} lies on the "
                                         f"{clock} spine of a {sites}-site slice")
 
-        # A clock reaches its gates on a Metal2 row that starts at its spine and runs over one
-        # rail, so a strap pad on that side of the rail would land in the row and short the two.
-        for rail, track in straps.items():
+            # A clock reaches its gates on a Metal2 row that starts at its spine and runs over
+            # one rail, so a strap pad on that side of the rail would land in the row and short
+            # the two.
             clock = t.clock_rows[rail]
             other = next(name for name in spines if name != clock)
             if abs(track - spines[clock]) <= abs(track - spines[other]):

@@ -27,6 +27,16 @@ def edited(tmp_path, section, key, value=None):
     return path
 
 
+def expect(path, message):
+    """Load a template that must pass (message None) or fail with message."""
+    if message is None:
+        return template.load(path)
+    with pytest.raises(TemplateError) as caught:
+        template.load(path)
+    print(f"  {caught.value}")
+    assert message in str(caught.value)
+
+
 def test_committed_template():
     print(f"loading {template.DEFAULT}")
     slice_template = template.load()
@@ -126,12 +136,10 @@ def test_unreadable_files_fail(tmp_path):
 @pytest.mark.parametrize("pitch, good", [("3.36", True), ("3.38", False)])
 def test_pitch_in_whole_sites(tmp_path, pitch, good):
     print(f"case: bit pitch {pitch} um")
-    path = edited(tmp_path, "bit", "pitch_um", pitch)
+    loaded = expect(edited(tmp_path, "bit", "pitch_um", pitch),
+                    None if good else "no whole number of 0.48 um sites")
     if good:
-        assert template.load(path).pitch_um == float(pitch)
-        return
-    with pytest.raises(TemplateError, match="no whole number of 0.48 um sites"):
-        template.load(path)
+        assert loaded.pitch_um == float(pitch)
 
 
 @pytest.mark.parametrize("section, key, value, good", [
@@ -143,12 +151,7 @@ def test_pitch_in_whole_sites(tmp_path, pitch, good):
 ])
 def test_grid(tmp_path, section, key, value, good):
     print(f"case: {section}.{key} = {value}")
-    path = edited(tmp_path, section, key, value)
-    if good:
-        template.load(path)
-        return
-    with pytest.raises(TemplateError, match="off the 0.005 um grid"):
-        template.load(path)
+    expect(edited(tmp_path, section, key, value), None if good else "off the 0.005 um grid")
 
 
 @pytest.mark.parametrize("section, key, value, good", [
@@ -164,12 +167,8 @@ def test_grid(tmp_path, section, key, value, good):
 ])
 def test_centred_edges_on_grid(tmp_path, section, key, value, good):
     print(f"case: centred {section}.{key} = {value}")
-    path = edited(tmp_path, section, key, value)
-    if good:
-        template.load(path)
-        return
-    with pytest.raises(TemplateError, match="edges fall off the 0.005 um grid"):
-        template.load(path)
+    expect(edited(tmp_path, section, key, value),
+           None if good else "edges fall off the 0.005 um grid")
 
 
 @pytest.mark.parametrize("key, value", [("y_um", "1.685"), ("y_um", "1.26"), ("track", "3")])
@@ -209,15 +208,9 @@ TRACK_CASES = [
 @pytest.mark.parametrize("section, tracks, message", TRACK_CASES)
 def test_tracks(tmp_path, section, tracks, message):
     print(f"case: {section} for 20 sites = {tracks}")
-    path = edited(tmp_path, section, "20", tracks)
-    if message is None:
-        loaded = template.load(path)
+    loaded = expect(edited(tmp_path, section, "20", tracks), message)
+    if loaded:
         print(f"  spines {loaded.spines(20)}, straps {loaded.straps(20)}")
-        return
-    with pytest.raises(TemplateError) as caught:
-        template.load(path)
-    print(f"  {caught.value}")
-    assert message in str(caught.value)
 
 
 def test_unknown_width_fails():

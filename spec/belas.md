@@ -138,8 +138,8 @@ Power is split as on the survey's "Power Consumption" slide.
 
 | figure | measured as |
 |---|---|
-| P_CLK | VDD times the charge that the CLK and CLKB sources deliver, over the run time |
-| P_D | VDD times the charge that the data source delivers, over the run time |
+| P_CLK | VDD times the charge that the CLK and CLKB sources deliver, divided by the run time |
+| P_D | VDD times the charge that the data source delivers, divided by the run time |
 | P_INT | the power drawn from the cell's VDD, with the CV² of the load merged into it |
 | P_TOT | the sum of the three |
 
@@ -168,8 +168,9 @@ The pulse carries exactly the charge Q. The rise constant tr is 10 ps and the fa
 and (50 ps, 300 ps). A node at 1 is discharged, as when an n+ drain is hit, and a node at 0 is
 charged, as when a p+ drain is hit.
 
-Strike decks keep ngspice's default adaptive time step. A maximum step of 5 ps makes each run 6 to
-8 times slower, and the searches would no longer fit the CI time budget.
+Strike decks keep ngspice's default adaptive time step. The "Budgets" section of the BELAS
+architecture gives a maximum step of 5 ps as 6 to 8 times slower for each run, and the searches
+would then no longer fit the CI time budget.
 
 ### Critical charge
 
@@ -222,10 +223,12 @@ defeats the redundancy.
 ## Block
 
 belas_dp8 is the demo block. Its two columns are placed as macros among sg13g2_stdcell logic and
-routed. A column's NWell and pSD reach 0.24 um past its boundary, and kit cells placed 0, 0.48 or
-0.96 um from a column fail the kit's DRC (NWell width and spacing, pSD and Activ rules). Keep 3
-sites (1.44 um) free of other cells on each side of every column macro. The end-cap edges at the
-top and bottom of a column are checked the same way, by the kit's DRC of a column beside a kit row.
+routed. A column's NWell and pSD reach 0.24 um past its boundary. In the review of the changed
+architecture (R21 of doc/design_review.rst), kit cells placed 0, 0.48 or 0.96 um from a column
+failed the kit's DRC (NWell width and spacing, pSD and Activ rules) and a gap of 1.44 um passed.
+Keep 3 sites (1.44 um) free of other cells on each side of every column macro. The end-cap edges
+at the top and bottom of a column are checked the same way, by the kit's DRC of a column beside a
+kit row.
 
 ## Release
 
