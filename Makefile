@@ -3,14 +3,19 @@
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 PYTHON_EXE ?= $(PYTHON)
 CELLS := belas_tgff_1
+KIT_CELLS := sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_inv_1
+CORNERS := tt_1p20V_27C ss_1p08V_125C
 CHECK_LIMIT_S := 3600
 
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.lvs.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice) $(KIT_CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/belas_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all netlist gds lvs-klayout lef views signoff check check-stages test pending \
-        corners study block clean
+.PHONY: all netlist gds lvs-klayout lef extract char verilog views signoff check check-stages \
+        test pending report corners study block clean
 
 all: views signoff
 
@@ -35,17 +40,38 @@ lef: $(LEFS)
 build/lef/%.lef: build/gds/%.gds cells/$$*/cell.toml belas/lef.py belas/kit.py template/slice.toml
 	$(PYTHON) -m belas.lef $*
 
-# copy built views into the committed places
-views: lef
-	@for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+# netlists with parasitics, from signoff's own extraction, for every bench and the characteriser
+extract: $(EXTRACTED)
+$(EXTRACTED) &: $(GDS) $(NETLISTS) signoff/belas.toml
+	signoff extract signoff/belas.toml $(CELLS) $(KIT_CELLS)
 
-signoff: gds netlist
+# Liberty at the CI corners
+char: $(LIBS)
+$(LIBS) &: $(EXTRACTED) $(wildcard belas/char/*.py) belas/spice.py
+	$(PYTHON) -m belas.char $(CORNERS:%=--corner %) $(CELLS:%=--cell %) --out build/lib
+
+# Verilog with specify values from the tt Liberty
+verilog: $(VERILOG)
+build/verilog/%.v: build/lib/belas_tt_1p20V_27C.lib cells/$$*/cell.toml belas/verilog.py
+	$(PYTHON) -m belas.verilog $* build/lib/belas_tt_1p20V_27C.lib
+
+# copy built views into the committed places
+views: lef char verilog
+	@for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
+	@for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+	@mkdir -p lib && cp $(LIBS) lib/
+
+signoff: gds netlist lef char verilog
 	signoff run signoff/belas.toml
+
+# comparison tables of the datasheets from the last signoff run
+report:
+	@for cell in $(CELLS); do $(PYTHON) -m belas.report $$cell || exit 1; done
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
-test: gds netlist lef
+test: gds netlist lef extract char verilog
 	$(PYTHON) -m pytest -v -s tests
 
 # everything CI runs, stopped after one hour
@@ -55,7 +81,8 @@ check:
 	exit $$status
 
 check-stages:
-	@scripts/stage "netlists, layouts, KLayout LVS, LEF" $(MAKE) --no-print-directory netlist gds lvs-klayout lef
+	@scripts/stage "netlists, layouts, KLayout LVS, LEF, extraction" $(MAKE) --no-print-directory netlist gds lvs-klayout lef extract
+	@scripts/stage "characterisation at tt and ss, Verilog" $(MAKE) --no-print-directory char verilog
 	@scripts/stage "tests" $(MAKE) --no-print-directory test
 	@scripts/stage "signoff run of the library" signoff run signoff/belas.toml
 	@$(MAKE) --no-print-directory pending

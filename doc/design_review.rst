@@ -54,8 +54,10 @@ it does, and "open" when none of it is built yet.
        the cap first in the Qcrit search, strikes each pair once at the cap and measures all 8 bits
        of a column in one run. Work that does not fit moves to a make target and is listed in
        signoff/pending.
-     - Not built yet (characteriser).
-     - open
+     - The CI time of every landing on 2 cores, printed by ``make check`` for each stage.
+       belas.char runs the 3 x 3 and 2 x 2 grids with 8 bisection steps, and belas.dq searches
+       D-Q by golden section. The Qcrit and pair searches and the column runs are not built yet.
+     - covered in part
    * - R4
      - high
      - belas_dp8 is timed at the kit's block corners (typ_1p20V_25C, slow_1p08V_125C and
@@ -65,8 +67,11 @@ it does, and "open" when none of it is built yet.
      - Generators write under build/ only, ``make views`` copies the results out, and every view
        pair has a [[rebuilt]] entry. CI characterises the block's two columns at 25 C and at the
        fast corner and runs the sign-off of belas_dp8.
-     - Not built yet (characteriser, block).
-     - open
+     - signoff's rebuilt check on the LEF, on lib/belas_tt_1p20V_27C.lib and
+       lib/belas_ss_1p08V_125C.lib and on the Verilog of belas_tgff_1, all written under build/
+       and copied by ``make views``. The columns at 25 C and at the fast corner and the belas_dp8
+       run are not built yet.
+     - covered in part
    * - R5
      - high
      - ``xschem -n -s -q -x`` writes the kit's devices as X lines. The kit's KLayout LVS reader
@@ -118,8 +123,10 @@ it does, and "open" when none of it is built yet.
      - The optimal setup is the latest offset within 1 ps of the minimum. Latches are measured from
        their closing edge and belas_hlff_1 from the end of its pulse. Liberty setup and hold come
        from a failure criterion close to the edge.
-     - Not built yet (characteriser).
-     - open
+     - tests/test_dq.py, with a flat curve, equal and unequal minima of the two data edges in both
+       orders and a minimum on either end of the sweep. The latch and belas_hlff_1 are not built
+       yet.
+     - covered in part
    * - R10
      - high
      - The clock spines on tracks 9 and 10 split the 20-site slice in two for Metal2. With Metal1
@@ -175,8 +182,9 @@ it does, and "open" when none of it is built yet.
      - Liberty setup and hold are taken at 10 % Clk-Q growth (spec/belas.md, "Timing"). Where
        signoff's arcs check cannot accept constraints taken this way, a 'tool:' row goes into
        signoff/pending.
-     - Not built yet (characteriser); listed in signoff/pending.
-     - open
+     - signoff's arcs check on both CI Liberty files of belas_tgff_1, which finds the cell working
+       at every stated setup and hold and disturbed 30 % short of it, so no 'tool:' row is needed.
+     - covered
    * - R15
      - medium
      - Second review, case 4. CI signs off only at tt and ss 125 C, so after a change of devices a
@@ -236,9 +244,9 @@ it does, and "open" when none of it is built yet.
        column output feeding a few adder inputs sees.
      - Liberty setup and hold are taken at 10 % Clk-Q growth at the lightest load of the delay
        table (spec/belas.md, "Timing").
-     - Setup tests at the lightest and heaviest loads of the characteriser. Not built yet
-       (characteriser); listed in signoff/pending.
-     - open
+     - test_lightest_load_sets_setup in tests/test_hand_check.py, which finds the rising-D setup
+       of belas_tgff_1 at tt larger at 0.002 pF (102.3 ps) than at 0.04 pF (98.4 ps).
+     - covered
    * - R20
      - medium
      - The rule that no release is cut while signoff/pending holds a row refuses a tag for the

@@ -1,0 +1,94 @@
+"""Clk-Q delay, output slew and energy"""
+
+from dataclasses import dataclass
+
+from belas import ROOT, spice
+from belas.char import deck
+from belas.char.cells import flip_flop
+from belas.char.deck import STEP, QUICK, SETTLED, CharError
+
+EDGES = ("fall", "rise")
+EVENT, END = 3 * STEP, 4 * STEP
+
+# The data edge that sets up the measured edge comes while the clock is low, or while it is high
+# before the clock falls and opens the master. Each leaves other charges inside, and the slower counts.
+WAYS = {"low": (("data", 2.0),), "high": (("clock", 1.0), ("data", 1.5), ("clock", 2.0))}
+
+
+@dataclass(frozen=True)
+class Point:
+    delay: float
+    transition: float
+    energy: float
+    way: str
+
+
+def edge_of(edge):
+    if edge in (0, 1):
+        return edge
+    if edge in EDGES:
+        return EDGES.index(edge)
+    raise CharError(f"edge {edge!r} is neither rise nor fall")
+
+
+def slowest(points):
+    """The point with the longest delay; the first of equals."""
+    if not points:
+        raise CharError("no side state was measured")
+    return max(points, key=lambda point: point.delay)
+
+
+def clock_bench(flop, edge, way, slew, load):
+    """Output edge edge at the clock edge at EVENT, after the preamble of way."""
+    edges = [(getattr(flop, role), time * STEP, QUICK) for role, time in WAYS[way]] + [(flop.clock, EVENT, slew)]
+    start = {flop.data: 1 - edge, flop.clock: 0, flop.output: 1 - edge}
+    return deck.Bench(f"{EDGES[edge][0]}{way}", start, edges, load)
+
+
+def measures(flop, bench, edge, vdd, start):
+    node, supply = bench.node(flop.output), bench.source(flop.power)
+    name = bench.name
+    return [deck.cross(f"{name}_mid", node, deck.MIDDLE, edge, vdd, start),
+            deck.cross(f"{name}_lower", node, deck.LOWER, edge, vdd, start),
+            deck.cross(f"{name}_upper", node, deck.UPPER, edge, vdd, start),
+            deck.find(f"{name}_final", f"v({node})", END),
+            deck.integral(f"{name}_charge", f"i({supply})", start, END),
+            deck.find(f"{name}_standing", f"i({supply})", END)]
+
+
+def figures(flop, bench, edge, way, corner, start, found, where):
+    """Point of one bench from the measures of its run."""
+    name, vdd = bench.name, corner.vdd
+    final = found[f"{name}_final"]
+    if abs(final - edge * vdd) > SETTLED * vdd:
+        raise CharError(f"{flop.name} at {corner.name}: {flop.output} ends at {final:.3g} V instead of "
+                        f"{edge * vdd:g} V after the clock edge ({where})")
+    energy = -vdd * (found[f"{name}_charge"] - found[f"{name}_standing"] * (END - start))
+    energy -= bench.load * vdd ** 2 * edge
+    return Point(found[f"{name}_mid"] - EVENT, abs(found[f"{name}_upper"] - found[f"{name}_lower"]) / deck.DERATE,
+                 energy, way)
+
+
+def clock_edges(corner, flop, netlist, slew, load, edges, folder, name="delay"):
+    """{edge: the slowest way's Point} at one clock slew and load."""
+    start = EVENT - deck.ramp(slew) / 2 - 10e-12
+    benches = {(edge, way): clock_bench(flop, edge, way, slew, load) for edge in edges for way in WAYS}
+    lines = [line for (edge, _), one in benches.items() for line in measures(flop, one, edge, corner.vdd, start)]
+    text = deck.compose(corner, flop, netlist, benches.values(), lines, END)
+    expected = [line.split()[2] for line in lines]
+    found = deck.run(text, folder, name, expected)
+    where = f"clock slew {slew * 1e9:g} ns, load {load * 1e12:g} pF; see {folder}/{name}.log"
+    return {edge: slowest([figures(flop, benches[edge, way], edge, way, corner, start, found, where)
+                           for way in WAYS])
+            for edge in edges}
+
+
+def clk_q(corner, slew, load, edge, cell="belas_tgff_1", folder=None):
+    """Clk-Q of one output edge ("rise" or "fall") at a clock slew (s, 20 to 80 %) and load (F).
+
+    Returns a Point in seconds and joules, of the slower way into the start state.
+    """
+    corner = spice.corner(corner) if isinstance(corner, str) else corner
+    flop, edge = flip_flop(cell), edge_of(edge)
+    folder = folder or ROOT / "build" / "char" / corner.name / "hand"
+    return clock_edges(corner, flop, spice.netlist(cell), slew, load, (edge,), folder, f"clkq_{EDGES[edge]}")[edge]

@@ -1,0 +1,110 @@
+"""Pin capacitance, input energy and leakage"""
+
+from dataclasses import dataclass, field
+
+from belas.char import deck
+from belas.char.deck import CharError, SETTLED
+
+# Every state of data, clock and output is held after some edge of the walk, and every input edge
+# that leaves the output alone comes in each state of the clock.
+WALK = (("clock", 1), ("clock", 0), ("data", 1), ("clock", 1), ("data", 0), ("clock", 0), ("data", 1),
+        ("clock", 1), ("clock", 0), ("data", 0), ("clock", 1), ("data", 1), ("data", 0), ("clock", 0),
+        ("data", 1), ("data", 0))
+
+# Leakage settles slowly, so each state is held this long before it is read.
+SPACING = 5e-9
+SEQUENCE_MAX_STEP = 1e-9
+
+
+@dataclass
+class Window:
+    pin: str
+    edge: int
+    before: dict
+    after: dict
+    start: float
+    stop: float
+
+
+@dataclass
+class Figures:
+    """What one walk measures: {(pin, edge): [F]}, {(pin, when, edge): [J]}, {state: [W]}."""
+
+    capacitance: dict = field(default_factory=dict)
+    energy: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)
+
+
+def greatest(values, what):
+    if not values:
+        raise CharError(f"no {what} was measured")
+    return max(values)
+
+
+def windows(flop, slew):
+    """The walk's edges, each with the states around it and the span from its start to the next one."""
+    state = {flop.data: 0, flop.clock: 0, flop.output: 0}
+    found, half = [], deck.ramp(slew) / 2 + 10e-12
+    for at, (role, level) in enumerate(WALK, 1):
+        pin = getattr(flop, role)
+        if state[pin] == level:
+            raise CharError(f"walk: step {at} leaves {pin} at {level}")
+        after = flop.stores(state, pin, level)
+        found.append(Window(pin, level, state, after, at * SPACING - half, (at + 1) * SPACING - half))
+        state = after
+    return found
+
+
+def moved(flop, window):
+    """{pin: its edge} of the pins that a window's edge moves."""
+    pins = {window.pin: window.edge}
+    if window.pin == flop.clock and flop.complement:
+        pins[flop.complement] = 1 - window.edge
+    return pins
+
+
+def level(flop, state, pin):
+    return 1 - state[flop.clock] if pin == flop.complement else state[pin]
+
+
+def state_text(flop, state):
+    return " & ".join(f"{'' if state[pin] else '!'}{pin}" for pin in (flop.data, flop.clock, flop.output))
+
+
+def walk(corner, flop, netlist, slew, folder, name="walk"):
+    """Figures of the walk at one input slew."""
+    vdd, spans = corner.vdd, windows(flop, slew)
+    bench = deck.Bench("p", {flop.data: 0, flop.clock: 0, flop.output: 0},
+                       [(span.pin, (at + 1) * SPACING, slew) for at, span in enumerate(spans)], 2e-15)
+    supply, lines = bench.source(flop.power), []
+    for at, span in enumerate(spans):
+        lines += [deck.integral(f"w{at}_{flop.power}", f"i({supply})", span.start, span.stop),
+                  deck.find(f"w{at}_i{flop.power}", f"i({supply})", span.stop),
+                  deck.find(f"w{at}_{flop.output}", f"v({bench.node(flop.output)})", span.stop)]
+        lines += [deck.find(f"w{at}_i{pin}", f"i({bench.source(pin)})", span.stop) for pin in flop.inputs]
+        lines += [deck.integral(f"w{at}_{pin}", f"i({bench.source(pin)})", span.start, span.stop)
+                  for pin in moved(flop, span)]
+    text = deck.compose(corner, flop, netlist, [bench], lines, spans[-1].stop + 10e-12, tolerance=1e-15,
+                     max_step=SEQUENCE_MAX_STEP)
+    found = deck.run(text, folder, name, [line.split()[2] for line in lines])
+    figures = Figures()
+    for at, span in enumerate(spans):
+        length, output = span.stop - span.start, found[f"w{at}_{flop.output}"]
+        if abs(output - span.after[flop.output] * vdd) > SETTLED * vdd:
+            raise CharError(f"{flop.name} at {corner.name}: {flop.output} is {output:.3g} V after step {at + 1} "
+                            f"of the walk, not {span.after[flop.output] * vdd:g} V; see {folder}/{name}.log")
+        for pin, edge in moved(flop, span).items():
+            charge = found[f"w{at}_{pin}"] - found[f"w{at}_i{pin}"] * length
+            figures.capacitance.setdefault((pin, edge), []).append(abs(charge) / vdd)
+        if span.after[flop.output] == span.before[flop.output]:
+            energy = -vdd * (found[f"w{at}_{flop.power}"] - found[f"w{at}_i{flop.power}"] * length)
+            for pin, edge in moved(flop, span).items():
+                when = "1"
+                if pin == flop.data:
+                    when = f"{'' if span.before[flop.clock] else '!'}{flop.clock}"
+                share = energy / len(moved(flop, span))
+                figures.energy.setdefault((pin, when, edge), []).append(share)
+        sources = {flop.power: vdd, **{pin: level(flop, span.after, pin) * vdd for pin in flop.inputs}}
+        power = -sum(volts * found[f"w{at}_i{pin}"] for pin, volts in sources.items())
+        figures.leakage.setdefault(state_text(flop, span.after), []).append(power)
+    return figures

@@ -1,0 +1,275 @@
+"""D-Q bench tests."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from belas import ROOT, dq, spice
+
+INF = math.inf
+
+
+def flop(x):
+    """D-Q of a flip-flop with a setup of 90 ps and an unstressed Clk-Q of 165 ps."""
+    if x < 90.0:
+        return INF
+    return x + 165.0 + 400.0 * math.exp(-(x - 90.0) / 4.0)
+
+
+def search(curve, low=dq.SWEEP[0], high=dq.SWEEP[1]):
+    """Least D-Q, its offset and the latest offset within 1 ps of it, as the bench finds them."""
+    calls = []
+
+    def measure(point):
+        calls.append(point)
+        return curve(point)
+
+    samples = dq.drive(dq.golden(low, high), measure)
+    offset, value = dq.least(samples)
+    setup = dq.drive(dq.latest(samples, low), measure)
+    print(f"  least D-Q {value:.3f} ps at {offset:.3f} ps, setup {setup:.3f} ps, {len(calls)} samples")
+    return offset, value, setup
+
+
+def test_flip_flop_curve():
+    print("searching a flip-flop curve with its failing region below 90 ps")
+    offset, value, setup = search(flop)
+    grid = [90.0 + step / 100.0 for step in range(20000)]
+    truth = min(flop(x) for x in grid)
+    print(f"  the least value on a 10 fs grid is {truth:.3f} ps")
+    assert value - truth < 0.2
+    assert 90.0 < setup <= offset
+    assert flop(setup) <= value + dq.MARGIN
+    assert flop(setup - dq.TOLERANCE) > value + dq.MARGIN
+
+
+def test_flat_curve_gives_latest_offset():
+    print("searching a latch-like curve, flat from 37.3 ps and failing below")
+    offset, value, setup = search(lambda x: INF if x < 37.3 else 300.0)
+    assert value == 300.0
+    assert 37.3 <= setup <= 37.3 + dq.TOLERANCE
+    print("searching a curve with its least value at 200 ps that stays within 1 ps down to 20 ps")
+    offset, value, setup = search(lambda x: INF if x < 20.0 else 300.0 + 0.004 * abs(x - 200.0))
+    assert abs(offset - 200.0) < 2.0
+    assert 20.0 <= setup <= 20.0 + dq.TOLERANCE
+
+
+@pytest.mark.parametrize("step, expected", [(1.01, 80.0), (0.99, 0.0)])
+def test_margin_limit(step, expected):
+    print(f"searching a curve {step} ps above its least value from 0 to 80 ps")
+
+    def curve(x):
+        if x < 0.0:
+            return INF
+        if x < 80.0:
+            return 300.0 + step
+        return 300.0 + max(0.0, x - 200.0)
+
+    offset, value, setup = search(curve)
+    assert value == 300.0
+    assert expected <= setup <= expected + dq.TOLERANCE
+
+
+@pytest.mark.parametrize("curve, end", [(lambda x: 300.0 + x, "late"), (lambda x: 300.0 - x, "early")])
+def test_minimum_on_sweep_end_fails(curve, end):
+    print(f"searching a curve whose least value lies at the {end} end of the sweep")
+    with pytest.raises(dq.SearchError) as error:
+        dq.drive(dq.golden(*dq.SWEEP), curve)
+    print(f"  {error.value}")
+    assert f"{end} end of the sweep" in str(error.value)
+
+
+def test_no_switching_fails():
+    print("searching a simulation in which Q never switches")
+    with pytest.raises(dq.SearchError) as error:
+        dq.drive(dq.golden(*dq.SWEEP), lambda x: INF)
+    print(f"  {error.value}")
+    assert "never switched" in str(error.value)
+
+
+def test_golden_step_count():
+    print("searching with too few samples for a 1 ps bracket")
+    with pytest.raises(dq.SearchError) as error:
+        dq.drive(dq.golden(*dq.SWEEP, steps=10), flop)
+    print(f"  {error.value}")
+    assert "after 10 samples" in str(error.value)
+
+
+def test_bisection():
+    print("bisecting for the last passing point of a step at -48.3 ps")
+    found = dq.drive(dq.bisect(200.0, -200.0), lambda x: x >= -48.3)
+    print(f"  found {found:.3f} ps")
+    assert -48.3 <= found <= -48.3 + dq.TOLERANCE
+
+    print("bisecting with too few steps")
+    with pytest.raises(dq.SearchError) as error:
+        dq.drive(dq.bisect(200.0, -200.0, steps=5), lambda x: x >= -48.3)
+    print(f"  {error.value}")
+    assert "after 5 steps" in str(error.value)
+
+
+@pytest.mark.parametrize("passes, words", [(lambda x: True, "both ends"), (lambda x: False, "both ends"),
+                                           (lambda x: x < 0.0, "fails while")])
+def test_bisection_ends_must_differ(passes, words):
+    print(f"bisecting a bracket whose ends give {passes(200.0)} and {passes(-200.0)}")
+    with pytest.raises(dq.SearchError) as error:
+        dq.drive(dq.bisect(200.0, -200.0), passes)
+    print(f"  {error.value}")
+    assert words in str(error.value)
+
+
+def test_latest_needs_a_failing_side():
+    print("looking for the latest offset on a curve that stays flat down to the late end")
+    samples = {0.0: 300.0, 100.0: 300.5, 200.0: 302.0}
+    with pytest.raises(dq.SearchError) as error:
+        dq.drive(dq.latest(samples, -50.0), lambda x: 300.0)
+    print(f"  {error.value}")
+    assert "both ends" in str(error.value)
+
+
+def test_lockstep_shares_runs():
+    print("running a short and a long bisection in lockstep")
+    runs = []
+
+    def measure(points):
+        runs.append(sorted(points))
+        return {key: point >= {"dut": 10.0, "ref": -30.0}[key] for key, point in points.items()}
+
+    found = dq.lockstep({"dut": dq.bisect(200.0, -200.0, tolerance=50.0),
+                         "ref": dq.bisect(200.0, -200.0)}, measure)
+    print(f"  {len(runs)} runs, found {found}")
+    assert 10.0 <= found["dut"] <= 60.0 and -30.0 <= found["ref"] <= -29.0
+    assert runs[0] == ["dut", "ref"] and runs[-1] == ["ref"]
+
+
+def results(rise, fall):
+    row = {"setup": 100.0, "hold": -50.0, "clkq": 180.0}
+    return {"rise": {"dut": row | rise, "ref": row | {"min_dq": 400.0}},
+            "fall": {"dut": row | fall, "ref": row | {"min_dq": 410.0}}}
+
+
+@pytest.mark.parametrize("rise, fall, worse", [(280.0, 290.0, 290.0), (290.0, 280.0, 290.0),
+                                               (285.0, 285.0, 285.0)])
+def test_worse_edge_min_dq(rise, fall, worse):
+    print(f"taking the figure of minima {rise} ps rising and {fall} ps falling")
+    table = dq.figures(results({"min_dq": rise}, {"min_dq": fall}), 66.0)
+    assert table["min_dq_ps"] == worse
+    assert (table["min_dq_rise_ps"], table["min_dq_fall_ps"]) == (rise, fall)
+    assert table["min_dq_fo4"] == pytest.approx(worse / 66.0)
+    assert table["dfrbp_min_dq_ps"] == 410.0
+    assert table["dq_margin_ps"] == pytest.approx(410.0 - worse)
+
+
+@pytest.mark.parametrize("name", ["setup", "hold", "clkq"])
+@pytest.mark.parametrize("first, second", [(10.0, 20.0), (20.0, 10.0), (-5.0, -5.0)])
+def test_worse_edge_others(name, first, second):
+    print(f"taking the {name} figure of {first} ps rising and {second} ps falling")
+    table = dq.figures(results({"min_dq": 280.0, name: first}, {"min_dq": 290.0, name: second}), 50.0)
+    assert table[f"{name}_ps"] == max(first, second)
+    assert table[f"{name}_fo4"] == pytest.approx(max(first, second) / 50.0)
+
+
+def test_missing_result_or_fo4_fails():
+    print("taking figures without a hold result, then with no FO4")
+    broken = results({"min_dq": 280.0}, {"min_dq": 290.0})
+    del broken["fall"]["ref"]["hold"]
+    with pytest.raises(spice.SimError):
+        dq.figures(broken, 66.0)
+    with pytest.raises(spice.SimError):
+        dq.figures(results({"min_dq": 280.0}, {"min_dq": 290.0}), None)
+
+
+OUTPUT = """\
+clkq_dut            =  1.648160e-10 targ=  2.416482e-09 trig=  2.250000e-09
+clkq_ref            =  2.694348e-10 targ=  2.519435e-09 trig=  2.250000e-09
+before_dut          =  1.200000e-05
+before_ref          =  -3.100000e-06
+after_dut           =  1.199981e+00
+after_ref           =  1.199833e+00
+fo4_fall            =  6.850986e-11 targ=  7.331726e-10 trig=  6.646628e-10
+fo4_rise            =  6.421526e-11 targ=  1.840762e-09 trig=  1.776547e-09
+fo4                 =  6.63626e-11
+"""
+
+FAILED = (" .meas tran clkq_ref trig v(clk) val=    6.0e-01     td=    1.75e-09     rise=1 targ v(q_ref) "
+          "val=    6.0e-01     td=    1.75e-09     cross=1 failed!")
+
+
+def test_read_output():
+    print("reading a run's measures")
+    samples, fo4 = dq.read(OUTPUT, 1.2, rise=True)
+    assert samples["dut"].clkq == pytest.approx(164.816)
+    assert samples["ref"].after == pytest.approx(1.199833)
+    assert fo4 == pytest.approx(66.3626)
+    assert dq.settled(samples["dut"], 1.2, True) and not dq.settled(samples["dut"], 1.2, False)
+
+    print("reading a run in which Q of the reference never crossed")
+    text = OUTPUT.replace(OUTPUT.splitlines()[1], FAILED).replace("1.199833e+00", "2.0e-04")
+    samples, _ = dq.read(text, 1.2, rise=True)
+    assert samples["ref"].clkq is None and not dq.settled(samples["ref"], 1.2, True)
+
+
+@pytest.mark.parametrize("change", ["missing clkq", "missing after", "garbled fo4", "failed before",
+                                    "Q not at its old value"])
+def test_bad_output_fails(change):
+    line = {"missing clkq": 0, "missing after": 4, "garbled fo4": 8, "failed before": 2,
+            "Q not at its old value": 3}[change]
+    old = OUTPUT.splitlines()[line]
+    new = {"missing clkq": "", "missing after": "", "garbled fo4": "fo4 = 6.6e-11ps",
+           "failed before": FAILED.replace("clkq_ref", "before_dut"),
+           "Q not at its old value": "before_ref = 1.15"}[change]
+    print(f"reading a run's measures with {change}")
+    with pytest.raises(spice.SimError) as error:
+        dq.read(OUTPUT.replace(old, new), 1.2, rise=True)
+    print(f"  {error.value}")
+
+
+def test_deck_parameters():
+    template = dq.DECK.read_text()
+    print("building a deck with both offsets set")
+    text = dq.deck(template, "* header\n.param vdd=1.2\n", ["/cells/a.spice"],
+                   {"offset_dut": "12.5000p", "offset_ref": "-3.0000p"})
+    assert text.splitlines()[0] == template.splitlines()[0]
+    assert '.include "/cells/a.spice"' in text
+    assert "offset_dut=12.5000p" in text and "offset_ref=-3.0000p" in text
+    assert not re.search(r"(?im)^x.*\bm\s*=", template)
+
+    print("building a deck with a parameter that the bench lacks")
+    with pytest.raises(spice.SimError) as error:
+        dq.deck(template, "", [], {"offset_nosuch": "1p"})
+    print(f"  {error.value}")
+    print("building a deck from a bench without its title line")
+    with pytest.raises(spice.SimError):
+        dq.deck(template.split("\n", 1)[1], "", [], {})
+
+
+def test_missing_netlist_fails(tmp_path):
+    missing = tmp_path / "belas_tgff_1.spice"
+    print(f"measuring with the netlist {missing} missing")
+    conditions = dq.Conditions("tt_1p20V_27C", "", 1.2, (missing, *map(spice.netlist, dq.KIT_CELLS)),
+                               tmp_path / "work")
+    with pytest.raises(spice.SimError) as error:
+        dq.measure(conditions)
+    print(f"  {error.value}")
+    assert "not found" in str(error.value)
+    assert not (tmp_path / "work").exists()
+
+
+def test_missing_netlist_under_signoff_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(spice.header(spice.corner("tt_1p20V_27C")))
+    env = dict(os.environ, SIGNOFF_CORNER="tt_1p20V_27C", SIGNOFF_HEADER=str(header), SIGNOFF_VDD="1.2",
+               SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path / "work"))
+    print("running python3 -m belas.dq under signoff with no cells.spice")
+    result = subprocess.run([sys.executable, "-m", "belas.dq"], capture_output=True, text=True, cwd=ROOT,
+                            env=env, timeout=60)
+    for line in (result.stdout + result.stderr).strip().splitlines():
+        print(f"  | {line}")
+    assert result.returncode != 0
+    assert "cells.spice not found" in result.stderr
+    assert " = " not in result.stdout
+

@@ -40,13 +40,35 @@ The other targets run single steps.
 | `make gds` | writes build/gds/ from each cell's layout generator |
 | `make lvs-klayout` | runs the PDK's KLayout LVS of each layout against its LVS netlist |
 | `make lef` | writes build/lef/ from the GDS |
-| `make views` | copies the built views from build/ into cells/ and lib/ |
+| `make extract` | runs `signoff extract` on every cell and on the kit cells that the benches use, into build/extracted/ |
+| `make char` | characterises every cell at the CI corners into build/lib/belas_CORNER.lib |
+| `make verilog` | writes build/verilog/CELL.v with specify values taken from the tt Liberty |
+| `make views` | copies the built LEF, Liberty and Verilog from build/ into cells/ and lib/ |
 | `make signoff` | runs signoff on signoff/belas.toml |
+| `make report` | writes the comparison table of each datasheet from the last signoff run |
 | `make corners` | signs off at every corner, including the cold and hot ones (not built yet) |
 | `make study` | runs the long searches that do not fit in CI (not built yet) |
 | `make block` | builds and signs off the belas_dp8 demo block (not built yet) |
 
-Everything that is built goes under build/, which is never committed.
+Everything that is built goes under build/, which is never committed. After a change to a cell
+or to the characteriser, run `make views` and commit the copied views, because signoff compares
+them with the ones that it has just built.
+
+## Characterisation
+
+belas.char characterises the cells with the project's own ngspice runs on the netlists that
+`signoff extract` writes, on a pool of one worker per core. The Liberty header states the
+thresholds, the driver waveform, the grid and the setup and hold criterion.
+
+lctime (PyPI) was considered as the engine and as a second simulation, and neither is used. It
+was not installed or run. The decision rests on its documentation and its flip-flop source. lctime
+recognises a cell's function from the transistor network and expects exactly one clock signal,
+but belas_tgff_1 takes CLK and CLKB on two pins, and lctime has no way to declare that they are
+complementary. Its setup and hold come from its own criterion at zero output load, while the
+specification takes them at 10 % Clk-Q growth at the lightest load of the delay table. A second
+simulation of the Liberty is not needed either, because signoff's arcs check simulates every
+table again in ngspice, and a test compares the characteriser's Clk-Q and setup with separate
+runs of the D-Q bench and of a deck with its own measure lines.
 
 ## Layout
 

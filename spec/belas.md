@@ -132,6 +132,33 @@ delay tables true for data that meets them. The push-out in picoseconds hardly c
 load, so as a fraction of Clk-Q it is largest at the lightest load. The 10 % point is taken there,
 and the delay tables are then no more than 10 % optimistic at any load.
 
+### D-Q bench
+
+benches/dq.sp holds belas_tgff_1 and sg13g2_dfrbp_1 (RESET_B high) side by side, each with its
+own data source and 14 sg13g2_inv_1 on Q, under one clock of 2 ns period. A first clock edge sets
+Q to the old value one period before the measured edge. A five-stage chain of sg13g2_inv_1, each
+output loaded by four more, gives FO4 at its middle stage as the mean of the rising and falling
+delays. belas.dq searches both flip-flops in the same runs, and signoff runs it as the bench dq.
+
+| search | range | ends when | fails when |
+|---|---|---|---|
+| minimum D-Q, each data edge | offsets from -50 to 450 ps | the bracket is 1 ps wide, within 18 samples | the minimum lies at either end of the range, Q never switches, or 18 samples are used |
+| optimal setup, each data edge | from the minimum's offset towards the edge | the bracket is 1 ps wide, within 12 steps | the ends do not differ, or 12 steps are used |
+| hold, each data edge | second D change from 200 ps after to 200 ps before the edge, with D set 800 ps before it | the bracket is 1 ps wide, within 12 steps | the ends do not differ, or 12 steps are used |
+
+A sample captures when Q lies within 10 % of the new rail 950 ps after the edge. The wait is that
+long because the rising Q of sg13g2_dfrbp_1 reaches only 0.89 V of 1.08 V by 650 ps at
+ss_1p08V_125C. The figure of each cell is the worse data edge for minimum D-Q, setup and hold.
+
+### Liberty
+
+belas.char writes build/lib/belas_CORNER.lib from its own runs on the extracted netlist. Delays are
+taken between the 50 % points of input and output, and slews between 20 % and 80 %. The input is a
+straight ramp from 0 to 100 %, so a slew s of the tables is a ramp of s / 0.6. CLKB is the ideal
+complement of CLK. The CI grid has three clock slews (0.02, 0.06 and 0.24 ns) by three loads (0.002,
+0.01 and 0.04 pF) for the delay tables, and two data slews by two clock slews (0.02 and 0.24 ns) for
+setup and hold. Setup and hold are bisected to 2 ps in 8 steps at 0.002 pF.
+
 ## Power and EDP
 
 Power is split as on the survey's "Power Consumption" slide.
@@ -246,7 +273,15 @@ at -40 C and 150 C, and sensitive pairs, that were proven on the old cell.
 | figure | bound | corners |
 |---|---|---|
 | qcrit_margin_fc | >= 0 | every corner |
-| minimum D-Q | set when the bench lands | |
-| optimal setup | set when the bench lands | |
-| hold | set when the bench lands | |
+| minimum D-Q of belas_tgff_1 | <= 500 ps | tt_1p20V_27C, ss_1p08V_125C |
+| optimal setup of belas_tgff_1 | <= 200 ps | tt_1p20V_27C, ss_1p08V_125C |
+| hold of belas_tgff_1 | <= 0 ps | tt_1p20V_27C, ss_1p08V_125C |
 | P_TOT and EDP | set when the bench lands | |
+
+The datapath is clocked at the 500 MHz of the power bench. A register may take at most a quarter of
+the 2 ns cycle from D to Q, which leaves three quarters for the adder and the control logic, and at
+most a tenth of the cycle as setup. Hold must not be positive, because a bit of a column is
+written straight from the Q of a neighbouring register in a shift, with no logic between them, and
+the column's own clock skew must not eat into a positive hold. The minimum D-Q of
+sg13g2_dfrbp_1 less that of belas_tgff_1 is printed as dq_margin_ps beside these rows and bounds
+nothing. The survey's figures are quoted for context only and set no bound.

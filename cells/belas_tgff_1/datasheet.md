@@ -45,6 +45,31 @@ while belas_tgff_1 takes CLKB from the column's clock driver. The boundary area 
 prBoundary shape written by cells/belas_tgff_1/layout.py. signoff's area figure is the bounding box
 of every drawn shape, which includes the rail and NWell overhang around the boundary.
 
-## Timing and power
+## Timing
 
-Not measured yet. The D-Q, setup, hold and power figures come with the timing and power benches.
+The table compares belas_tgff_1 with sg13g2_dfrbp_1 (RESET_B held high) in the D-Q bench, under the
+survey's conditions (spec/belas.md, "Bench conditions"). Both flip-flops drive 14 sg13g2_inv_1, and
+each delay is also given in units of the FO4 delay of sg13g2_inv_1 measured in the same run. Every
+figure is that of the worse data edge, and Clk-Q is the unstressed value with D set long before
+the edge.
+
+<!-- comparison table: written by belas.report -->
+
+| cell | corner | FO4 | min D-Q | Clk-Q | setup | hold | area |
+|---|---|---|---|---|---|---|---|
+| belas_tgff_1 | tt_1p20V_27C | 66.4 ps | 288.7 ps (4.35 FO4) | 182.3 ps (2.75 FO4) | 99.5 ps (1.50 FO4) | -48.4 ps (-0.73 FO4) | 32.26 um2 |
+| sg13g2_dfrbp_1 | tt_1p20V_27C | 66.4 ps | 447.2 ps (6.74 FO4) | 269.4 ps (4.06 FO4) | 147.6 ps (2.22 FO4) | -37.5 ps (-0.56 FO4) | 52.62 um2 |
+| belas_tgff_1 | ss_1p08V_125C | 104.3 ps | 440.8 ps (4.22 FO4) | 276.3 ps (2.65 FO4) | 151.6 ps (1.45 FO4) | -50.8 ps (-0.49 FO4) | 32.26 um2 |
+| sg13g2_dfrbp_1 | ss_1p08V_125C | 104.3 ps | 707.4 ps (6.78 FO4) | 406.2 ps (3.89 FO4) | 246.7 ps (2.37 FO4) | -41.4 ps (-0.40 FO4) | 52.62 um2 |
+
+Written by `python -m belas.report` from the dq bench of `signoff run signoff/belas.toml` on commit 1f06fe6 with local changes, 2026-12-22 (verdict FAIL). The area of belas_tgff_1 is its LEF size, and that of sg13g2_dfrbp_1 is the kit's Liberty area.
+
+<!-- end of the comparison table -->
+
+The Liberty files in lib/ hold the delay tables on the CI grid, and setup and hold at 10 % Clk-Q
+growth at the lightest load. At the bench's slews, the Liberty setup of a rising D lies about 3 ps
+before the bench's optimal setup (tests/test_hand_check.py).
+
+## Power
+
+Not measured yet. The power figures come with the power bench.
