@@ -47,31 +47,18 @@ def test_impossible_circuit_fails(tmp_path):
     assert "timestep too small" in str(error.value).lower()
 
 
-def test_nonzero_exit_fails(tmp_path, fake_ngspice):
-    print("a run whose ngspice exits with status 1")
-    fake_ngspice.setenv("CHAR_NGSPICE", "exit")
+@pytest.mark.parametrize("setting, value, words", [
+    ("CHAR_NGSPICE", "exit", ("exited 1", "timestep too small")),
+    ("CHAR_NGSPICE", "timestep", ("timestep too small",)),
+    ("CHAR_NGSPICE_FAIL", "rlow_mid", ("measure rlow_mid failed",)),
+], ids=["nonzero exit", "timestep too small with status 0", "missing measure"])
+def test_failed_run_fails(tmp_path, fake_ngspice, setting, value, words):
+    print(f"a stand-in ngspice run with {setting}={value}")
+    fake_ngspice.setenv(setting, value)
     with pytest.raises(spice.SimError) as error:
         clock_point(tmp_path)
     print(f"  {error.value}")
-    assert "exited 1" in str(error.value) and "timestep too small" in str(error.value)
-
-
-def test_timestep_too_small_fails(tmp_path, fake_ngspice):
-    print("a run that stops with 'timestep too small' and status 0")
-    fake_ngspice.setenv("CHAR_NGSPICE", "timestep")
-    with pytest.raises(spice.SimError) as error:
-        clock_point(tmp_path)
-    print(f"  {error.value}")
-    assert "timestep too small" in str(error.value).lower()
-
-
-def test_missing_measure_fails(tmp_path, fake_ngspice):
-    print("a run in which the 50 % crossing of Q is not found")
-    fake_ngspice.setenv("CHAR_NGSPICE_FAIL", "rlow_mid")
-    with pytest.raises(spice.SimError) as error:
-        clock_point(tmp_path)
-    print(f"  {error.value}")
-    assert "measure rlow_mid failed" in str(error.value)
+    assert all(word in str(error.value).lower() for word in words)
 
 
 def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
