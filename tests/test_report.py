@@ -7,7 +7,7 @@ import pytest
 
 from belas import ROOT, report
 
-LOG = ROOT / "tests" / "cases" / "report_dq.log"
+LOG = ROOT / "tests" / "cases" / "report_dq.out"
 
 
 def make_run(tmp_path, spec="pass", corners=report.CORNERS):
