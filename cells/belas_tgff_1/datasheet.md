@@ -62,7 +62,7 @@ the edge.
 | belas_tgff_1 | ss_1p08V_125C | 104.3 ps | 440.8 ps (4.22 FO4) | 276.3 ps (2.65 FO4) | 151.6 ps (1.45 FO4) | -50.8 ps (-0.49 FO4) | 32.26 um2 |
 | sg13g2_dfrbp_1 | ss_1p08V_125C | 104.3 ps | 707.4 ps (6.78 FO4) | 406.2 ps (3.89 FO4) | 246.7 ps (2.37 FO4) | -41.4 ps (-0.40 FO4) | 52.62 um2 |
 
-Written by `python -m belas.report` from the dq bench of `signoff run signoff/belas.toml` on commit 1f06fe6 with local changes, 2026-12-22 (verdict FAIL). The area of belas_tgff_1 is its LEF size, and that of sg13g2_dfrbp_1 is the kit's Liberty area.
+Written by `python -m belas.report` from the dq bench of `signoff run signoff/belas.toml` on commit 6fee274, 2026-12-22 (verdict PASS). The area of belas_tgff_1 is its LEF size, and that of sg13g2_dfrbp_1 is the kit's Liberty area.
 
 <!-- end of the comparison table -->
 
