@@ -10,7 +10,8 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from belas import ROOT, spice
+from belas import ROOT, bisection, spice
+from belas.bisection import SearchError, drive
 from belas.kit import KitError
 
 DECK = ROOT / "benches" / "dq.sp"
@@ -43,10 +44,6 @@ NAMES = ("min_dq_ps", "min_dq_rise_ps", "min_dq_fall_ps", "setup_ps", "hold_ps",
          "min_dq_fo4", "setup_fo4", "hold_fo4", "clkq_fo4")
 
 SimError = spice.SimError
-
-
-class SearchError(SimError):
-    pass
 
 
 # Every search below is a generator that yields the point it wants simulated and is sent the
@@ -100,29 +97,7 @@ def least(samples):
 
 
 def bisect(good, bad, tolerance=TOLERANCE, steps=BISECT_STEPS):
-    """Bisection between a passing and a failing point; returns the passing end of the last bracket.
-
-    Both ends are tried first, outside the step count.
-    """
-    good_passes = yield good
-    bad_passes = yield bad
-    if bool(good_passes) == bool(bad_passes):
-        verdict = "pass" if good_passes else "fail"
-        raise SearchError(f"bisection: both ends {good:g} and {bad:g} ps {verdict}")
-    if not good_passes:
-        raise SearchError(f"bisection: {good:g} ps fails while {bad:g} ps passes")
-    for _ in range(steps):
-        if abs(good - bad) <= tolerance:
-            return good
-        middle = (good + bad) / 2.0
-        if (yield middle):
-            good = middle
-        else:
-            bad = middle
-    if abs(good - bad) <= tolerance:
-        return good
-    raise SearchError(f"bisection: the bracket {good:.2f} to {bad:.2f} ps is still wider than "
-                      f"{tolerance:g} ps after {steps} steps")
+    return bisection.bisect(good, bad, tolerance, steps)
 
 
 def latest(samples, low, margin=MARGIN, tolerance=TOLERANCE, steps=BISECT_STEPS):
@@ -151,16 +126,6 @@ def latest(samples, low, margin=MARGIN, tolerance=TOLERANCE, steps=BISECT_STEPS)
         return stop.value
     except SearchError as error:
         raise SearchError(f"latest offset within {margin:g} ps of the least D-Q: {error}") from None
-
-
-def drive(search, measure):
-    """Run a search against a function of one point."""
-    try:
-        point = next(search)
-        while True:
-            point = search.send(measure(point))
-    except StopIteration as stop:
-        return stop.value
 
 
 def lockstep(searches, measure):

@@ -132,13 +132,18 @@ def run(deck, folder, expected=(), name="run"):
         raise SimError("ngspice: not found") from None
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
+    complaint = next((line.strip() for line in output.splitlines() if _complains(line)), None)
     if result.returncode != 0:
-        raise SimError(f"ngspice: {folder / name}.sp exited {result.returncode}; see {name}.log")
-    for line in output.splitlines():
-        lowered = line.lower()
-        if "measure" in lowered or "meas " in lowered:
-            continue
-        if ("error" in lowered and "warning" not in lowered) or "timestep too small" in lowered \
-                or "doanalyses" in lowered:
-            raise SimError(f"ngspice: {folder / name}.sp: {line.strip()}")
+        said = f" ({complaint})" if complaint else ""
+        raise SimError(f"ngspice: {folder / name}.sp exited {result.returncode}; see {name}.log{said}")
+    if complaint:
+        raise SimError(f"ngspice: {folder / name}.sp: {complaint}")
     return parse(output, expected)
+
+
+def _complains(line):
+    lowered = line.lower()
+    if "measure" in lowered or "meas " in lowered:
+        return False
+    return ("error" in lowered and "warning" not in lowered) or "timestep too small" in lowered \
+        or "doanalyses" in lowered

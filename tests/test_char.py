@@ -138,14 +138,14 @@ def test_bracket_ends_agree():
         with pytest.raises(CharError) as error:
             search.bisect(lambda offset: outcome, 0.45e-9, -0.05e-9)
         print(f"  {error.value}")
-        assert "undecided" in str(error.value)
+        assert "both ends" in str(error.value)
 
 
 def test_bracket_ends_swapped():
     print("a bracket whose pass end fails and fail end passes")
     with pytest.raises(CharError) as error:
         search.bisect(lambda offset: offset < 0, 0.45e-9, -0.05e-9)
-    assert "swapped" in str(error.value)
+    assert "fails while" in str(error.value)
 
 
 def test_bisection_not_converged():

@@ -2,7 +2,6 @@
 
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from belas import spice
 
@@ -133,20 +132,4 @@ class Found(dict):
 
 
 def run(text, folder, name, expected=()):
-    try:
-        return Found(spice.run(text, folder, expected=expected, name=name))
-    except spice.SimError as error:
-        said = cause(Path(folder) / f"{name}.log")
-        raise spice.SimError(f"{error} ({said})" if said and said not in str(error) else str(error)) from None
-
-
-def cause(log):
-    """The first complaint of a failed run's log, to go with its exit status."""
-    try:
-        lines = log.read_text(errors="replace").splitlines()
-    except OSError:
-        return ""
-    for line in lines:
-        if re.search(r"timestep too small|^\s*error", line, re.I) and not re.search(r"\bmeas", line, re.I):
-            return line.strip()
-    return ""
+    return Found(spice.run(text, folder, expected=expected, name=name))

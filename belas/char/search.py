@@ -1,12 +1,13 @@
 """Setup and hold searches"""
 
-from belas import ROOT, spice
+from belas import ROOT, bisection, spice
 from belas.char import deck
 from belas.char.cells import flip_flop
 from belas.char.deck import STEP, SETTLED, CharError
 from belas.char.measure import EDGES, edge_of
 
 STEPS = 8
+PS = 1e12
 TOLERANCE = 2e-12
 PUSH_OUT = 0.10
 
@@ -20,23 +21,13 @@ END = {"setup": 2 * STEP, "hold": 2 * STEP}
 
 
 def bisect(passes, passing, failing, steps=STEPS, tolerance=TOLERANCE):
-    """Pass-side end of the bracket after bisection, which must shrink it to tolerance within steps."""
-    ends = passes(passing), passes(failing)
-    if ends != (True, False):
-        said = {(True, True): "both pass", (False, False): "both fail", (False, True): "the ends are swapped"}[ends]
-        raise CharError(f"search: the bracket {passing * 1e12:.4g} to {failing * 1e12:.4g} ps is undecided, {said}")
-    for _ in range(steps):
-        if abs(passing - failing) <= tolerance * (1 + 1e-9):
-            break
-        middle = (passing + failing) / 2
-        if passes(middle):
-            passing = middle
-        else:
-            failing = middle
-    if abs(passing - failing) > tolerance * (1 + 1e-9):
-        raise CharError(f"search: the bracket is still {abs(passing - failing) * 1e12:.4g} ps wide after {steps} "
-                        f"steps, more than the tolerance of {tolerance * 1e12:.4g} ps")
-    return passing
+    """Pass-side end of the bracket after bisection, which must shrink it to tolerance within steps (s)."""
+    try:
+        found = bisection.drive(bisection.bisect(passing * PS, failing * PS, tolerance * PS, steps),
+                                lambda point: passes(point / PS))
+    except bisection.SearchError as error:
+        raise CharError(f"search: {error}") from None
+    return found / PS
 
 
 def settled(volts, level, vdd):
