@@ -5,6 +5,8 @@ PYTHON_EXE ?= $(PYTHON)
 CELLS := belas_tgff_1
 KIT_CELLS := sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_inv_1
 CORNERS := tt_1p20V_27C ss_1p08V_125C
+# Read the list only where it is used, so that a bad list stops make corners and nothing else.
+BENCH_CORNERS = $(shell $(PYTHON) -m belas.corners --names)
 CHECK_LIMIT_S := 3600
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -15,7 +17,7 @@ LIBS := $(CORNERS:%=build/lib/belas_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .PHONY: all netlist gds lvs-klayout lef extract char verilog views signoff check check-stages \
-        test pending report corners study block clean
+        test pending report corners check-corners study block clean
 
 all: views signoff
 
@@ -59,7 +61,7 @@ build/verilog/%.v: build/lib/belas_tt_1p20V_27C.lib cells/$$*/cell.toml belas/ve
 views: lef char verilog
 	@for cell in $(CELLS); do cp build/lef/$$cell.lef cells/$$cell/$$cell.lef; done
 	@for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
-	@mkdir -p lib && cp $(LIBS) lib/
+	@mkdir -p lib && cp build/lib/belas_*.lib lib/
 
 signoff: gds netlist lef char verilog
 	signoff run signoff/belas.toml
@@ -87,7 +89,18 @@ check-stages:
 	@scripts/stage "signoff run of the library" signoff run signoff/belas.toml
 	@$(MAKE) --no-print-directory pending
 
-corners study block:
+# Liberty and sign-off at every bench corner of signoff/corners.toml
+corners: gds netlist lef extract
+	@scripts/stage "bench corner list" $(PYTHON) -m belas.corners
+	@scripts/stage "characterisation at every bench corner" \
+		$(PYTHON) -m belas.char $(BENCH_CORNERS:%=--corner %) $(CELLS:%=--cell %) --out build/lib
+	@scripts/stage "Verilog" $(MAKE) --no-print-directory verilog
+	@scripts/stage "signoff run at every bench corner" signoff run signoff/belas_corners.toml
+
+check-corners:
+	$(PYTHON) -m belas.corners
+
+study block:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
 
 clean:

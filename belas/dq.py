@@ -273,8 +273,8 @@ class Bench:
         print(f"  {self.label} run {self.count}: {message}", flush=True)
 
 
-def setup_task(conditions, edge):
-    """Least D-Q and optimal setup of both flip-flops for one data edge."""
+def setup_task(conditions, edge, optimal=True):
+    """Least D-Q and, unless optimal is false, optimal setup of both flip-flops for one data edge."""
     bench = Bench(conditions, f"{edge} setup", edge == "rise")
 
     def measure(offsets):
@@ -290,13 +290,18 @@ def setup_task(conditions, edge):
         return outcomes
 
     sweeps = lockstep({key: golden(*SWEEP) for key in FLOPS}, measure)
-    ends = lockstep({key: latest(sweeps[key], SWEEP[0]) for key in FLOPS}, measure)
     results = {}
     for key in FLOPS:
         offset, value = least(sweeps[key])
-        results[key] = {"min_dq": value, "setup": ends[key]}
-        bench.report(f"{FLOPS[key][0]} least D-Q {value:.2f} ps at {offset:.2f} ps, "
-                     f"optimal setup {ends[key]:.2f} ps")
+        results[key] = {"min_dq": value}
+        bench.report(f"{FLOPS[key][0]} least D-Q {value:.2f} ps at {offset:.2f} ps")
+    if not optimal:
+        return edge, results, None
+
+    ends = lockstep({key: latest(sweeps[key], SWEEP[0]) for key in FLOPS}, measure)
+    for key in FLOPS:
+        results[key]["setup"] = ends[key]
+        bench.report(f"{FLOPS[key][0]} optimal setup {ends[key]:.2f} ps")
     return edge, results, None
 
 
@@ -385,13 +390,13 @@ def from_corner(name, work):
 
 
 def measure_corner(name, work, jobs=1):
-    """The figures of a corner of signoff/belas.limits.toml, run outside signoff."""
+    """The figures of a corner of the limits files, run outside signoff."""
     return measure(from_corner(name, work), jobs)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m belas.dq", description=__doc__)
-    parser.add_argument("--corner", help="a corner of signoff/belas.limits.toml; signoff's if left out")
+    parser.add_argument("--corner", help="a corner of the limits files; signoff's if left out")
     parser.add_argument("--work", default=str(ROOT / "build" / "dq"), help="folder for the runs")
     parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1),
                         help="ngspice runs at a time, at most 4")

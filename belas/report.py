@@ -6,32 +6,57 @@ import json
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
-from belas import ROOT, liberty
+from belas import ROOT, liberty, spice
 from belas.kit import KitError, pdk_root
 from belas.spice import SimError, parse
 
-RUN = ROOT / "build" / "signoff" / "belas"
-CORNERS = ("tt_1p20V_27C", "ss_1p08V_125C")
+RUN = ROOT / "build" / "signoff" / "belas_corners"
+SPEC = ROOT / "spec" / "belas.md"
 KIT_LIBRARY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 BEGIN = "<!-- comparison table: written by belas.report -->"
 END = "<!-- end of the comparison table -->"
+POWER_BEGIN = "<!-- power table: written by belas.report -->"
+POWER_END = "<!-- end of the power table -->"
 FIGURES = ("min_dq", "clkq", "setup", "hold")
 COLUMNS = ("min D-Q", "Clk-Q", "setup", "hold")
+PATTERNS = ("0000", "1111", "0101", "random")
+PARTS = ("clk", "d", "int", "tot")
+EXTRAPOLATED = re.compile(r'every\s+figure\s+at\s+(\w+)\s+is\s+marked\s+"extrapolated"', re.IGNORECASE)
+FLOPS = (("", None), ("dfrbp_", "sg13g2_dfrbp_1"))
 
 
 class ReportError(RuntimeError):
     pass
 
 
-def bench_figures(run, corner):
-    """Figures that the dq bench printed at one corner of a signoff run."""
-    log = Path(run) / "spec" / "dq" / corner / "command.log"
+@dataclass(frozen=True)
+class Run:
+    name: str
+    corners: list
+    commit: str
+    date: str
+    verdict: str
+
+    def said(self, benches):
+        return (f"Written by `python -m belas.report` from the {benches} of `signoff run "
+                f"signoff/{self.name}.toml` on commit {self.commit}, {self.date} (verdict {self.verdict}).")
+
+
+def bench_figures(run, corner, bench="dq"):
+    """Figures that a bench printed at one corner of a signoff run."""
+    log = Path(run) / "spec" / bench / corner / "command.log"
     if not log.is_file():
-        raise ReportError(f"{log} not found; run signoff run signoff/belas.toml first")
-    names = [f"{prefix}{name}_{unit}" for prefix in ("", "dfrbp_") for name in FIGURES
-             for unit in ("ps", "fo4")] + ["fo4_ps"]
+        raise ReportError(f"{log} not found; run make corners first")
+    if bench == "dq":
+        names = [f"{prefix}{name}_{unit}" for prefix, _ in FLOPS for name in FIGURES
+                 for unit in ("ps", "fo4")] + ["fo4_ps"]
+    else:
+        names = [f"{prefix}p_{part}_{pattern}_uw" for prefix, _ in FLOPS for part in PARTS
+                 for pattern in PATTERNS] + [f"{prefix}{name}" for prefix, _ in FLOPS
+                                             for name in ("min_dq_ps", "edp_fj")]
     try:
         return parse(log.read_text(), names)
     except SimError as error:
@@ -39,16 +64,21 @@ def bench_figures(run, corner):
 
 
 def run_of(run):
-    """Commit, date and verdict of a signoff run."""
+    """Configuration name, corners, commit, date and verdict of a signoff run."""
     report = Path(run) / "report.json"
     try:
         data = json.loads(report.read_text())
+        name = data["name"]
         verdict = data["verdict"]
         spec = data["checks"]["spec"]["status"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise ReportError(f"{report}: cannot read the verdict ({error})") from None
     if spec != "pass":
         raise ReportError(f"{report}: the spec check did not pass ({spec})")
+    try:
+        corners = list(spice.corners((ROOT / "signoff" / f"{name}.limits.toml",)))
+    except SimError as error:
+        raise ReportError(f"{report}: no corners for the run {name!r} ({error})") from None
     date = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc)
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
@@ -57,7 +87,28 @@ def run_of(run):
                                  check=True, capture_output=True, text=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise ReportError(f"git: {error}") from None
-    return commit + (" with local changes" if changed else ""), date.strftime("%Y-%m-%d"), verdict
+    return Run(name, corners, commit + (" with local changes" if changed else ""), date.strftime("%Y-%m-%d"),
+               verdict.split()[0] if verdict else "none")
+
+
+def extrapolated(spec=SPEC):
+    """Corners whose figures the specification marks as extrapolated."""
+    try:
+        return set(EXTRAPOLATED.findall(Path(spec).read_text()))
+    except OSError as error:
+        raise ReportError(f"cannot read {spec}: {error}") from None
+
+
+def label(corner, marked):
+    return f"{corner} (extrapolated)" if corner in marked else corner
+
+
+def marked_note(run, marked):
+    shown = [corner for corner in run.corners if corner in marked]
+    if not shown:
+        return []
+    return [f"Figures at {', '.join(shown)} are extrapolated, because the kit's models are not qualified "
+            f"there (spec/belas.md, \"Model validity at the hot corner\")."]
 
 
 def areas(cell):
@@ -74,8 +125,9 @@ def areas(cell):
     return float(match.group(1)) * float(match.group(2)), kit_area
 
 
-def table(cell, run=RUN):
-    commit, date, verdict = run_of(run)
+def table(cell, run=RUN, spec=SPEC):
+    """The timing table of a datasheet."""
+    found, marked = run_of(run), extrapolated(spec)
     own_area, kit_area = areas(cell)
     lines = [
         BEGIN,
@@ -83,45 +135,79 @@ def table(cell, run=RUN):
         f"| cell | corner | FO4 | {' | '.join(COLUMNS)} | area |",
         "|---|---|---|" + "---|" * len(COLUMNS) + "---|",
     ]
-    for corner in CORNERS:
+    for corner in found.corners:
         figures = bench_figures(run, corner)
         for name, prefix, area in ((cell, "", own_area), ("sg13g2_dfrbp_1", "dfrbp_", kit_area)):
             cells = [f"{figures[prefix + key + '_ps']:.1f} ps ({figures[prefix + key + '_fo4']:.2f} FO4)"
                      for key in FIGURES]
-            lines.append(f"| {name} | {corner} | {figures['fo4_ps']:.1f} ps | {' | '.join(cells)} "
+            lines.append(f"| {name} | {label(corner, marked)} | {figures['fo4_ps']:.1f} ps | {' | '.join(cells)} "
                          f"| {area:.2f} um2 |")
     lines += [
         "",
-        f"Written by `python -m belas.report` from the dq bench of `signoff run signoff/belas.toml` on "
-        f"commit {commit}, {date} (verdict {verdict.split()[0] if verdict else 'none'}). The area of "
-        f"{cell} is its LEF size, and that of sg13g2_dfrbp_1 is the kit's Liberty area.",
+        " ".join([found.said("dq bench"), f"The area of {cell} is its LEF size, and that of sg13g2_dfrbp_1 is "
+                  "the kit's Liberty area.", *marked_note(found, marked)]),
         "",
         END,
     ]
     return "\n".join(lines)
 
 
-def update(path, text):
+def power_table(cell, run=RUN, spec=SPEC):
+    """The power split of every pattern and the EDP of a datasheet."""
+    found, marked = run_of(run), extrapolated(spec)
+    figures = {corner: bench_figures(run, corner, "power") for corner in found.corners}
+    lines = [
+        POWER_BEGIN,
+        "",
+        "| cell | corner | pattern | P_CLK | P_D | P_INT | P_TOT |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for prefix, name in FLOPS:
+        for corner in found.corners:
+            for pattern in PATTERNS:
+                values = [f"{figures[corner][f'{prefix}p_{part}_{pattern}_uw']:.2f} uW" for part in PARTS]
+                lines.append(f"| {name or cell} | {label(corner, marked)} | {pattern} | {' | '.join(values)} |")
+    lines += [
+        "",
+        "| cell | corner | P_TOT, random | min D-Q | EDP |",
+        "|---|---|---|---|---|",
+    ]
+    for prefix, name in FLOPS:
+        for corner in found.corners:
+            values = figures[corner]
+            lines.append(f"| {name or cell} | {label(corner, marked)} | {values[f'{prefix}p_tot_random_uw']:.2f} uW "
+                         f"| {values[f'{prefix}min_dq_ps']:.1f} ps | {values[f'{prefix}edp_fj']:.2f} fJ |")
+    lines += [
+        "",
+        " ".join([found.said("power bench"), *marked_note(found, marked)]),
+        "",
+        POWER_END,
+    ]
+    return "\n".join(lines)
+
+
+def update(path, text, begin=BEGIN, end=END):
     path = Path(path)
     old = path.read_text()
-    if old.count(BEGIN) != 1 or old.count(END) != 1 or old.index(BEGIN) > old.index(END):
-        raise ReportError(f"{path}: the comparison table markers are missing or out of order")
-    start, stop = old.index(BEGIN), old.index(END) + len(END)
+    if old.count(begin) != 1 or old.count(end) != 1 or old.index(begin) > old.index(end):
+        raise ReportError(f"{path}: the markers {begin} and {end} are missing or out of order")
+    start, stop = old.index(begin), old.index(end) + len(end)
     path.write_text(old[:start] + text + old[stop:])
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m belas.report")
     parser.add_argument("cell")
-    parser.add_argument("--run", default=str(RUN), help="folder of the signoff run")
+    parser.add_argument("--run", default=str(RUN), help="folder of the signoff run, by default that of make corners")
     arguments = parser.parse_args(argv)
     datasheet = ROOT / "cells" / arguments.cell / "datasheet.md"
     try:
         update(datasheet, table(arguments.cell, arguments.run))
+        update(datasheet, power_table(arguments.cell, arguments.run), POWER_BEGIN, POWER_END)
     except (ReportError, OSError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
-    print(f"report: wrote the comparison table of {datasheet}")
+    print(f"report: wrote the timing and power tables of {datasheet}")
     return 0
 
 

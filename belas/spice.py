@@ -10,7 +10,7 @@ from pathlib import Path
 from belas.kit import pdk_root
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "belas.limits.toml"
+LIMITS = (ROOT / "signoff" / "belas.limits.toml", ROOT / "signoff" / "belas_corners.limits.toml")
 EXTRACTED = ROOT / "build" / "extracted"
 OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s|$)")
@@ -31,30 +31,40 @@ class Corner:
     cap: str = "typ"
 
 
-def corners(path=LIMITS):
-    """Corners of a signoff limits file, by name."""
+def corners(paths=LIMITS):
+    """Corners of the signoff limits files, by name; a name defined in two files must agree."""
+    table, source = {}, {}
+    for path in paths:
+        for corner in _read_corners(path):
+            if corner.name in table and table[corner.name] != corner:
+                raise SimError(f"corners: {corner.name} differs between {source[corner.name]} and {path}")
+            table[corner.name] = corner
+            source.setdefault(corner.name, path)
+    return table
+
+
+def corner(name, paths=LIMITS):
+    table = corners(paths)
+    if name not in table:
+        raise SimError(f"corners: no corner {name} in {' or '.join(str(path) for path in paths)}")
+    return table[name]
+
+
+def _read_corners(path):
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SimError(f"corners: cannot read {path}: {error}") from None
-    table = {}
+    found = []
     for entry in data.get("corner", []):
         try:
-            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                            entry.get("res", "typ"), entry.get("cap", "typ"))
+            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                entry.get("res", "typ"), entry.get("cap", "typ")))
         except (KeyError, TypeError, ValueError) as error:
             raise SimError(f"corners: garbled corner in {path}: {error!r}") from None
-        table[corner.name] = corner
-    if not table:
+    if not found:
         raise SimError(f"corners: no corner in {path}")
-    return table
-
-
-def corner(name, path=LIMITS):
-    table = corners(path)
-    if name not in table:
-        raise SimError(f"corners: no corner {name} in {path}")
-    return table[name]
+    return found
 
 
 def header(corner):

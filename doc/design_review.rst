@@ -6,7 +6,8 @@ architecture"), which looked at normal operation, at limits, errors and mode cha
 time budgets. R10 and R11 record changes made while belas_tgff_1 was drawn, and R12 to R15 the
 cases of a second review of the architecture. R16 to R21 come from the review of the changes after
 belas_tgff_1 ("Review of the changes after belas_tgff_1"), which looked again at the architecture
-once the spines had moved to the slice edges. Each finding is listed with its fix and the test or
+once the spines had moved to the slice edges. R22 records a change made while the power bench was
+built. Each finding is listed with its fix and the test or
 run that covers it. When you change the architecture later, add the change and its findings to this
 table.
 
@@ -201,11 +202,14 @@ it does, and "open" when none of it is built yet.
        0.04 uW, against 8.1 uW from the charge that they deliver (about 11 fF of clock gate at
        1.2 V). P_CLK would vanish, and the TG slice would look far cheaper than sg13g2_dfrbp_1,
        whose clock buffers count in P_INT.
-     - P_CLK and P_D are VDD times the charge that each source delivers, as a CMOS driver would
-       draw it (spec/belas.md, "Power and EDP").
-     - The power bench's hand check of P_CLK against C_CLK x VDD² x f within 30 %. Not built yet
-       (power bench); listed in signoff/pending.
-     - open
+     - P_CLK and P_D are VDD times the charge that each source delivers while it rises or stays
+       high, as a CMOS driver would draw it from its own supply (spec/belas.md, "Power and EDP").
+     - test_clock_power_against_pin_capacitance in tests/test_hand_check.py compares P_CLK of
+       belas_tgff_1 at tt with the CLK and CLKB capacitance of its Liberty times VDD² x f, within
+       30 %, for every pattern. test_data_power_against_pin_capacitance does the same for P_D with
+       0101 at half the clock frequency. The capacitor cases of tests/test_power.py give P_CLK and
+       P_D of ideal ramps into a capacitor to 0.1 %, for two clock sources and for one.
+     - covered
    * - R17
      - high
      - With the VSS strap on track 1 and the VDD strap on track 18, the Metal4 strap stacks land
@@ -267,3 +271,18 @@ it does, and "open" when none of it is built yet.
      - The DRC of belas_dp8 and a DRC case of a column beside a kit row. Not built yet (columns,
        block); listed in signoff/pending.
      - open
+   * - R22
+     - medium
+     - Found while the power bench was built. Counting the positive part of each source's current
+       as delivered charge gave belas_tgff_1 at tt a P_D of 0.16 uW with 0000 and 0.28 uW with
+       1111, 5 % and 9 % of the figure for 0101 (3.29 uW). The clock edges couple through the
+       transmission gate into D, and the source counted every push out of D while the pull back
+       was dropped, although a driver holding D returns that charge to its own supply.
+     - A source's charge counts, with its sign, only while the source rises or stays high, and a
+       falling edge goes to ground (spec/belas.md, "Power and EDP"). P_D is then 0 with 0000 and
+       -0.09 uW with 1111, which is charge that the cell pumps from its own VDD and which P_INT
+       holds. A return larger than 5 % of P_TOT fails the run.
+     - test_power_order_of_patterns in tests/test_hand_check.py (P_D of 0000 and 1111 within 5 %
+       of that of 0101, and P_INT largest with 0101), the capacitor cases and
+       test_supply_return_limit in tests/test_power.py.
+     - covered

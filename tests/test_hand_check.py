@@ -1,10 +1,13 @@
-"""Hand checks of the characteriser and the D-Q bench against separate runs."""
+"""Hand checks of the characteriser, the D-Q bench and the power bench."""
 
 import bisect
+import os
+import subprocess
+import sys
 
 import pytest
 
-from belas import ROOT, char, dq, liberty, spice
+from belas import ROOT, char, dq, liberty, power, spice
 from belas.kit import pdk_root
 
 CORNER = "tt_1p20V_27C"
@@ -89,3 +92,82 @@ def test_fo4_against_kit_liberty(tmp_path):
     _, bench_ps = dq.Bench(dq.from_corner(CORNER, tmp_path), "fo4", True).run({}, {})
     print(f"  FO4 of sg13g2_inv_1: kit Liberty {table_ps:.2f} ps, D-Q bench {bench_ps:.2f} ps")
     assert abs(bench_ps - table_ps) <= 0.15 * table_ps
+
+
+# Power bench at tt, run once as a user runs it
+@pytest.fixture(scope="module")
+def printed(tmp_path_factory):
+    work = tmp_path_factory.mktemp("power")
+    print(f"running the power bench at {CORNER} in {work}")
+    result = subprocess.run([sys.executable, "-m", "belas.power", "--corner", CORNER, "--work", str(work),
+                             "--jobs", str(len(os.sched_getaffinity(0)))],
+                            cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout[-2000:], result.stderr[-2000:])
+    assert result.returncode == 0
+    names = [f"{prefix}{name}" for prefix in ("", "dfrbp_") for name in
+             [f"p_{part}_{pattern}_uw" for part in power.PARTS for pattern in power.PATTERNS] + ["min_dq_ps", "edp_fj"]]
+    return spice.parse(result.stdout, names)
+
+
+def pin_capacitance(pin):
+    if not LIBRARY.is_file():
+        pytest.fail(f"{LIBRARY} not found; run make char")
+    return float(liberty.read(LIBRARY).child("cell", "belas_tgff_1").child("pin", pin).attribute("capacitance")) * 1e-12
+
+
+def test_clock_power_against_pin_capacitance(printed):
+    vdd, frequency = spice.corner(CORNER).vdd, 1 / power.PERIOD
+    capacitance = pin_capacitance("CLK") + pin_capacitance("CLKB")
+    expected = capacitance * vdd ** 2 * frequency * 1e6
+    for name in power.PATTERNS:
+        found = printed[f"p_clk_{name}_uw"]
+        print(f"  P_CLK with {name}: {found:.3f} uW, C_CLK x VDD^2 x f = {capacitance * 1e15:.2f} fF x "
+              f"{vdd:g} V^2 x {frequency * 1e-6:g} MHz = {expected:.3f} uW")
+        assert abs(found - expected) <= 0.30 * expected
+
+
+def test_data_power_against_pin_capacitance(printed):
+    # D rises once every two cycles with 0101
+    vdd, frequency = spice.corner(CORNER).vdd, 1 / power.PERIOD
+    capacitance = pin_capacitance("D")
+    expected = capacitance * vdd ** 2 * frequency / 2 * 1e6
+    found = printed["p_d_0101_uw"]
+    print(f"  P_D with 0101: {found:.3f} uW, C_D x VDD^2 x f / 2 = {expected:.3f} uW")
+    assert abs(found - expected) <= 0.30 * expected
+
+
+def test_internal_power_against_load(printed):
+    # Q rises once every two cycles with 0101 and charges the fourteen inverters from the cell's
+    # supply, so P_INT must exceed the load's share and, with the cell's own nodes, stay below twice it.
+    kit = liberty.read(pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
+    load = 14 * float(kit.child("cell", "sg13g2_inv_1").child("pin", "A").attribute("capacitance")) * 1e-12
+    vdd, frequency = spice.corner(CORNER).vdd, 1 / power.PERIOD
+    share = load * vdd ** 2 * frequency / 2 * 1e6
+    found = printed["p_int_0101_uw"]
+    print(f"  P_INT with 0101: {found:.3f} uW, load {load * 1e15:.1f} fF x VDD^2 x f / 2 = {share:.3f} uW")
+    assert share < found < 2 * share
+
+    # Half the cycles capture a change with random data, so its dynamic P_INT is half that of 0101
+    random = printed["p_int_random_uw"] - printed["p_int_0000_uw"]
+    full = printed["p_int_0101_uw"] - printed["p_int_0000_uw"]
+    print(f"  dynamic P_INT: {random:.3f} uW with random data, {full:.3f} uW with 0101")
+    assert abs(random - full / 2) <= 0.10 * full / 2
+
+
+@pytest.mark.parametrize("prefix", ["", "dfrbp_"])
+def test_edp_from_printed_figures(printed, prefix):
+    recomputed = printed[f"{prefix}p_tot_random_uw"] * printed[f"{prefix}min_dq_ps"] / 1000
+    print(f"  {prefix}EDP: printed {printed[f'{prefix}edp_fj']:.4f} fJ, recomputed {recomputed:.4f} fJ")
+    assert abs(printed[f"{prefix}edp_fj"] - recomputed) <= 0.0005 + 1e-4 * recomputed
+
+
+@pytest.mark.parametrize("prefix", ["", "dfrbp_"])
+def test_power_order_of_patterns(printed, prefix):
+    # Static data must cost the data source next to nothing, and D changing every cycle the most
+    moving = printed[f"{prefix}p_d_0101_uw"]
+    for name in ("0000", "1111"):
+        print(f"  {prefix}P_D with {name}: {printed[f'{prefix}p_d_{name}_uw']:.4f} uW, with 0101 {moving:.4f} uW")
+        assert abs(printed[f"{prefix}p_d_{name}_uw"]) <= 0.05 * moving
+    most = printed[f"{prefix}p_int_0101_uw"]
+    for name in ("0000", "1111", "random"):
+        assert printed[f"{prefix}p_int_{name}_uw"] < most

@@ -26,7 +26,7 @@ def processors():
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python -m belas.char",
                                      description="Characterise flip-flops into build/lib/belas_CORNER.lib.")
-    parser.add_argument("--corner", action="append", required=True, help="a corner of signoff/belas.limits.toml")
+    parser.add_argument("--corner", action="append", required=True, help="a corner of the locked limits files")
     parser.add_argument("--cell", action="append", help=f"default: {', '.join(FLIP_FLOPS)}")
     parser.add_argument("--out", default="build/lib", type=Path)
     parser.add_argument("--work", default="build/char", type=Path)

@@ -12,7 +12,7 @@ TOLERANCE = 2e-12
 PUSH_OUT = 0.10
 
 # (pass end, fail end) of each search; both are simulated before the bisection starts
-BRACKETS = {"setup": (0.45e-9, -0.05e-9), "hold": (0.10e-9, -0.40e-9)}
+BRACKETS = {"setup": (0.45e-9, -0.05e-9), "hold": (0.20e-9, -0.30e-9)}
 
 # The unstressed Clk-Q comes from the same deck with the data edge half a step away.
 UNSTRESSED = STEP / 2

@@ -1,0 +1,344 @@
+"""Power bench of belas_tgff_1 beside sg13g2_dfrbp_1"""
+
+import argparse
+import dataclasses
+import math
+import os
+import random
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from belas import ROOT, dq, spice
+from belas.kit import KitError
+
+DECK = ROOT / "benches" / "power.sp"
+SimError = spice.SimError
+
+# clock of the bench, in s
+PERIOD = 2e-9
+FIRST = 100e-12
+SLEW = 100e-12
+
+# cycles that set up the pattern's history before the measured ones
+WARMUP = 2
+
+# D changes three quarters into each cycle, and the measured window starts and ends 750 ps after
+# a clock edge, where the previous capture has settled and the next data edge has not begun.
+DATA_AT = 0.75
+WINDOW_AT = 0.375
+RAIL = 0.10
+
+# 32-cycle random pattern with exactly half its cycles capturing a change
+RANDOM_CYCLES = 32
+RANDOM_SEED = 1
+
+# deck suffix of each flip-flop: cell, prefix of its figures, its clock and data sources and supply
+FLOPS = {
+    "dut": (dq.DUT, "", ("vclk", "vclkb"), "vd_dut", "vvdd_dut"),
+    "ref": ("sg13g2_dfrbp_1", "dfrbp_", ("vclk_ref",), "vd_ref", "vvdd_ref"),
+}
+PARTS = ("clk", "d", "int", "tot")
+
+# node of each driven source
+NODES = {"vclk": "clk", "vclkb": "clkb", "vclk_ref": "clk_ref", "vd_dut": "d_dut", "vd_ref": "d_ref"}
+
+# A source step below STILL of vdd counts as level. The clocked transmission gate pumps a little
+# charge from the cell's supply into a data source held high, so P_D can be slightly negative, but
+# a return of more than RETURNED of P_TOT points at a fault of the bench.
+STILL = 1e-4
+RETURNED = 0.05
+
+
+def random_pattern(cycles=RANDOM_CYCLES, seed=RANDOM_SEED):
+    """Bits of a cyclic sequence in which exactly half the cycles capture a change."""
+    if cycles < 2 or cycles % 2:
+        raise SimError(f"pattern: {cycles} cycles cannot hold exactly half changes around a cycle")
+    changes = set(random.Random(seed).sample(range(cycles), cycles // 2))
+    bits, value = [], 0
+    for cycle in range(cycles):
+        value ^= cycle in changes
+        bits.append(str(value))
+    return "".join(bits)
+
+
+PATTERNS = {"0000": "0000", "1111": "1111", "0101": "0101", "random": random_pattern()}
+
+
+def activity(bits):
+    """Fraction of the cycles of a cyclic pattern in which D differs from the cycle before."""
+    return sum(bits[index] != bits[index - 1] for index in range(len(bits))) / len(bits)
+
+
+def checked(name, bits):
+    if not isinstance(bits, str) or len(bits) < 2 or set(bits) - {"0", "1"}:
+        raise SimError(f"pattern {name}: {bits!r} is not a string of at least two 0 and 1 bits")
+    return bits
+
+
+def edge(index):
+    return FIRST + index * PERIOD
+
+
+def window(bits):
+    """Start and end of the measured window, in s: whole cycles of the pattern after the warm-up."""
+    return edge(WARMUP - 1) + WINDOW_AT * PERIOD, edge(WARMUP - 1 + len(bits)) + WINDOW_AT * PERIOD
+
+
+def data_source(name, node, bits, vdd):
+    """PWL lines of a data source that replays the pattern's last bits, then the pattern."""
+    values = [int(bit) for bit in bits[-WARMUP:] + bits]
+    points = [(0.0, values[0])]
+    for index in range(1, len(values)):
+        if values[index] != values[index - 1]:
+            middle = edge(index - 1) + DATA_AT * PERIOD
+            points += [(middle - SLEW / 2, values[index - 1]), (middle + SLEW / 2, values[index])]
+    lines = [f"{name} {node} 0 pwl("]
+    lines += [f"+ {moment * 1e12:.3f}p {value * vdd:g}" for moment, value in points]
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def read_data(path, columns):
+    """{column: [values]} of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise SimError(f"power: cannot read {path}: {error}") from None
+    if not lines:
+        raise SimError(f"power: {path} is empty")
+    names = [name.lower() for name in lines[0].split()]
+    missing = [column for column in ("time", *columns) if column not in names]
+    if missing:
+        raise SimError(f"power: {path} holds no column {', '.join(missing)}")
+
+    table = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise SimError(f"power: {path} line {number} is not a row of numbers") from None
+        if len(values) != len(names) or not all(math.isfinite(value) for value in values):
+            raise SimError(f"power: {path} line {number} has {len(values)} values or one that is not finite")
+        for name, value in zip(names, values):
+            table[name].append(value)
+
+    times = table["time"]
+    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise SimError(f"power: the times of {path} are too few or do not increase")
+    return {name: table[name] for name in ("time", *columns)}
+
+
+def at(times, values, moment):
+    """Linear interpolation of a waveform."""
+    if not times[0] <= moment <= times[-1]:
+        raise SimError(f"power: {moment * 1e12:.1f} ps lies outside the simulated {times[0] * 1e12:.1f} "
+                       f"to {times[-1] * 1e12:.1f} ps")
+    for index in range(1, len(times)):
+        if times[index] >= moment:
+            earlier, later = times[index - 1], times[index]
+            fraction = (moment - earlier) / (later - earlier)
+            return values[index - 1] + fraction * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def clipped(times, waveforms, start, stop):
+    """Points of several waveforms from start to stop, with both ends interpolated."""
+    if not stop > start:
+        raise SimError(f"power: the window {start} to {stop} s is empty")
+    points = [(start, [at(times, values, start) for values in waveforms])]
+    points += [(moment, [values[index] for values in waveforms])
+               for index, moment in enumerate(times) if start < moment < stop]
+    points.append((stop, [at(times, values, stop) for values in waveforms]))
+    return points
+
+
+def charge(times, current, start, stop, level=None, vdd=None):
+    """Integral of current from start to stop, in C.
+
+    With the source's level given, only the segments in which it rises or stays high count, the
+    time in which a CMOS driver would connect its output to its own supply.
+    """
+    waveforms = [current] if level is None else [current, level]
+    points = clipped(times, waveforms, start, stop)
+    total = 0.0
+    for (t0, values0), (t1, values1) in zip(points, points[1:]):
+        if level is not None:
+            step = values1[1] - values0[1]
+            rising = step > STILL * vdd
+            high = abs(step) <= STILL * vdd and values0[1] + values1[1] > vdd
+            if not (rising or high):
+                continue
+        total += (values0[0] + values1[0]) / 2 * (t1 - t0)
+    return total
+
+
+def column(table, name):
+    if name not in table or len(table[name]) != len(table["time"]):
+        raise SimError(f"power: the run gave no waveform {name}")
+    return table[name]
+
+
+def powers(table, key, bits, vdd):
+    """P_CLK, P_D, P_INT and P_TOT of one flip-flop for one pattern, in uW."""
+    cell, _, clocks, data, supply = FLOPS[key]
+    start, stop = window(bits)
+    times = table["time"]
+
+    # Take each source's current as the current it delivers, which is minus ngspice's i(v)
+    def delivered(source, driven):
+        current = [-value for value in column(table, f"i({source})")]
+        level = column(table, f"v({NODES[source]})") if driven else None
+        return charge(times, current, start, stop, level, vdd)
+
+    seconds = stop - start
+    figures = {
+        "clk": vdd * sum(delivered(source, True) for source in clocks) / seconds,
+        "d": vdd * delivered(data, True) / seconds,
+        "int": vdd * delivered(supply, False) / seconds,
+    }
+    if not figures["clk"] > 0:
+        raise SimError(f"power: the clock sources of {cell} delivered no charge ({figures['clk']:.3g} W)")
+    figures["tot"] = sum(figures.values())
+    for part, source in (("d", "data source"), ("int", "supply")):
+        if figures[part] < -RETURNED * figures["tot"]:
+            raise SimError(f"power: the {source} of {cell} took back {-figures[part] * 1e6:.3g} uW, more than "
+                           f"{RETURNED:.0%} of P_TOT")
+    return {part: value * 1e6 for part, value in figures.items()}
+
+
+def follows(table, key, bits, vdd):
+    """Fail unless Q of a flip-flop takes every bit of the pattern after its edge."""
+    cell = FLOPS[key][0]
+    for index, bit in enumerate(bits):
+        moment = edge(WARMUP + index) + PERIOD - SLEW
+        level = at(table["time"], column(table, f"v(q_{key})"), moment)
+        if abs(level - int(bit) * vdd) > RAIL * vdd:
+            raise SimError(f"power: Q of {cell} is at {level:.3f} V in cycle {index} of pattern {bits}, "
+                           f"where D was {bit}")
+
+
+def pattern_task(conditions, name, bits):
+    """Power of both flip-flops for one pattern."""
+    bits = checked(name, bits)
+    folder = conditions.folder / f"pattern_{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "data.sp").write_text("\n".join(
+        data_source(FLOPS[key][3], f"d_{key}", bits, conditions.vdd) for key in FLOPS) + "\n")
+
+    text = dq.deck(conditions.template.read_text(), conditions.header, conditions.netlists,
+                   {"cycles": str(WARMUP + len(bits))})
+    spice.run(text, folder, name="power")
+    columns = sorted({f"i({source})" for key in FLOPS for source in (*FLOPS[key][2], *FLOPS[key][3:])}
+                     | {f"v({node})" for node in NODES.values()} | {f"v(q_{key})" for key in FLOPS})
+    table = read_data(folder / "power.dat", columns)
+
+    results = {}
+    for key in FLOPS:
+        follows(table, key, bits, conditions.vdd)
+        results[key] = powers(table, key, bits, conditions.vdd)
+        print(f"  {conditions.corner} {name} {FLOPS[key][0]}: "
+              + ", ".join(f"P_{part.upper()} {value:.3f} uW" for part, value in results[key].items()), flush=True)
+    return name, results
+
+
+def task(kind, conditions, item):
+    if kind == "pattern":
+        return kind, pattern_task(conditions, *item)
+    timing = dataclasses.replace(conditions, template=dq.DECK, folder=conditions.folder / "dq")
+    return kind, dq.setup_task(timing, item, optimal=False)
+
+
+def edp(power_uw, delay_ps):
+    """Energy-delay product in fJ: power at the bench's clock times the minimum D-Q."""
+    return power_uw * 1e-6 * delay_ps * 1e-12 * 1e15
+
+
+def figures(patterns, delays):
+    """Printed figures from {pattern: {key: {part: uW}}} and {key: minimum D-Q in ps}."""
+    table = {}
+    for key, (cell, prefix, *_) in FLOPS.items():
+        for name in PATTERNS:
+            try:
+                split = patterns[name][key]
+                values = {part: split[part] for part in PARTS}
+            except (KeyError, TypeError) as error:
+                raise SimError(f"power: no figure {error} of {cell} for pattern {name}") from None
+            for part, value in values.items():
+                if not (isinstance(value, float) and math.isfinite(value)):
+                    raise SimError(f"power: P_{part.upper()} of {cell} for pattern {name} is {value!r}")
+                table[f"{prefix}p_{part}_{name}_uw"] = value
+        delay = delays.get(key)
+        if not (isinstance(delay, float) and math.isfinite(delay) and delay > 0):
+            raise SimError(f"power: the minimum D-Q of {cell} is {delay!r}")
+        table[f"{prefix}min_dq_ps"] = delay
+        table[f"{prefix}edp_fj"] = edp(table[f"{prefix}p_tot_random_uw"], delay)
+    table["edp_margin_fj"] = table["dfrbp_edp_fj"] - table["edp_fj"]
+    return table
+
+
+def measure(conditions, jobs=1):
+    """The figures of one corner as {name: value}."""
+    for path in (conditions.template, dq.DECK, *conditions.netlists):
+        if not Path(path).is_file():
+            raise SimError(f"{path} not found")
+
+    # Run the four patterns and the two data edges of the minimum D-Q, one ngspice per worker
+    work = [("pattern", (name, bits)) for name, bits in PATTERNS.items()]
+    work += [("timing", edge) for edge in dq.EDGES]
+    jobs = max(1, min(jobs, len(work)))
+    if jobs == 1:
+        done = [task(kind, conditions, item) for kind, item in work]
+    else:
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            futures = [pool.submit(task, kind, conditions, item) for kind, item in work]
+            try:
+                done = [future.result() for future in futures]
+            except BaseException:
+                pool.shutdown(cancel_futures=True)
+                raise
+
+    patterns, delays = {}, {key: 0.0 for key in FLOPS}
+    for kind, (name, found, *_) in done:
+        if kind == "pattern":
+            patterns[name] = found
+        else:
+            for key in FLOPS:
+                delays[key] = max(delays[key], found[key]["min_dq"])
+    return figures(patterns, delays)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m belas.power", description=__doc__)
+    parser.add_argument("--corner", help="a corner of the limits files; signoff's if left out")
+    parser.add_argument("--work", default=str(ROOT / "build" / "power"), help="folder for the runs")
+    parser.add_argument("--jobs", type=int, default=min(6, os.cpu_count() or 1),
+                        help="ngspice runs at a time, at most 6")
+    args = parser.parse_args(argv)
+
+    start = time.monotonic()
+    try:
+        if args.corner:
+            conditions = dq.from_corner(args.corner, args.work)
+        elif os.environ.get("SIGNOFF_CORNER"):
+            conditions = dq.from_signoff(os.environ)
+        else:
+            raise SimError("give --corner, or run under signoff")
+        conditions = dataclasses.replace(conditions, template=DECK)
+        print(f"power: {dq.DUT} beside sg13g2_dfrbp_1 at {conditions.corner} in {conditions.folder}", flush=True)
+        print(f"power: random pattern {PATTERNS['random']}, seed {RANDOM_SEED}, "
+              f"activity {activity(PATTERNS['random']):.0%}", flush=True)
+        table = measure(conditions, args.jobs)
+    except (SimError, KitError, OSError) as error:
+        print(f"power: FAIL {error}", file=sys.stderr)
+        return 1
+    print(f"power: {conditions.corner} done in {time.monotonic() - start:.1f} s", flush=True)
+    for name, value in table.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

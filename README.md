@@ -45,14 +45,29 @@ The other targets run single steps.
 | `make verilog` | writes build/verilog/CELL.v with specify values taken from the tt Liberty |
 | `make views` | copies the built LEF, Liberty and Verilog from build/ into cells/ and lib/ |
 | `make signoff` | runs signoff on signoff/belas.toml |
-| `make report` | writes the comparison table of each datasheet from the last signoff run |
-| `make corners` | signs off at every corner, including the cold and hot ones (not built yet) |
+| `make report` | writes the timing and power tables of each datasheet from the last run of `make corners` |
+| `make corners` | characterises every cell at each corner of signoff/corners.toml and signs off there with signoff/belas_corners.toml |
+| `make check-corners` | checks that signoff/corners.toml holds exactly the corners of the specification, as the locked limits files define them |
 | `make study` | runs the long searches that do not fit in CI (not built yet) |
 | `make block` | builds and signs off the belas_dp8 demo block (not built yet) |
 
 Everything that is built goes under build/, which is never committed. After a change to a cell
 or to the characteriser, run `make views` and commit the copied views, because signoff compares
 them with the ones that it has just built.
+
+## Benches
+
+signoff runs two benches of the project's own on the extracted netlists, beside sg13g2_dfrbp_1.
+The D-Q bench (belas.dq) gives the minimum D-Q, the optimal setup, hold, Clk-Q and FO4. The power
+bench (belas.power) gives P_CLK, P_D, P_INT and P_TOT for each data pattern and the EDP. You can
+also run either of them at one corner without signoff, for example:
+
+```
+python3 -m belas.power --corner ss_1p08V_150C
+```
+
+Each run writes its decks and logs under build/dq/ or build/power/, one folder for each corner.
+spec/belas.md gives the conditions, the searches and the limits.
 
 ## Characterisation
 

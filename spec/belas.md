@@ -54,6 +54,11 @@ files but never loosens them.
 The limits files pair the ss corners with the wcs resistor and capacitor corner and
 ff_1p32V_m40C with bcs.
 
+The bench corners are listed once, in signoff/corners.toml. `make corners` characterises every
+cell at each corner of that list, and signoff/belas_corners.toml includes it, so the benches run at
+the same corners. `make check` fails and names the corner when the list lacks a corner of this table
+or holds one that the table does not give.
+
 tt_1p20V_27C is the nominal corner. ss_1p08V_125C is the slow end at the usual upper temperature,
 which normally sets setup and delay. These two are run in CI, and the other three are left to
 `make corners` to keep CI within its time budget. Hold is tightest at ff_1p32V_m40C, which has the
@@ -70,25 +75,24 @@ grade 0.
 ### Model validity at the hot corner
 
 The kit states no temperature range for its MOS models that reaches the hot corner. The headers of
-the low-voltage MOS model files (libs.tech/ngspice/models/cornerMOSlv.lib and
-sg13g2_moslv_parm.lib, in the comment block headed "Low Voltage (lv) MOS Transistors", PSP 103.6)
-give the extraction temperature and a geometric range only:
+its low-voltage MOS model files, in the comment block headed "Low Voltage (lv) MOS Transistors"
+(PSP 103.6), give the extraction temperature and a geometric range only:
 
     * Nom. Temperature  (TNOM):             27 grd C
     * Meas. Temperature (TEMP):             27 grd C
     * Valid range for model:                L = (0.13 - 10)um
     *                                       W = (0.15 - 10)um
 
-The only range that covers the MOS devices is in "SG13G2 Process Specification Rev. 1.2"
-(libs.doc/doc/SG13G2_os_process_spec.pdf), section 1.2 "Process Control":
+The only range that covers the MOS devices is in "SG13G2 Process Specification", section
+"Process Control":
 
 > Electrical measurements are typically performed at T0 = 27°C (300K). Coefficients describing
 > the temperature behavior of parameters are extracted for the temperature range -40°C < T < 125°C.
 
 Note that this sentence is about the process-control parameters, not the simulation models. The
-diode model headers give the same range (diodes.lib, "Temperature range: -40°C ... +125°C", and
-sg13g2_dschottky_nbl1_mod.lib). The documented range stops below the hot corner, so every figure
-at ss_1p08V_150C is marked "extrapolated".
+kit's diode model headers give the same range ("Temperature range: -40°C ... +125°C"). The
+documented range stops below the hot corner, so every figure at ss_1p08V_150C is marked
+"extrapolated".
 
 ## Bench conditions
 
@@ -165,22 +169,51 @@ Power is split as on the survey's "Power Consumption" slide.
 
 | figure | measured as |
 |---|---|
-| P_CLK | VDD times the charge that the CLK and CLKB sources deliver, divided by the run time |
-| P_D | VDD times the charge that the data source delivers, divided by the run time |
-| P_INT | the power drawn from the cell's VDD, with the CV² of the load merged into it |
+| P_CLK | VDD times the charge that the CLK and CLKB sources deliver while they rise or stay high, divided by the measured time |
+| P_D | the same for the data source |
+| P_INT | VDD times the charge drawn from the cell's own VDD, which also charges the load, so the load's CV² is merged into it |
 | P_TOT | the sum of the three |
 
 The clock and data sources are ideal. An ideal source takes back on a falling edge the energy that
 it gave on the rising edge, so the integral of v times i over a cycle is close to zero for a gate
-load and would leave the clock load out of the total. P_CLK and P_D therefore count only the charge
-that each source delivers, which is what a CMOS driver would draw from its own supply.
+load and would leave the clock load out of the total. A CMOS driver draws from its own supply only
+while its output rises or stays high, and returns to ground the charge of a falling edge. P_CLK and
+P_D therefore count the charge that each source delivers in those intervals. Charge that a source
+takes back while it is high would flow back into the driver's supply, so it is subtracted. P_D with
+D held high can therefore come out slightly negative. The clocked transmission gates of
+belas_tgff_1 pump about 0.15 fC a cycle from the cell's VDD into a data source that is held high,
+which gives -0.09 uW at tt_1p20V_27C, and the same amount is found in P_INT.
 
-Each cell is run with the data patterns 0000, 1111 and 0101 and with a 32-cycle random sequence of
-50 % activity from a fixed seed. EDP is P_TOT at the fixed clock frequency times the minimum D-Q, in
-fJ, as on the survey's "State Element Performance Metrics" slide. The survey's "Transmission Gate
-MS Latch" slide checks the definition, since 123.2 uW times 300 ps gives the 36.9 fJ it lists.
-A column counts its clock driver in P_INT, and per-bit figures divide the column's figure by its
-bit count.
+### Power bench
+
+benches/power.sp holds belas_tgff_1 and sg13g2_dfrbp_1 (RESET_B high) with 14 sg13g2_inv_1 on each
+Q, as the D-Q bench does. Each flip-flop has its own supply, clock and data sources, and the
+inverters of both loads share a third supply, so the draw of each flip-flop stands alone. The clock
+runs at 500 MHz with ramps of 100 ps. belas.power writes the data sources for each pattern and runs
+them as the bench power in signoff.
+
+| pattern | D at the successive rising edges |
+|---|---|
+| 0000 | always 0 |
+| 1111 | always 1 |
+| 0101 | a change at every edge |
+| random | 32 bits from Python's random generator with seed 1, with exactly 16 of the 32 cycles capturing a change, counted around the cycle |
+
+D changes 1.5 ns after a rising edge, so 500 ps before the next one. Two cycles that replay the
+last two bits of the pattern come first, so that the measured cycles start from the state that the
+repeated pattern would leave. The measured time is the pattern's length in whole cycles, starting
+750 ps after the second rising edge, where the previous capture has settled. Q of each flip-flop is
+checked against the pattern just before each following edge, and a run whose Q does not follow D
+fails. A run also fails when a waveform is missing or not finite, when the clock sources deliver no
+charge, or when a data source or a supply takes back more than 5 % of P_TOT, which points at a fault
+of the bench.
+
+EDP is P_TOT with the random pattern times the minimum D-Q, in fJ, as on the survey's "State
+Element Performance Metrics" slide. The survey's "Transmission Gate MS Latch" slide checks the
+definition, since 123.2 uW times 300 ps gives the 36.9 fJ it lists. The power bench runs the
+golden-section search of the D-Q bench itself, so that its EDP does not depend on another bench. A
+column counts its clock driver in P_INT, and per-bit figures divide the column's figure by its bit
+count.
 
 ## Hardening
 
@@ -273,10 +306,15 @@ at -40 C and 150 C, and sensitive pairs, that were proven on the old cell.
 | figure | bound | corners |
 |---|---|---|
 | qcrit_margin_fc | >= 0 | every corner |
-| minimum D-Q of belas_tgff_1 | <= 500 ps | tt_1p20V_27C, ss_1p08V_125C |
-| optimal setup of belas_tgff_1 | <= 200 ps | tt_1p20V_27C, ss_1p08V_125C |
-| hold of belas_tgff_1 | <= 0 ps | tt_1p20V_27C, ss_1p08V_125C |
-| P_TOT and EDP | set when the bench lands | |
+| minimum D-Q of belas_tgff_1 | <= 500 ps | every corner |
+| optimal setup of belas_tgff_1 | <= 200 ps | every corner |
+| hold of belas_tgff_1 | <= 0 ps | every corner |
+| P_TOT of belas_tgff_1 with the random pattern | <= 30 uW | every corner |
+| P_TOT of belas_tgff_1 with 0101 | <= 50 uW | every corner |
+| EDP of belas_tgff_1 | <= 15 fJ | every corner |
+
+Every bound holds at each of the five corners. CI judges the rows at tt_1p20V_27C and
+ss_1p08V_125C, and `make corners` judges them at all five.
 
 The datapath is clocked at the 500 MHz of the power bench. A register may take at most a quarter of
 the 2 ns cycle from D to Q, which leaves three quarters for the adder and the control logic, and at
@@ -285,3 +323,11 @@ written straight from the Q of a neighbouring register in a shift, with no logic
 the column's own clock skew must not eat into a positive hold. The minimum D-Q of
 sg13g2_dfrbp_1 less that of belas_tgff_1 is printed as dq_margin_ps beside these rows and bounds
 nothing. The survey's figures are quoted for context only and set no bound.
+
+A slice must draw no more than the kit's flip-flop that it replaces. sg13g2_dfrbp_1 draws 29.3 uW
+with the random pattern and 45.4 uW with 0101 in the power bench at tt_1p20V_27C (`signoff sim
+signoff/belas.toml power --corner tt_1p20V_27C` on the working copy of the commit that added the
+bench), and the power bounds round these up to 30 uW and 50 uW. The EDP bound is the product of the
+random-pattern bound and the bound on the minimum D-Q (30 uW times 500 ps gives 15 fJ), so a slice
+that meets both also meets it. The EDP of sg13g2_dfrbp_1 less that of belas_tgff_1 is printed as
+edp_margin_fj and bounds nothing.

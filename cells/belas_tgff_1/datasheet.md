@@ -47,8 +47,8 @@ of every drawn shape, which includes the rail and NWell overhang around the boun
 
 ## Timing
 
-The table compares belas_tgff_1 with sg13g2_dfrbp_1 (RESET_B held high) in the D-Q bench, under the
-survey's conditions (spec/belas.md, "Bench conditions"). Both flip-flops drive 14 sg13g2_inv_1, and
+The table compares belas_tgff_1 with sg13g2_dfrbp_1 (RESET_B held high) in the D-Q bench at every
+corner, under the survey's conditions (spec/belas.md, "Bench conditions"). Both flip-flops drive 14 sg13g2_inv_1, and
 each delay is also given in units of the FO4 delay of sg13g2_inv_1 measured in the same run. Every
 figure is that of the worse data edge, and Clk-Q is the unstressed value with D set long before
 the edge.
@@ -72,4 +72,19 @@ before the bench's optimal setup (tests/test_hand_check.py).
 
 ## Power
 
-Not measured yet. The power figures come with the power bench.
+The power bench runs belas_tgff_1 and sg13g2_dfrbp_1 (RESET_B held high) at 500 MHz with 14
+sg13g2_inv_1 on Q, under the survey's conditions and with the four data patterns of spec/belas.md
+("Power bench"). P_CLK and P_D are VDD times the charge that the clock and data sources deliver
+while they rise or stay high, and P_INT is drawn from the cell's own supply, which also charges the
+load. The kit's flip-flop buffers its clock inside the cell, so its clock buffers count in P_INT,
+while the clock of belas_tgff_1 comes from the column's driver and counts in P_CLK. EDP is P_TOT
+with random data times the minimum D-Q.
+
+<!-- power table: written by belas.report -->
+<!-- end of the power table -->
+
+At tt_1p20V_27C, P_CLK of belas_tgff_1 lies about 20 % below the CLK and CLKB capacitance of its
+Liberty times VDD² x f (tests/test_hand_check.py). Note that the Liberty capacitance is the
+greatest that each pin shows over the states of the characteriser's walk. With D held high, P_D comes out slightly negative, because the clocked
+transmission gates pump a little charge from the cell's supply into the data source, and P_INT
+holds the same charge.
