@@ -339,6 +339,20 @@ def task(kind, conditions, edge):
     return (setup_task if kind == "setup" else hold_task)(conditions, edge)
 
 
+def run_all(task, conditions, work, jobs):
+    """Results of task(kind, conditions, item) for each (kind, item) of work, in order, on a pool of jobs."""
+    jobs = max(1, min(jobs, len(work)))
+    if jobs == 1:
+        return [task(kind, conditions, item) for kind, item in work]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(task, kind, conditions, item) for kind, item in work]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+
+
 def measure(conditions, jobs=1):
     """The figures of one corner as {name: value}."""
     for path in (conditions.template, *conditions.netlists):
@@ -347,17 +361,7 @@ def measure(conditions, jobs=1):
 
     # Run the four searches, at most one ngspice per worker
     work = [(kind, edge) for edge in EDGES for kind in ("setup", "hold")]
-    jobs = max(1, min(jobs, len(work)))
-    if jobs == 1:
-        done = [task(kind, conditions, edge) for kind, edge in work]
-    else:
-        with ProcessPoolExecutor(max_workers=jobs) as pool:
-            futures = [pool.submit(task, kind, conditions, edge) for kind, edge in work]
-            try:
-                done = [future.result() for future in futures]
-            except BaseException:
-                pool.shutdown(cancel_futures=True)
-                raise
+    done = run_all(task, conditions, work, jobs)
 
     results = {edge: {key: {} for key in FLOPS} for edge in EDGES}
     fo4 = None
@@ -389,6 +393,15 @@ def from_corner(name, work):
     return Conditions(corner.name, spice.header(corner), corner.vdd, netlists, Path(work) / corner.name)
 
 
+def conditions_of(corner, work, environment):
+    """Conditions of a corner named on the command line, or else of the signoff run."""
+    if corner:
+        return from_corner(corner, work)
+    if environment.get("SIGNOFF_CORNER"):
+        return from_signoff(environment)
+    raise SimError("give --corner, or run under signoff")
+
+
 def measure_corner(name, work, jobs=1):
     """The figures of a corner of the limits files, run outside signoff."""
     return measure(from_corner(name, work), jobs)
@@ -404,12 +417,7 @@ def main(argv=None):
 
     start = time.monotonic()
     try:
-        if args.corner:
-            conditions = from_corner(args.corner, args.work)
-        elif os.environ.get("SIGNOFF_CORNER"):
-            conditions = from_signoff(os.environ)
-        else:
-            raise SimError("give --corner, or run under signoff")
+        conditions = conditions_of(args.corner, args.work, os.environ)
         print(f"dq: {DUT} beside sg13g2_dfrbp_1 at {conditions.corner} in {conditions.folder}", flush=True)
         table = measure(conditions, args.jobs)
     except (SimError, KitError, OSError) as error:

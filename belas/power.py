@@ -7,7 +7,6 @@ import os
 import random
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from belas import ROOT, dq, spice
@@ -288,17 +287,7 @@ def measure(conditions, jobs=1):
     # Run the four patterns and the two data edges of the minimum D-Q, one ngspice per worker
     work = [("pattern", (name, bits)) for name, bits in PATTERNS.items()]
     work += [("timing", edge) for edge in dq.EDGES]
-    jobs = max(1, min(jobs, len(work)))
-    if jobs == 1:
-        done = [task(kind, conditions, item) for kind, item in work]
-    else:
-        with ProcessPoolExecutor(max_workers=jobs) as pool:
-            futures = [pool.submit(task, kind, conditions, item) for kind, item in work]
-            try:
-                done = [future.result() for future in futures]
-            except BaseException:
-                pool.shutdown(cancel_futures=True)
-                raise
+    done = dq.run_all(task, conditions, work, jobs)
 
     patterns, delays = {}, {key: 0.0 for key in FLOPS}
     for kind, (name, found, *_) in done:
@@ -320,13 +309,7 @@ def main(argv=None):
 
     start = time.monotonic()
     try:
-        if args.corner:
-            conditions = dq.from_corner(args.corner, args.work)
-        elif os.environ.get("SIGNOFF_CORNER"):
-            conditions = dq.from_signoff(os.environ)
-        else:
-            raise SimError("give --corner, or run under signoff")
-        conditions = dataclasses.replace(conditions, template=DECK)
+        conditions = dataclasses.replace(dq.conditions_of(args.corner, args.work, os.environ), template=DECK)
         print(f"power: {dq.DUT} beside sg13g2_dfrbp_1 at {conditions.corner} in {conditions.folder}", flush=True)
         print(f"power: random pattern {PATTERNS['random']}, seed {RANDOM_SEED}, "
               f"activity {activity(PATTERNS['random']):.0%}", flush=True)

@@ -79,14 +79,19 @@ def run_of(run):
         corners = list(spice.corners((ROOT / "signoff" / f"{name}.limits.toml",)))
     except SimError as error:
         raise ReportError(f"{report}: no corners for the run {name!r} ({error})") from None
-    date = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc)
+    finished = report.stat().st_mtime
+    date = datetime.datetime.fromtimestamp(finished, datetime.timezone.utc)
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
-                                capture_output=True, text=True).stdout.strip()
+        commit, committed = subprocess.run(["git", "log", "-1", "--format=%h %ct"], cwd=ROOT, check=True,
+                                           capture_output=True, text=True).stdout.split()
         changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                                  check=True, capture_output=True, text=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
+    except (OSError, ValueError, subprocess.CalledProcessError) as error:
         raise ReportError(f"git: {error}") from None
+
+    # Refuse a run older than the commit, which would credit its figures to code it never ran
+    if int(committed) > finished:
+        raise ReportError(f"{report}: the run ended before commit {commit}; run it again")
     return Run(name, corners, commit + (" with local changes" if changed else ""), date.strftime("%Y-%m-%d"),
                verdict.split()[0] if verdict else "none")
 
@@ -97,6 +102,11 @@ def extrapolated(spec=SPEC):
         return set(EXTRAPOLATED.findall(Path(spec).read_text()))
     except OSError as error:
         raise ReportError(f"cannot read {spec}: {error}") from None
+
+
+def microwatts(value):
+    # Add zero to turn a rounded -0.00 into 0.00
+    return f"{round(value, 2) + 0.0:.2f} uW"
 
 
 def label(corner, marked):
@@ -165,7 +175,7 @@ def power_table(cell, run=RUN, spec=SPEC):
     for prefix, name in FLOPS:
         for corner in found.corners:
             for pattern in PATTERNS:
-                values = [f"{figures[corner][f'{prefix}p_{part}_{pattern}_uw']:.2f} uW" for part in PARTS]
+                values = [microwatts(figures[corner][f"{prefix}p_{part}_{pattern}_uw"]) for part in PARTS]
                 lines.append(f"| {name or cell} | {label(corner, marked)} | {pattern} | {' | '.join(values)} |")
     lines += [
         "",
@@ -175,7 +185,8 @@ def power_table(cell, run=RUN, spec=SPEC):
     for prefix, name in FLOPS:
         for corner in found.corners:
             values = figures[corner]
-            lines.append(f"| {name or cell} | {label(corner, marked)} | {values[f'{prefix}p_tot_random_uw']:.2f} uW "
+            power = microwatts(values[f"{prefix}p_tot_random_uw"])
+            lines.append(f"| {name or cell} | {label(corner, marked)} | {power} "
                          f"| {values[f'{prefix}min_dq_ps']:.1f} ps | {values[f'{prefix}edp_fj']:.2f} fJ |")
     lines += [
         "",
@@ -202,8 +213,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     datasheet = ROOT / "cells" / arguments.cell / "datasheet.md"
     try:
-        update(datasheet, table(arguments.cell, arguments.run))
-        update(datasheet, power_table(arguments.cell, arguments.run), POWER_BEGIN, POWER_END)
+        # Build both tables before writing, so that the second does not see the first as a local change
+        timing, power = table(arguments.cell, arguments.run), power_table(arguments.cell, arguments.run)
+        update(datasheet, timing)
+        update(datasheet, power, POWER_BEGIN, POWER_END)
     except (ReportError, OSError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,7 @@
 """Datasheet comparison table tests."""
 
 import json
+import os
 import shutil
 
 import pytest
@@ -70,13 +71,17 @@ def test_missing_corner_fails(tmp_path):
     print("  a run without the ss corner, and a corners run without the hot corner, fail")
 
 
-def test_missing_power_figure_fails(tmp_path):
+@pytest.mark.parametrize("bench, corner, figure, write", [
+    ("dq", "ss_1p08V_125C", "dfrbp_hold_fo4", report.table),
+    ("power", "tt_1p20V_27C", "dfrbp_p_int_1111_uw", report.power_table),
+], ids=["dq", "power"])
+def test_missing_figure_fails(tmp_path, bench, corner, figure, write):
     run = make_run(tmp_path)
-    log = run / "spec" / "power" / "tt_1p20V_27C" / "command.log"
-    log.write_text(log.read_text().replace("dfrbp_p_int_1111_uw =", "dfrbp_p_int_1111_uw :"))
-    with pytest.raises(report.ReportError, match="dfrbp_p_int_1111_uw"):
-        report.power_table("belas_tgff_1", run)
-    print("  a log without dfrbp_p_int_1111_uw fails")
+    log = run / "spec" / bench / corner / "command.log"
+    log.write_text(log.read_text().replace(f"{figure} =", f"{figure} :"))
+    with pytest.raises(report.ReportError, match=figure):
+        write("belas_tgff_1", run)
+    print(f"  a {bench} log without {figure} fails")
 
 
 def test_run_of_an_unknown_configuration_fails(tmp_path):
@@ -85,13 +90,18 @@ def test_run_of_an_unknown_configuration_fails(tmp_path):
     print("  a run whose configuration has no limits file fails")
 
 
-def test_missing_figure_fails(tmp_path):
+def test_run_older_than_the_commit_fails(tmp_path):
     run = make_run(tmp_path)
-    log = run / "spec" / "dq" / "ss_1p08V_125C" / "command.log"
-    log.write_text(log.read_text().replace("dfrbp_hold_fo4 =", "dfrbp_hold_fo4 :"))
-    with pytest.raises(report.ReportError, match="dfrbp_hold_fo4"):
+    os.utime(run / "report.json", (0, 0))
+    with pytest.raises(report.ReportError, match="ended before commit"):
         report.table("belas_tgff_1", run)
-    print("  a log without dfrbp_hold_fo4 fails")
+    print("  a run that ended before the last commit fails")
+
+
+def test_rounded_negative_power_shows_no_sign():
+    assert report.microwatts(-0.004) == "0.00 uW"
+    assert report.microwatts(-0.006) == "-0.01 uW"
+    assert report.microwatts(8.041) == "8.04 uW"
 
 
 def test_failed_spec_fails(tmp_path):

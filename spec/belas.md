@@ -325,9 +325,9 @@ sg13g2_dfrbp_1 less that of belas_tgff_1 is printed as dq_margin_ps beside these
 nothing. The survey's figures are quoted for context only and set no bound.
 
 A slice must draw no more than the kit's flip-flop that it replaces. sg13g2_dfrbp_1 draws 29.3 uW
-with the random pattern and 45.4 uW with 0101 in the power bench at tt_1p20V_27C (`signoff sim
-signoff/belas.toml power --corner tt_1p20V_27C` on the working copy of the commit that added the
-bench), and the power bounds round these up to 30 uW and 50 uW. The EDP bound is the product of the
+with the random pattern and 45.4 uW with 0101 in the power bench at tt_1p20V_27C, in the run of
+`make corners` that the power table of cells/belas_tgff_1/datasheet.md names, and the power bounds
+round these up to 30 uW and 50 uW. The EDP bound is the product of the
 random-pattern bound and the bound on the minimum D-Q (30 uW times 500 ps gives 15 fJ), so a slice
 that meets both also meets it. The EDP of sg13g2_dfrbp_1 less that of belas_tgff_1 is printed as
 edp_margin_fj and bounds nothing.
