@@ -61,12 +61,22 @@ the edge.
 | sg13g2_dfrbp_1 | tt_1p20V_27C | 66.4 ps | 447.2 ps (6.74 FO4) | 269.4 ps (4.06 FO4) | 147.6 ps (2.22 FO4) | -37.5 ps (-0.56 FO4) | 52.62 um2 |
 | belas_tgff_1 | ss_1p08V_125C | 104.3 ps | 440.8 ps (4.22 FO4) | 276.3 ps (2.65 FO4) | 151.6 ps (1.45 FO4) | -50.8 ps (-0.49 FO4) | 32.26 um2 |
 | sg13g2_dfrbp_1 | ss_1p08V_125C | 104.3 ps | 707.4 ps (6.78 FO4) | 406.2 ps (3.89 FO4) | 246.7 ps (2.37 FO4) | -41.4 ps (-0.40 FO4) | 52.62 um2 |
+| belas_tgff_1 | ff_1p32V_m40C | 43.9 ps | 206.9 ps (4.71 FO4) | 126.9 ps (2.89 FO4) | 74.0 ps (1.68 FO4) | -46.1 ps (-1.05 FO4) | 32.26 um2 |
+| sg13g2_dfrbp_1 | ff_1p32V_m40C | 43.9 ps | 300.6 ps (6.84 FO4) | 183.5 ps (4.18 FO4) | 94.3 ps (2.15 FO4) | -30.5 ps (-0.69 FO4) | 52.62 um2 |
+| belas_tgff_1 | ss_1p08V_m40C | 105.3 ps | 447.5 ps (4.25 FO4) | 280.9 ps (2.67 FO4) | 159.7 ps (1.52 FO4) | -46.1 ps (-0.44 FO4) | 32.26 um2 |
+| sg13g2_dfrbp_1 | ss_1p08V_m40C | 105.3 ps | 715.7 ps (6.80 FO4) | 409.1 ps (3.89 FO4) | 271.7 ps (2.58 FO4) | -7.8 ps (-0.07 FO4) | 52.62 um2 |
+| belas_tgff_1 | ss_1p08V_150C (extrapolated) | 103.8 ps | 438.9 ps (4.23 FO4) | 275.4 ps (2.65 FO4) | 149.6 ps (1.44 FO4) | -50.8 ps (-0.49 FO4) | 32.26 um2 |
+| sg13g2_dfrbp_1 | ss_1p08V_150C (extrapolated) | 103.8 ps | 704.5 ps (6.78 FO4) | 403.0 ps (3.88 FO4) | 246.5 ps (2.37 FO4) | -49.2 ps (-0.47 FO4) | 52.62 um2 |
 
-Written by `python -m belas.report` from the dq bench of `signoff run signoff/belas.toml` on commit 6fee274, 2026-12-22 (verdict PASS). The area of belas_tgff_1 is its LEF size, and that of sg13g2_dfrbp_1 is the kit's Liberty area.
+Written by `python -m belas.report` from the dq bench of `signoff run signoff/belas_corners.toml` on commit d15d73c, 2026-12-22 (verdict PASS). The area of belas_tgff_1 is its LEF size, and that of sg13g2_dfrbp_1 is the kit's Liberty area. Figures at ss_1p08V_150C are extrapolated, because the kit's models are not qualified there (spec/belas.md, "Model validity at the hot corner").
 
 <!-- end of the comparison table -->
 
-The Liberty files in lib/ hold the delay tables on the CI grid, and setup and hold at 10 % Clk-Q
+Both flip-flops are slowest at ss_1p08V_m40C, not at 125 C or 150 C. This is the temperature
+inversion at the low supply for which spec/belas.md ("Corners") runs that corner. The minimum D-Q of belas_tgff_1 is 447.5 ps there, 6.7 ps more than at
+ss_1p08V_125C.
+
+The Liberty files in lib/, one for each of the five corners, hold the delay tables on the CI grid, and setup and hold at 10 % Clk-Q
 growth at the lightest load. At the bench's slews, the Liberty setup of a rising D lies about 3 ps
 before the bench's optimal setup (tests/test_hand_check.py).
 
@@ -81,6 +91,65 @@ while the clock of belas_tgff_1 comes from the column's driver and counts in P_C
 with random data times the minimum D-Q.
 
 <!-- power table: written by belas.report -->
+
+| cell | corner | pattern | P_CLK | P_D | P_INT | P_TOT |
+|---|---|---|---|---|---|---|
+| belas_tgff_1 | tt_1p20V_27C | 0000 | 8.04 uW | 0.00 uW | 0.00 uW | 8.04 uW |
+| belas_tgff_1 | tt_1p20V_27C | 1111 | 8.04 uW | -0.09 uW | 0.09 uW | 8.04 uW |
+| belas_tgff_1 | tt_1p20V_27C | 0101 | 8.04 uW | 2.86 uW | 25.56 uW | 36.46 uW |
+| belas_tgff_1 | tt_1p20V_27C | random | 8.04 uW | 1.41 uW | 12.80 uW | 22.25 uW |
+| belas_tgff_1 | ss_1p08V_125C | 0000 | 6.41 uW | 0.00 uW | 0.00 uW | 6.41 uW |
+| belas_tgff_1 | ss_1p08V_125C | 1111 | 6.41 uW | -0.09 uW | 0.09 uW | 6.41 uW |
+| belas_tgff_1 | ss_1p08V_125C | 0101 | 6.41 uW | 2.32 uW | 20.29 uW | 29.02 uW |
+| belas_tgff_1 | ss_1p08V_125C | random | 6.41 uW | 1.14 uW | 10.16 uW | 17.71 uW |
+| belas_tgff_1 | ff_1p32V_m40C | 0000 | 9.90 uW | 0.00 uW | 0.00 uW | 9.90 uW |
+| belas_tgff_1 | ff_1p32V_m40C | 1111 | 9.90 uW | -0.08 uW | 0.08 uW | 9.90 uW |
+| belas_tgff_1 | ff_1p32V_m40C | 0101 | 9.90 uW | 3.48 uW | 31.89 uW | 45.27 uW |
+| belas_tgff_1 | ff_1p32V_m40C | random | 9.90 uW | 1.72 uW | 15.96 uW | 27.58 uW |
+| belas_tgff_1 | ss_1p08V_m40C | 0000 | 6.42 uW | 0.00 uW | 0.00 uW | 6.42 uW |
+| belas_tgff_1 | ss_1p08V_m40C | 1111 | 6.42 uW | -0.10 uW | 0.10 uW | 6.42 uW |
+| belas_tgff_1 | ss_1p08V_m40C | 0101 | 6.42 uW | 2.29 uW | 20.26 uW | 28.97 uW |
+| belas_tgff_1 | ss_1p08V_m40C | random | 6.42 uW | 1.12 uW | 10.15 uW | 17.69 uW |
+| belas_tgff_1 | ss_1p08V_150C (extrapolated) | 0000 | 6.41 uW | 0.00 uW | 0.01 uW | 6.41 uW |
+| belas_tgff_1 | ss_1p08V_150C (extrapolated) | 1111 | 6.41 uW | -0.09 uW | 0.09 uW | 6.41 uW |
+| belas_tgff_1 | ss_1p08V_150C (extrapolated) | 0101 | 6.41 uW | 2.33 uW | 20.35 uW | 29.09 uW |
+| belas_tgff_1 | ss_1p08V_150C (extrapolated) | random | 6.41 uW | 1.15 uW | 10.20 uW | 17.75 uW |
+| sg13g2_dfrbp_1 | tt_1p20V_27C | 0000 | 2.39 uW | 0.00 uW | 10.79 uW | 13.18 uW |
+| sg13g2_dfrbp_1 | tt_1p20V_27C | 1111 | 2.39 uW | 0.00 uW | 10.82 uW | 13.21 uW |
+| sg13g2_dfrbp_1 | tt_1p20V_27C | 0101 | 2.39 uW | 0.74 uW | 42.24 uW | 45.37 uW |
+| sg13g2_dfrbp_1 | tt_1p20V_27C | random | 2.39 uW | 0.37 uW | 26.52 uW | 29.28 uW |
+| sg13g2_dfrbp_1 | ss_1p08V_125C | 0000 | 1.87 uW | 0.00 uW | 8.74 uW | 10.61 uW |
+| sg13g2_dfrbp_1 | ss_1p08V_125C | 1111 | 1.87 uW | 0.00 uW | 8.77 uW | 10.64 uW |
+| sg13g2_dfrbp_1 | ss_1p08V_125C | 0101 | 1.87 uW | 0.58 uW | 33.67 uW | 36.12 uW |
+| sg13g2_dfrbp_1 | ss_1p08V_125C | random | 1.87 uW | 0.29 uW | 21.22 uW | 23.38 uW |
+| sg13g2_dfrbp_1 | ff_1p32V_m40C | 0000 | 3.00 uW | 0.00 uW | 13.26 uW | 16.26 uW |
+| sg13g2_dfrbp_1 | ff_1p32V_m40C | 1111 | 3.00 uW | 0.00 uW | 13.31 uW | 16.31 uW |
+| sg13g2_dfrbp_1 | ff_1p32V_m40C | 0101 | 3.00 uW | 0.92 uW | 52.48 uW | 56.41 uW |
+| sg13g2_dfrbp_1 | ff_1p32V_m40C | random | 3.00 uW | 0.46 uW | 32.89 uW | 36.35 uW |
+| sg13g2_dfrbp_1 | ss_1p08V_m40C | 0000 | 1.87 uW | 0.00 uW | 8.82 uW | 10.69 uW |
+| sg13g2_dfrbp_1 | ss_1p08V_m40C | 1111 | 1.87 uW | 0.00 uW | 8.84 uW | 10.72 uW |
+| sg13g2_dfrbp_1 | ss_1p08V_m40C | 0101 | 1.87 uW | 0.58 uW | 33.66 uW | 36.12 uW |
+| sg13g2_dfrbp_1 | ss_1p08V_m40C | random | 1.87 uW | 0.29 uW | 21.25 uW | 23.42 uW |
+| sg13g2_dfrbp_1 | ss_1p08V_150C (extrapolated) | 0000 | 1.87 uW | 0.00 uW | 8.76 uW | 10.63 uW |
+| sg13g2_dfrbp_1 | ss_1p08V_150C (extrapolated) | 1111 | 1.87 uW | 0.00 uW | 8.78 uW | 10.65 uW |
+| sg13g2_dfrbp_1 | ss_1p08V_150C (extrapolated) | 0101 | 1.87 uW | 0.58 uW | 33.77 uW | 36.22 uW |
+| sg13g2_dfrbp_1 | ss_1p08V_150C (extrapolated) | random | 1.87 uW | 0.29 uW | 21.27 uW | 23.43 uW |
+
+| cell | corner | P_TOT, random | min D-Q | EDP |
+|---|---|---|---|---|
+| belas_tgff_1 | tt_1p20V_27C | 22.25 uW | 288.7 ps | 6.42 fJ |
+| belas_tgff_1 | ss_1p08V_125C | 17.71 uW | 440.8 ps | 7.81 fJ |
+| belas_tgff_1 | ff_1p32V_m40C | 27.58 uW | 206.9 ps | 5.71 fJ |
+| belas_tgff_1 | ss_1p08V_m40C | 17.69 uW | 447.5 ps | 7.92 fJ |
+| belas_tgff_1 | ss_1p08V_150C (extrapolated) | 17.75 uW | 438.9 ps | 7.79 fJ |
+| sg13g2_dfrbp_1 | tt_1p20V_27C | 29.28 uW | 447.2 ps | 13.09 fJ |
+| sg13g2_dfrbp_1 | ss_1p08V_125C | 23.38 uW | 707.4 ps | 16.54 fJ |
+| sg13g2_dfrbp_1 | ff_1p32V_m40C | 36.35 uW | 300.6 ps | 10.93 fJ |
+| sg13g2_dfrbp_1 | ss_1p08V_m40C | 23.42 uW | 715.7 ps | 16.76 fJ |
+| sg13g2_dfrbp_1 | ss_1p08V_150C (extrapolated) | 23.43 uW | 704.5 ps | 16.51 fJ |
+
+Written by `python -m belas.report` from the power bench of `signoff run signoff/belas_corners.toml` on commit d15d73c, 2026-12-22 (verdict PASS). Figures at ss_1p08V_150C are extrapolated, because the kit's models are not qualified there (spec/belas.md, "Model validity at the hot corner").
+
 <!-- end of the power table -->
 
 At tt_1p20V_27C, P_CLK of belas_tgff_1 lies about 20 % below the CLK and CLKB capacitance of its
