@@ -180,9 +180,10 @@ load and would leave the clock load out of the total. A CMOS driver draws from i
 while its output rises or stays high, and returns to ground the charge of a falling edge. P_CLK and
 P_D therefore count the charge that each source delivers in those intervals. Charge that a source
 takes back while it is high would flow back into the driver's supply, so it is subtracted. P_D with
-D held high can therefore come out slightly negative. The clocked transmission gates of
-belas_tgff_1 pump about 0.15 fC a cycle from the cell's VDD into a data source that is held high,
-which gives -0.09 uW at tt_1p20V_27C, and the same amount is found in P_INT.
+D held high can therefore come out slightly negative. The clocked transmission gates of belas_tgff_1
+pump about 0.15 fC a cycle from the cell's VDD into a data source that is held high, which gives
+-0.09 uW at tt_1p20V_27C in the run of `make corners` that the power table of
+cells/belas_tgff_1/datasheet.md names, and the same amount is found in P_INT.
 
 ### Power bench
 
@@ -313,8 +314,8 @@ at -40 C and 150 C, and sensitive pairs, that were proven on the old cell.
 | P_TOT of belas_tgff_1 with 0101 | <= 50 uW | every corner |
 | EDP of belas_tgff_1 | <= 15 fJ | every corner |
 
-Every bound holds at each of the five corners. CI judges the rows at tt_1p20V_27C and
-ss_1p08V_125C, and `make corners` judges them at all five.
+Each bound applies at every corner. CI judges the rows at tt_1p20V_27C and ss_1p08V_125C, and `make
+corners` judges them at all five.
 
 The datapath is clocked at the 500 MHz of the power bench. A register may take at most a quarter of
 the 2 ns cycle from D to Q, which leaves three quarters for the adder and the control logic, and at
@@ -327,7 +328,6 @@ nothing. The survey's figures are quoted for context only and set no bound.
 A slice must draw no more than the kit's flip-flop that it replaces. sg13g2_dfrbp_1 draws 29.3 uW
 with the random pattern and 45.4 uW with 0101 in the power bench at tt_1p20V_27C, in the run of
 `make corners` that the power table of cells/belas_tgff_1/datasheet.md names, and the power bounds
-round these up to 30 uW and 50 uW. The EDP bound is the product of the
-random-pattern bound and the bound on the minimum D-Q (30 uW times 500 ps gives 15 fJ), so a slice
-that meets both also meets it. The EDP of sg13g2_dfrbp_1 less that of belas_tgff_1 is printed as
-edp_margin_fj and bounds nothing.
+round these up to 30 uW and 50 uW. The EDP bound is the product of the random-pattern bound and the
+bound on the minimum D-Q (30 uW times 500 ps gives 15 fJ), so a slice that meets both also meets it.
+The EDP of sg13g2_dfrbp_1 less that of belas_tgff_1 is printed as edp_margin_fj and bounds nothing.

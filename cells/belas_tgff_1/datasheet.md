@@ -48,10 +48,10 @@ of every drawn shape, which includes the rail and NWell overhang around the boun
 ## Timing
 
 The table compares belas_tgff_1 with sg13g2_dfrbp_1 (RESET_B held high) in the D-Q bench at every
-corner, under the survey's conditions (spec/belas.md, "Bench conditions"). Both flip-flops drive 14 sg13g2_inv_1, and
-each delay is also given in units of the FO4 delay of sg13g2_inv_1 measured in the same run. Every
-figure is that of the worse data edge, and Clk-Q is the unstressed value with D set long before
-the edge.
+corner, under the survey's conditions (spec/belas.md, "Bench conditions"). Both flip-flops drive 14
+sg13g2_inv_1, and each delay is also given in units of the FO4 delay of sg13g2_inv_1 measured in the
+same run. Every figure is that of the worse data edge, and Clk-Q is the unstressed value with D set
+long before the edge.
 
 <!-- comparison table: written by belas.report -->
 
@@ -73,12 +73,12 @@ Written by `python -m belas.report` from the dq bench of `signoff run signoff/be
 <!-- end of the comparison table -->
 
 Both flip-flops are slowest at ss_1p08V_m40C, not at 125 C or 150 C. This is the temperature
-inversion at the low supply for which spec/belas.md ("Corners") runs that corner. The minimum D-Q of belas_tgff_1 is 447.5 ps there, 6.7 ps more than at
-ss_1p08V_125C.
+inversion at the low supply for which spec/belas.md ("Corners") runs that corner. The minimum D-Q of
+belas_tgff_1 is 447.5 ps there, 6.7 ps more than at ss_1p08V_125C.
 
-The Liberty files in lib/, one for each of the five corners, hold the delay tables on the CI grid, and setup and hold at 10 % Clk-Q
-growth at the lightest load. At the bench's slews, the Liberty setup of a rising D lies about 3 ps
-before the bench's optimal setup (tests/test_hand_check.py).
+The Liberty files in lib/, one for each of the five corners, hold the delay tables on the CI grid,
+and setup and hold at 10 % Clk-Q growth at the lightest load. At the bench's slews, the Liberty
+setup of a rising D lies about 3 ps before the bench's optimal setup (tests/test_hand_check.py).
 
 ## Power
 
@@ -153,7 +153,7 @@ Written by `python -m belas.report` from the power bench of `signoff run signoff
 <!-- end of the power table -->
 
 At tt_1p20V_27C, P_CLK of belas_tgff_1 lies about 20 % below the CLK and CLKB capacitance of its
-Liberty times VDD² x f (tests/test_hand_check.py). Note that the Liberty capacitance is the
-greatest that each pin shows over the states of the characteriser's walk. With D held high, P_D comes out slightly negative, because the clocked
-transmission gates pump a little charge from the cell's supply into the data source, and P_INT
-holds the same charge.
+Liberty times VDD² x f (tests/test_hand_check.py). Note that the Liberty capacitance is the greatest
+that each pin shows over the states of the characteriser's walk. With D held high, P_D comes out
+slightly negative, because the clocked transmission gates pump a little charge from the cell's
+supply into the data source, and P_INT holds the same charge.
