@@ -9,6 +9,10 @@ from belas import ROOT, kit
 
 DEFAULT = ROOT / "template" / "slice.toml"
 
+# spine nets and their clock phase
+SPINE_PHASES = {"CLK": "CLK", "CLKB": "CLKB"}
+DICE_PHASES = {"CLK0": "CLK", "CLKB0": "CLKB", "CLK1": "CLK", "CLKB1": "CLKB"}
+
 
 class TemplateError(ValueError):
     pass
@@ -64,8 +68,13 @@ def _track_table(table, dotted, names):
         if (not isinstance(pair, list) or len(pair) != len(names)
                 or not all(isinstance(t, int) and not isinstance(t, bool) for t in pair)):
             raise TemplateError(f"template: {dotted}.{key} = {pair!r} must be {len(names)} tracks")
-        if len(set(pair)) != len(pair) or not all(0 <= t < sites for t in pair):
+        if not all(0 <= t < sites for t in pair):
             raise TemplateError(f"template: {dotted}.{key} = {pair!r} lies outside {sites} sites")
+        for index, track in enumerate(pair):
+            if track in pair[:index]:
+                raise TemplateError(f"template: {dotted}.{key} = {pair!r} puts "
+                                    f"{names[pair.index(track)]} and {names[index]} on track "
+                                    f"{track}")
         tracks[sites] = dict(zip(names, pair))
     return tracks
 
@@ -103,6 +112,8 @@ class Template:
     spine_width_um: float
     spine_origin_um: float
     spine_tracks: dict
+    dice_spine_tracks: dict
+    dice_copy_spacing_um: float
     clock_rows: dict
     pin_width_um: float
     pin_length_um: float
@@ -125,6 +136,11 @@ class Template:
         if sites not in self.spine_tracks:
             raise TemplateError(f"template: no spine tracks for a {sites}-site slice")
         return {net: self.track_x(t) for net, t in self.spine_tracks[sites].items()}
+
+    def dice_spines(self, sites):
+        if sites not in self.dice_spine_tracks:
+            raise TemplateError(f"template: no DICE spine tracks for a {sites}-site slice")
+        return {net: self.track_x(t) for net, t in self.dice_spine_tracks[sites].items()}
 
     def straps(self, sites):
         if sites not in self.strap_tracks:
@@ -158,7 +174,9 @@ def load(path=DEFAULT):
         tie_height_um=_number(table, "ties.activ_height_um"),
         spine_width_um=_number(table, "spine.width_um"),
         spine_origin_um=_number(table, "spine.track_origin_um"),
-        spine_tracks=_track_table(table, "spine.tracks", ("CLK", "CLKB")),
+        spine_tracks=_track_table(table, "spine.tracks", tuple(SPINE_PHASES)),
+        dice_spine_tracks=_track_table(table, "dice_spine.tracks", tuple(DICE_PHASES)),
+        dice_copy_spacing_um=_number(table, "dice_spine.copy_spacing_um"),
         clock_rows=_clock_rows(table, "clock_rows"),
         pin_width_um=_number(table, "pins.width_um"),
         pin_length_um=_number(table, "pins.length_um"),
@@ -211,24 +229,52 @@ def load(path=DEFAULT):
     if not t.nwell_from_vss_um < t.pitch_um:
         raise TemplateError("template: NWell starts above the bit")
 
-    # check the straps against the spines
-    for sites, straps in t.strap_tracks.items():
-        if sites not in t.spine_tracks:
-            raise TemplateError(f"template: strap tracks for {sites} sites have no spine tracks")
-        spines = t.spine_tracks[sites]
-        for rail, track in straps.items():
-            for clock, spine in spines.items():
-                if track == spine:
-                    raise TemplateError(f"template: {rail} strap on track {track} lies on the "
-                                        f"{clock} spine of a {sites}-site slice")
+    # space the copies of each DICE phase
+    for sites, spines in t.dice_spine_tracks.items():
+        for phase in ("CLK", "CLKB"):
+            first, second = (net for net in spines if DICE_PHASES[net] == phase)
+            edge = abs(t.track_x(spines[first]) - t.track_x(spines[second])) - t.spine_width_um
+            if (edge < t.dice_copy_spacing_um
+                    and not math.isclose(edge, t.dice_copy_spacing_um, abs_tol=1e-9)):
+                raise TemplateError(f"template: {first} on track {spines[first]} and {second} on "
+                                    f"track {spines[second]} of a {sites}-site DICE slice are "
+                                    f"{round(edge, 4):g} um apart edge to edge, closer than the "
+                                    f"{t.dice_copy_spacing_um:g} um that the copies of a phase "
+                                    "need")
 
-            # A clock reaches its gates on a Metal2 row that starts at its spine and runs over
-            # one rail, so a strap pad on that side of the rail would land in the row and short
-            # the two.
-            clock = t.clock_rows[rail]
-            other = next(name for name in spines if name != clock)
-            if abs(track - spines[clock]) <= abs(track - spines[other]):
-                raise TemplateError(f"template: {rail} strap on track {track} is on the {clock} "
-                                    f"side of a {sites}-site slice, where the {clock} row runs "
-                                    f"over the {rail} rail")
+    # pair every strap width with spines
+    kinds = (("", t.spine_tracks, SPINE_PHASES), (" DICE", t.dice_spine_tracks, DICE_PHASES))
+    for sites in t.strap_tracks:
+        if not any(sites in tracks for _, tracks, _ in kinds):
+            raise TemplateError(f"template: strap tracks for {sites} sites have no spine tracks "
+                                "of either kind, unhardened or DICE")
+    for kind, tracks, _ in kinds:
+        for sites in tracks:
+            if sites not in t.strap_tracks:
+                raise TemplateError(f"template:{kind} spine tracks for {sites} sites have no "
+                                    "strap tracks")
+
+    # check the straps against the spines
+    for kind, tracks, phases in kinds:
+        for sites, spines in tracks.items():
+            for rail, strap in t.strap_tracks[sites].items():
+                for net, track in spines.items():
+                    if strap == track:
+                        raise TemplateError(f"template: {rail} strap on track {strap} lies on the "
+                                            f"{net} spine of a {sites}-site{kind} slice")
+
+                # A clock reaches its gates on a Metal2 row that starts at one of its spines and
+                # runs over one rail, so a strap pad on that side of the rail would land in the
+                # row and short the two.
+                clock = t.clock_rows[rail]
+                own = min((abs(strap - track), net) for net, track in spines.items()
+                          if phases[net] == clock)
+                other = min((abs(strap - track), net) for net, track in spines.items()
+                            if phases[net] != clock)
+                if own[0] <= other[0]:
+                    raise TemplateError(f"template: {rail} strap on track {strap} is on the "
+                                        f"{clock} side of a {sites}-site{kind} slice, where the "
+                                        f"{clock} row runs over the {rail} rail ({own[1]} on "
+                                        f"track {spines[own[1]]} is no farther than {other[1]} "
+                                        f"on track {spines[other[1]]})")
     return template
