@@ -7,17 +7,31 @@ class SearchError(SimError):
     pass
 
 
-def bisect(good, bad, tolerance, steps):
+def bisect(good, bad, tolerance, steps, moves=0):
     """Bisection between a passing and a failing point; returns the passing end of the last bracket.
 
     A generator that yields each point and is sent whether it passes. Both ends are tried first,
-    outside the step count. Points are in ps.
+    outside the step count. Where both pass, the bracket moves by its own width towards the failing
+    side, and where both fail, towards the passing side, at most moves times; each move tries one
+    new end. Points are in ps.
     """
+    first = (good, bad)
     good_passes = yield good
     bad_passes = yield bad
+    for _ in range(moves):
+        if bool(good_passes) != bool(bad_passes):
+            break
+        width = bad - good
+        if good_passes:
+            good, bad = bad, bad + width
+            bad_passes = yield bad
+        else:
+            good, bad = good - width, good
+            good_passes = yield good
     if bool(good_passes) == bool(bad_passes):
         verdict = "pass" if good_passes else "fail"
-        raise SearchError(f"bisection: both ends {good:g} and {bad:g} ps {verdict}")
+        moved = f" after {moves} moves from {first[0]:g} and {first[1]:g} ps" if moves else ""
+        raise SearchError(f"bisection: both ends {good:g} and {bad:g} ps {verdict}{moved}")
     if not good_passes:
         raise SearchError(f"bisection: {good:g} ps fails while {bad:g} ps passes")
 

@@ -3,6 +3,7 @@
 import itertools
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -59,6 +60,21 @@ def test_failed_run_fails(tmp_path, fake_ngspice, setting, value, words):
         clock_point(tmp_path)
     print(f"  {error.value}")
     assert all(word in str(error.value).lower() for word in words)
+
+
+@pytest.mark.parametrize("missed, loads", [(0.0999, True), (0.1001, False)])
+def test_start_state_not_loaded_fails(tmp_path, fake_ngspice, missed, loads):
+    print(f"a Clk-Q run whose output is {missed * 100:g} % of the supply off its start level once loaded")
+    fake_ngspice.setenv("CHAR_NGSPICE_SET", f"rlow_loaded_missed={missed}")
+    bench = measure.clock_bench(FLOP, 1, "low", 20e-12, 2e-15)
+    text = deck.compose(TT, FLOP, spice.netlist(FLOP.name), [bench], [], measure.END)
+    if loads:
+        deck.run(text, tmp_path, "loaded")
+        return
+    with pytest.raises(CharError) as error:
+        deck.run(text, tmp_path, "loaded")
+    print(f"  {error.value}")
+    assert "start state of bench rlow did not load" in str(error.value)
 
 
 def test_missing_netlist_fails(tmp_path, monkeypatch, capsys):
@@ -163,6 +179,49 @@ def test_bisection_just_past_tolerance():
     print(f"  and one 0.1 % wider does not")
     with pytest.raises(CharError):
         search.bisect(lambda offset: offset >= 0.1e-12, width * 1.001 / 2, -width * 1.001 / 2)
+
+
+def test_bracket_moves_towards_the_limit():
+    width = 0.5e-9
+    cases = [("setup below the fail end", -0.3e-9, 0.45e-9, -0.05e-9),
+             ("setup beyond the pass end", 0.8e-9, 0.45e-9, -0.05e-9),
+             ("hold beyond the pass end", 0.35e-9, 0.20e-9, -0.30e-9),
+             ("hold below the fail end", -0.6e-9, 0.20e-9, -0.30e-9)]
+    for name, limit, passing, failing in cases:
+        # the criterion passes on the side of the pass end, whichever way the bracket points
+        side = 1 if passing > failing else -1
+        tried = []
+
+        def passes(offset):
+            tried.append(offset)
+            return side * (offset - limit) >= 0
+
+        found = search.bisect(passes, passing, failing)
+        print(f"{name}: limit {limit * 1e12:.0f} ps found at {found * 1e12:.2f} ps in {len(tried)} runs")
+        assert abs(found - limit) <= search.TOLERANCE and side * (found - limit) >= 0
+        assert len(tried) <= 2 + search.MOVES + search.STEPS
+        assert min(tried) >= min(passing, failing) - search.MOVES * width - 1e-15
+        assert max(tried) <= max(passing, failing) + search.MOVES * width + 1e-15
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_bracket_moves_are_bounded(kind):
+    passing, failing = search.BRACKETS[kind]
+    width = passing - failing
+    for direction, name in ((1, "beyond the pass end"), (-1, "below the fail end")):
+        end = (passing if direction > 0 else failing) + direction * search.MOVES * width
+        for past, expected in ((-0.5e-12, True), (0.5e-12, False)):
+            limit = end + direction * past
+            print(f"{kind} {name}, {abs(past) * 1e12:g} ps {'inside' if expected else 'past'} the reach of "
+                  f"{search.MOVES} moves at {end * 1e12:.0f} ps")
+            if expected:
+                found = search.bisect(lambda offset: offset >= limit, passing, failing)
+                assert abs(found - limit) <= search.TOLERANCE
+                continue
+            with pytest.raises(CharError) as error:
+                search.bisect(lambda offset: offset >= limit, passing, failing)
+            print(f"  {error.value}")
+            assert f"after {search.MOVES} moves" in str(error.value)
 
 
 def race(kind, outcome):
@@ -308,3 +367,113 @@ def test_header_states_the_method():
                   "s / 0.6", "50 %", "20 % to 80 %", "8 steps", "10 % over its unstressed value",
                   "0.02, 0.06, 0.24 ns", "0.002, 0.01, 0.04 pF", "nW", "pJ"):
         assert words in " ".join(header.split()), words
+
+
+def test_header_of_a_single_clock_cell():
+    single = FlipFlop("char_clock_delayed", clock="CK", complement="", data="D", output="Q")
+    result = characterised()
+    result.flop = single
+    for pin in ("CLK", "CLKB"):
+        for edge in (0, 1):
+            result.capacitance.pop((pin, edge))
+    result.capacitance.update({("CK", 0): 5e-15, ("CK", 1): 6e-15})
+    result.energy = {(("CK" if pin == "CLK" else pin), when, edge, slew): energy
+                     for (pin, when, edge, slew), energy in result.energy.items() if pin != "CLKB"}
+    text = liberty.library(TT, [result], GRID)
+    header = " ".join(" ".join(line.strip(" /*") for line in text[:text.index("library (")].splitlines()).split())
+    print("checking the header of a cell with one clock pin, CK")
+    for words in ("( ", " )", "  ", "CLKB", "complement", "None"):
+        assert words not in header, words
+    assert "one CK pulse" in header and "Q at CK slews" in header
+
+    print("and of belas_tgff_1, whose CLKB is the complement of CLK")
+    text = liberty.library(TT, [characterised()], GRID)
+    header = " ".join(" ".join(line.strip(" /*") for line in text[:text.index("library (")].splitlines()).split())
+    assert "complement pin (CLKB of CLK)" in header
+
+
+# start state
+
+def test_start_state_is_clocked_in():
+    bench = deck.Bench("w", {FLOP.data: 0, FLOP.clock: 0, FLOP.output: 1}, [(FLOP.clock, 3e-9, 20e-12)])
+    loading = bench.loading(FLOP)
+    print(f"a bench that holds Q = 1 with D = 0 is loaded by {loading}")
+    assert loading[FLOP.data] == (1, [(deck.LOAD_DATA, deck.QUICK)])
+    assert loading[FLOP.clock] == (0, [(deck.LOAD_RISE, deck.QUICK), (deck.LOAD_FALL, deck.QUICK),
+                                       (3e-9, 20e-12)])
+    same = deck.Bench("t", {FLOP.data: 1, FLOP.clock: 0, FLOP.output: 1}).loading(FLOP)
+    print(f"  and one that holds Q = 1 with D = 1 by {same}")
+    assert same[FLOP.data] == (1, [])
+
+
+@pytest.mark.parametrize("start, edges, words", [
+    ({"D": 0, "CLK": 0}, [], "no start level of Q"),
+    ({"D": 0, "CLK": 1, "Q": 0}, [], "starts with CLK high"),
+    ({"D": 0, "CLK": 0, "Q": 0}, [("D", deck.LOADED + deck.ramp(60e-12) / 2 - 1e-12, 60e-12)], "before the start"),
+], ids=["no output level", "clock high", "edge inside the load"])
+def test_bad_start_fails(start, edges, words):
+    print(f"a bench with start {start} and edges {edges}")
+    with pytest.raises(CharError) as error:
+        deck.Bench("w", start, edges).loading(FLOP)
+    print(f"  {error.value}")
+    assert words in str(error.value)
+
+
+def test_edge_just_after_the_load_passes():
+    edge = (FLOP.data, deck.LOADED + deck.ramp(60e-12) / 2 + 1e-12, 60e-12)
+    print(f"a data edge that begins 1 ps after the start state is loaded")
+    assert deck.Bench("w", {"D": 0, "CLK": 0, "Q": 0}, [edge]).loading(FLOP)[FLOP.data] == (0, [edge[1:]])
+
+
+# stand-in cells built from the extracted belas_tgff_1 and sg13g2_inv_1
+
+BUFFERED = FlipFlop("char_buffered_q", clock="CLK", complement="CLKB", data="D", output="Q")
+DELAYED = FlipFlop("char_clock_delayed", clock="CK", complement="", data="D", output="Q")
+
+
+def joined(folder, name):
+    """The case's netlist with the extracted netlists of the cells that it instantiates."""
+    path = folder / f"{name}.spice"
+    parts = [spice.netlist(cell).read_text() for cell in ("belas_tgff_1", "sg13g2_inv_1")]
+    path.write_text("\n".join(parts + [(CASES / f"{name}.spice").read_text()]))
+    return path
+
+
+def clock_to_output(library, cell):
+    timing = reader.read(library).child("cell", cell).child("pin", "Q").child("timing")
+    return {kind: reader.table(timing.child(kind))[2] for kind in ("cell_rise", "cell_fall")}
+
+
+def test_buffered_output_characterises(tmp_path):
+    bare = ROOT / "build" / "lib" / f"belas_{TT.name}.lib"
+    if not bare.is_file():
+        pytest.fail(f"{bare} not found; run make char")
+    print("characterising belas_tgff_1 with Q buffered by two sg13g2_inv_1 at tt")
+    jobs = len(os.sched_getaffinity(0))
+    written = engine.characterise_cells([TT.name], [(BUFFERED, joined(tmp_path, BUFFERED.name), 32.256)],
+                                        tmp_path / "lib", tmp_path / "work", jobs, say=lambda text: None)
+    buffered, plain = clock_to_output(written[0], BUFFERED.name), clock_to_output(bare, FLOP.name)
+    for kind in buffered:
+        for row, (with_buffer, without) in enumerate(zip(buffered[kind], plain[kind])):
+            print(f"  {kind} at {GRID.slews[row] * 1e9:g} ns: {with_buffer} ns buffered, {without} ns bare")
+            assert all(one > other for one, other in zip(with_buffer, without))
+
+
+@pytest.mark.parametrize("clock_slew", [0.24e-9, 1.2e-9], ids=["0.24 ns", "1.2 ns"])
+def test_delayed_clock_moves_the_brackets(tmp_path, clock_slew):
+    corner = spice.corner("ss_1p08V_125C")
+    netlist = joined(tmp_path, DELAYED.name)
+    print(f"setup and hold of belas_tgff_1 behind two loaded inverters at {corner.name}, CK slew "
+          f"{clock_slew * 1e9:g} ns")
+    races = {(kind, edge): search.Race(corner, DELAYED, netlist, kind, edge, 60e-12, clock_slew,
+                                       tmp_path / f"{kind}{edge}")
+             for kind, edge in itertools.product(("setup", "hold"), (1, 0))}
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        found = dict(zip(races, pool.map(lambda race: race.limit(), races.values())))
+    for (kind, edge), race in races.items():
+        print(f"  {kind} of a {measure.EDGES[edge]} D: {found[kind, edge] * 1e12:.1f} ps in {race.runs} runs")
+
+    # The late clock puts both setups below the first bracket's fail end and the worse hold beyond
+    # its pass end, so each of these was found only after the bracket moved.
+    assert max(found["setup", edge] for edge in (0, 1)) < search.BRACKETS["setup"][1]
+    assert max(found["hold", edge] for edge in (0, 1)) > search.BRACKETS["hold"][0]

@@ -14,6 +14,15 @@ STEP = 2e-9
 QUICK = 50e-12
 SETTLED = 0.1
 
+# Every bench clocks its start state in: data at the stored level, one clock pulse, then data to
+# its own start level. An .ic on the output sets nothing inside a cell whose output is buffered from
+# its storage nodes, so the state is written the way the cell is written in use. The output is read
+# at LOADED, before which no edge of the bench may begin, and a run whose output is not at its start
+# level there fails.
+LOAD_RISE, LOAD_FALL, LOAD_DATA = 0.25e-9, 1.25e-9, 1.5e-9
+LOADED = STEP
+MISSED = "_loaded_missed"
+
 # the transient options of signoff's own arcs runs, so that both meet the same time steps
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 TIME_STEP, MAX_STEP = 10e-12, 100e-12
@@ -58,8 +67,8 @@ def subckt_ports(netlist, name):
 class Bench:
     """One instance of the cell with sources of its own and a load on its output.
 
-    start gives the level of data and clock at time 0, and of the output, which the operating point
-    holds there so that no clock pulse is needed to set the state.
+    start gives the level of data and clock, and the level that the output holds, once the start
+    state has been clocked in at LOADED. The clock must start low.
     """
 
     name: str
@@ -76,6 +85,24 @@ class Bench:
     def events(self, pin):
         return [(time, slew) for edged, time, slew in self.edges if edged == pin]
 
+    def loading(self, flop):
+        """{pin: (level at time 0, edges)} of data and clock, with the start state clocked in first."""
+        for pin in (flop.data, flop.clock, flop.output):
+            if pin not in self.start:
+                raise CharError(f"deck: bench {self.name} gives no start level of {pin}")
+        if self.start[flop.clock] != 0:
+            raise CharError(f"deck: bench {self.name} starts with {flop.clock} high; the start state is clocked "
+                            "in from a low clock")
+        for pin, time, slew in self.edges:
+            if time - ramp(slew) / 2 < LOADED:
+                raise CharError(f"deck: bench {self.name} moves {pin} at {time * 1e9:.4g} ns, before the start "
+                                f"state is loaded at {LOADED * 1e9:g} ns")
+        stored, data = self.start[flop.output], self.start[flop.data]
+        clock = [(LOAD_RISE, QUICK), (LOAD_FALL, QUICK)]
+        written = [(LOAD_DATA, QUICK)] if stored != data else []
+        return {flop.data: (stored, written + self.events(flop.data)),
+                flop.clock: (0, clock + self.events(flop.clock))}
+
 
 def compose(corner, flop, netlist, benches, measures, end, tolerance=None, max_step=MAX_STEP):
     """Text of a deck that runs every bench side by side."""
@@ -89,17 +116,21 @@ def compose(corner, flop, netlist, benches, measures, end, tolerance=None, max_s
         lines += ["", f"x{bench.name} {' '.join(bench.node(port) for port in ports)} {flop.name}",
                   f"{bench.source(flop.power)} {bench.node(flop.power)} 0 {corner.vdd:g}",
                   f"{bench.source(flop.ground)} {bench.node(flop.ground)} 0 0"]
-        for pin in (flop.data, flop.clock):
-            lines.append(f"{bench.source(pin)} {bench.node(pin)} 0 "
-                         f"pwl({waveform(bench.start[pin], bench.events(pin), corner.vdd)})")
+        loading = bench.loading(flop)
+        for pin, (level, edges) in loading.items():
+            lines.append(f"{bench.source(pin)} {bench.node(pin)} 0 pwl({waveform(level, edges, corner.vdd)})")
         if flop.complement:
+            level, edges = loading[flop.clock]
             lines.append(f"{bench.source(flop.complement)} {bench.node(flop.complement)} 0 "
-                         f"pwl({waveform(1 - bench.start[flop.clock], bench.events(flop.clock), corner.vdd)})")
+                         f"pwl({waveform(1 - level, edges, corner.vdd)})")
         lines.append(f"c{bench.name}_load {bench.node(flop.output)} 0 {bench.load:.6g}")
-        if flop.output in bench.start:
-            lines.append(f".ic v({bench.node(flop.output)})={bench.start[flop.output] * corner.vdd:g}")
+    loaded = []
+    for bench in benches:
+        name = f"{bench.name}_loaded"
+        loaded += [find(name, f"v({bench.node(flop.output)})", LOADED),
+                   f".meas tran {bench.name}{MISSED} param='abs({name} / vdd - {bench.start[flop.output]})'"]
     lines += ["", f".option {OPTIONS} abstol={tolerance or abstol(corner):.3g}",
-              f".tran {TIME_STEP:g} {end:.12g} 0 {max_step:g}", *measures, ".end", ""]
+              f".tran {TIME_STEP:g} {end:.12g} 0 {max_step:g}", *loaded, *measures, ".end", ""]
     return "\n".join(lines)
 
 
@@ -132,4 +163,13 @@ class Found(dict):
 
 
 def run(text, folder, name, expected=()):
-    return Found(spice.run(text, folder, expected=expected, name=name))
+    """Figures of a composed deck, which fails where a bench's start state did not load."""
+    missed = re.findall(rf"^\.meas tran (\w+{MISSED}) ", text, re.MULTILINE)
+    found = Found(spice.run(text, folder, expected=[*expected, *missed], name=name))
+    for measure in missed:
+        if found[measure] > SETTLED:
+            bench = measure[:-len(MISSED)]
+            raise CharError(f"deck: the start state of bench {bench} did not load; its output is "
+                            f"{found[measure] * 100:.0f} % of the supply away from its level at {LOADED * 1e9:g} ns; "
+                            f"see {folder}/{name}.log")
+    return found

@@ -84,12 +84,19 @@ def store(result, kind, key, value, grid):
 
 def characterise(corner_names, cell_names, out, work, jobs, grid=CI_GRID, say=print):
     """Write out/belas_CORNER.lib for each corner; return their paths."""
-    corners = [spice.corner(name) for name in corner_names]
     flops = [flip_flop(name) for name in cell_names]
-    netlists = {flop.name: spice.netlist(flop.name) for flop in flops}
-    results = {(corner.name, flop.name): Characterised(flop, area(flop.name), netlists[flop.name])
-               for corner in corners for flop in flops}
-    say(f"char: {', '.join(cell_names)} at {', '.join(corner_names)} on {jobs} workers")
+    cells = [(flop, spice.netlist(flop.name), area(flop.name)) for flop in flops]
+    return characterise_cells(corner_names, cells, out, work, jobs, grid, say)
+
+
+def characterise_cells(corner_names, cells, out, work, jobs, grid=CI_GRID, say=print):
+    """The same for (flip-flop, netlist, area in um2) of each cell."""
+    corners = [spice.corner(name) for name in corner_names]
+    flops = [flop for flop, _, _ in cells]
+    netlists = {flop.name: Path(netlist) for flop, netlist, _ in cells}
+    results = {(corner.name, flop.name): Characterised(flop, size, netlists[flop.name])
+               for corner in corners for flop, _, size in cells}
+    say(f"char: {', '.join(flop.name for flop in flops)} at {', '.join(corner_names)} on {jobs} workers")
 
     # submit the searches first, since each is a chain of runs
     pool, pending, started = Pool(jobs, work), {}, time.monotonic()

@@ -8,11 +8,11 @@ from belas.char.cells import flip_flop
 from belas.char.deck import STEP, QUICK, SETTLED, CharError
 
 EDGES = ("fall", "rise")
-EVENT, END = 3 * STEP, 4 * STEP
+EVENT, END = 4 * STEP, 5 * STEP
 
 # The data edge that sets up the measured edge comes while the clock is low, or while it is high
 # before the clock falls and opens the master. Each leaves other charges inside, and the slower counts.
-WAYS = {"low": (("data", 2.0),), "high": (("clock", 1.0), ("data", 1.5), ("clock", 2.0))}
+WAYS = {"low": (("data", 3.0),), "high": (("clock", 2.0), ("data", 2.5), ("clock", 3.0))}
 
 
 @dataclass(frozen=True)

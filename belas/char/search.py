@@ -14,16 +14,22 @@ PUSH_OUT = 0.10
 # (pass end, fail end) of each search; both are simulated before the bisection starts
 BRACKETS = {"setup": (0.45e-9, -0.05e-9), "hold": (0.20e-9, -0.30e-9)}
 
-# The unstressed Clk-Q comes from the same deck with the data edge half a step away.
+# Where both ends agree, the bracket moves by its own width. A slow clock edge puts setup below
+# the fail end, and a column's hold at CK includes its clock driver's delay, which is beyond the
+# pass end at ss. Two moves reach a setup of 1.45 ns and a hold of 1.2 ns.
+MOVES = 2
+
+# The unstressed Clk-Q comes from the same deck with the data edge half a step away. The clock
+# edge comes late enough that the earliest data edge of a moved bracket follows the loaded start.
 UNSTRESSED = STEP / 2
-EVENT = STEP
-END = {"setup": 2 * STEP, "hold": 2 * STEP}
+EVENT = 2 * STEP
+END = {"setup": EVENT + STEP, "hold": EVENT + STEP}
 
 
-def bisect(passes, passing, failing, steps=STEPS, tolerance=TOLERANCE):
+def bisect(passes, passing, failing, steps=STEPS, tolerance=TOLERANCE, moves=MOVES):
     """Pass-side end of the bracket after bisection, which must shrink it to tolerance within steps (s)."""
     try:
-        found = bisection.drive(bisection.bisect(passing * PS, failing * PS, tolerance * PS, steps),
+        found = bisection.drive(bisection.bisect(passing * PS, failing * PS, tolerance * PS, steps, moves),
                                 lambda point: passes(point / PS))
     except bisection.SearchError as error:
         raise CharError(f"search: {error}") from None

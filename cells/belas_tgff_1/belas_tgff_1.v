@@ -13,7 +13,7 @@ module belas_tgff_1 (D, CLK, CLKB, Q);
     Q <= D;
 
   specify
-    (posedge CLK => (Q : D)) = (0.18024, 0.19568);
+    (posedge CLK => (Q : D)) = (0.18025, 0.19568);
     $setuphold (posedge CLK, posedge D, 0.2293, 0.0125);
     $setuphold (posedge CLK, negedge D, 0.22734, 0.07695);
   endspecify
