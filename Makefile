@@ -9,6 +9,13 @@ CORNERS := tt_1p20V_27C ss_1p08V_125C
 BENCH_CORNERS = $(shell $(PYTHON) -m belas.corners --names)
 CHECK_LIMIT_S := 3600
 
+# Stage budgets on 2 cores, from the architecture's "Budgets". The tests have no stage there and
+# take theirs from the 15 minutes between the 45-minute target and the one-hour limit.
+BUDGET_BUILD_S := 300
+BUDGET_CHAR_S := 900
+BUDGET_TEST_S := 600
+BUDGET_SIGNOFF_S := 900
+
 GDS := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.lvs.spice)
 LEFS := $(CELLS:%=build/lef/%.lef)
@@ -17,7 +24,7 @@ LIBS := $(CORNERS:%=build/lib/belas_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .PHONY: all netlist gds lvs-klayout lef extract char verilog views signoff check check-stages \
-        test pending report corners check-corners study block clean
+        test conditions pending report corners check-corners study block clean
 
 all: views signoff
 
@@ -70,6 +77,10 @@ signoff: gds netlist lef char verilog
 report:
 	@for cell in $(CELLS); do $(PYTHON) -m belas.report $$cell || exit 1; done
 
+# the specification's load and ramps in every bench deck
+conditions:
+	$(PYTHON) -m belas.bench_conditions
+
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
 
@@ -78,24 +89,28 @@ test: gds netlist lef extract char verilog
 
 # everything CI runs, stopped after one hour
 check:
-	@timeout --foreground $(CHECK_LIMIT_S) $(MAKE) --no-print-directory check-stages; \
+	@start=$$(date +%s); \
+	timeout --foreground $(CHECK_LIMIT_S) $(MAKE) --no-print-directory check-stages; \
 	status=$$?; if [ $$status -eq 124 ]; then echo "make check: stopped after $(CHECK_LIMIT_S) s"; fi; \
+	echo "make check: $$(( $$(date +%s) - start )) s of the $(CHECK_LIMIT_S) s limit, exit $$status"; \
 	exit $$status
 
 check-stages:
-	@scripts/stage "netlists, layouts, KLayout LVS, LEF, extraction" $(MAKE) --no-print-directory netlist gds lvs-klayout lef extract
-	@scripts/stage "characterisation at tt and ss, Verilog" $(MAKE) --no-print-directory char verilog
-	@scripts/stage "tests" $(MAKE) --no-print-directory test
-	@scripts/stage "signoff run of the library" signoff run signoff/belas.toml
+	@scripts/stage "netlists, layouts, KLayout LVS, LEF, extraction, bench conditions" $(BUDGET_BUILD_S) \
+		$(MAKE) --no-print-directory netlist gds lvs-klayout lef extract conditions
+	@scripts/stage "characterisation at tt and ss, Verilog" $(BUDGET_CHAR_S) $(MAKE) --no-print-directory char verilog
+	@scripts/stage "tests" $(BUDGET_TEST_S) $(MAKE) --no-print-directory test
+	@scripts/stage "signoff run of the library, with its benches and faults" $(BUDGET_SIGNOFF_S) \
+		signoff run signoff/belas.toml
 	@$(MAKE) --no-print-directory pending
 
 # Liberty and sign-off at every bench corner of signoff/corners.toml
 corners: gds netlist lef extract
-	@scripts/stage "bench corner list" $(PYTHON) -m belas.corners
-	@scripts/stage "characterisation at every bench corner" \
+	@scripts/stage "bench corner list" 0 $(PYTHON) -m belas.corners
+	@scripts/stage "characterisation at every bench corner" 0 \
 		$(PYTHON) -m belas.char $(BENCH_CORNERS:%=--corner %) $(CELLS:%=--cell %) --out build/lib
-	@scripts/stage "Verilog" $(MAKE) --no-print-directory verilog
-	@scripts/stage "signoff run at every bench corner" signoff run signoff/belas_corners.toml
+	@scripts/stage "Verilog" 0 $(MAKE) --no-print-directory verilog
+	@scripts/stage "signoff run at every bench corner" 0 signoff run signoff/belas_corners.toml
 
 check-corners:
 	$(PYTHON) -m belas.corners

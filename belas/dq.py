@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from belas import ROOT, bisection, spice
+from belas import ROOT, bench_conditions, bisection, spice
 from belas.bisection import SearchError, drive
 from belas.kit import KitError
 
@@ -26,10 +26,9 @@ EDGES = ("rise", "fall")
 SWEEP = (-50.0, 450.0)
 HOLD_BRACKET = (200.0, -200.0)
 
-# D set long before the edge, returning long after it, and the ramp of the bench
+# D set long before the edge and returning long after it
 EARLY = 800.0
 NEVER = 2000.0
-SLEW = 100.0
 
 # limits, in ps or as a fraction of vdd or of Clk-Q
 TOLERANCE = 1.0
@@ -252,13 +251,14 @@ class Bench:
         self.rise = rise
         self.count = 0
         self.template = conditions.template.read_text()
+        self.slew = bench_conditions.parameter(self.template, "slew") * 1e12
 
     def run(self, offsets, holds):
         """Samples of both flip-flops; one left out sees D early and held."""
         parameters = {}
         for key in FLOPS:
             offset, hold = offsets.get(key, EARLY), holds.get(key, NEVER)
-            if offset + hold < SLEW:
+            if offset + hold < self.slew:
                 raise SimError(f"deck: D of {key} would return {offset + hold:g} ps after it changes, "
                                f"inside its own ramp")
             parameters |= {f"offset_{key}": f"{offset:.4f}p", f"hold_{key}": f"{hold:.4f}p",
@@ -358,6 +358,7 @@ def measure(conditions, jobs=1):
     for path in (conditions.template, *conditions.netlists):
         if not Path(path).is_file():
             raise SimError(f"{path} not found")
+    bench_conditions.check(conditions.template)
 
     # Run the four searches, at most one ngspice per worker
     work = [(kind, edge) for edge in EDGES for kind in ("setup", "hold")]

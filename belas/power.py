@@ -9,16 +9,16 @@ import sys
 import time
 from pathlib import Path
 
-from belas import ROOT, dq, spice
+from belas import ROOT, bench_conditions, dq, spice
 from belas.kit import KitError
 
 DECK = ROOT / "benches" / "power.sp"
+DATA = "data.sp"
 SimError = spice.SimError
 
 # clock of the bench, in s
 PERIOD = 2e-9
 FIRST = 100e-12
-SLEW = 100e-12
 
 # cycles that set up the pattern's history before the measured ones
 WARMUP = 2
@@ -85,18 +85,24 @@ def window(bits):
     return edge(WARMUP - 1) + WINDOW_AT * PERIOD, edge(WARMUP - 1 + len(bits)) + WINDOW_AT * PERIOD
 
 
-def data_source(name, node, bits, vdd):
-    """PWL lines of a data source that replays the pattern's last bits, then the pattern."""
+def data_source(name, node, bits, vdd, slew):
+    """PWL lines of a data source that replays the pattern's last bits, then the pattern, with ramps of slew s."""
     values = [int(bit) for bit in bits[-WARMUP:] + bits]
     points = [(0.0, values[0])]
     for index in range(1, len(values)):
         if values[index] != values[index - 1]:
             middle = edge(index - 1) + DATA_AT * PERIOD
-            points += [(middle - SLEW / 2, values[index - 1]), (middle + SLEW / 2, values[index])]
+            points += [(middle - slew / 2, values[index - 1]), (middle + slew / 2, values[index])]
     lines = [f"{name} {node} 0 pwl("]
     lines += [f"+ {moment * 1e12:.3f}p {value * vdd:g}" for moment, value in points]
     lines.append("+ )")
     return "\n".join(lines)
+
+
+def data_file(template, bits, vdd):
+    """Text of data.sp for a pattern, with the ramp time of the deck's .param slew."""
+    slew = bench_conditions.parameter(template, "slew")
+    return "\n".join(data_source(FLOPS[key][3], f"d_{key}", bits, vdd, slew) for key in FLOPS) + "\n"
 
 
 def read_data(path, columns):
@@ -208,11 +214,11 @@ def powers(table, key, bits, vdd):
     return {part: value * 1e6 for part, value in figures.items()}
 
 
-def follows(table, key, bits, vdd):
+def follows(table, key, bits, vdd, slew):
     """Fail unless Q of a flip-flop takes every bit of the pattern after its edge."""
     cell = FLOPS[key][0]
     for index, bit in enumerate(bits):
-        moment = edge(WARMUP + index) + PERIOD - SLEW
+        moment = edge(WARMUP + index) + PERIOD - slew
         level = at(table["time"], column(table, f"v(q_{key})"), moment)
         if abs(level - int(bit) * vdd) > RAIL * vdd:
             raise SimError(f"power: Q of {cell} is at {level:.3f} V in cycle {index} of pattern {bits}, "
@@ -224,11 +230,11 @@ def pattern_task(conditions, name, bits):
     bits = checked(name, bits)
     folder = conditions.folder / f"pattern_{name}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "data.sp").write_text("\n".join(
-        data_source(FLOPS[key][3], f"d_{key}", bits, conditions.vdd) for key in FLOPS) + "\n")
+    template = conditions.template.read_text()
+    slew = bench_conditions.parameter(template, "slew")
+    (folder / DATA).write_text(data_file(template, bits, conditions.vdd))
 
-    text = dq.deck(conditions.template.read_text(), conditions.header, conditions.netlists,
-                   {"cycles": str(WARMUP + len(bits))})
+    text = dq.deck(template, conditions.header, conditions.netlists, {"cycles": str(WARMUP + len(bits))})
     spice.run(text, folder, name="power")
     columns = sorted({f"i({source})" for key in FLOPS for source in (*FLOPS[key][2], *FLOPS[key][3:])}
                      | {f"v({node})" for node in NODES.values()} | {f"v(q_{key})" for key in FLOPS})
@@ -236,7 +242,7 @@ def pattern_task(conditions, name, bits):
 
     results = {}
     for key in FLOPS:
-        follows(table, key, bits, conditions.vdd)
+        follows(table, key, bits, conditions.vdd, slew)
         results[key] = powers(table, key, bits, conditions.vdd)
         print(f"  {conditions.corner} {name} {FLOPS[key][0]}: "
               + ", ".join(f"P_{part.upper()} {value:.3f} uW" for part, value in results[key].items()), flush=True)
@@ -283,6 +289,8 @@ def measure(conditions, jobs=1):
     for path in (conditions.template, dq.DECK, *conditions.netlists):
         if not Path(path).is_file():
             raise SimError(f"{path} not found")
+    bench_conditions.check(conditions.template)
+    bench_conditions.check(dq.DECK)
 
     # Run the four patterns and the two data edges of the minimum D-Q, one ngspice per worker
     work = [("pattern", (name, bits)) for name, bits in PATTERNS.items()]

@@ -7,7 +7,9 @@ time budgets. R10 and R11 record changes made while belas_tgff_1 was drawn, and 
 cases of a second review of the architecture. R16 to R21 come from the review of the changes after
 belas_tgff_1 ("Review of the changes after belas_tgff_1"), which looked again at the architecture
 once the spines had moved to the slice edges. R22 records a change made while the power bench was
-built. Each finding is listed with its fix and the test or
+built. R23 to R27 come from the review of the block and DICE-column plan ("Review of the block and
+DICE-column plan"), and R28 to R30 are faults that were found by running the project's own tools on
+cases that their tests did not hold yet. Each finding is listed with its fix and the test or
 run that covers it. When you change the architecture later, add the change and its findings to this
 table.
 
@@ -285,4 +287,111 @@ it does, and "open" when none of it is built yet.
      - test_power_order_of_patterns in tests/test_hand_check.py (P_D of 0000 and 1111 within 5 %
        of that of 0101, and P_INT largest with 0101), the capacitor cases and
        test_supply_return_limit in tests/test_power.py.
+     - covered
+   * - R23
+     - high
+     - The platform's pdn.tcl lays TopMetal1 stripes at a 75.6 um pitch, with VDD and VSS 37.8 um
+       apart. A column is 9.60 um wide, so a macro grid confined to it meets at most one net and
+       one supply of the column stays open.
+     - belas_dp8 gets a PDN script of its own, with Metal5 stripes of both nets across every
+       column, tied to TopMetal1, and a macro grid to each Metal4 strap.
+     - check_power_grid on VDD and VSS with both columns placed, and signoff's macros and grid
+       checks of belas_dp8. Not built yet (block); listed in signoff/pending.
+     - open
+   * - R24
+     - critical
+     - The column strike bench at 17 strike times on 8 driver nodes and both CI corners takes about
+       128 minutes on 2 cores, and characterising three columns takes about 40 minutes more, so CI
+       would pass its one-hour limit.
+     - In CI each driver and spine node is struck once at the cap, at both CI corners, at the worst
+       strike time that the full sweep of ``make study`` found. Columns are characterised on the
+       smallest grid that signoff's arcs check accepts, and ``make check`` prints every stage's
+       time beside its budget.
+     - ``make check`` prints each stage's time beside its budget from the architecture's "Budgets"
+       (scripts/stage), and .ci/run prints the install time. The column strike bench and the
+       column characterisation are not built yet; listed in signoff/pending.
+     - covered in part
+   * - R25
+     - high
+     - An 8-step bisection to 2 ps closes a bracket of at most 512 ps. A column's hold at CK is its
+       driver's delay plus the slice's hold, about 0.21 to 0.28 ns at ss, beyond the +0.20 ns pass
+       end, and a slow clock edge puts setup below the -0.05 ns fail end. Both ends of the bracket
+       then gave the same result and no Liberty was written.
+     - Where both ends agree, the bracket moves by its own width towards the limit, at most twice,
+       in the setup and in the hold search (belas/bisection.py, belas/char/search.py). A search that
+       still does not close fails and names the moves. The clock edge of the search decks moved to
+       4 ns, so that the earliest data edge of a moved bracket follows the loaded start state.
+     - test_bracket_moves_towards_the_limit and test_bracket_moves_are_bounded (a limit 0.5 ps
+       inside and 0.5 ps past the reach of two moves, on both sides) in tests/test_char.py, and
+       test_delayed_clock_moves_the_brackets, which searches belas_tgff_1 behind two sg13g2_inv_1
+       with 30 fF each (tests/cases/char_clock_delayed.spice) at ss_1p08V_125C with CK slews of
+       0.24 ns and 1.2 ns.
+     - covered
+   * - R26
+     - medium
+     - CI's fast-corner run for the block wrote build/lib/belas_ff_1p32V_m40C.lib with two columns,
+       and ``make corners`` writes the same file with every cell, so the rebuilt check of one run
+       always failed. The 25 C runs of the block's columns were read by nothing.
+     - The block's fast column views go to lib/belas_dp8_ff_1p32V_m40C.lib with a [[rebuilt]] entry
+       of their own, and the 25 C runs are dropped.
+     - signoff's rebuilt check in CI and in ``make corners``. Not built yet (block); listed in
+       signoff/pending.
+     - open
+   * - R27
+     - high
+     - 1000 fC on the CLK spine of a stand-in column peaks at 1.97 V with one sg13g2_inv_4 and
+       1.94 V with two, and bit 7 falls to 0. A spine is one node, so no driver can stop the pulse.
+       Splitting a DICE latch's access devices between two clock copies by node flipped it for one
+       stored value under a 40 to 70 ps pulse on one copy, in every split, at tt and ss.
+     - Each clock phase of a DICE slice comes on two copies (CLK0, CLKB0, CLK1, CLKB1) on four
+       Metal2 tracks clear of the strap tracks, with the copies of a phase at least 2.0 um apart
+       edge to edge, and every access path passes two series devices, one on each copy.
+       template/slice.toml gives the tracks for 20 and 32 sites ([dice_spine]), and the reader
+       refuses a spine on a strap track, two spines on one track, copies too close and a strap on
+       the side of its rail's clock. The side rule only compares the nearest spines, so a DICE
+       layout must still stop a clock row from a middle spine short of the strap track on its rail.
+     - The DICE spine cases of tests/test_template.py (copies 1.99 um apart fail and 2.00 um pass).
+       The series access, the slice upset bench with a pulse on one copy and the DRC of the
+       strapped DICE columns are not built yet; listed in signoff/pending as
+       project:case:split_spines.
+     - covered in part
+   * - R28
+     - high
+     - The characteriser set its start state with an ``.ic`` on Q alone. A cell whose Q is
+       buffered from its storage nodes then started with the storage nodes in the other state, Q
+       jumped when the transient began, and the first setup search failed with "Q ends right but
+       never crosses 50 %". The guard-gate outputs of the DICE cells and the columns are such cells.
+     - Every bench clocks its start state in with one clock pulse, as the cell is written in use,
+       and no edge of the bench may begin before 2 ns. A run whose output is more than 10 % of the
+       supply off its start level at 2 ns fails. belas_tgff_1's Liberty was characterised again; one
+       hold figure moved by one bisection step.
+     - test_buffered_output_characterises in tests/test_char.py characterises belas_tgff_1 with Q
+       buffered by two sg13g2_inv_1 (tests/cases/char_buffered_q.spice) at tt and finds every
+       Clk-Q above that of the bare cell. test_start_state_not_loaded_fails (a miss of 9.99 % passes
+       and 10.01 % fails) and the start-state cases in the same file.
+     - covered
+   * - R29
+     - high
+     - The D-Q bench with 7 instead of 14 sg13g2_inv_1 on each Q still signed off, because signoff
+       takes the bench's printed figures as they are and nothing compared the decks with the
+       specification's bench conditions.
+     - belas.bench_conditions reads the load and ramp rows of the specification's "Bench
+       conditions" table and refuses every deck under benches/ in which a Q drives another load
+       or a clock or data source ramps in another time. belas.dq and belas.power run it before
+       they simulate, and ``make check`` runs it in its first stage. belas.power takes the data
+       ramp from the deck's ``.param slew``.
+     - tests/test_conditions.py changes each condition of a copy in both directions, and the fault
+       bench_load_halved (tests/faults/bench_load_halved.patch) drops seven loads from
+       benches/dq.sp and must make ``python3 -m belas.bench_conditions`` fail in signoff's faults
+       check.
+     - covered
+   * - R30
+     - medium
+     - The lib_125_from_27 fault was a patch that carried Liberty values, so every
+       re-characterisation that moved the ss table stopped the patch from applying, which signoff
+       counts as a crash and not a catch.
+     - The fault is a build script, tests/faults/lib_125_from_27.py, that copies the current
+       cell_rise values of belas_tgff_1 from the tt Liberty into the ss one in signoff's copy. Its
+       first lines say that it is a deliberate test bug.
+     - signoff's faults check, which must find the arcs check failing on the planted copy.
      - covered

@@ -4,11 +4,12 @@ import math
 
 import pytest
 
-from belas import power
+from belas import bench_conditions, power
 from belas.spice import SimError
 
 VDD = 1.2
 CAPACITANCE = 10e-15
+SLEW = bench_conditions.parameter(power.DECK.read_text(), "slew")
 
 
 def ramp_table(bits, capacitance=CAPACITANCE, vdd=VDD):
@@ -22,18 +23,18 @@ def ramp_table(bits, capacitance=CAPACITANCE, vdd=VDD):
     times = [2.5e-12 + step * 5e-12 for step in range(int(pattern_end / 5e-12))]
 
     def clock(moment):
-        phase = (moment - power.FIRST + power.SLEW / 2) % power.PERIOD
-        if moment < power.FIRST - power.SLEW / 2:
+        phase = (moment - power.FIRST + SLEW / 2) % power.PERIOD
+        if moment < power.FIRST - SLEW / 2:
             return 0.0
-        if phase < power.SLEW:
-            return vdd * phase / power.SLEW
+        if phase < SLEW:
+            return vdd * phase / SLEW
         if phase < power.PERIOD / 2:
             return vdd
-        if phase < power.PERIOD / 2 + power.SLEW:
-            return vdd * (1 - (phase - power.PERIOD / 2) / power.SLEW)
+        if phase < power.PERIOD / 2 + SLEW:
+            return vdd * (1 - (phase - power.PERIOD / 2) / SLEW)
         return 0.0
 
-    line = power.data_source("vd_dut", "d_dut", bits, vdd).splitlines()[1:-1]
+    line = power.data_source("vd_dut", "d_dut", bits, vdd, SLEW).splitlines()[1:-1]
     corners = [(float(field.split()[1].rstrip("p")) * 1e-12, float(field.split()[2])) for field in line]
 
     def data(moment):
@@ -83,7 +84,7 @@ def test_odd_random_length_fails():
 
 def test_data_source_changes_before_each_capture():
     print("checking the data source of pattern 0110, after the warm-up bits 1 and 0")
-    lines = power.data_source("vd_dut", "d_dut", "0110", VDD).splitlines()
+    lines = power.data_source("vd_dut", "d_dut", "0110", VDD, SLEW).splitlines()
     assert lines[0] == "vd_dut d_dut 0 pwl(" and lines[-1] == "+ )"
     points = [(float(line.split()[1].rstrip("p")), float(line.split()[2])) for line in lines[1:-1]]
     assert points[0] == (0.0, VDD)
@@ -251,9 +252,9 @@ def test_q_must_follow_the_pattern():
 
     table["v(q_dut)"] = [q_level(moment) for moment in times]
     print("case: Q that follows D")
-    power.follows(table, "dut", bits, VDD)
+    power.follows(table, "dut", bits, VDD, SLEW)
 
     print("case: Q stuck low")
     table["v(q_dut)"] = [0.0] * len(times)
     with pytest.raises(SimError, match="cycle 1"):
-        power.follows(table, "dut", bits, VDD)
+        power.follows(table, "dut", bits, VDD, SLEW)

@@ -1,0 +1,581 @@
+"""Bench conditions check"""
+
+import argparse
+import ast
+import math
+import re
+import sys
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from belas import ROOT, cell, spice
+from belas.kit import KitError, pdk_root
+
+SPEC = ROOT / "spec" / "belas.md"
+BENCHES = ROOT / "benches"
+CELLS = ROOT / "cells"
+
+# table of the specification and the wording of its two rows
+SECTION = "Bench conditions"
+LOAD_ROW = "load"
+RAMP_ROW = "data and clock"
+LOAD_TEXT = re.compile(r"\bQ drives (\d+) (\w+)")
+RAMP_TEXT = re.compile(r"\bramps of (\d+(?:\.\d+)?) (ps|ns) from 0 to 100 %")
+
+# Compare times to 1 fs and levels to a millionth of the supply.
+TIME_TOLERANCE = 1e-15
+LEVEL_TOLERANCE = 1e-6
+
+GROUND = ("0", "gnd")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*|\.\d+)(e[-+]?\d+)?(meg|mil|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
+TOKEN = re.compile(r"[^\s{}']*(?:\{[^{}]*\}|'[^']*')[^\s{}']*|[^\s{}']+")
+FUNCTIONS = {"min": min, "max": max, "abs": abs, "sqrt": math.sqrt}
+OPERATORS = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b, ast.Mult: lambda a, b: a * b,
+             ast.Div: lambda a, b: a / b, ast.Pow: lambda a, b: a ** b}
+
+
+class ConditionError(spice.SimError):
+    pass
+
+
+@dataclass(frozen=True)
+class Required:
+    loads: int
+    load_cell: str
+    ramp: float
+
+
+@dataclass(frozen=True)
+class Port:
+    name: str
+    direction: str
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    nodes: tuple
+    cell: str
+    settings: tuple
+    origin: str
+
+
+@dataclass(frozen=True)
+class Source:
+    name: str
+    plus: str
+    minus: str
+    kind: str
+    values: tuple
+    origin: str
+
+
+@dataclass
+class Circuit:
+    parameters: dict
+    instances: list
+    sources: list
+    elements: list
+
+
+def shown(path):
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+# specification
+
+def required(spec=SPEC):
+    """Load count, load cell and ramp time in s, from the Bench conditions table."""
+    try:
+        text = Path(spec).read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        reason = getattr(error, "strerror", None) or error
+        raise ConditionError(f"cannot read the specification {shown(spec)}: {reason}") from None
+    rows = table(text, shown(spec))
+
+    load = row(rows, LOAD_ROW, shown(spec))
+    match = LOAD_TEXT.search(load)
+    if not match or int(match.group(1)) < 1:
+        raise ConditionError(f"{shown(spec)}: the row \"{LOAD_ROW}\" of {SECTION} gives no count of loads "
+                             f"as \"Q drives N CELL\" ({load!r})")
+    loads, load_cell = int(match.group(1)), match.group(2).lower()
+
+    ramp = row(rows, RAMP_ROW, shown(spec))
+    match = RAMP_TEXT.search(ramp)
+    if not match or float(match.group(1)) <= 0:
+        raise ConditionError(f"{shown(spec)}: the row \"{RAMP_ROW}\" of {SECTION} gives no ramp time "
+                             f"as \"ramps of T ps from 0 to 100 %\" ({ramp!r})")
+    unit = {"ps": 1e-12, "ns": 1e-9}[match.group(2)]
+    return Required(loads, load_cell, float(match.group(1)) * unit)
+
+
+def table(text, name):
+    """{item: [conditions]} of the rows of the Bench conditions section."""
+    lines = text.splitlines()
+    heading = re.compile(rf"##\s+{SECTION}\s*")
+    start = next((number for number, line in enumerate(lines) if heading.fullmatch(line)), None)
+    if start is None:
+        raise ConditionError(f"{name} has no section \"## {SECTION}\"")
+    rows = {}
+    for line in lines[start + 1:]:
+        if re.match(r"#{1,2}\s", line):
+            break
+        if line.lstrip().startswith("|"):
+            columns = [column.strip() for column in line.strip().strip("|").split("|")]
+            if len(columns) >= 2:
+                rows.setdefault(columns[0].lower(), []).append(columns[1])
+    return rows
+
+
+def row(rows, item, name):
+    found = rows.get(item, [])
+    if len(found) != 1:
+        raise ConditionError(f"{name}: the {SECTION} table has {len(found)} rows \"{item}\", not one")
+    return found[0]
+
+
+# ports of own and kit cells
+
+def kit_cdl():
+    try:
+        return pdk_root() / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
+    except KitError as error:
+        raise ConditionError(str(error)) from None
+
+
+@lru_cache(maxsize=None)
+def kit_cells(path):
+    """{cell: (Port, ...)} of the kit's CDL, in port order, with directions from *.PININFO."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise ConditionError(f"cannot read the kit's CDL: {error}") from None
+    cells, current, directions = {}, None, {}
+
+    def close():
+        if current:
+            name, ports = current
+            cells[name] = tuple(Port(port, directions.get(port, "")) for port in ports)
+
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) >= 2:
+            close()
+            current, directions = (words[1].lower(), [word.lower() for word in words[2:]]), {}
+        elif words and words[0].startswith("+") and current and not directions:
+            current[1].extend(word.lower() for word in line.strip()[1:].split())
+        elif words and words[0].lower() == "*.pininfo" and current:
+            for word in words[1:]:
+                port, _, kind = word.rpartition(":")
+                directions[port.lower()] = {"I": "input", "O": "output", "B": "inout"}.get(kind.upper(), "")
+    close()
+    if not cells:
+        raise ConditionError(f"the kit's CDL {path} defines no cell")
+    return cells
+
+
+def ports(name, cells=CELLS):
+    """Ports of a cell in order: own cells from cells/CELL/cell.toml, kit cells from the kit's CDL."""
+    path = Path(cells) / name / "cell.toml"
+    if path.is_file():
+        try:
+            own = cell.load(path, name)
+        except cell.CellError as error:
+            raise ConditionError(str(error)) from None
+        return tuple(Port(port.name.lower(), port.direction) for port in own.ports)
+    found = kit_cells(kit_cdl()).get(name)
+    if found is None:
+        raise ConditionError(f"{name} is neither an own cell under {shown(cells)}/ nor a cell of the kit's CDL")
+    if any(not port.direction for port in found):
+        raise ConditionError(f"the kit's CDL gives no direction for every port of {name}")
+    return found
+
+
+# expressions and parameters
+
+def number(match):
+    mantissa, exponent, suffix = match.group(1), match.group(2) or "", (match.group(3) or "").lower()
+    return repr(float(mantissa + exponent) * SCALE.get(suffix, 1.0))
+
+
+def evaluate(text, parameters, resolving=()):
+    """Value of a number or expression, with parameters given as {name: text}."""
+    body = text.strip()
+    if body[:1] in "{'" and body[-1:] in "}'":
+        body = body[1:-1]
+    try:
+        tree = ast.parse(NUMBER.sub(number, body.lower()), mode="eval")
+    except SyntaxError:
+        raise ConditionError(f"cannot read the value {text!r}") from None
+
+    def value(node):
+        if isinstance(node, ast.Expression):
+            return value(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            return -value(node.operand) if isinstance(node.op, ast.USub) else value(node.operand)
+        if isinstance(node, ast.Name):
+            if node.id in resolving:
+                raise ConditionError(f"parameter {node.id} is defined through itself")
+            if node.id not in parameters:
+                raise ConditionError(f"{text!r} uses {node.id}, which the deck does not set")
+            return evaluate(parameters[node.id], parameters, (*resolving, node.id))
+        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in FUNCTIONS
+                and not node.keywords):
+            return FUNCTIONS[node.func.id](*map(value, node.args))
+        raise ConditionError(f"cannot evaluate {text!r}")
+
+    try:
+        result = value(tree)
+    except (ArithmeticError, TypeError, ValueError):
+        raise ConditionError(f"cannot evaluate {text!r}") from None
+    if not math.isfinite(result):
+        raise ConditionError(f"{text!r} is not finite")
+    return result
+
+
+def assignments(text, origin):
+    """[(name, value text)] of the words after .param."""
+    pattern = re.compile(r"\s*(\w+)\s*=\s*(\{[^{}]*\}|'[^']*'|[^\s{}'=]+)")
+    found, position = [], 0
+    while position < len(text.rstrip()):
+        match = pattern.match(text, position)
+        if not match:
+            raise ConditionError(f"{origin}: cannot read .param {text.strip()!r}")
+        found.append((match.group(1).lower(), match.group(2)))
+        position = match.end()
+    return found
+
+
+def parameter(text, name):
+    """Value of a .param of a deck's text, such as its slew in s."""
+    values = dict(assignments_of(statements(text, "the deck", title=True)))
+    if name not in values:
+        raise ConditionError(f"the deck sets no .param {name}")
+    return evaluate(values[name], values)
+
+
+def assignments_of(lines):
+    found = []
+    for origin, line in lines:
+        words = line.split(None, 1)
+        if words and words[0].lower() == ".param":
+            found += assignments(words[1] if len(words) > 1 else "", origin)
+    names = [name for name, _ in found]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise ConditionError(f"the deck sets .param {', '.join(twice)} more than once")
+    return found
+
+
+# deck
+
+def statements(text, origin, title):
+    """[(origin, statement)] with comments dropped, continuation lines joined and .control blocks left out."""
+    lines = text.splitlines()[1:] if title else text.splitlines()
+    first = 2 if title else 1
+    joined = []
+    for number, line in enumerate(lines, start=first):
+        line = re.split(r";|\s\$|//", line, maxsplit=1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not joined:
+                raise ConditionError(f"{origin} line {number} continues no statement")
+            joined[-1] = (joined[-1][0], joined[-1][1] + " " + line.lstrip()[1:])
+            continue
+        joined.append((f"{origin} line {number}", line.strip()))
+
+    kept, control = [], False
+    for where, line in joined:
+        word = line.split()[0].lower()
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif word == ".end" and not control:
+            break
+        elif not control:
+            kept.append((where, line))
+    return kept
+
+
+def read_circuit(text, name, written, folder):
+    """Circuit of a deck, with its .include files taken from written or from its own folder."""
+    circuit = Circuit({}, [], [], [])
+    lines = expand(statements(text, name, title=True), written, folder, name)
+    circuit.parameters = dict(assignments_of(lines))
+
+    # Take vdd as 1 where the corner's header sets it, so that levels read as fractions of the supply
+    circuit.parameters.setdefault("vdd", "1")
+
+    for where, line in lines:
+        first = line.split()[0].lower()
+        if first.startswith("."):
+            continue
+        if first.startswith("x"):
+            circuit.instances.append(instance(line, where))
+        elif first.startswith("v"):
+            circuit.sources.append(source(line, where))
+        else:
+            circuit.elements.append((first, tokens(line, where)[1:], where))
+    return circuit
+
+
+def expand(lines, written, folder, name):
+    """Statements with .include resolved; a deck that defines a subcircuit or reads a .lib is refused."""
+    done = []
+    for where, line in lines:
+        words = line.split(None, 1)
+        command = words[0].lower()
+        if command in (".subckt", ".lib"):
+            raise ConditionError(f"{where}: {command} in a bench deck cannot be followed by this check")
+        if command not in (".include", ".inc"):
+            done.append((where, line))
+            continue
+        target = words[1].strip().strip("\"'") if len(words) > 1 else ""
+        if target in written:
+            text, label = written[target]
+        else:
+            path = Path(folder) / target
+            try:
+                text, label = path.read_text(), target
+            except OSError:
+                raise ConditionError(f"{where}: cannot read the included file {target!r}") from None
+        done += expand(statements(text, label, title=False), written, folder, name)
+    return done
+
+
+def tokens(line, where):
+    found = TOKEN.findall(line)
+    if re.sub(r"\s", "", "".join(found)) != re.sub(r"\s", "", line):
+        raise ConditionError(f"{where}: cannot read {line!r}")
+    return [token.lower() for token in found]
+
+
+def instance(line, where):
+    words = tokens(line, where)
+    settings = [word for word in words[1:] if re.match(r"\w+=", word)]
+    plain = [word for word in words[1:] if word not in settings]
+    if len(plain) < 2 or words[len(plain)] != plain[-1]:
+        raise ConditionError(f"{where}: cannot read the instance {line!r}")
+    return Instance(words[0], tuple(plain[:-1]), plain[-1], tuple(settings), where)
+
+
+def source(line, where):
+    """Voltage source as DC, PULSE or PWL; any other form is refused."""
+    match = re.match(r"(\S+)\s+(\S+)\s+(\S+)\s*(.*)$", line)
+    if not match:
+        raise ConditionError(f"{where}: cannot read the source {line!r}")
+    name, plus, minus, rest = (group.lower() for group in match.groups())
+
+    dc = re.match(r"dc\s+(\{[^{}]*\}|'[^']*'|[^\s(]+)\s*", rest)
+    if dc:
+        rest = rest[dc.end():]
+    function = re.fullmatch(r"(pulse|pwl)\s*\((.*)\)", rest, re.DOTALL)
+    if function:
+        return Source(name, plus, minus, function.group(1), tuple(tokens(function.group(2), where)), where)
+    if not rest and dc:
+        return Source(name, plus, minus, "dc", (dc.group(1),), where)
+    if not dc and re.fullmatch(r"\{[^{}]*\}|'[^']*'|[^\s(]+", rest):
+        return Source(name, plus, minus, "dc", (rest,), where)
+    raise ConditionError(f"{where}: cannot read the source {name} (only DC, PULSE and PWL are checked)")
+
+
+# checks
+
+def written_files(deck, text):
+    """Files that a bench writes beside its deck, as (note, [{name: (text, label)}] with one entry a run)."""
+    from belas import power
+
+    if Path(deck).name == power.DECK.name:
+        names = list(power.PATTERNS)
+        runs = [{power.DATA: (power.data_file(text, power.PATTERNS[name], 1.0), f"{power.DATA} of pattern {name}")}
+                for name in names]
+        return f" with the {power.DATA} of patterns {', '.join(names[:-1])} and {names[-1]}", runs
+    return "", [{}]
+
+
+def check(deck, conditions=None, cells=CELLS):
+    """Summary of a deck that meets the conditions; ConditionError naming every miss otherwise."""
+    conditions = conditions or required()
+    try:
+        text = Path(deck).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        reason = getattr(error, "strerror", None) or error
+        raise ConditionError(f"cannot read the deck {shown(deck)}: {reason}") from None
+
+    misses, summary = [], None
+    try:
+        note, runs = written_files(deck, text)
+    except ConditionError as error:
+        raise ConditionError(f"{shown(deck)}: {error}") from None
+    for written in runs:
+        try:
+            circuit = read_circuit(text, Path(deck).name, written, Path(deck).parent)
+            found, summary = misses_of(circuit, conditions, cells)
+        except ConditionError as error:
+            found = [str(error)]
+        misses += [miss for miss in found if miss not in misses]
+    if misses:
+        raise ConditionError(f"{shown(deck)}: {'; '.join(misses)}")
+    return summary + note
+
+
+def misses_of(circuit, conditions, cells):
+    """([miss], summary) of one circuit."""
+    misses = []
+    table = {name: ports(name, cells) for name in sorted({item.cell for item in circuit.instances})}
+    for item in circuit.instances:
+        if len(item.nodes) != len(table[item.cell]):
+            misses.append(f"{item.name} connects {len(item.nodes)} nodes to the {len(table[item.cell])} ports "
+                          f"of {item.cell}")
+    if misses:
+        return misses, None
+
+    # Find the input of the load cell
+    load_ports = table.get(conditions.load_cell) or ports(conditions.load_cell, cells)
+    inputs = [index for index, port in enumerate(load_ports) if port.direction == "input"]
+    if len(inputs) != 1:
+        raise ConditionError(f"{conditions.load_cell} has {len(inputs)} inputs, so its load cannot be counted")
+    load_input = inputs[0]
+
+    # Count the loads on every Q
+    flops = [item for item in circuit.instances
+             if any(port.name == "q" and port.direction == "output" for port in table[item.cell])]
+    if not flops:
+        misses.append("no flip-flop with an output Q")
+    driven = {item.plus: item for item in circuit.sources if item.minus in GROUND}
+    for flop in flops:
+        names = [port.name for port in table[flop.cell]]
+        q = flop.nodes[names.index("q")]
+        label = f"Q of {flop.name} ({flop.cell})"
+        loads, others = [], []
+        for item in circuit.instances:
+            for index, node in enumerate(item.nodes):
+                if node != q or (item is flop and names[index] == "q"):
+                    continue
+                if item.cell == conditions.load_cell and index == load_input:
+                    loads.append(item)
+                else:
+                    others.append(f"{table[item.cell][index].name.upper()} of {item.name}")
+        others += [item.name for item in circuit.sources if q in (item.plus, item.minus)]
+        others += [name for name, words, _ in circuit.elements if q in words]
+        if len(loads) != conditions.loads:
+            misses.append(f"{label} drives {len(loads)} {conditions.load_cell}, the specification asks for "
+                          f"{conditions.loads}")
+        if others:
+            misses.append(f"{label} on {q} also reaches {', '.join(others)}")
+        for load in loads:
+            if load.settings:
+                misses.append(f"{load.name} on {label} sets {' '.join(load.settings)}")
+
+        # Require a grounded source on every input, because a filter between source and pin would slow the
+        # ramp unseen
+        for port, node in zip(table[flop.cell], flop.nodes):
+            if port.direction == "input" and node not in driven:
+                misses.append(f"{port.name.upper()} of {flop.name} ({flop.cell}) is not driven by a source "
+                              f"to ground")
+
+    ramped = 0
+    for item in circuit.sources:
+        try:
+            found = ramp_misses(item, circuit.parameters, conditions.ramp)
+        except ConditionError as error:
+            found = [f"{item.name} ({item.origin}): {error}"]
+        misses += found
+        ramped += item.kind != "dc"
+    if not ramped:
+        misses.append("no PULSE or PWL source")
+
+    summary = (f"{len(flops)} Q drive {conditions.loads} {conditions.load_cell} each, and {ramped} sources "
+               f"ramp in {conditions.ramp * 1e12:g} ps")
+    return misses, summary
+
+
+def ramp_misses(item, parameters, ramp):
+    """Misses of one source: every PULSE and PWL change runs from 0 to vdd, or back, in the ramp time."""
+    values = [evaluate(value, parameters) for value in item.values]
+    vdd = evaluate("vdd", parameters)
+    label = f"{item.name} ({item.origin})"
+    if item.kind == "dc":
+        return []
+
+    def level(value):
+        return any(abs(value - rail) <= LEVEL_TOLERANCE * vdd for rail in (0.0, vdd))
+
+    def ps(value):
+        return f"{value * 1e12:g} ps"
+
+    misses = []
+    if item.kind == "pulse":
+        if len(values) < 5:
+            return [f"{label} gives no rise and fall time"]
+        low, high, _, rise, fall = values[:5]
+        if not (level(low) and level(high) and abs(high - low) > LEVEL_TOLERANCE * vdd):
+            misses.append(f"{label} pulses from {low:g} to {high:g} V, not between 0 and vdd")
+        for edge, time in (("rises", rise), ("falls", fall)):
+            if abs(time - ramp) > TIME_TOLERANCE:
+                misses.append(f"{label} {edge} in {ps(time)}, the specification asks for {ps(ramp)}")
+        return misses
+
+    if len(values) < 2 or len(values) % 2:
+        return [f"{label} has {len(values)} PWL values, not time and value pairs"]
+    points = list(zip(values[::2], values[1::2]))
+    wrong = {}
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t1 < t0:
+            return [f"{label} goes back in time from {ps(t0)} to {ps(t1)}"]
+        if abs(v1 - v0) > LEVEL_TOLERANCE * vdd and abs(t1 - t0 - ramp) > TIME_TOLERANCE:
+            wrong.setdefault(ps(t1 - t0), ps(t0))
+    for time, start in wrong.items():
+        misses.append(f"{label} ramps in {time} (first at {start}), the specification asks for {ps(ramp)}")
+    for _, value in points:
+        if not level(value):
+            misses.append(f"{label} reaches {value:g} V, not 0 or vdd")
+            break
+    return misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m belas.bench_conditions", description=__doc__)
+    parser.add_argument("--spec", default=str(SPEC), help="the specification with the Bench conditions table")
+    parser.add_argument("--benches", default=str(BENCHES), help="the folder of the decks")
+    args = parser.parse_args(argv)
+
+    try:
+        conditions = required(args.spec)
+    except ConditionError as error:
+        print(f"bench conditions: FAIL {error}", flush=True)
+        return 1
+    print(f"bench conditions: {shown(args.spec)} asks for {conditions.loads} {conditions.load_cell} on every Q "
+          f"and ramps of {conditions.ramp * 1e12:g} ps", flush=True)
+
+    decks = sorted(Path(args.benches).glob("*.sp"))
+    if not decks:
+        print(f"bench conditions: FAIL no deck *.sp in {shown(args.benches)}", flush=True)
+        return 1
+    failed = 0
+    for deck in decks:
+        try:
+            summary = check(deck, conditions)
+        except ConditionError as error:
+            print(f"bench conditions: FAIL {error}", flush=True)
+            failed += 1
+        else:
+            print(f"bench conditions: PASS {shown(deck)}: {summary}", flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,313 @@
+"""Bench conditions tests."""
+
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from belas import ROOT, bench_conditions, dq, power, spice
+from belas.bench_conditions import ConditionError
+
+DECKS = sorted((ROOT / "benches").glob("*.sp"))
+PATCH = ROOT / "tests" / "faults" / "bench_load_halved.patch"
+LOAD_ROW = "| load | Q drives 14 sg13g2_inv_1 taken from their extracted netlist |"
+RAMP_ROW = "| data and clock | ideal linear ramps of 100 ps from 0 to 100 % |"
+
+
+def copy_deck(tmp_path, name):
+    folder = tmp_path / "benches"
+    folder.mkdir(exist_ok=True)
+    return shutil.copyfile(ROOT / "benches" / name, folder / name)
+
+
+def edit(path, pattern, replacement, count=1):
+    """Change a copied file and make sure that the change took."""
+    text, done = re.subn(pattern, replacement, path.read_text(), flags=re.MULTILINE)
+    assert done == count, f"{pattern!r} matched {done} times in {path.name}"
+    path.write_text(text)
+    return path
+
+
+def refused(path, *words):
+    print(f"  checking {path.name}")
+    with pytest.raises(ConditionError) as error:
+        bench_conditions.check(path)
+    print(f"  | {error.value}")
+    for word in words:
+        assert word in str(error.value)
+    return str(error.value)
+
+
+def run(*arguments):
+    result = subprocess.run([sys.executable, "-m", "belas.bench_conditions", *map(str, arguments)],
+                            capture_output=True, text=True, cwd=ROOT, timeout=60)
+    for line in (result.stdout + result.stderr).strip().splitlines():
+        print(f"  | {line}")
+    return result
+
+
+# committed decks and specification
+
+def test_specification_figures():
+    print("reading the Bench conditions table of spec/belas.md")
+    text = bench_conditions.SPEC.read_text()
+    conditions = bench_conditions.required()
+    assert LOAD_ROW in text and RAMP_ROW in text
+    assert (conditions.loads, conditions.load_cell) == (14, "sg13g2_inv_1")
+    assert conditions.ramp == pytest.approx(100e-12, abs=1e-18)
+
+
+def test_committed_decks_pass():
+    assert [deck.name for deck in DECKS] == ["dq.sp", "power.sp"]
+    for deck in DECKS:
+        print(f"case: committed {deck.name}")
+        summary = bench_conditions.check(deck)
+        print(f"  {summary}")
+        assert summary.startswith("2 Q drive 14 sg13g2_inv_1 each")
+
+    print("running python3 -m belas.bench_conditions on the committed tree")
+    result = run()
+    assert result.returncode == 0
+    verdicts = [line for line in result.stdout.splitlines() if re.search(r": (PASS|FAIL) ", line)]
+    assert verdicts == [line for line in verdicts if " PASS " in line] and len(verdicts) == len(DECKS)
+
+
+def test_port_order_matches_the_extracted_netlists():
+    netlists = sorted((ROOT / "build" / "extracted").glob("*.spice"))
+    assert netlists, "build/extracted holds no netlist (run make extract)"
+    for path in netlists:
+        match = re.search(r"(?im)^\.subckt\s+(\S+)\s+(.*)$", path.read_text())
+        assert match, f"{path.name} defines no subcircuit"
+        order = tuple(port.name for port in bench_conditions.ports(match.group(1).lower()))
+        print(f"case: {match.group(1)} ports {' '.join(order)}")
+        assert order == tuple(match.group(2).lower().split())
+
+
+# load on Q
+
+@pytest.mark.parametrize("name, load", [("dq.sp", "dut"), ("power.sp", "ref")])
+@pytest.mark.parametrize("count", [13, 15])
+def test_load_count_both_ways(tmp_path, name, load, count):
+    print(f"case: {count} loads on q_{load} of {name}")
+    deck = copy_deck(tmp_path, name)
+    if count < 14:
+        edit(deck, rf"^xload_{load}14 .*\n", "")
+    else:
+        edit(deck, rf"^(xload_{load}14 y_{load})14( .*)$", rf"\g<0>\nxload_{load}15 y_{load}15\2")
+    cell = "belas_tgff_1" if load == "dut" else "sg13g2_dfrbp_1"
+    refused(deck, f"Q of x{load} ({cell}) drives {count} sg13g2_inv_1, the specification asks for 14")
+
+
+def test_loads_moved_to_another_node(tmp_path):
+    print("case: the loads of q_dut moved to q_moved")
+    deck = edit(copy_deck(tmp_path, "dq.sp"), r"^(xload_dut\d+ y_dut\d+) q_dut ", r"\1 q_moved ", 14)
+    refused(deck, "Q of xdut (belas_tgff_1) drives 0 sg13g2_inv_1")
+
+
+def test_other_load_on_q_fails(tmp_path):
+    print("case: a capacitor beside the fourteen inverters")
+    deck = edit(copy_deck(tmp_path, "dq.sp"), r"^xload_dut14 .*$", r"\g<0>\ncextra q_dut 0 5f")
+    refused(deck, "also reaches cextra")
+
+    print("case: an inverter whose output is Q")
+    deck = edit(deck, r"^cextra .*$", "xback q_dut y_dut1 vdd 0 sg13g2_inv_1")
+    refused(deck, "also reaches Y of xback")
+
+    print("case: a load instance with a multiplier")
+    deck = edit(deck, r"^xback .*\n", "")
+    deck = edit(deck, r"^(xload_dut1 .*sg13g2_inv_1)$", r"\1 m=2")
+    refused(deck, "xload_dut1 on Q of xdut (belas_tgff_1) sets m=2")
+
+
+def test_deck_without_q_fails(tmp_path):
+    print("case: both flip-flops taken out of the D-Q bench")
+    deck = edit(copy_deck(tmp_path, "dq.sp"), r"^x(dut|ref) .*\n", "", 2)
+    refused(deck, "no flip-flop with an output Q")
+
+
+def test_unknown_cell_fails(tmp_path):
+    print("case: a load from another kit")
+    deck = edit(copy_deck(tmp_path, "dq.sp"), r"^(xload_dut3 .*) sg13g2_inv_1$", r"\1 nokit_inv_1")
+    refused(deck, "nokit_inv_1 is neither an own cell")
+
+    print("case: an instance with a port left out")
+    deck = edit(deck, r"^(xload_dut3 .*) nokit_inv_1$", r"xload_dut3 y_dut3 q_dut vdd sg13g2_inv_1")
+    refused(deck, "xload_dut3 connects 3 nodes to the 4 ports of sg13g2_inv_1")
+
+
+# ramps
+
+@pytest.mark.parametrize("name", ["dq.sp", "power.sp"])
+@pytest.mark.parametrize("slew", ["90p", "110p"])
+def test_slew_both_ways(tmp_path, name, slew):
+    print(f"case: .param slew={slew} in {name}")
+    deck = edit(copy_deck(tmp_path, name), r"^(\.param slew=)100p ", rf"\g<1>{slew} ")
+    ps = slew.rstrip("p")
+    message = refused(deck, f"vclk ({deck.name} line", f"rises in {ps} ps, the specification asks for 100 ps")
+
+    # The data sources ramp with the same figure, in the deck or in data.sp
+    assert re.search(rf"vd_dut \((dq.sp|data.sp of pattern 0101) line \d+\) ramps in {ps} ps", message)
+
+
+@pytest.mark.parametrize("name, source", [("dq.sp", "vclk"), ("dq.sp", "vclkb"), ("power.sp", "vclk_ref")])
+@pytest.mark.parametrize("rise", ["90p", "110p"])
+def test_clock_rise_time_both_ways(tmp_path, name, source, rise):
+    print(f"case: {source} of {name} rising in {rise}")
+    deck = edit(copy_deck(tmp_path, name), rf"^({source} \S+ 0 pulse\(\S+ \S+ \S+) \{{slew\}}",
+                rf"\1 {rise}")
+    message = refused(deck, f"{source} (", f"rises in {rise.rstrip('p')} ps")
+    assert "falls in" not in message
+
+
+def test_clock_fall_time_and_swing(tmp_path):
+    print("case: vclkb falling in 120 ps")
+    deck = edit(copy_deck(tmp_path, "dq.sp"), r"^(vclkb .* \{slew\}) \{slew\}", r"\1 120p")
+    refused(deck, "vclkb (", "falls in 120 ps")
+
+    print("case: vclk swinging to 90 % of vdd")
+    deck = edit(copy_deck(tmp_path, "dq.sp"), r"^vclk clk 0 pulse\(0 \{vdd\}", r"vclk clk 0 pulse(0 {0.9*vdd}")
+    refused(deck, "vclk (", "not between 0 and vdd")
+
+
+@pytest.mark.parametrize("key, change, ps", [("dut", "slew", "150"), ("ref", "slew/4", "75")])
+def test_data_ramp_of_dq_both_ways(tmp_path, key, change, ps):
+    print(f"case: the rising D ramp of vd_{key} ends at +{change}")
+    deck = edit(copy_deck(tmp_path, "dq.sp"), rf"\{{edge-offset_{key}\+slew/2\}}", f"{{edge-offset_{key}+{change}}}")
+    refused(deck, f"vd_{key} (dq.sp line", f"ramps in {ps} ps")
+
+
+def test_data_level_of_dq(tmp_path):
+    print("case: D of belas_tgff_1 rising to 90 % of vdd")
+    deck = edit(copy_deck(tmp_path, "dq.sp"), r"\{vdd\*rise_dut\}", "{0.9*vdd*rise_dut}", 2)
+    refused(deck, "vd_dut (dq.sp line", "not 0 or vdd")
+
+
+@pytest.mark.parametrize("factor", [0.9, 1.1])
+def test_data_ramp_of_power_both_ways(tmp_path, monkeypatch, factor):
+    print(f"case: belas.power writing data ramps of {factor:g} times the deck's slew")
+    writer = power.data_source
+    monkeypatch.setattr(power, "data_source",
+                        lambda name, node, bits, vdd, slew: writer(name, node, bits, vdd, slew * factor))
+    refused(copy_deck(tmp_path, "power.sp"), f"vd_dut (data.sp of pattern 0101 line 1) ramps in {100 * factor:g} ps")
+
+
+def test_data_file_follows_the_deck(tmp_path):
+    print("case: data.sp of pattern 0110 from a deck with .param slew=60p")
+    deck = edit(copy_deck(tmp_path, "power.sp"), r"^(\.param slew=)100p ", r"\g<1>60p ")
+    text = power.data_file(deck.read_text(), "0110", 1.2)
+    assert text.startswith("vd_dut ") and "\nvd_ref " in text
+    lines = text.split("\nvd_ref ")[0].splitlines()
+    points = [(float(line.split()[1].rstrip("p")), float(line.split()[2])) for line in lines
+              if line.startswith("+ ") and len(line.split()) == 3]
+    ramps = sorted({round(t1 - t0, 3) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v1 != v0})
+    print(f"  ramps of {ramps} ps")
+    assert ramps == [60.0]
+
+
+# what the check cannot read
+
+@pytest.mark.parametrize("case, old, new, words", [
+    ("sine clock", r"^vclk clk 0 pulse\(.*\)$", "vclk clk 0 sin(0 {vdd} 500meg)", "cannot read the source vclk"),
+    ("garbled expression", r"^(vclk clk 0 pulse\(\S+ \S+ \S+) \{slew\}", r"\1 {slew+}", "cannot read the value"),
+    ("unknown parameter", r"^(vclkb .*)\{slew\} \{slew\}", r"\1{slope} {slew}", "uses slope, which the deck does not set"),
+    ("pulse without ramps", r"^vclkb clkb 0 pulse\(.*\)$", "vclkb clkb 0 pulse(0 {vdd} 1n)", "gives no rise and fall time"),
+    ("clock through a resistor", r"^vclk clk 0 ", "rclk clk_src clk 100\nvclk clk_src 0 ", "CLK of xdut"),
+    ("parameter set twice", r"^\.param slew=100p ", ".param slew=100p slew=90p ", "slew more than once"),
+    ("subcircuit", r"^\* supply$", ".subckt nokit_load a\n.ends", ".subckt in a bench deck"),
+    ("missing include", r"^\* supply$", ".include nokit_loads.sp", "cannot read the included file"),
+])
+def test_unreadable_deck_fails(tmp_path, case, old, new, words):
+    print(f"case: {case}")
+    deck = edit(copy_deck(tmp_path, "dq.sp"), old, new)
+    refused(deck, words)
+
+
+def test_missing_or_empty_deck_folder_fails(tmp_path):
+    print("case: no deck folder")
+    result = run("--benches", tmp_path / "benches")
+    assert result.returncode == 1 and "FAIL no deck *.sp in" in result.stdout
+
+    print("case: an empty deck folder")
+    (tmp_path / "benches").mkdir()
+    result = run("--benches", tmp_path / "benches")
+    assert result.returncode == 1 and "FAIL no deck *.sp in" in result.stdout
+
+    print("case: a deck that cannot be read")
+    refused(tmp_path / "benches" / "dq.sp", "cannot read the deck")
+
+
+# specification
+
+@pytest.mark.parametrize("case, row, old, new, words", [
+    ("no count", LOAD_ROW, "14", "fourteen", "gives no count of loads"),
+    ("no load row", LOAD_ROW, "| load |", "| loads |", "has 0 rows \"load\""),
+    ("load row twice", LOAD_ROW, LOAD_ROW, LOAD_ROW + "\n" + LOAD_ROW, "has 2 rows \"load\""),
+    ("no ramp time", RAMP_ROW, "100 ps", "some ps", "gives no ramp time"),
+    ("ramp without its swing", RAMP_ROW, "from 0 to 100 %", "from 10 to 90 %", "gives no ramp time"),
+    ("no ramp row", RAMP_ROW, "| data and clock |", "| clock |", "has 0 rows \"data and clock\""),
+    ("no section", "## Bench conditions", "Bench", "Test bench", "has no section"),
+])
+def test_garbled_specification_fails(tmp_path, case, row, old, new, words):
+    print(f"case: {case}")
+    spec = tmp_path / "belas.md"
+    text = bench_conditions.SPEC.read_text()
+    assert text.count(row) == 1 and old in row
+    spec.write_text(text.replace(row, row.replace(old, new)))
+    with pytest.raises(ConditionError) as error:
+        bench_conditions.required(spec)
+    print(f"  | {error.value}")
+    assert words in str(error.value)
+
+    result = run("--spec", spec)
+    assert result.returncode == 1 and "bench conditions: FAIL " in result.stdout
+    assert " PASS " not in result.stdout
+
+
+def test_missing_specification_fails(tmp_path):
+    print("case: no specification")
+    result = run("--spec", tmp_path / "belas.md")
+    assert result.returncode == 1 and "cannot read the specification" in result.stdout
+
+
+# fault and bench runs
+
+def test_fault_patch(tmp_path):
+    print(f"applying {PATCH.name} to a copy of benches/")
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "benches", copy / "benches")
+    text = PATCH.read_text()
+    assert "deliberate" in "".join(text.splitlines()[:10])
+    print("  the clean copy passes")
+    bench_conditions.check(copy / "benches" / "dq.sp")
+
+    for dry in (["--dry-run"], []):
+        result = subprocess.run(["patch", "-p1", "--batch", "--forward", *dry, "-i", str(PATCH)], cwd=copy,
+                                capture_output=True, text=True, timeout=60)
+        print(f"  | {result.stdout.strip()}")
+        assert result.returncode == 0 and "FAILED" not in result.stdout + result.stderr
+    refused(copy / "benches" / "dq.sp", "Q of xdut (belas_tgff_1) drives 7 sg13g2_inv_1, the specification asks for 14")
+
+
+def conditions_of(tmp_path, template):
+    netlists = (spice.netlist(dq.DUT), *map(spice.netlist, dq.KIT_CELLS))
+    return dq.Conditions("tt_1p20V_27C", "", 1.2, netlists, tmp_path / "work", template)
+
+
+def test_bench_runs_refuse_a_wrong_deck(tmp_path):
+    print("case: belas.dq on a D-Q bench with seven loads on Q of belas_tgff_1")
+    deck = edit(copy_deck(tmp_path, "dq.sp"), r"^xload_dut(8|9|1[0-4]) .*\n", "", 7)
+    with pytest.raises(spice.SimError) as error:
+        dq.measure(conditions_of(tmp_path, deck))
+    print(f"  | {error.value}")
+    assert "drives 7 sg13g2_inv_1" in str(error.value)
+    assert not (tmp_path / "work").exists()
+
+    print("case: belas.power on a power bench with clock ramps of 110 ps")
+    deck = edit(copy_deck(tmp_path, "power.sp"), r"^(\.param slew=)100p ", r"\g<1>110p ")
+    with pytest.raises(spice.SimError) as error:
+        power.measure(conditions_of(tmp_path, deck))
+    print(f"  | {str(error.value)[:160]}")
+    assert "rises in 110 ps" in str(error.value)
+    assert not (tmp_path / "work").exists()

@@ -30,7 +30,9 @@ make check
 ```
 
 `make` builds every view and signs off at the CI corners (tt_1p20V_27C and ss_1p08V_125C).
-`make check` runs the tests as CI does, and .ci/run calls it.
+`make check` runs the tests as CI does, and .ci/run calls it. It stops itself after one hour and
+prints the time of each stage beside its budget on 2 cores (5 minutes to build and extract, 15 to
+characterise, 10 for the tests and 15 for the signoff run).
 
 The other targets run single steps.
 
@@ -47,6 +49,7 @@ The other targets run single steps.
 | `make signoff` | runs signoff on signoff/belas.toml |
 | `make report` | writes the timing and power tables of each datasheet from the last run of `make corners` |
 | `make corners` | characterises every cell at each corner of signoff/corners.toml and signs off there with signoff/belas_corners.toml |
+| `make conditions` | checks that every deck under benches/ has the load and the ramps of the specification's bench conditions |
 | `make check-corners` | checks that signoff/corners.toml holds exactly the corners of the specification, as the locked limits files define them |
 | `make study` | runs the long searches that do not fit in CI (not built yet) |
 | `make block` | builds and signs off the belas_dp8 demo block (not built yet) |

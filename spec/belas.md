@@ -111,6 +111,11 @@ Kit cells run in the same decks. For context, the survey's process ran at VDD = 
 the same nominal temperature as tt_1p20V_27C, with a fan-out-of-4 delay of 75 ps and transistor
 widths from 0.36 um to 10 um. Its load was the same number of minimal inverters of that process.
 
+`python3 -m belas.bench_conditions` reads the load and ramp rows of this table and refuses every
+deck under benches/ in which a Q drives another load or a clock or data source ramps in another
+time. belas.dq and belas.power run the same check before they simulate, so a bench that you start
+on a wrong deck stops before its first run.
+
 ## Timing
 
 The D-Q bench steps the offset of D before the clock edge towards and past that edge, once for a
@@ -161,7 +166,13 @@ taken between the 50 % points of input and output, and slews between 20 % and 80
 straight ramp from 0 to 100 %, so a slew s of the tables is a ramp of s / 0.6. CLKB is the ideal
 complement of CLK. The CI grid has three clock slews (0.02, 0.06 and 0.24 ns) by three loads (0.002,
 0.01 and 0.04 pF) for the delay tables, and two data slews by two clock slews (0.02 and 0.24 ns) for
-setup and hold. Setup and hold are bisected to 2 ps in 8 steps at 0.002 pF.
+setup and hold. Setup and hold are bisected to 2 ps in 8 steps at 0.002 pF. Where both ends of a
+bracket give the same result, the bracket moves by its own width, at most twice, because a column's
+hold at CK includes its clock driver's delay and a slow clock edge puts setup below zero.
+
+Every run clocks its start state in with one clock pulse before its measured edges, and fails if the
+output is not at its start level when the pulse is over. An `.ic` on the output would set nothing
+inside a cell whose output is buffered from its storage nodes, such as a DICE cell with a guard gate.
 
 ## Power and EDP
 
@@ -267,8 +278,16 @@ master nodes.
 
 A hardened column is struck at column level as well. Every node of its clock driver and its spines
 is struck with D different from Q, because one false clock pulse overwrites every bit of the column,
-and the result is held to the same margin. DICE columns therefore take belas_clkdrvh_W, whose
-spines are driven by redundant stages that one strike cannot upset together.
+and the result is held to the same margin.
+
+A spine is one node of about 100 fF, so 1000 fC on it swings it past the rail whatever drives it.
+DICE slices therefore take each clock phase on two spines (CLK0 and CLK1, CLKB0 and CLKB1), and
+every access path of a DICE node passes two series devices, one gated by each copy, so that a pulse
+on one copy opens no path. Splitting the nodes between the copies is not enough, because such a
+latch can be written through the nodes on the struck copy. The two copies of a phase are a
+sensitive pair and lie at least 2.0 um apart, edge to edge, on the tracks that template/slice.toml
+gives. belas_clkdrvh_W drives the four spines from separate stages, so that no single driver node
+reaches two of them.
 
 ### Sensitive-pair spacing
 
