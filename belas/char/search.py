@@ -16,7 +16,7 @@ BRACKETS = {"setup": (0.45e-9, -0.05e-9), "hold": (0.20e-9, -0.30e-9)}
 
 # Where both ends agree, the bracket moves by its own width. A slow clock edge puts setup below
 # the fail end, and a column's hold at CK includes its clock driver's delay, which is beyond the
-# pass end at ss. Two moves reach a setup of 1.45 ns and a hold of 1.2 ns.
+# pass end at ss. Two moves reach setups from -1.05 to 1.45 ns and holds from -1.3 to 1.2 ns.
 MOVES = 2
 
 # The unstressed Clk-Q comes from the same deck with the data edge half a step away. The clock
