@@ -9,6 +9,7 @@ from belas import ROOT
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 DIRECTIONS = ("input", "output", "inout")
 USES = ("signal", "power", "ground")
+LEVELS = ("high", "low")
 
 
 class CellError(ValueError):
@@ -24,11 +25,20 @@ class Port:
 
 
 @dataclass(frozen=True)
+class Latch:
+    name: str
+    holds: str
+    output: str
+    nodes: tuple
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     width_sites: int
     ports: tuple
     storage: tuple
+    latches: tuple = ()
 
 
 def path_of(name):
@@ -82,4 +92,35 @@ def load(path, cell_name=None):
     storage = table.get("storage", {}).get("nodes", [])
     if not isinstance(storage, list) or not all(isinstance(node, str) for node in storage):
         raise CellError(f"{path}: [storage] nodes must be a list of net names")
-    return Cell(name, width, _ports(path, table.get("port")), tuple(storage))
+    ports = _ports(path, table.get("port"))
+    return Cell(name, width, ports, tuple(storage), latches(path, table.get("latch", []), storage, ports))
+
+
+def latches(path, entries, storage, ports):
+    """Latches of [[latch]]: each holds while its clock is high or low, and every storage node is in one."""
+    if not isinstance(entries, list):
+        raise CellError(f"{path}: [[latch]] must be a list of tables")
+    found, owner = [], {}
+    for number, entry in enumerate(entries, 1):
+        if not isinstance(entry, dict):
+            raise CellError(f"{path}: latch {number} is not a table")
+        name, holds, output, nodes = (entry.get(key) for key in ("name", "holds", "output", "nodes"))
+        if not isinstance(name, str) or not name:
+            raise CellError(f"{path}: latch {number} has no name")
+        if holds not in LEVELS:
+            raise CellError(f"{path}: latch {name} holds while the clock is {holds!r}, not high or low")
+        if not isinstance(nodes, list) or not nodes or not all(isinstance(node, str) for node in nodes):
+            raise CellError(f"{path}: latch {name} lists no nodes")
+        for node in nodes:
+            if node not in storage:
+                raise CellError(f"{path}: node {node} of latch {name} is not a storage node")
+            if node in owner:
+                raise CellError(f"{path}: node {node} is in latches {owner[node]} and {name}")
+            owner[node] = name
+        if not isinstance(output, str) or (output not in storage and all(port.name != output for port in ports)):
+            raise CellError(f"{path}: latch {name} has output {output!r}, neither a storage node nor a port")
+        found.append(Latch(name, holds, output, tuple(nodes)))
+    if found and set(owner) != set(storage):
+        missing = [node for node in storage if node not in owner]
+        raise CellError(f"{path}: storage nodes {', '.join(missing)} are in no latch")
+    return tuple(found)

@@ -220,8 +220,10 @@ def draw():
     # label the storage nodes
     cell.label("Metal1", "m1", m1_x, N_VIA_Y)
     cell.label("Metal1", "m2", m2_x, 1.40)
+    cell.label("Metal1", "mf", mf_x, 1.61)
     cell.label("Metal1", "s1", s1_x, N_VIA_Y)
     cell.label("Metal1", "Q", q_x, 1.24)
+    cell.label("Metal1", "sf", sf_x, 1.61)
     return cell
 
 
