@@ -115,7 +115,20 @@ corners: gds netlist lef extract
 check-corners:
 	$(PYTHON) -m belas.corners
 
-study block:
+# upset sensitivity to the strike pulse at tt, with each run's output kept under build/study
+STUDY_PULSES := 10,150 5,50 50,300
+study: extract
+	@mkdir -p build/study
+	@for pulse in $(STUDY_PULSES); do \
+		name=upset_$$(echo $$pulse | tr , _); \
+		scripts/stage "upset bench at tt_1p20V_27C, tr,tf = $$pulse ps" 0 \
+			$(PYTHON) -m belas.upset --corner tt_1p20V_27C --pulse $$pulse --work build/study/$$name \
+			> build/study/$$name.txt 2>&1; \
+		status=$$?; grep -E '^(upset:|== stage)' build/study/$$name.txt; [ $$status -eq 0 ] || exit 1; \
+	done
+	@$(PYTHON) -m belas.report belas_tgff_1 --study
+
+block:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
 
 clean:

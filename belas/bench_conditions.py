@@ -23,6 +23,9 @@ RAMP_ROW = "data and clock"
 LOAD_TEXT = re.compile(r"\bQ drives (\d+) (\w+)")
 RAMP_TEXT = re.compile(r"\bramps of (\d+(?:\.\d+)?) (ps|ns) from 0 to 100 %")
 
+# A current source of this name is a particle strike, not a load.
+STRIKE = "istrike"
+
 # Compare times to 1 fs and levels to a millionth of the supply.
 TIME_TOLERANCE = 1e-15
 LEVEL_TOLERANCE = 1e-6
@@ -396,8 +399,13 @@ def source(line, where):
 
 def written_files(deck, text):
     """Files that a bench writes beside its deck, as (note, [{name: (text, label)}] with one entry a run)."""
-    from belas import power
+    from belas import power, upset
 
+    if Path(deck).name == upset.DECK.name:
+        try:
+            return upset.written(text)
+        except spice.SimError as error:
+            raise ConditionError(f"cannot write {upset.STRIKES} for the check: {error}") from None
     if Path(deck).name == power.DECK.name:
         names = list(power.PATTERNS)
         runs = [{power.DATA: (power.data_file(text, power.PATTERNS[name], 1.0), f"{power.DATA} of pattern {name}")}
@@ -470,7 +478,7 @@ def misses_of(circuit, conditions, cells):
                 else:
                     others.append(f"{table[item.cell][index].name.upper()} of {item.name}")
         others += [item.name for item in circuit.sources if q in (item.plus, item.minus)]
-        others += [name for name, words, _ in circuit.elements if q in words]
+        others += [name for name, words, _ in circuit.elements if q in words and not name.startswith(STRIKE)]
         if len(loads) != conditions.loads:
             misses.append(f"{label} drives {len(loads)} {conditions.load_cell}, the specification asks for "
                           f"{conditions.loads}")

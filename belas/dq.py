@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from belas import ROOT, bench_conditions, bisection, spice
-from belas.bisection import SearchError, drive
+from belas.bisection import SearchError, drive, lockstep
 from belas.kit import KitError
 
 DECK = ROOT / "benches" / "dq.sp"
@@ -125,25 +125,6 @@ def latest(samples, low, margin=MARGIN, tolerance=TOLERANCE, steps=BISECT_STEPS)
         return stop.value
     except SearchError as error:
         raise SearchError(f"latest offset within {margin:g} ps of the least D-Q: {error}") from None
-
-
-def lockstep(searches, measure):
-    """Run {key: search} together; measure takes {key: point} of those still running."""
-    results, pending = {}, {}
-    for key, search in searches.items():
-        try:
-            pending[key] = next(search)
-        except StopIteration as stop:
-            results[key] = stop.value
-    while pending:
-        outcomes = measure(dict(pending))
-        for key in list(pending):
-            try:
-                pending[key] = searches[key].send(outcomes[key])
-            except StopIteration as stop:
-                results[key] = stop.value
-                del pending[key]
-    return results
 
 
 def figures(results, fo4):
@@ -375,17 +356,9 @@ def measure(conditions, jobs=1):
 
 
 def from_signoff(environment):
-    names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
-    missing = [name for name in names if not environment.get(name)]
-    if missing:
-        raise SimError(f"{', '.join(missing)} not set by signoff")
-    try:
-        vdd = float(environment["SIGNOFF_VDD"])
-        header = Path(environment["SIGNOFF_HEADER"]).read_text()
-    except (ValueError, OSError) as error:
-        raise SimError(f"cannot read the signoff conditions: {error}") from None
-    netlists = (Path(environment["SIGNOFF_NETLIST"]), *map(spice.netlist, KIT_CELLS))
-    return Conditions(environment["SIGNOFF_CORNER"], header, vdd, netlists, Path(environment["SIGNOFF_DIR"]))
+    given = spice.from_signoff(environment)
+    netlists = (given.netlist, *map(spice.netlist, KIT_CELLS))
+    return Conditions(given.corner, given.header, given.vdd, netlists, given.folder)
 
 
 def from_corner(name, work):

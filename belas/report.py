@@ -9,7 +9,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from belas import ROOT, liberty, spice
+from belas import ROOT, liberty, spice, upset
 from belas.kit import KitError, pdk_root
 from belas.spice import SimError, parse
 
@@ -20,12 +20,20 @@ BEGIN = "<!-- comparison table: written by belas.report -->"
 END = "<!-- end of the comparison table -->"
 POWER_BEGIN = "<!-- power table: written by belas.report -->"
 POWER_END = "<!-- end of the power table -->"
+UPSET_BEGIN = "<!-- Qcrit table: written by belas.report -->"
+UPSET_END = "<!-- end of the Qcrit table -->"
 FIGURES = ("min_dq", "clkq", "setup", "hold")
 COLUMNS = ("min D-Q", "Clk-Q", "setup", "hold")
 PATTERNS = ("0000", "1111", "0101", "random")
 PARTS = ("clk", "d", "int", "tot")
 EXTRAPOLATED = re.compile(r'every\s+figure\s+at\s+(\w+)\s+is\s+marked\s+"extrapolated"', re.IGNORECASE)
 FLOPS = (("", None), ("dfrbp_", "sg13g2_dfrbp_1"))
+STUDY = ROOT / "build" / "study"
+STUDY_CORNER = "tt_1p20V_27C"
+PULSES = ((10, 150), (5, 50), (50, 300))
+PULSE_BEGIN = "<!-- pulse table: written by belas.report --study -->"
+PULSE_END = "<!-- end of the pulse table -->"
+WEAKEST = re.compile(r"^upset: (\S+) (\S+) weakest node (\S+) with D = ([01]), ([-+\d.e]+) fC( \(capped\))?$")
 
 
 class ReportError(RuntimeError):
@@ -45,15 +53,15 @@ class Run:
                 f"signoff/{self.name}.toml` on commit {self.commit}, {self.date} (verdict {self.verdict}).")
 
 
-def bench_figures(run, corner, bench="dq"):
+def bench_figures(run, corner, bench="dq", names=None):
     """Figures that a bench printed at one corner of a signoff run."""
     log = Path(run) / "spec" / bench / corner / "command.log"
     if not log.is_file():
         raise ReportError(f"{log} not found; run make corners first")
-    if bench == "dq":
+    if names is None and bench == "dq":
         names = [f"{prefix}{name}_{unit}" for prefix, _ in FLOPS for name in FIGURES
                  for unit in ("ps", "fo4")] + ["fo4_ps"]
-    else:
+    elif names is None:
         names = [f"{prefix}p_{part}_{pattern}_uw" for prefix, _ in FLOPS for part in PARTS
                  for pattern in PATTERNS] + [f"{prefix}{name}" for prefix, _ in FLOPS
                                              for name in ("min_dq_ps", "edp_fj")]
@@ -79,7 +87,13 @@ def run_of(run):
         corners = list(spice.corners((ROOT / "signoff" / f"{name}.limits.toml",)))
     except SimError as error:
         raise ReportError(f"{report}: no corners for the run {name!r} ({error})") from None
-    finished = report.stat().st_mtime
+    commit, date = head(report)
+    return Run(name, corners, commit, date, verdict.split()[0] if verdict else "none")
+
+
+def head(output):
+    """(commit, date) that a run's output file is credited to; an output older than the commit fails."""
+    finished = Path(output).stat().st_mtime
     date = datetime.datetime.fromtimestamp(finished, datetime.timezone.utc)
     try:
         commit, committed = subprocess.run(["git", "log", "-1", "--format=%h %ct"], cwd=ROOT, check=True,
@@ -91,9 +105,8 @@ def run_of(run):
 
     # Refuse a run older than the commit, which would credit its figures to code it never ran
     if int(committed) > finished:
-        raise ReportError(f"{report}: the run ended before commit {commit}; run it again")
-    return Run(name, corners, commit + (" with local changes" if changed else ""), date.strftime("%Y-%m-%d"),
-               verdict.split()[0] if verdict else "none")
+        raise ReportError(f"{output}: the run ended before commit {commit}; run it again")
+    return commit + (" with local changes" if changed else ""), date.strftime("%Y-%m-%d")
 
 
 def extrapolated(spec=SPEC):
@@ -197,6 +210,105 @@ def power_table(cell, run=RUN, spec=SPEC):
     return "\n".join(lines)
 
 
+def struck_cells(cell):
+    """The cells of the upset bench, the datasheet's own cell first."""
+    try:
+        return [upset.own(cell)] + upset.kit()
+    except SimError as error:
+        raise ReportError(str(error)) from None
+
+
+def upset_rows(struck):
+    """(latch, node, D, Qcrit figure, cap flag) of every row of a cell, its weakest node last."""
+    rows = []
+    for latch in struck.latches:
+        for node in latch.nodes:
+            for value in (1, 0):
+                name = f"{node.lower()}_{value}"
+                rows.append((latch.name, node, value, f"{struck.prefix}qcrit_{name}_fc",
+                             f"{struck.prefix}capped_{name}"))
+    return rows + [("weakest", "all", "both", f"{struck.prefix}qcrit_min_fc", f"{struck.prefix}qcrit_min_capped")]
+
+
+def femtocoulombs(figures, charge, capped, log):
+    """A Qcrit as printed in the table, a node that held the cap marked as held."""
+    if figures[capped] not in (0, 1):
+        raise ReportError(f"{log}: {capped} is {figures[capped]:g}, neither 0 nor 1")
+    return f"{figures[charge]:.0f} (held)" if figures[capped] else f"{figures[charge]:.1f}"
+
+
+def upset_table(cell, run=RUN, spec=SPEC):
+    """Qcrit of every storage node of the cell and of the kit's flip-flop and latch, at every corner."""
+    found, marked = run_of(run), extrapolated(spec)
+    cells = struck_cells(cell)
+    names = [name for struck in cells for *_, charge, capped in upset_rows(struck) for name in (charge, capped)]
+    figures = {corner: bench_figures(run, corner, "upset", names) for corner in found.corners}
+    lines = [
+        UPSET_BEGIN,
+        "",
+        f"| cell | latch | node | D | {' | '.join(label(corner, marked) for corner in found.corners)} |",
+        "|---|---|---|---|" + "---|" * len(found.corners),
+    ]
+    logs = {corner: Path(run) / "spec" / "upset" / corner / "command.log" for corner in found.corners}
+    for struck in cells:
+        for latch, node, value, charge, capped in upset_rows(struck):
+            values = [femtocoulombs(figures[corner], charge, capped, logs[corner]) for corner in found.corners]
+            lines.append(f"| {struck.cell} | {latch} | {node} | {value} | {' | '.join(values)} |")
+    lines += [
+        "",
+        " ".join([found.said("upset bench"), *marked_note(found, marked)]),
+        "",
+        UPSET_END,
+    ]
+    return "\n".join(lines)
+
+
+def pulse_table(cell, study=STUDY):
+    """Weakest node of each cell of the upset bench under every pulse of the sensitivity study."""
+    cells = struck_cells(cell)
+    columns, credits = [], set()
+    for rise, fall in PULSES:
+        output = Path(study) / f"upset_{rise}_{fall}.txt"
+        try:
+            text = output.read_text()
+        except OSError:
+            raise ReportError(f"{output} not found; run make study first") from None
+        try:
+            figures = parse(text, [f"{struck.prefix}qcrit_min_fc" for struck in cells])
+        except SimError as error:
+            raise ReportError(f"{output}: {error}") from None
+        found = {match.group(2): match for match in map(WEAKEST.match, text.splitlines()) if match}
+        column = {}
+        for struck in cells:
+            match = found.get(struck.cell)
+            if not match or match.group(1) != STUDY_CORNER:
+                raise ReportError(f"{output}: no weakest node of {struck.cell} at {STUDY_CORNER}")
+            figure = figures[f"{struck.prefix}qcrit_min_fc"]
+            if abs(float(match.group(5)) - figure) > 1e-3:
+                raise ReportError(f"{output}: the weakest node of {struck.cell} is given as {match.group(5)} fC "
+                                  f"and {figure:g} fC")
+            held = " held" if match.group(6) else ""
+            column[struck.cell] = f"{figure:.1f}{held} ({match.group(3)}, D = {match.group(4)})"
+        columns.append(column)
+        credits.add(head(output))
+    if len(credits) != 1:
+        raise ReportError(f"the study's outputs in {study} come from different commits or days: {sorted(credits)}")
+    commit, date = credits.pop()
+    lines = [
+        PULSE_BEGIN,
+        "",
+        "| cell | " + " | ".join(f"tr = {rise} ps, tf = {fall} ps" for rise, fall in PULSES) + " |",
+        "|---|" + "---|" * len(PULSES),
+        *(f"| {struck.cell} | {' | '.join(column[struck.cell] for column in columns)} |" for struck in cells),
+        "",
+        f"Written by `python -m belas.report --study` from the runs of belas.upset at {STUDY_CORNER} by "
+        f"`make study` on commit {commit}, {date}.",
+        "",
+        PULSE_END,
+    ]
+    return "\n".join(lines)
+
+
 def update(path, text, begin=BEGIN, end=END):
     path = Path(path)
     old = path.read_text()
@@ -210,17 +322,29 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m belas.report")
     parser.add_argument("cell")
     parser.add_argument("--run", default=str(RUN), help="folder of the signoff run, by default that of make corners")
+    parser.add_argument("--study", nargs="?", const=str(STUDY), metavar="FOLDER",
+                        help="write only the pulse table, from the outputs of make study")
     arguments = parser.parse_args(argv)
     datasheet = ROOT / "cells" / arguments.cell / "datasheet.md"
+    if arguments.study:
+        try:
+            update(datasheet, pulse_table(arguments.cell, arguments.study), PULSE_BEGIN, PULSE_END)
+        except (ReportError, OSError) as error:
+            print(f"report: {error}", file=sys.stderr)
+            return 1
+        print(f"report: wrote the pulse table of {datasheet}")
+        return 0
     try:
-        # Build both tables before writing, so that the second does not see the first as a local change
+        # Build every table before writing, so that the later ones do not see the first as a local change
         timing, power = table(arguments.cell, arguments.run), power_table(arguments.cell, arguments.run)
+        charge = upset_table(arguments.cell, arguments.run)
         update(datasheet, timing)
         update(datasheet, power, POWER_BEGIN, POWER_END)
+        update(datasheet, charge, UPSET_BEGIN, UPSET_END)
     except (ReportError, OSError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
-    print(f"report: wrote the timing and power tables of {datasheet}")
+    print(f"report: wrote the timing, power and Qcrit tables of {datasheet}")
     return 0
 
 

@@ -97,6 +97,30 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
+@dataclass(frozen=True)
+class Signoff:
+    corner: str
+    header: str
+    vdd: float
+    netlist: Path
+    folder: Path
+
+
+def from_signoff(environment):
+    """The corner, header, supply, netlist and run folder that signoff gives a bench command."""
+    names = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not environment.get(name)]
+    if missing:
+        raise SimError(f"{', '.join(missing)} not set by signoff")
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
+        header = Path(environment["SIGNOFF_HEADER"]).read_text()
+    except (ValueError, OSError) as error:
+        raise SimError(f"cannot read the signoff conditions: {error}") from None
+    return Signoff(environment["SIGNOFF_CORNER"], header, vdd, Path(environment["SIGNOFF_NETLIST"]),
+                   Path(environment["SIGNOFF_DIR"]))
+
+
 def netlist(cell, folder=EXTRACTED):
     """The extracted netlist of a cell, as signoff extract wrote it."""
     path = Path(folder) / f"{cell}.spice"

@@ -9,7 +9,8 @@ belas_tgff_1 ("Review of the changes after belas_tgff_1"), which looked again at
 once the spines had moved to the slice edges. R22 records a change made while the power bench was
 built. R23 to R27 come from the review of the block and DICE-column plan ("Review of the block and
 DICE-column plan"), and R28 to R30 are faults that were found by running the project's own tools on
-cases that their tests did not hold yet. Each finding is listed with its fix and the test or
+cases that their tests did not hold yet. R31 to R33 record what was found while the upset bench was
+built. Each finding is listed with its fix and the test or
 run that covers it. When you change the architecture later, add the change and its findings to this
 table.
 
@@ -44,8 +45,11 @@ it does, and "open" when none of it is built yet.
      - The flip is judged on the struck latch's output just before the edge that ends its hold
        phase. The upset bench clocks at 100 MHz and strikes 1 ns into that phase, more than 6 tf
        ahead of the edge.
-     - Not built yet (upset bench).
-     - open
+     - test_slave_node_has_finite_qcrit in tests/test_upset_strike.py finds s1 of belas_tgff_1 at
+       26.2 and 30.5 fC at tt_1p20V_27C, below the cap, for both stored values. The spec row
+       qcrit_min bounds belas_tgff_1's weakest node by 100 fC at both CI corners and in ``make
+       corners``.
+     - covered
    * - R3
      - critical
      - CI must end within 60 minutes and characterise every cell, but the architecture allowed 75 minutes
@@ -105,8 +109,9 @@ it does, and "open" when none of it is built yet.
        Storage nodes carry Metal1 text labels (8/25), and LEF pins are taken only from the pin
        shapes (8/2) of the ports in cell.toml.
      - Storage nodes get Metal1 text labels, and LEF pins come only from the pin shapes of the
-       ports in cell.toml (tests/test_lef.py). The upset deck and dice_cut_seu are not built yet
-       (upset bench).
+       ports in cell.toml (tests/test_lef.py). A node that holds the cap prints 1000 with capped = 1
+       as numbers (tests/test_upset.py). The DICE upset deck and dice_cut_seu are not built yet
+       (belas_dicelat_1, belas_diceff_1).
      - covered in part
    * - R8
      - high
@@ -394,4 +399,42 @@ it does, and "open" when none of it is built yet.
        cell_rise values of belas_tgff_1 from the tt Liberty into the ss one in signoff's copy. Its
        first lines say that it is a deliberate test bug.
      - signoff's faults check, which must find the arcs check failing on the planted copy.
+     - covered
+   * - R31
+     - high
+     - ngspice's default step did not follow the strike. With the EXP source and a 100 ps print
+       step, s1 of belas_tgff_1 at tt received 5 % more charge than asked for under the
+       (10 ps, 150 ps) pulse and 23 % less under (5 ps, 50 ps), so Qcrit would have been read
+       against the wrong charge, worst for the fast pulse of the sensitivity study.
+     - The bench writes the double-exponential as a PWL current, sampled every tr/4 through the rise
+       and at steps growing to tf/4 up to 10 tf, and scaled to carry exactly Q. ngspice stops at
+       each PWL corner, so the default step resolves the pulse with no maximum step. Every run
+       integrates the source current from the strike to the judgement and fails 2 % off Q.
+     - test_exp_source_misses_charge_at_the_default_step repeats both EXP runs, and
+       test_second_simulation_holds_below_and_flips_above strikes s1 in a deck written apart from
+       the bench, with the EXP source and a 1 ps step, 1 fC below the bench's Qcrit (holds) and
+       0.5 fC above it (flips), and integrates the sense current within 2 % (both in
+       tests/test_upset_strike.py). tests/test_upset.py checks the PWL integral and the 2 % limit
+       on both sides.
+     - covered
+   * - R32
+     - medium
+     - Q of belas_tgff_1 drives the 14 sg13g2_inv_1 of the bench and holds 100 fC at tt, so a
+       search over 0 to 100 fC for unhardened cells failed with both ends holding.
+     - A bracket whose ends both hold moves up by its own width, up to the cap, before the
+       bisection starts. The node's figure is the least charge seen to flip it.
+     - tests/test_upset.py drives the search with nodes that flip at 250 fC and 999.8 fC and checks
+       the moved bracket, and the upset bench reports Q at each corner.
+     - covered
+   * - R33
+     - medium
+     - cell.toml listed m1, m2, s1 and Q as belas_tgff_1's storage nodes. The keeper inverter
+       outputs mf and sf are nodes of the same loops, carry no label, and would have been left
+       out of the weakest-node figure.
+     - mf and sf are storage nodes with Metal1 text labels, and the [[latch]] tables of cell.toml
+       give each latch's nodes, the clock level at which it holds and the output that is judged.
+       The kit's cells list their storage nodes, and why the others were left out, in
+       tests/cases/upset_kit_nodes.toml.
+     - test_storage_labels in tests/test_layout.py, the [[latch]] cases of tests/test_upset.py and
+       signoff's lvs and lef checks of belas_tgff_1.
      - covered

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from belas import ROOT, bench_conditions, dq, power, spice
+from belas import ROOT, bench_conditions, dq, power, spice, upset
 from belas.bench_conditions import ConditionError
 
 DECKS = sorted((ROOT / "benches").glob("*.sp"))
@@ -60,12 +60,13 @@ def test_specification_figures():
 
 
 def test_committed_decks_pass():
-    assert [deck.name for deck in DECKS] == ["dq.sp", "power.sp"]
+    flops = {"dq.sp": 2, "power.sp": 2, "upset.sp": 24}
+    assert [deck.name for deck in DECKS] == list(flops)
     for deck in DECKS:
         print(f"case: committed {deck.name}")
         summary = bench_conditions.check(deck)
         print(f"  {summary}")
-        assert summary.startswith("2 Q drive 14 sg13g2_inv_1 each")
+        assert summary.startswith(f"{flops[deck.name]} Q drive 14 sg13g2_inv_1 each")
 
     print("running python3 -m belas.bench_conditions on the committed tree")
     result = run()
@@ -119,6 +120,16 @@ def test_other_load_on_q_fails(tmp_path):
     deck = edit(deck, r"^xback .*\n", "")
     deck = edit(deck, r"^(xload_dut1 .*sg13g2_inv_1)$", r"\1 m=2")
     refused(deck, "xload_dut1 on Q of xdut (belas_tgff_1) sets m=2")
+
+
+def test_strike_source_on_q_is_no_load(tmp_path):
+    print("case: a strike source on Q of belas_tgff_1")
+    deck = edit(copy_deck(tmp_path, "dq.sp"), r"^xload_dut14 .*$", r"\g<0>\nistrike_dut q_dut 0 pwl(0 0 1n 1u 2n 0)")
+    print(f"  {bench_conditions.check(deck)}")
+
+    print("case: another current source on Q")
+    deck = edit(deck, r"^istrike_dut ", "iextra ")
+    refused(deck, "also reaches iextra")
 
 
 def test_deck_without_q_fails(tmp_path):
@@ -302,6 +313,17 @@ def test_bench_runs_refuse_a_wrong_deck(tmp_path):
         dq.measure(conditions_of(tmp_path, deck))
     print(f"  | {error.value}")
     assert "drives 7 sg13g2_inv_1" in str(error.value)
+    assert not (tmp_path / "work").exists()
+
+    print("case: belas.upset on an upset bench with clock ramps of 110 ps")
+    deck = edit(copy_deck(tmp_path, "upset.sp"), r"^(\.param slew=)100p ", r"\g<1>110p ")
+    cells = [upset.own(upset.DUT)]
+    conditions = upset.Conditions("tt_1p20V_27C", "", 1.2, upset.netlists_of(spice.netlist(upset.DUT), cells),
+                                  tmp_path / "work", template=deck)
+    with pytest.raises(spice.SimError) as error:
+        upset.measure(conditions, cells)
+    print(f"  | {str(error.value)[:160]}")
+    assert "rises in 110 ps" in str(error.value)
     assert not (tmp_path / "work").exists()
 
     print("case: belas.power on a power bench with clock ramps of 110 ps")

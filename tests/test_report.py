@@ -8,7 +8,8 @@ import pytest
 
 from belas import ROOT, report
 
-LOGS = {"dq": ROOT / "tests" / "cases" / "report_dq.out", "power": ROOT / "tests" / "cases" / "report_power.out"}
+CASES = ROOT / "tests" / "cases"
+LOGS = {"dq": CASES / "report_dq.out", "power": CASES / "report_power.out", "upset": CASES / "report_upset.out"}
 CI = ("tt_1p20V_27C", "ss_1p08V_125C")
 EVERY = CI + ("ff_1p32V_m40C", "ss_1p08V_m40C", "ss_1p08V_150C")
 
@@ -127,3 +128,127 @@ def test_update_needs_markers(tmp_path):
         with pytest.raises(report.ReportError, match="markers"):
             report.update(sheet, "table")
     print("  missing, swapped and doubled markers fail")
+
+
+def strike_run(tmp_path, monkeypatch, corners):
+    """A run at tt and ss, in the order given, whose ss figures differ from the sample's."""
+    run = make_run(tmp_path)
+    monkeypatch.setattr(report.spice, "corners", lambda paths: dict.fromkeys(corners))
+
+    # Lower m1 and the kit's weakest node at ss, and let Q hold the cap there with D = 0
+    log = run / "spec" / "upset" / "ss_1p08V_125C" / "command.log"
+    changes = {"qcrit_m1_1_fc": "19.141", "qcrit_min_fc": "19.141", "qcrit_q_0_fc": "1000.000", "capped_q_0": "1",
+               "dfrbp_qcrit_net6_0_fc": "12.500", "dfrbp_qcrit_min_fc": "12.500"}
+    lines = []
+    for line in log.read_text().splitlines():
+        name = line.split(" = ")[0]
+        lines.append(f"{name} = {changes[name]}" if name in changes else line)
+    log.write_text("\n".join(lines) + "\n")
+    return run
+
+
+@pytest.mark.parametrize("corners", [CI, CI[::-1]], ids=["tt first", "ss first"])
+def test_upset_table_from_run(tmp_path, monkeypatch, corners):
+    text = report.upset_table("belas_tgff_1", strike_run(tmp_path, monkeypatch, corners))
+    rows = [line for line in text.splitlines() if line.startswith(("| belas_tgff_1 |", "| sg13g2_"))]
+    print("\n".join(f"  {row}" for row in rows[:2]))
+
+    # Put each corner's figure in that corner's column
+    def row(*cells):
+        figures = dict(zip(CI, cells[-2:]))
+        return "| " + " | ".join([*cells[:-2], *(figures[corner] for corner in corners)]) + " |"
+
+    assert f"| cell | latch | node | D | {' | '.join(corners)} |" in text
+    assert len(rows) == 13 + 9 + 5
+    assert [rows[index].split(" | ")[0] for index in (0, 13, 22)] == [
+        "| belas_tgff_1", "| sg13g2_dfrbp_1", "| sg13g2_dlhq_1"]
+    assert rows[0] == row("belas_tgff_1", "master", "m1", "1", "23.8", "19.1")
+    assert rows[1] == row("belas_tgff_1", "master", "m1", "0", "28.1", "28.1")
+    assert row("belas_tgff_1", "slave", "Q", "0", "132.0", "1000 (held)") in rows
+    assert rows[12] == row("belas_tgff_1", "weakest", "all", "both", "23.8", "19.1")
+    assert rows[21] == row("sg13g2_dfrbp_1", "weakest", "all", "both", "15.2", "12.5")
+    assert rows[26] == row("sg13g2_dlhq_1", "weakest", "all", "both", "13.7", "13.7")
+    assert "from the upset bench of `signoff run signoff/belas.toml` on commit " in text
+    print(f"  one Qcrit for each corner, in the run's order {', '.join(corners)}")
+
+
+def test_upset_table_at_every_corner(tmp_path):
+    text = report.upset_table("belas_tgff_1", make_run(tmp_path, corners=EVERY, name="belas_corners"))
+    assert f"| cell | latch | node | D | {' | '.join(EVERY[:4])} | ss_1p08V_150C (extrapolated) |" in text
+    assert "| sg13g2_dlhq_1 | latch | qint_b | 0 | 58.2 | 58.2 | 58.2 | 58.2 | 58.2 |" in text
+    assert "Figures at ss_1p08V_150C are extrapolated" in text
+    print("  the hot corner's column is marked as extrapolated")
+
+
+@pytest.mark.parametrize("old, new, error", [
+    ("dlhq_capped_qint_b_0 =", "dlhq_capped_qint_b_0 :", "upset/ss_1p08V_125C/command.log.*dlhq_capped_qint_b_0"),
+    ("capped_q_1 = 0", "capped_q_1 = 2", "upset/ss_1p08V_125C/command.log: capped_q_1 is 2"),
+], ids=["missing", "garbled"])
+def test_upset_table_bad_figure_fails(tmp_path, old, new, error):
+    run = make_run(tmp_path)
+    log = run / "spec" / "upset" / "ss_1p08V_125C" / "command.log"
+    log.write_text(log.read_text().replace(old, new))
+    with pytest.raises(report.ReportError, match=error):
+        report.upset_table("belas_tgff_1", run)
+    print(f"  an upset log with {new!r} fails")
+
+
+def test_upset_table_missing_log_fails(tmp_path):
+    run = make_run(tmp_path)
+    (run / "spec" / "upset" / "tt_1p20V_27C" / "command.log").unlink()
+    with pytest.raises(report.ReportError, match="upset/tt_1p20V_27C/command.log not found"):
+        report.upset_table("belas_tgff_1", run)
+    print("  a run without the upset log at tt fails")
+
+
+# pulse table of the sensitivity study
+
+def make_study(tmp_path):
+    study = tmp_path / "study"
+    study.mkdir()
+    sample = (ROOT / "tests" / "cases" / "report_upset.out").read_text()
+    for rise, fall in report.PULSES:
+        text = sample
+        if (rise, fall) == (5, 50):
+            text = text.replace("qcrit_min_fc = 23.828", "qcrit_min_fc = 15.234", 1)
+            text = text.replace("weakest node m1 with D = 1, 23.8281 fC", "weakest node s1 with D = 0, 15.2344 fC")
+        (study / f"upset_{rise}_{fall}.txt").write_text(text)
+    return study
+
+
+def test_pulse_table_from_study(tmp_path):
+    print("case: three study outputs, the fast pulse with another weakest node")
+    text = report.pulse_table("belas_tgff_1", make_study(tmp_path))
+    print(text)
+    rows = [line for line in text.splitlines() if line.startswith("| ")]
+    assert rows[0] == "| cell | tr = 10 ps, tf = 150 ps | tr = 5 ps, tf = 50 ps | tr = 50 ps, tf = 300 ps |"
+    assert rows[1].startswith("| belas_tgff_1 | 23.8 (m1, D = 1) | 15.2 (s1, D = 0) | 23.8 (m1, D = 1) |")
+    assert [row.split(" | ")[0] for row in rows[1:]] == ["| belas_tgff_1", "| sg13g2_dfrbp_1", "| sg13g2_dlhq_1"]
+    assert "by `make study` on commit" in text
+
+
+def test_pulse_table_bad_study_fails(tmp_path):
+    study = make_study(tmp_path)
+    print("case: a weakest line that disagrees with the printed figure")
+    output = study / "upset_50_300.txt"
+    output.write_text(output.read_text().replace("23.8281 fC", "24.8281 fC"))
+    with pytest.raises(report.ReportError, match="given as 24.8281 fC"):
+        report.pulse_table("belas_tgff_1", study)
+
+    print("case: a missing weakest line")
+    output.write_text("\n".join(line for line in output.read_text().splitlines() if "weakest node m1" not in line))
+    with pytest.raises(report.ReportError, match="no weakest node of belas_tgff_1"):
+        report.pulse_table("belas_tgff_1", study)
+
+    print("case: a missing output")
+    output.unlink()
+    with pytest.raises(report.ReportError, match="run make study first"):
+        report.pulse_table("belas_tgff_1", study)
+
+
+def test_pulse_table_older_than_the_commit_fails(tmp_path):
+    study = make_study(tmp_path)
+    print("case: a study output older than the commit")
+    os.utime(study / "upset_5_50.txt", (0, 0))
+    with pytest.raises(report.ReportError, match="ended before commit"):
+        report.pulse_table("belas_tgff_1", study)

@@ -1,0 +1,525 @@
+"""Upset bench: critical charge of every storage node"""
+
+import argparse
+import math
+import os
+import re
+import sys
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from belas import ROOT, bench_conditions, bisection, cell, spice
+from belas.bisection import SearchError
+from belas.kit import KitError
+
+DECK = ROOT / "benches" / "upset.sp"
+KIT_NODES = ROOT / "tests" / "cases" / "upset_kit_nodes.toml"
+STRIKES = "strikes.sp"
+DUT = "belas_tgff_1"
+
+# strike pulse (tr, tf) in ps
+PULSE = (10.0, 150.0)
+
+# search in fC
+CAP = 1000.0
+SPAN = (0.0, 100.0)
+RESOLUTION = 0.5
+STEPS = 8
+
+# strike 1 ns into the hold phase and judge 10 ps before the closing edge's ramp begins
+INTO = 1e-9
+BEFORE = 10e-12
+
+# limits, as a fraction of vdd or of the charge asked for
+RAIL = 0.10
+CHARGE = 0.02
+NO_CHARGE_FC = 1e-3
+
+Latch = cell.Latch
+LEVELS = {"high": 1, "low": 0}
+PORT_ROLES = {"d": "data", "clkb": "clkb", "q": "q", "q_n": "qn", "vdd": "vdd", "vss": "0"}
+
+SimError = spice.SimError
+
+
+@dataclass(frozen=True)
+class Struck:
+    cell: str
+    prefix: str
+    clock: str
+    ties: tuple
+    latches: tuple
+
+    def keys(self, values=(1, 0)):
+        return [(self.cell, latch.name, node, value) for value in values for latch in self.latches
+                for node in latch.nodes]
+
+    def latch(self, name):
+        return next(latch for latch in self.latches if latch.name == name)
+
+
+@dataclass(frozen=True)
+class Pulse:
+    rise: float
+    fall: float
+
+    def __post_init__(self):
+        if not (0 < self.rise < self.fall):
+            raise SimError(f"pulse: tr = {self.rise * 1e12:g} ps and tf = {self.fall * 1e12:g} ps, "
+                           f"tr must be above 0 and below tf")
+
+
+@dataclass(frozen=True)
+class Outcome:
+    held: bool
+    excursion: float
+
+
+@dataclass(frozen=True)
+class Result:
+    qcrit: float
+    capped: bool
+    excursion: float
+
+
+# cells and their latches
+
+def own(name):
+    """A cell of cells/NAME/cell.toml, struck as the bench's own cell."""
+    try:
+        description = cell.load(cell.path_of(name), name)
+    except cell.CellError as error:
+        raise SimError(str(error)) from None
+    if not description.latches:
+        raise SimError(f"{name}: cell.toml has no [[latch]] for the upset bench")
+    clocks = [port.name for port in description.ports if port.name.lower() == "clk"]
+    if len(clocks) != 1:
+        raise SimError(f"{name}: no port CLK to clock the upset bench")
+    return Struck(name, "", clocks[0], (), description.latches)
+
+
+def kit(path=KIT_NODES):
+    """The kit's cells of the node file, each with a reason for every node."""
+    try:
+        table = tomllib.loads(Path(path).read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise SimError(f"{path} not found") from None
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SimError(f"{path}: {error}") from None
+    entries = table.get("cell")
+    if not isinstance(entries, list) or not entries:
+        raise SimError(f"{path}: no [[cell]]")
+    found = []
+    for entry in entries:
+        try:
+            name, prefix, clock = entry["name"], entry["prefix"], entry["clock"]
+            ties, reasons = entry.get("ties", {}), entry.get("reasons", {})
+            nodes = [node for latch in entry["latch"] for node in latch["nodes"]]
+            latches = tuple(Latch(latch["name"], latch["holds"], latch["output"], tuple(latch["nodes"]))
+                            for latch in entry["latch"])
+        except (KeyError, TypeError) as error:
+            raise SimError(f"{path}: garbled cell entry ({error!r})") from None
+        if not all(isinstance(word, str) and word for word in (name, prefix, clock)):
+            raise SimError(f"{path}: a cell entry has no name, prefix or clock")
+        for latch in latches:
+            if latch.holds not in LEVELS:
+                raise SimError(f"{path}: latch {latch.name} of {name} holds while the clock is {latch.holds!r}")
+        for node in nodes:
+            if not isinstance(reasons.get(node), str) or not reasons[node].strip():
+                raise SimError(f"{path}: node {node} of {name} has no reason")
+        if len(set(nodes)) != len(nodes):
+            raise SimError(f"{path}: a node of {name} is in two latches")
+        if not all(value in ("high", "low") for value in ties.values()):
+            raise SimError(f"{path}: ties of {name} must be high or low")
+        found.append(Struck(name, prefix, clock, tuple(sorted(ties.items())), latches))
+    return found
+
+
+def subcircuit_ports(path, name):
+    """Port names of a subcircuit, in order, from its netlist."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SimError(f"cannot read {path}: {error}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise SimError(f"{path} defines no subcircuit {name}")
+
+
+# strike pulse
+
+def points(charge, pulse):
+    """(time, current) corners of the double-exponential pulse of charge C, from its start, in s and A.
+
+    The pulse is sampled every tr/4 through its rise and then at steps that grow to tf/4, up to 10 tf,
+    and scaled so that its piecewise-linear integral is exactly the charge. ngspice's step control stops
+    at every corner of a PWL source, so the default step resolves the pulse.
+    """
+    times, step, moment = [0.0], pulse.rise / 4, 0.0
+    while moment < 10 * pulse.fall:
+        moment += step
+        times.append(moment)
+        if moment >= 2 * pulse.rise:
+            step = min(step * 1.25, pulse.fall / 4)
+    scale = 1.0 / (pulse.fall - pulse.rise)
+    currents = [scale * (math.exp(-moment / pulse.fall) - math.exp(-moment / pulse.rise)) for moment in times]
+    currents[-1] = 0.0
+    area = sum((currents[index] + currents[index + 1]) / 2 * (times[index + 1] - times[index])
+               for index in range(len(times) - 1))
+    return [(moment, charge * current / area) for moment, current in zip(times, currents)]
+
+
+# deck
+
+@dataclass(frozen=True)
+class Timing:
+    first: float
+    period: float
+    slew: float
+
+    @classmethod
+    def of(cls, text):
+        return cls(*(bench_conditions.parameter(text, name) for name in ("first", "period", "slew")))
+
+    def edge(self, holds):
+        """Time of the edge that opens the hold phase."""
+        return self.first + (0.0 if holds == "high" else self.period / 2)
+
+    def strike(self, holds):
+        return self.edge(holds) + INTO
+
+    def judge(self, holds):
+        return self.edge(holds) + self.period / 2 - self.slew / 2 - BEFORE
+
+
+def label(struck, node, value):
+    return re.sub(r"\W", "_", f"{struck.prefix or 'dut'}{node}_{value}").lower()
+
+
+def net(struck, ports, node, name):
+    """The deck's net for a node of an instance: the top-level net of a port, else the inner net."""
+    lowered = [port.lower() for port in ports]
+    if node.lower() in lowered:
+        return connections(struck, ports, name)[lowered.index(node.lower())]
+    return f"x{name}.{node.lower()}"
+
+
+def connections(struck, ports, name):
+    nets = []
+    ties = dict((port.lower(), level) for port, level in struck.ties)
+    for port in ports:
+        key = port.lower()
+        if key == struck.clock.lower():
+            nets.append("clk")
+        elif key in ties:
+            nets.append("vdd" if ties[key] == "high" else "0")
+        elif key in PORT_ROLES:
+            role = PORT_ROLES[key]
+            nets.append(role if role in ("clkb", "vdd", "0") else f"{role}_{name}")
+        else:
+            raise SimError(f"{struck.cell}: no connection for port {port} in the upset bench")
+    return nets
+
+
+def instance(struck, ports, latch, node, value, charge, level, timing, pulse, load):
+    """Lines of one struck instance with its data, load, strike and measures."""
+    name = label(struck, node, value)
+    count, load_cell, load_ports = load
+    strike, judge = timing.strike(latch.holds), timing.judge(latch.holds)
+    target, output = net(struck, ports, node, name), net(struck, ports, latch.output, name)
+    lines = [f"* {struck.cell}, {node} struck with D = {value}",
+             f"vd_{name} data_{name} 0 {'{vdd}' if value else '0'}",
+             f"x{name} {' '.join(connections(struck, ports, name))} {struck.cell}"]
+    for number in range(1, count + 1):
+        nets = {"a": f"q_{name}", "y": f"y_{name}_{number}", "vdd": "vdd", "vss": "0"}
+        lines.append(f"xload_{name}_{number} {' '.join(nets[port.lower()] for port in load_ports)} {load_cell}")
+
+    # discharge a node at 1 and charge a node at 0
+    if charge > 0:
+        corners = " ".join(f"{strike + moment:.6e} {current:.6e}" for moment, current in points(charge, pulse))
+        ends = f"{target} 0" if level else f"0 {target}"
+        lines.append(f"istrike_{name} {ends} pwl(0 0 {corners})")
+    else:
+        lines.append(f"istrike_{name} {target} 0 0")
+    lines += [f".save @istrike_{name}[current]",
+              f".meas tran level_{name} find v({target}) at={strike:.6e}",
+              f".meas tran opened_{name} find v({output}) at={strike:.6e}",
+              f".meas tran judged_{name} find v({output}) at={judge:.6e}",
+              f".meas tran stored_{name} find v(q_{name}) at={strike:.6e}",
+              f".meas tran qhigh_{name} max v(q_{name}) from={strike:.6e} to={judge:.6e}",
+              f".meas tran qlow_{name} min v(q_{name}) from={strike:.6e} to={judge:.6e}",
+              f".meas tran charge_{name} integ @istrike_{name}[current] from={strike:.6e} to={judge:.6e}",
+              ""]
+    return lines
+
+
+@dataclass(frozen=True)
+class Conditions:
+    corner: str
+    header: str
+    vdd: float
+    netlists: dict
+    folder: Path
+    pulse: Pulse = Pulse(PULSE[0] * 1e-12, PULSE[1] * 1e-12)
+    template: Path = DECK
+
+
+def strike_file(template, cells, netlists, runs, levels, pulse):
+    """Text of strikes.sp for {key: charge in fC}, with each node's level from an earlier run."""
+    timing = Timing.of(template)
+    required = bench_conditions.required()
+    load_ports = subcircuit_ports(netlists[required.load_cell], required.load_cell)
+    load = (required.loads, required.load_cell, load_ports)
+    table = {struck.cell: struck for struck in cells}
+    lines = [".save all"]
+    for (name, latch, node, value), charge in runs.items():
+        struck = table[name]
+        ports = subcircuit_ports(netlists[name], name)
+        lines += instance(struck, ports, struck.latch(latch), node, value, charge * 1e-15,
+                          levels.get((name, latch, node, value), 1), timing, pulse, load)
+    return "\n".join(lines) + "\n"
+
+
+def written(template):
+    """(note, [{file: (text, label)}]) of strikes.sp for the bench conditions check, every node at the cap."""
+    cells = [own(DUT)] + kit()
+    netlists = netlists_of(spice.netlist(DUT), cells)
+    runs = {key: CAP for struck in cells for key in struck.keys()}
+    text = strike_file(template, cells, netlists, runs, {}, Conditions.pulse)
+    return f" with every node struck at the cap in {STRIKES}", [{STRIKES: (text, STRIKES)}]
+
+
+def deck(template, header, netlists):
+    title, _, body = template.partition("\n")
+    if not title.startswith("*"):
+        raise SimError("deck: the bench must begin with a title line")
+    includes = [f'.include "{path}"' for path in dict.fromkeys(netlists.values())]
+    return "\n".join([title, header.rstrip("\n"), *includes, body])
+
+
+def read(text, cells, runs, vdd):
+    """({key: Outcome}, {key: level}) of one run; a value off both rails fails the run."""
+    table = {struck.cell: struck for struck in cells}
+    expected = [f"{measure}_{label(table[key[0]], key[2], key[3])}" for key in runs
+                for measure in ("level", "opened", "judged", "stored", "qhigh", "qlow", "charge")]
+    values = spice.parse(text, expected)
+
+    def rail(voltage):
+        if abs(voltage) <= RAIL * vdd:
+            return 0
+        if abs(voltage - vdd) <= RAIL * vdd:
+            return 1
+        return None
+
+    outcomes, levels = {}, {}
+    for key, charge in runs.items():
+        name, latch, node, value = key
+        struck = table[name]
+        short = label(struck, node, value)
+        figure = {measure: values[f"{measure}_{short}"]
+                  for measure in ("level", "opened", "judged", "stored", "qhigh", "qlow", "charge")}
+        where = f"{name} {node} with D = {value} at {charge:g} fC"
+        if rail(figure["stored"]) != value:
+            raise SimError(f"{where}: Q is at {figure['stored']:.3f} V at the strike, so D = {value} did not load")
+        level = rail(figure["level"])
+        if level is None:
+            raise SimError(f"{where}: the node is at {figure['level']:.3f} V at the strike, on neither rail")
+        opened = rail(figure["opened"])
+        if opened is None:
+            raise SimError(f"{where}: the output {struck.latch(latch).output} is at {figure['opened']:.3f} V "
+                           f"at the strike, on neither rail")
+        judged = rail(figure["judged"])
+        if judged is None:
+            raise SimError(f"{where}: the output {struck.latch(latch).output} is at {figure['judged']:.3f} V "
+                           f"before the edge, undecided")
+        injected = figure["charge"] * 1e15
+        if charge > 0 and abs(injected - charge) > CHARGE * charge:
+            raise SimError(f"{where}: the source injected {injected:.3f} fC")
+        if charge == 0 and abs(injected) > NO_CHARGE_FC:
+            raise SimError(f"{where}: the source injected {injected:.3f} fC with no strike")
+        excursion = max(figure["qhigh"] - figure["stored"], figure["stored"] - figure["qlow"])
+        outcomes[key] = Outcome(judged == opened, excursion)
+        levels[key] = level
+    return outcomes, levels
+
+
+# search
+
+def qcrit(cap=CAP, span=SPAN, resolution=RESOLUTION, steps=STEPS):
+    """Critical charge of one node as a Result; a generator sent the Outcome of each charge in fC.
+
+    The run with no charge comes first, because it gives the node's level and so the sense of the
+    strike. The cap follows, and a node that holds it is reported at the cap. Otherwise the charge
+    is bisected over span, or over a span above it where the node holds the whole of span, and the
+    least charge seen to flip is the node's figure.
+    """
+    seen = {0.0: (yield 0.0)}
+    if not seen[0.0].held:
+        raise SearchError("the output flips with no strike")
+    seen[cap] = yield cap
+    if seen[cap].held:
+        return Result(cap, True, seen[cap].excursion)
+
+    # Move a bracket that holds at both ends up by its width, as far as the cap
+    moves = math.ceil((cap - span[1]) / (span[1] - span[0]) - 1e-9)
+    search = bisection.bracket(span[0], span[1], resolution, steps, moves, unit="fC")
+    try:
+        point = next(search)
+        while True:
+            if point not in seen:
+                seen[point] = yield point
+            point = search.send(seen[point].held)
+    except StopIteration as stop:
+        held, flipped = stop.value
+    return Result(flipped, False, seen[held].excursion)
+
+
+def weakest(results):
+    """(key, Result) of the least Qcrit; the first key given wins a tie."""
+    if not results:
+        raise SimError("weakest: no node was searched")
+    key = min(results, key=lambda item: results[item].qcrit)
+    return key, results[key]
+
+
+def group_task(conditions, cells, keys, folder_name):
+    """Results of the searches of keys, run together in one folder."""
+    template = conditions.template.read_text()
+    folder = conditions.folder / folder_name
+    levels, count = {}, 0
+
+    def measure(runs):
+        nonlocal count
+        count += 1
+        text = strike_file(template, cells, conditions.netlists, runs, levels, conditions.pulse)
+        (folder / STRIKES).parent.mkdir(parents=True, exist_ok=True)
+        (folder / STRIKES).write_text(text)
+        name = f"run{count:03d}"
+        spice.run(deck(template, conditions.header, conditions.netlists), folder, name=name)
+        outcomes, found = read((folder / f"{name}.log").read_text(), cells, runs, conditions.vdd)
+        for key, level in found.items():
+            levels.setdefault(key, level)
+        words = [f"{key[2]} {runs[key]:g} fC {'holds' if outcomes[key].held else 'flips'}" for key in runs]
+        print(f"  {conditions.corner} {folder_name} run {count}: {', '.join(words)}", flush=True)
+        return outcomes
+
+    return bisection.lockstep({key: qcrit() for key in keys}, measure,
+                              lambda key: f"{key[0]} {key[2]} with D = {key[3]}")
+
+
+def run_groups(conditions, cells, jobs):
+    """{key: Result} of every node of every cell, one group of searches for each cell and stored value."""
+    groups = [(struck.keys((value,)), f"{struck.cell}_d{value}") for struck in cells for value in (1, 0)]
+    jobs = max(1, min(jobs, len(groups)))
+    results = {}
+    if jobs == 1:
+        for keys, folder in groups:
+            results |= group_task(conditions, cells, keys, folder)
+        return results
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(group_task, conditions, cells, keys, folder) for keys, folder in groups]
+        try:
+            for future in futures:
+                results |= future.result()
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    return results
+
+
+def figures(cells, results):
+    """Printed figures: every node's Qcrit, cap flag and peak excursion of Q, and each cell's weakest."""
+    table = {}
+    for struck in cells:
+        found = {key: results[key] for key in struck.keys() if key in results}
+        if len(found) != len(struck.keys()):
+            raise SimError(f"figures: not every node of {struck.cell} was searched")
+        for (_, _, node, value), result in found.items():
+            name = f"{node.lower()}_{value}"
+            table[f"{struck.prefix}qcrit_{name}_fc"] = result.qcrit
+            table[f"{struck.prefix}capped_{name}"] = int(result.capped)
+            table[f"{struck.prefix}q_peak_{name}_mv"] = result.excursion * 1e3
+        _, result = weakest(found)
+        table[f"{struck.prefix}qcrit_min_fc"] = result.qcrit
+        table[f"{struck.prefix}qcrit_min_capped"] = int(result.capped)
+    if "qcrit_min_fc" in table and "dfrbp_qcrit_min_fc" in table:
+        table["qcrit_kit_margin_fc"] = table["qcrit_min_fc"] - table["dfrbp_qcrit_min_fc"]
+    return table
+
+
+def measure(conditions, cells, jobs=1):
+    for path in (conditions.template, *conditions.netlists.values()):
+        if not Path(path).is_file():
+            raise SimError(f"{path} not found")
+    bench_conditions.check(conditions.template)
+    results = run_groups(conditions, cells, jobs)
+    for struck in cells:
+        key, result = weakest({key: results[key] for key in struck.keys()})
+        print(f"upset: {conditions.corner} {struck.cell} weakest node {key[2]} with D = {key[3]}, "
+              f"{result.qcrit:g} fC" + (" (capped)" if result.capped else ""), flush=True)
+    return figures(cells, results)
+
+
+# conditions
+
+def netlists_of(dut_netlist, cells, extracted=spice.EXTRACTED):
+    load_cell = bench_conditions.required().load_cell
+    table = {struck.cell: spice.netlist(struck.cell, extracted) for struck in cells if struck.cell != DUT}
+    table[load_cell] = spice.netlist(load_cell, extracted)
+    table[DUT] = Path(dut_netlist)
+    return table
+
+
+def conditions_of(corner, work, environment, cells, pulse):
+    if corner:
+        found = spice.corner(corner)
+        return Conditions(found.name, spice.header(found), found.vdd,
+                          netlists_of(spice.netlist(DUT), cells), Path(work) / found.name, pulse)
+    if not environment.get("SIGNOFF_CORNER"):
+        raise SimError("give --corner, or run under signoff")
+    given = spice.from_signoff(environment)
+    return Conditions(given.corner, given.header, given.vdd, netlists_of(given.netlist, cells), given.folder,
+                      pulse)
+
+
+def pulse_of(text):
+    match = re.fullmatch(r"\s*(\d+(?:\.\d+)?)\s*,\s*(\d+(?:\.\d+)?)\s*", text or "")
+    if not match:
+        raise SimError(f"--pulse {text!r} is not TR,TF in ps")
+    return Pulse(float(match.group(1)) * 1e-12, float(match.group(2)) * 1e-12)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m belas.upset", description=__doc__)
+    parser.add_argument("--corner", help="a corner of the limits files; signoff's if left out")
+    parser.add_argument("--work", default=str(ROOT / "build" / "upset"), help="folder for the runs")
+    parser.add_argument("--pulse", default=f"{PULSE[0]:g},{PULSE[1]:g}", help="tr,tf of the strike in ps")
+    parser.add_argument("--no-kit", action="store_true", help="strike belas_tgff_1 alone")
+    parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1),
+                        help="ngspice runs at a time, at most 4")
+    args = parser.parse_args(argv)
+
+    start = time.monotonic()
+    try:
+        pulse = pulse_of(args.pulse)
+        cells = [own(DUT)] + ([] if args.no_kit else kit())
+        conditions = conditions_of(args.corner, args.work, os.environ, cells, pulse)
+        print(f"upset: {', '.join(struck.cell for struck in cells)} at {conditions.corner}, tr = "
+              f"{pulse.rise * 1e12:g} ps, tf = {pulse.fall * 1e12:g} ps, in {conditions.folder}", flush=True)
+        table = measure(conditions, cells, args.jobs)
+    except (SimError, KitError, OSError) as error:
+        print(f"upset: FAIL {error}", file=sys.stderr)
+        return 1
+    print(f"upset: {conditions.corner} done in {time.monotonic() - start:.1f} s", flush=True)
+    for name, value in table.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -47,11 +47,11 @@ The other targets run single steps.
 | `make verilog` | writes build/verilog/CELL.v with specify values taken from the tt Liberty |
 | `make views` | copies the built LEF, Liberty and Verilog from build/ into cells/ and lib/ |
 | `make signoff` | runs signoff on signoff/belas.toml |
-| `make report` | writes the timing and power tables of each datasheet from the last run of `make corners` |
+| `make report` | writes the timing, power and critical-charge tables of each datasheet from the last run of `make corners` |
 | `make corners` | characterises every cell at each corner of signoff/corners.toml and signs off there with signoff/belas_corners.toml |
 | `make conditions` | checks that every deck under benches/ has the load and the ramps of the specification's bench conditions |
 | `make check-corners` | checks that signoff/corners.toml holds exactly the corners of the specification, as the locked limits files define them |
-| `make study` | runs the long searches that do not fit in CI (not built yet) |
+| `make study` | runs the upset bench at tt_1p20V_27C with the three strike pulses of the sensitivity study, into build/study/ |
 | `make block` | builds and signs off the belas_dp8 demo block (not built yet) |
 
 Everything that is built goes under build/, which is never committed. After a change to a cell
@@ -60,16 +60,20 @@ them with the ones that it has just built.
 
 ## Benches
 
-signoff runs two benches of the project's own on the extracted netlists, beside sg13g2_dfrbp_1.
+signoff runs three benches of the project's own on the extracted netlists, beside the kit's cells.
 The D-Q bench (belas.dq) gives the minimum D-Q, the optimal setup, hold, Clk-Q and FO4. The power
-bench (belas.power) gives P_CLK, P_D, P_INT and P_TOT for each data pattern and the EDP. You can
-also run either of them at one corner without signoff, for example:
+bench (belas.power) gives P_CLK, P_D, P_INT and P_TOT for each data pattern and the EDP. Both run
+beside sg13g2_dfrbp_1. The upset bench (belas.upset) gives the critical charge of every storage
+node of belas_tgff_1, sg13g2_dfrbp_1 and sg13g2_dlhq_1 for both stored values. You can also run
+any of them at one corner without signoff, for example:
 
 ```
 python3 -m belas.power --corner ss_1p08V_150C
+python3 -m belas.upset --corner tt_1p20V_27C --pulse 5,50
 ```
 
-Each run writes its decks and logs under build/dq/ or build/power/, one folder for each corner.
+Each run writes its decks and logs under build/dq/, build/power/ or build/upset/, one folder for
+each corner.
 spec/belas.md gives the conditions, the searches and the limits.
 
 ## Characterisation

@@ -113,8 +113,10 @@ widths from 0.36 um to 10 um. Its load was the same number of minimal inverters 
 
 `python3 -m belas.bench_conditions` reads the load and ramp rows of this table and refuses every
 deck under benches/ in which a Q drives another load or a clock or data source ramps in another
-time. belas.dq and belas.power run the same check before they simulate, so a bench that you start
-on a wrong deck stops before its first run.
+time. A current source whose name begins with istrike is a particle strike and no load. The check
+reads the upset bench with every node struck at the cap. belas.dq, belas.power and belas.upset run
+the same check before they simulate, so a bench that you start on a wrong deck stops before its
+first run.
 
 ## Timing
 
@@ -242,7 +244,14 @@ charged, as when a p+ drain is hit.
 
 Strike decks keep ngspice's default adaptive time step. The "Budgets" section of the BELAS
 architecture gives a maximum step of 5 ps as 6 to 8 times slower for each run, and the searches
-would then no longer fit the CI time budget.
+would then no longer fit the CI time budget. The default step alone does not follow the pulse.
+ngspice's EXP source on s1 of belas_tgff_1 with a 100 ps print step delivered 5 % more charge than
+asked for (tr = 10 ps, tf = 150 ps), and 23 % less for (5 ps, 50 ps), in the runs that
+tests/test_upset_strike.py repeats. The bench therefore writes the pulse as a PWL current sampled
+every tr/4 through its rise and at steps growing to tf/4 up to 10 tf, scaled so that it carries
+exactly Q. ngspice stops at every corner of a PWL source, so the default step resolves the pulse.
+Every run integrates the source's current from the strike to the judgement and fails where the
+result is more than 2 % off Q.
 
 ### Critical charge
 
@@ -253,8 +262,18 @@ latch's output just before that edge, and the peak excursion of Q is recorded.
 
 The search first strikes with the cap of 1000 fC and stops if the node holds. Such a node prints
 `qcrit_fc = 1000` with `capped = 1`. Otherwise the search bisects to a resolution of 0.5 fC, over
-0 to 100 fC for unhardened cells and below the cap for hardened ones. sg13g2_dfrbp_1 and
-sg13g2_dlhq_1 are searched the same way.
+0 to 100 fC for unhardened cells and below the cap for hardened ones. A node of an unhardened cell
+that holds 100 fC has its bracket moved up by 100 fC at a time, up to the cap. Q of belas_tgff_1
+drives the load of 14 sg13g2_inv_1 and holds more than 100 fC. The node's Qcrit is the least charge
+seen to flip it, and a cell's figure is its weakest node over both stored values.
+sg13g2_dfrbp_1 and sg13g2_dlhq_1 are searched the same way, on the storage nodes that
+tests/cases/upset_kit_nodes.toml lists from their extracted netlists with a reason for each. The
+latches of an own cell, the clock level at which each holds and the output that is judged are the
+[[latch]] tables of its cell.toml.
+
+A run fails, and so does the search, where the output is off both rails by more than 10 % of VDD
+before the edge, where Q is not at D when the strike begins, or where the struck node is off both
+rails at the strike. A node that flips with no strike fails as well.
 
 The upset deck simulates a DICE cell together with belas_tgff_1 and prints qcrit_margin_fc, the
 Qcrit of the weakest DICE node less that of belas_tgff_1's weakest node at the same corner. The
@@ -326,6 +345,7 @@ at -40 C and 150 C, and sensitive pairs, that were proven on the old cell.
 | figure | bound | corners |
 |---|---|---|
 | qcrit_margin_fc | >= 0 | every corner |
+| Qcrit of belas_tgff_1's weakest storage node | <= 100 fC | every corner |
 | minimum D-Q of belas_tgff_1 | <= 500 ps | every corner |
 | optimal setup of belas_tgff_1 | <= 200 ps | every corner |
 | hold of belas_tgff_1 | <= 0 ps | every corner |
@@ -343,6 +363,13 @@ written straight from the Q of a neighbouring register in a shift, with no logic
 the column's own clock skew must not eat into a positive hold. The minimum D-Q of
 sg13g2_dfrbp_1 less that of belas_tgff_1 is printed as dq_margin_ps beside these rows and bounds
 nothing. The survey's figures are quoted for context only and set no bound.
+
+belas_tgff_1 is the unhardened reference of every DICE margin, so its weakest node must upset within
+the 0 to 100 fC search of unhardened cells. A figure above that would mean that the bench judged a
+struck latch after D had written it again (finding R2 of the design review), and every DICE margin
+would then be taken against a reference that is no reference. The Qcrit of belas_tgff_1's weakest
+node less that of sg13g2_dfrbp_1 is printed as qcrit_kit_margin_fc beside this row and bounds
+nothing.
 
 A slice must draw no more than the kit's flip-flop that it replaces. sg13g2_dfrbp_1 draws 29.3 uW
 with the random pattern and 45.4 uW with 0101 in the power bench at tt_1p20V_27C, in the run of

@@ -14,8 +14,8 @@ the two clock phases from the column's CLK and CLKB spines and has no clock inve
 
 The master latch is open while CLK is low and the slave latch while CLK is high. Each latch holds
 its state through an inverter and a transmission gate that closes while the latch's input gate is
-open, so the keeper never fights a write. The storage nodes are m1 and m2 in the master and s1 and Q
-in the slave.
+open, so the keeper never fights a write. The storage nodes are m1, m2 and mf in the master and
+s1, Q and sf in the slave, where mf and sf are the outputs of the keeper inverters.
 
 ## Device sizes
 
@@ -68,7 +68,7 @@ long before the edge.
 | belas_tgff_1 | ss_1p08V_150C (extrapolated) | 103.8 ps | 438.9 ps (4.23 FO4) | 275.4 ps (2.65 FO4) | 149.6 ps (1.44 FO4) | -50.8 ps (-0.49 FO4) | 32.26 um2 |
 | sg13g2_dfrbp_1 | ss_1p08V_150C (extrapolated) | 103.8 ps | 704.5 ps (6.78 FO4) | 403.0 ps (3.88 FO4) | 246.5 ps (2.37 FO4) | -49.2 ps (-0.47 FO4) | 52.62 um2 |
 
-Written by `python -m belas.report` from the dq bench of `signoff run signoff/belas_corners.toml` on commit d15d73c, 2026-12-22 (verdict PASS). The area of belas_tgff_1 is its LEF size, and that of sg13g2_dfrbp_1 is the kit's Liberty area. Figures at ss_1p08V_150C are extrapolated, because the kit's models are not qualified there (spec/belas.md, "Model validity at the hot corner").
+Written by `python -m belas.report` from the dq bench of `signoff run signoff/belas_corners.toml` on commit 1d5285d with local changes, 2026-12-22 (verdict PASS). The area of belas_tgff_1 is its LEF size, and that of sg13g2_dfrbp_1 is the kit's Liberty area. Figures at ss_1p08V_150C are extrapolated, because the kit's models are not qualified there (spec/belas.md, "Model validity at the hot corner").
 
 <!-- end of the comparison table -->
 
@@ -148,7 +148,7 @@ with random data times the minimum D-Q.
 | sg13g2_dfrbp_1 | ss_1p08V_m40C | 23.42 uW | 715.7 ps | 16.76 fJ |
 | sg13g2_dfrbp_1 | ss_1p08V_150C (extrapolated) | 23.43 uW | 704.5 ps | 16.51 fJ |
 
-Written by `python -m belas.report` from the power bench of `signoff run signoff/belas_corners.toml` on commit d15d73c, 2026-12-22 (verdict PASS). Figures at ss_1p08V_150C are extrapolated, because the kit's models are not qualified there (spec/belas.md, "Model validity at the hot corner").
+Written by `python -m belas.report` from the power bench of `signoff run signoff/belas_corners.toml` on commit 1d5285d with local changes, 2026-12-22 (verdict PASS). Figures at ss_1p08V_150C are extrapolated, because the kit's models are not qualified there (spec/belas.md, "Model validity at the hot corner").
 
 <!-- end of the power table -->
 
@@ -157,3 +157,71 @@ Liberty times VDD² x f (tests/test_hand_check.py). Note that the Liberty capaci
 that each pin shows over the states of the characteriser's walk. With D held high, P_D comes out
 slightly negative, because the clocked transmission gates pump a little charge from the cell's
 supply into the data source, and P_INT holds the same charge.
+
+## Critical charge
+
+The upset bench strikes each storage node with the double-exponential current pulse of the
+specification's "Strike pulse" section, with tr = 10 ps and tf = 150 ps, 1 ns into the phase in
+which the node's latch holds. It judges the latch's output just before the edge that ends that
+phase, and Qcrit is the least charge that flips it.
+
+The table gives Qcrit in fC for each stored value of D at every corner of the run, for belas_tgff_1
+and for the kit's sg13g2_dfrbp_1 (RESET_B held high) and sg13g2_dlhq_1. A node that held the cap of
+1000 fC is shown as "1000 (held)". The row "weakest" gives the least Qcrit of the cell over all its
+nodes and both values of D.
+
+<!-- Qcrit table: written by belas.report -->
+
+| cell | latch | node | D | tt_1p20V_27C | ss_1p08V_125C | ff_1p32V_m40C | ss_1p08V_m40C | ss_1p08V_150C (extrapolated) |
+|---|---|---|---|---|---|---|---|---|
+| belas_tgff_1 | master | m1 | 1 | 23.8 | 17.2 | 34.4 | 17.6 | 17.6 |
+| belas_tgff_1 | master | m1 | 0 | 28.1 | 19.1 | 39.5 | 19.9 | 19.1 |
+| belas_tgff_1 | master | m2 | 1 | 50.4 | 34.0 | 70.7 | 37.9 | 33.2 |
+| belas_tgff_1 | master | m2 | 0 | 43.0 | 31.2 | 61.7 | 33.6 | 30.9 |
+| belas_tgff_1 | master | mf | 1 | 44.1 | 32.0 | 62.5 | 34.8 | 31.6 |
+| belas_tgff_1 | master | mf | 0 | 50.8 | 34.0 | 70.3 | 37.9 | 33.6 |
+| belas_tgff_1 | slave | s1 | 1 | 30.5 | 21.1 | 42.6 | 21.5 | 21.1 |
+| belas_tgff_1 | slave | s1 | 0 | 26.2 | 19.1 | 37.5 | 19.1 | 19.5 |
+| belas_tgff_1 | slave | Q | 1 | 113.3 | 86.7 | 152.3 | 96.9 | 85.9 |
+| belas_tgff_1 | slave | Q | 0 | 132.0 | 94.5 | 173.4 | 107.4 | 92.6 |
+| belas_tgff_1 | slave | sf | 1 | 51.2 | 34.4 | 72.3 | 37.1 | 33.6 |
+| belas_tgff_1 | slave | sf | 0 | 45.7 | 32.4 | 65.2 | 34.4 | 32.4 |
+| belas_tgff_1 | weakest | all | both | 23.8 | 17.2 | 34.4 | 17.6 | 17.6 |
+| sg13g2_dfrbp_1 | master | net6 | 1 | 18.4 | 12.5 | 25.0 | 13.3 | 12.5 |
+| sg13g2_dfrbp_1 | master | net6 | 0 | 15.2 | 10.9 | 21.5 | 11.3 | 10.9 |
+| sg13g2_dfrbp_1 | master | net4 | 1 | 66.4 | 51.6 | 89.8 | 58.2 | 50.8 |
+| sg13g2_dfrbp_1 | master | net4 | 0 | 88.3 | 62.1 | 117.6 | 71.9 | 60.5 |
+| sg13g2_dfrbp_1 | slave | net5 | 1 | 18.0 | 13.7 | 25.0 | 14.1 | 13.7 |
+| sg13g2_dfrbp_1 | slave | net5 | 0 | 26.2 | 18.0 | 35.5 | 19.5 | 17.6 |
+| sg13g2_dfrbp_1 | slave | net2 | 1 | 21.1 | 13.7 | 30.1 | 14.8 | 13.7 |
+| sg13g2_dfrbp_1 | slave | net2 | 0 | 21.9 | 15.2 | 32.0 | 16.4 | 15.2 |
+| sg13g2_dfrbp_1 | weakest | all | both | 15.2 | 10.9 | 21.5 | 11.3 | 10.9 |
+| sg13g2_dlhq_1 | latch | qint | 1 | 13.7 | 10.2 | 19.9 | 10.5 | 10.2 |
+| sg13g2_dlhq_1 | latch | qint | 0 | 22.3 | 14.8 | 31.2 | 16.0 | 14.5 |
+| sg13g2_dlhq_1 | latch | qint_b | 1 | 69.1 | 45.7 | 97.3 | 53.1 | 44.1 |
+| sg13g2_dlhq_1 | latch | qint_b | 0 | 58.2 | 43.4 | 82.4 | 48.4 | 43.0 |
+| sg13g2_dlhq_1 | weakest | all | both | 13.7 | 10.2 | 19.9 | 10.5 | 10.2 |
+
+Written by `python -m belas.report` from the upset bench of `signoff run signoff/belas_corners.toml` on commit 1d5285d with local changes, 2026-12-22 (verdict PASS). Figures at ss_1p08V_150C are extrapolated, because the kit's models are not qualified there (spec/belas.md, "Model validity at the hot corner").
+
+<!-- end of the Qcrit table -->
+
+### Sensitivity to the pulse
+
+The weakest node of each cell is searched again at tt_1p20V_27C with the two other pulses of the
+specification's sensitivity study. The table gives its Qcrit in fC with the node and the stored D.
+The slow pulse (50 ps, 300 ps) spreads the same charge over a longer time, so the cell's own
+restoring current removes more of it before the latch flips, and the fast pulse (5 ps, 50 ps)
+leaves it less time.
+
+<!-- pulse table: written by belas.report --study -->
+
+| cell | tr = 10 ps, tf = 150 ps | tr = 5 ps, tf = 50 ps | tr = 50 ps, tf = 300 ps |
+|---|---|---|---|
+| belas_tgff_1 | 23.8 (m1, D = 1) | 15.2 (m1, D = 1) | 38.3 (m1, D = 1) |
+| sg13g2_dfrbp_1 | 15.2 (net6, D = 0) | 10.2 (net6, D = 0) | 23.0 (net6, D = 0) |
+| sg13g2_dlhq_1 | 13.7 (qint, D = 1) | 9.0 (qint, D = 1) | 21.5 (qint, D = 1) |
+
+Written by `python -m belas.report --study` from the runs of belas.upset at tt_1p20V_27C by `make study` on commit 1d5285d with local changes, 2026-12-22.
+
+<!-- end of the pulse table -->
