@@ -98,8 +98,10 @@ def head(output):
     try:
         commit, committed = subprocess.run(["git", "log", "-1", "--format=%h %ct"], cwd=ROOT, check=True,
                                            capture_output=True, text=True).stdout.split()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                                 check=True, capture_output=True, text=True).stdout.strip()
+        # Leave out the datasheets, which this report writes and no run reads
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                  ":!cells/*/datasheet.md"], cwd=ROOT, check=True, capture_output=True,
+                                 text=True).stdout.strip()
     except (OSError, ValueError, subprocess.CalledProcessError) as error:
         raise ReportError(f"git: {error}") from None
 
