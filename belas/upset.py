@@ -39,7 +39,6 @@ CHARGE = 0.02
 NO_CHARGE_FC = 1e-3
 
 Latch = cell.Latch
-LEVELS = {"high": 1, "low": 0}
 PORT_ROLES = {"d": "data", "clkb": "clkb", "q": "q", "q_n": "qn", "vdd": "vdd", "vss": "0"}
 
 SimError = spice.SimError
@@ -125,14 +124,14 @@ def kit(path=KIT_NODES):
         if not all(isinstance(word, str) and word for word in (name, prefix, clock)):
             raise SimError(f"{path}: a cell entry has no name, prefix or clock")
         for latch in latches:
-            if latch.holds not in LEVELS:
+            if latch.holds not in cell.LEVELS:
                 raise SimError(f"{path}: latch {latch.name} of {name} holds while the clock is {latch.holds!r}")
         for node in nodes:
             if not isinstance(reasons.get(node), str) or not reasons[node].strip():
                 raise SimError(f"{path}: node {node} of {name} has no reason")
         if len(set(nodes)) != len(nodes):
             raise SimError(f"{path}: a node of {name} is in two latches")
-        if not all(value in ("high", "low") for value in ties.values()):
+        if not all(value in cell.LEVELS for value in ties.values()):
             raise SimError(f"{path}: ties of {name} must be high or low")
         found.append(Struck(name, prefix, clock, tuple(sorted(ties.items())), latches))
     return found

@@ -252,3 +252,11 @@ def test_pulse_table_older_than_the_commit_fails(tmp_path):
     os.utime(study / "upset_5_50.txt", (0, 0))
     with pytest.raises(report.ReportError, match="ended before commit"):
         report.pulse_table("belas_tgff_1", study)
+
+
+def test_study_pulses_match_the_makefile():
+    print("case: the pulses of make study against those of the pulse table")
+    text = (ROOT / "Makefile").read_text()
+    line = next(line for line in text.splitlines() if line.startswith("STUDY_PULSES :="))
+    pulses = [tuple(int(value) for value in pair.split(",")) for pair in line.split(":=")[1].split()]
+    assert pulses == list(report.PULSES)
