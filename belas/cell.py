@@ -10,6 +10,7 @@ METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 DIRECTIONS = ("input", "output", "inout")
 USES = ("signal", "power", "ground")
 LEVELS = ("high", "low")
+KINDS = ("storage", "driver", "tap", "endcap", "column")
 
 
 class CellError(ValueError):
@@ -39,6 +40,13 @@ class Cell:
     ports: tuple
     storage: tuple
     latches: tuple = ()
+    kind: str = "storage"
+    height_pitches: int = 1
+
+    @property
+    def logic(self):
+        """Whether the cell holds devices, which end-cap and tap slices do not."""
+        return self.kind not in ("tap", "endcap")
 
 
 def path_of(name):
@@ -92,8 +100,20 @@ def load(path, cell_name=None):
     storage = table.get("storage", {}).get("nodes", [])
     if not isinstance(storage, list) or not all(isinstance(node, str) for node in storage):
         raise CellError(f"{path}: [storage] nodes must be a list of net names")
+    kind = table.get("kind", "storage")
+    if kind not in KINDS:
+        raise CellError(f"{path}: kind = {kind!r} is not one of {', '.join(KINDS)}")
+
+    # An end-cap takes its height from the template, every other slice a whole number of pitches.
+    height = table.get("height_pitches", 0 if kind == "endcap" else 1)
+    if kind == "endcap":
+        if height != 0:
+            raise CellError(f"{path}: an end-cap takes its height from the template, not height_pitches")
+    elif isinstance(height, bool) or not isinstance(height, int) or height <= 0:
+        raise CellError(f"{path}: height_pitches = {height!r} is not a whole number of pitches")
     ports = _ports(path, table.get("port"))
-    return Cell(name, width, ports, tuple(storage), latches(path, table.get("latch", []), storage, ports))
+    return Cell(name, width, ports, tuple(storage), latches(path, table.get("latch", []), storage, ports),
+                kind, height)
 
 
 def latches(path, entries, storage, ports):

@@ -41,15 +41,29 @@ def to_dbu(value, grid_um):
     return int(round(steps)) * int(round(grid_um / DBU_UM))
 
 
-class Slice:
-    """One slice cell, drawn in micrometres with VSS at y = 0."""
+def rail_net(boundary):
+    """Rail on the boundary that lies boundary pitches above a slice's VSS edge."""
+    return "VDD" if boundary % 2 else "VSS"
 
-    def __init__(self, name, sites, template=None):
+
+class Slice:
+    """One slice cell, drawn in micrometres with VSS at y = 0.
+
+    A slice of several pitches alternates its rails, VSS at even pitch boundaries and VDD at odd
+    ones, and mirrors every other pitch. An end-cap (pitches = 0) is as high as the template's
+    end-cap and holds the VSS rail at its bottom only.
+    """
+
+    def __init__(self, name, sites, template=None, pitches=1):
         self.template = template or slice_template.load()
         self.name = name
         self.sites = sites
+        self.pitches = pitches
         self.width = round(sites * self.template.site_um, 6)
-        self.height = self.template.pitch_um
+        if pitches:
+            self.height = round(pitches * self.template.pitch_um, 6)
+        else:
+            self.height = self.template.endcap_um
         self.layout = db.Layout()
         self.layout.dbu = DBU_UM
         self.layout.technology_name = "sg13g2"
@@ -120,30 +134,41 @@ class Slice:
         self.cell.insert(db.CellInstArray(self._devices[key].cell_index(), origin))
         return [gate_x + finger * PCELL_FINGER_UM for finger in range(fingers)]
 
+    def rails(self):
+        """(y, net) of every rail, bottom to top."""
+        return [(round(boundary * self.template.pitch_um, 6), rail_net(boundary))
+                for boundary in range(self.pitches + 1)] or [(0.0, "VSS")]
+
     def frame(self):
-        """Boundary, rails, well ties, NWell and pSD of a one-pitch slice."""
+        """Boundary, rails, well ties, NWell and pSD."""
         t, width, height = self.template, self.width, self.height
         self.box("prBoundary.boundary", 0, 0, width, height)
 
-        # draw both rails as pins
-        half = t.rail_width_um / 2
-        self.pin(RAIL_LAYER, "VSS", 0, -half, width, half, (width / 2, 0))
-        self.pin(RAIL_LAYER, "VDD", 0, height - half, width, height + half, (width / 2, height))
-
-        # tie the wells under the rails, one Cont on every site
-        tie = t.tie_height_um / 2
-        for rail_y in (0, height):
-            self.box("Activ", 0, rail_y - tie, width, rail_y + tie)
+        # draw every rail as a pin, with the tie of its well under it, one Cont on every site
+        half, tie = t.rail_width_um / 2, t.tie_height_um / 2
+        for y, net in self.rails():
+            self.pin(RAIL_LAYER, net, 0, y - half, width, y + half, (width / 2, y))
+            self.box("Activ", 0, y - tie, width, y + tie)
             for site in range(self.sites):
-                self.contact(t.track_x(site), rail_y)
-        self.box("pSD", -PSD_OVERHANG_UM, -TIE_PSD_HALF_UM, width + PSD_OVERHANG_UM,
-                 TIE_PSD_HALF_UM)
+                self.contact(t.track_x(site), y)
+            if net == "VSS":
+                self.box("pSD", -PSD_OVERHANG_UM, y - TIE_PSD_HALF_UM, width + PSD_OVERHANG_UM,
+                         y + TIE_PSD_HALF_UM)
 
-        # cover the pMOS band and the n+ tie
-        self.box("NWell", -NWELL_OVERHANG_UM, t.nwell_from_vss_um,
-                 width + NWELL_OVERHANG_UM, height + NWELL_ABOVE_VDD_UM)
-        self.box("pSD", -PSD_OVERHANG_UM, t.psd_from_vss_um, width + PSD_OVERHANG_UM,
-                 height - tie - t.psd_short_of_ntie_um)
+        # cover each pMOS band, mirrored in odd pitches, and the n+ tie under each VDD rail
+        pitch = t.pitch_um
+        for index in range(self.pitches):
+            bottom = index * pitch
+            if index % 2 == 0:
+                band = (bottom + t.psd_from_vss_um, bottom + pitch - tie - t.psd_short_of_ntie_um)
+                well = (bottom + t.nwell_from_vss_um, bottom + pitch)
+            else:
+                band = (bottom + tie + t.psd_short_of_ntie_um, bottom + pitch - t.psd_from_vss_um)
+                well = (bottom, bottom + pitch - t.nwell_from_vss_um)
+            if index == self.pitches - 1 and index % 2 == 0:
+                well = (well[0], well[1] + NWELL_ABOVE_VDD_UM)
+            self.box("NWell", -NWELL_OVERHANG_UM, well[0], width + NWELL_OVERHANG_UM, well[1])
+            self.box("pSD", -PSD_OVERHANG_UM, band[0], width + PSD_OVERHANG_UM, band[1])
 
     def spines(self):
         """CLK and CLKB full height on their template tracks, as pins; returns their x."""

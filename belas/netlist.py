@@ -83,9 +83,9 @@ def subcircuit(text, cell):
     return None, []
 
 
-def expected_ports(cell_toml):
+def describe(cell_toml):
     try:
-        return [port.name for port in load_cell(cell_toml).ports]
+        return load_cell(cell_toml)
     except CellError as error:
         raise NetlistError(f"netlist: {error}") from None
 
@@ -149,9 +149,13 @@ def write_netlists(cell, out_dir=OUT_DIR, cells_dir=CELLS_DIR):
     if not schematic.is_file():
         raise NetlistError(f"netlist: schematic {schematic} not found")
     devices = schematic_devices(schematic)
-    if devices == 0:
+    described = describe(schematic.parent / "cell.toml")
+    if devices == 0 and described.logic:
         raise NetlistError(f"netlist: {schematic.name} places no {KIT_DEVICE_LIBRARY} devices")
-    ports = expected_ports(schematic.parent / "cell.toml")
+    if devices and not described.logic:
+        raise NetlistError(f"netlist: {schematic.name} places {devices} {KIT_DEVICE_LIBRARY} devices, "
+                           f"but a {described.kind} slice holds none")
+    ports = [port.name for port in described.ports]
     rcfile = xschemrc()
 
     # give xschem a settings folder, as it expects one in a fresh HOME
