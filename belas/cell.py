@@ -42,6 +42,7 @@ class Cell:
     latches: tuple = ()
     kind: str = "storage"
     height_pitches: int = 1
+    slices: tuple = ()
 
     @property
     def logic(self):
@@ -104,16 +105,33 @@ def load(path, cell_name=None):
     if kind not in KINDS:
         raise CellError(f"{path}: kind = {kind!r} is not one of {', '.join(KINDS)}")
 
-    # An end-cap takes its height from the template, every other slice a whole number of pitches.
-    height = table.get("height_pitches", 0 if kind == "endcap" else 1)
-    if kind == "endcap":
+    # An end-cap takes its height from the template and a column from its slices; every other
+    # slice is a whole number of pitches.
+    free = kind in ("endcap", "column")
+    height = table.get("height_pitches", 0 if free else 1)
+    if free:
         if height != 0:
-            raise CellError(f"{path}: an end-cap takes its height from the template, not height_pitches")
+            raise CellError(f"{path}: a {kind} takes no height_pitches")
     elif isinstance(height, bool) or not isinstance(height, int) or height <= 0:
         raise CellError(f"{path}: height_pitches = {height!r} is not a whole number of pitches")
+    slices = table.get("slices", [])
+    if kind == "column" and (not isinstance(slices, list) or not slices
+                             or not all(isinstance(name, str) and name for name in slices)):
+        raise CellError(f"{path}: a column lists its slices, bottom to top, in slices")
+    if kind != "column" and slices:
+        raise CellError(f"{path}: only a column lists slices")
     ports = _ports(path, table.get("port"))
     return Cell(name, width, ports, tuple(storage), latches(path, table.get("latch", []), storage, ports),
-                kind, height)
+                kind, height, tuple(slices))
+
+
+def height_um(described, template):
+    """Height of a cell's boundary: its pitches, the template's end-cap, or a column's slices."""
+    if described.kind == "endcap":
+        return template.endcap_um
+    if described.kind == "column":
+        return round(sum(height_um(load(path_of(name), name), template) for name in described.slices), 6)
+    return round(described.height_pitches * template.pitch_um, 6)
 
 
 def latches(path, entries, storage, ports):

@@ -42,21 +42,26 @@ def read_layout(path, cell_name):
     return layout, cell
 
 
-def shapes(layout, cell, name, skip=()):
+def shapes(layout, cell, name):
     index = layout.find_layer(db.LayerInfo(*kit.layer(name)))
     if index is None:
         return db.Region()
-    iterator = cell.begin_shapes_rec(index)
-    if skip:
-        iterator.unselect_cells(list(skip))
-    return db.Region(iterator)
+    return db.Region(cell.begin_shapes_rec(index))
 
 
 def labels(layout, cell, name):
+    """Labels of the top cell only, because a column's slices carry their own port names."""
     index = layout.find_layer(db.LayerInfo(*kit.layer(name)))
     if index is None:
         return []
-    return list(db.Texts(cell.begin_shapes_rec(index)).each())
+    return list(db.Texts(cell.shapes(index)).each())
+
+
+def own_shapes(layout, cell, name):
+    index = layout.find_layer(db.LayerInfo(*kit.layer(name)))
+    if index is None:
+        return db.Region()
+    return db.Region(cell.shapes(index))
 
 
 class Writer:
@@ -70,7 +75,6 @@ class Writer:
             raise LefError(f"database unit {layout.dbu} um does not divide the {grid_um} um grid")
         self.grid = int(steps)
         self.grid_um = grid_um
-        self.pcells = [other.cell_index() for other in layout.each_cell() if other.is_proxy()]
 
     def um(self, value):
         return format((value * self.dbu).normalize(), "f")
@@ -124,9 +128,10 @@ class Writer:
 
         for metal in METALS:
             drawing = shapes(self.layout, self.cell, metal).merged()
-            # Leave out pin shapes inside PCells, because the kit's nmos draws Metal1.pin
-            # over its source and drain strips. Their metal stays in OBS.
-            pin_shapes = shapes(self.layout, self.cell, f"{metal}.pin", self.pcells).merged()
+            # Take pin shapes from the top cell only. The kit's nmos draws Metal1.pin over its
+            # source and drain strips, and a column's slices draw their own pins, and the metal
+            # of both stays in OBS.
+            pin_shapes = own_shapes(self.layout, self.cell, f"{metal}.pin").merged()
             texts = (labels(self.layout, self.cell, f"{metal}.pin")
                      + labels(self.layout, self.cell, f"{metal}.text"))
 

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from belas import ROOT
+from belas import ROOT, cell as cells
+from belas import kit
 from belas.kit import KitError, klayout_tech
 
 GDS_DIR = ROOT / "build" / "gds"
@@ -41,6 +42,17 @@ def run_script():
     if not path.is_file():
         raise KitError(f"kit: LVS runner {path} not found")
     return path
+
+
+def logic(cell):
+    """Whether cell.toml gives the cell devices; a cell that it does not describe is taken to have them."""
+    path = cells.path_of(cell)
+    if not path.is_file():
+        return True
+    try:
+        return cells.load(path, cell).logic
+    except cells.CellError as error:
+        raise LvsError(str(error)) from None
 
 
 def netlist_devices(path, cell):
@@ -186,6 +198,66 @@ def check_layout(gds, cell):
         raise LvsError(f"GDS {gds} has no cell {cell}")
 
 
+METAL_STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
+
+
+def schematic_ports(path, cell):
+    for line in Path(path).read_text(encoding="utf-8").splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [word for word in words[2:] if "=" not in word]
+    raise LvsError(f"{Path(path).name} holds no .subckt {cell}")
+
+
+def metal_nets(gds, cell):
+    """{label: set of metal net ids} of a layout, through Metal1 to Metal4 and their vias."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    regions = {}
+    for name in METAL_STACK:
+        index = layout.find_layer(db.LayerInfo(*kit.layer(name)))
+        regions[name] = extractor.make_layer(index if index is not None else layout.layer(), name)
+    for lower, upper in zip(METAL_STACK, METAL_STACK[1:]):
+        extractor.connect(regions[lower], regions[upper])
+    for name in METAL_STACK:
+        extractor.connect(regions[name])
+    extractor.extract_netlist()
+
+    found = {}
+    for metal in METAL_STACK[::2]:
+        index = layout.find_layer(db.LayerInfo(*kit.layer(f"{metal}.text")))
+        if index is None:
+            continue
+        for label in db.Texts(top.begin_shapes_rec(index)).each():
+            net = extractor.probe_net(regions[metal], db.Point(label.x, label.y))
+            found.setdefault(label.string, set()).add(net.cluster_id if net else None)
+    return found
+
+
+def metal_check(cell, gds, netlist):
+    """Each port of the schematic on one labelled metal net of its own."""
+    ports = schematic_ports(netlist, cell)
+    found = metal_nets(gds, cell)
+    for port in ports:
+        nets = found.get(port, set())
+        if not nets:
+            raise LvsError(f"port {port} of the schematic has no label on metal in {gds.name}")
+        if None in nets:
+            raise LvsError(f"a label {port} lies on no metal in {gds.name}")
+        if len(nets) > 1:
+            raise LvsError(f"port {port} lies on {len(nets)} separate metal nets in {gds.name}")
+    owners = {}
+    for port in ports:
+        net = next(iter(found[port]))
+        if net in owners:
+            raise LvsError(f"ports {owners[net]} and {port} lie on one metal net in {gds.name}")
+        owners[net] = port
+    print(f"lvs: {cell} metal nets match the schematic's {len(ports)} ports")
+    return Report(cell, True, "metal", 0, 0)
+
+
 def run(cell, gds=None, netlist=None, run_dir=None):
     """Run the kit's LVS of one cell and return its report, raising LvsError on failure."""
     gds = Path(gds) if gds else GDS_DIR / f"{cell}.gds"
@@ -199,8 +271,14 @@ def run(cell, gds=None, netlist=None, run_dir=None):
     print(f"lvs: {cell} layout {gds}")
     expected = netlist_devices(netlist, cell)
     print(f"lvs: {cell} schematic {netlist} ({expected} devices)")
-    if expected == 0:
+    if expected == 0 and logic(cell):
         raise LvsError(f"{netlist.name} has no devices under .subckt {cell}")
+
+    # The kit's deck purges every circuit without devices, pins and all, so a cell without devices
+    # is compared on its metal instead.
+    if expected == 0:
+        print(f"lvs: {cell} holds no devices, which the kit's deck purges; comparing its metal nets")
+        return metal_check(cell, gds, netlist)
 
     # run the kit's deck in a folder of its own
     run_dir = new_run_dir(cell, run_dir)

@@ -186,3 +186,57 @@ def test_report_without_verdict_fails(clean_run, tmp_path):
         lvs.read_report(copy, CELL)
     print(f"  reader: {error.value}")
     assert "verdict" in str(error.value)
+
+
+# cells without devices, compared on their metal
+
+TAP = "belas_tap_20"
+TAP_GDS = ROOT / "build" / "gds" / f"{TAP}.gds"
+TAP_NETLIST = ROOT / "build" / "netlist" / f"{TAP}.lvs.spice"
+
+
+def edited_tap(tmp_path, edit):
+    layout = db.Layout()
+    layout.read(str(TAP_GDS))
+    edit(layout, layout.cell(TAP))
+    path = tmp_path / f"{TAP}.gds"
+    layout.write(str(path))
+    return path
+
+
+def layer_of(layout, name):
+    from belas import kit
+    return layout.layer(*kit.layer(name))
+
+
+def test_tap_passes_on_its_metal():
+    print(f"checking {TAP} on its metal nets")
+    report = lvs.run(TAP)
+    assert report.verdict and report.status == "metal"
+
+
+def test_tap_with_split_ground_fails(tmp_path):
+    def cut(layout, cell):
+        cell.shapes(layer_of(layout, "Via1")).clear()
+    gds = edited_tap(tmp_path, cut)
+    with pytest.raises(lvs.LvsError, match="port VSS lies on 2 separate metal nets"):
+        lvs.metal_check(TAP, gds, TAP_NETLIST)
+
+
+def test_tap_with_shorted_rails_fails(tmp_path):
+    def short(layout, cell):
+        cell.shapes(layer_of(layout, "Metal1")).insert(db.Box(3000, 0, 3200, 3360))
+    gds = edited_tap(tmp_path, short)
+    with pytest.raises(lvs.LvsError, match="ports VDD and VSS lie on one metal net"):
+        lvs.metal_check(TAP, gds, TAP_NETLIST)
+
+
+def test_tap_without_a_label_fails(tmp_path):
+    def unlabel(layout, cell):
+        texts = cell.shapes(layer_of(layout, "Metal2.text"))
+        for shape in list(texts.each()):
+            if shape.text_string == "CLKB":
+                texts.erase(shape)
+    gds = edited_tap(tmp_path, unlabel)
+    with pytest.raises(lvs.LvsError, match="port CLKB of the schematic has no label on metal"):
+        lvs.metal_check(TAP, gds, TAP_NETLIST)
