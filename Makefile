@@ -2,8 +2,14 @@
 
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 PYTHON_EXE ?= $(PYTHON)
-CELLS := belas_tgff_1
-KIT_CELLS := sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_inv_1
+SLICES := belas_tgff_1 belas_clkdrv_20 belas_endcap_20 belas_tap_20
+COLUMNS := belas_col8_tgff
+CELLS := $(SLICES) $(COLUMNS)
+# cells with logic, which the characteriser times
+TIMED := belas_tgff_1 belas_clkdrv_20 belas_col8_tgff
+# cells whose datasheets carry comparison tables
+REPORTED := belas_tgff_1 belas_col8_tgff
+KIT_CELLS := sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_inv_1 sg13g2_buf_4
 CORNERS := tt_1p20V_27C ss_1p08V_125C
 # Read the list only where it is used, so that a bad list stops make corners and nothing else.
 BENCH_CORNERS = $(shell $(PYTHON) -m belas.corners --names)
@@ -34,6 +40,16 @@ netlist: $(NETLISTS)
 build/netlist/%.spice build/netlist/%.lvs.spice: cells/$$*/$$*.sch cells/$$*/cell.toml belas/netlist.py
 	$(PYTHON) -m belas.netlist $*
 
+# columns, from the slice list of their cell.toml
+$(COLUMNS:%=build/netlist/%.spice): build/netlist/%.spice: cells/%/cell.toml belas/tiler.py \
+		$(SLICES:%=build/netlist/%.spice) $(SLICES:%=build/netlist/%.lvs.spice)
+	$(PYTHON) -m belas.tiler $* --netlist
+$(COLUMNS:%=build/netlist/%.lvs.spice): build/netlist/%.lvs.spice: build/netlist/%.spice
+	@test -f $@
+$(COLUMNS:%=build/gds/%.gds): build/gds/%.gds: cells/%/cell.toml belas/tiler.py template/slice.toml \
+		$(SLICES:%=build/gds/%.gds)
+	$(PYTHON_EXE) -m belas.tiler $*
+
 # layouts
 gds: $(GDS)
 build/gds/%.gds: cells/$$*/layout.py template/slice.toml belas/layout.py belas/template.py belas/kit.py
@@ -57,7 +73,7 @@ $(EXTRACTED) &: $(GDS) $(NETLISTS) signoff/belas.toml
 # Liberty at the CI corners
 char: $(LIBS)
 $(LIBS) &: $(EXTRACTED) $(wildcard belas/char/*.py) belas/spice.py
-	$(PYTHON) -m belas.char $(CORNERS:%=--corner %) $(CELLS:%=--cell %) --out build/lib
+	$(PYTHON) -m belas.char $(CORNERS:%=--corner %) $(TIMED:%=--cell %) --out build/lib
 
 # Verilog with specify values from the tt Liberty
 verilog: $(VERILOG)
@@ -75,7 +91,7 @@ signoff: gds netlist lef char verilog
 
 # comparison tables of the datasheets from the last signoff run
 report:
-	@for cell in $(CELLS); do $(PYTHON) -m belas.report $$cell || exit 1; done
+	@for cell in $(REPORTED); do $(PYTHON) -m belas.report $$cell || exit 1; done
 
 # the specification's load and ramps in every bench deck
 conditions:
@@ -108,7 +124,7 @@ check-stages:
 corners: gds netlist lef extract
 	@scripts/stage "bench corner list" 0 $(PYTHON) -m belas.corners
 	@scripts/stage "characterisation at every bench corner" 0 \
-		$(PYTHON) -m belas.char $(BENCH_CORNERS:%=--corner %) $(CELLS:%=--cell %) --out build/lib
+		$(PYTHON) -m belas.char $(BENCH_CORNERS:%=--corner %) $(TIMED:%=--cell %) --out build/lib
 	@scripts/stage "Verilog" 0 $(MAKE) --no-print-directory verilog
 	@scripts/stage "signoff run at every bench corner" 0 signoff run signoff/belas_corners.toml
 

@@ -26,6 +26,10 @@ RAMP_TEXT = re.compile(r"\bramps of (\d+(?:\.\d+)?) (ps|ns) from 0 to 100 %")
 # A current source of this name is a particle strike, not a load.
 STRIKE = "istrike"
 
+# output of a flip-flop, or of one bit of a column, and the clock pins that a buffer may drive
+Q_PORT = re.compile(r"q\d*")
+CLOCK_PORT = re.compile(r"clk|ck")
+
 # Compare times to 1 fs and levels to a millionth of the supply.
 TIME_TOLERANCE = 1e-15
 LEVEL_TOLERANCE = 1e-6
@@ -199,6 +203,17 @@ def ports(name, cells=CELLS):
     if any(not port.direction for port in found):
         raise ConditionError(f"the kit's CDL gives no direction for every port of {name}")
     return found
+
+
+def physical(name, cells=CELLS):
+    """Whether a cell is an own end-cap or tap, which has no output to load."""
+    path = Path(cells) / name / "cell.toml"
+    if not path.is_file():
+        return False
+    try:
+        return cell.load(path, name).kind in ("tap", "endcap")
+    except cell.CellError as error:
+        raise ConditionError(str(error)) from None
 
 
 # expressions and parameters
@@ -399,7 +414,7 @@ def source(line, where):
 
 def written_files(deck, text):
     """Files that a bench writes beside its deck, as (note, [{name: (text, label)}] with one entry a run)."""
-    from belas import power, upset
+    from belas import column, power, upset
 
     if Path(deck).name == upset.DECK.name:
         try:
@@ -411,6 +426,11 @@ def written_files(deck, text):
         runs = [{power.DATA: (power.data_file(text, power.PATTERNS[name], 1.0), f"{power.DATA} of pattern {name}")}
                 for name in names]
         return f" with the {power.DATA} of patterns {', '.join(names[:-1])} and {names[-1]}", runs
+    if Path(deck).name == column.POWER_DECK.name:
+        try:
+            return column.written(text)
+        except spice.SimError as error:
+            raise ConditionError(f"cannot write {column.DATA} for the check: {error}") from None
     return "", [{}]
 
 
@@ -458,20 +478,25 @@ def misses_of(circuit, conditions, cells):
         raise ConditionError(f"{conditions.load_cell} has {len(inputs)} inputs, so its load cannot be counted")
     load_input = inputs[0]
 
-    # Count the loads on every Q
-    flops = [item for item in circuit.instances
-             if any(port.name == "q" and port.direction == "output" for port in table[item.cell])]
-    if not flops:
+    # Count the loads on every Q, and on every bit Q0, Q1, ... of a column
+    outputs = {name: [index for index, port in enumerate(found)
+                      if port.direction == "output" and Q_PORT.fullmatch(port.name)]
+               for name, found in table.items()}
+    flops = [item for item in circuit.instances if outputs[item.cell]]
+    # A deck of end-caps and taps alone has no Q to load, and its sources must still ramp.
+    alone = circuit.instances and all(physical(name, cells) for name in table)
+    if not flops and not alone:
         misses.append("no flip-flop with an output Q")
     driven = {item.plus: item for item in circuit.sources if item.minus in GROUND}
-    for flop in flops:
-        names = [port.name for port in table[flop.cell]]
-        q = flop.nodes[names.index("q")]
-        label = f"Q of {flop.name} ({flop.cell})"
+    buffered = buffered_nodes(circuit, table, outputs, driven)
+    pins = [(flop, index) for flop in flops for index in outputs[flop.cell]]
+    for flop, q_index in pins:
+        q = flop.nodes[q_index]
+        label = f"{table[flop.cell][q_index].name.upper()} of {flop.name} ({flop.cell})"
         loads, others = [], []
         for item in circuit.instances:
             for index, node in enumerate(item.nodes):
-                if node != q or (item is flop and names[index] == "q"):
+                if node != q or (item is flop and index == q_index):
                     continue
                 if item.cell == conditions.load_cell and index == load_input:
                     loads.append(item)
@@ -488,10 +513,13 @@ def misses_of(circuit, conditions, cells):
             if load.settings:
                 misses.append(f"{load.name} on {label} sets {' '.join(load.settings)}")
 
-        # Require a grounded source on every input, because a filter between source and pin would slow the
-        # ramp unseen
+    # Require a grounded source on every input, because a filter between source and pin would slow the
+    # ramp unseen. A kit column's clock pins may hang on one buffer that such a source drives.
+    for flop in flops:
         for port, node in zip(table[flop.cell], flop.nodes):
-            if port.direction == "input" and node not in driven:
+            if port.direction != "input" or node in driven:
+                continue
+            if node not in buffered or not CLOCK_PORT.fullmatch(port.name):
                 misses.append(f"{port.name.upper()} of {flop.name} ({flop.cell}) is not driven by a source "
                               f"to ground")
 
@@ -506,9 +534,21 @@ def misses_of(circuit, conditions, cells):
     if not ramped:
         misses.append("no PULSE or PWL source")
 
-    summary = (f"{len(flops)} Q drive {conditions.loads} {conditions.load_cell} each, and {ramped} sources "
+    summary = (f"{len(pins)} Q drive {conditions.loads} {conditions.load_cell} each, and {ramped} sources "
                f"ramp in {conditions.ramp * 1e12:g} ps")
     return misses, summary
+
+
+def buffered_nodes(circuit, table, outputs, driven):
+    """Outputs of the instances that store nothing and whose every input a grounded source drives."""
+    found = set()
+    for item in circuit.instances:
+        ports = table[item.cell]
+        if outputs[item.cell] or not any(port.direction == "input" for port in ports):
+            continue
+        if all(node in driven for port, node in zip(ports, item.nodes) if port.direction == "input"):
+            found.update(node for port, node in zip(ports, item.nodes) if port.direction == "output")
+    return found
 
 
 def ramp_misses(item, parameters, ramp):

@@ -10,6 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from belas import ROOT, liberty, spice, upset
+from belas.cell import CellError, load, path_of
 from belas.kit import KitError, pdk_root
 from belas.spice import SimError, parse
 
@@ -33,6 +34,11 @@ STUDY_CORNER = "tt_1p20V_27C"
 PULSES = ((10, 150), (5, 50), (50, 300))
 PULSE_BEGIN = "<!-- pulse table: written by belas.report --study -->"
 PULSE_END = "<!-- end of the pulse table -->"
+COLUMN_BEGIN = "<!-- column table: written by belas.report -->"
+COLUMN_END = "<!-- end of the column table -->"
+COLUMN_SIDES = (("col", None), ("kit", "8 sg13g2_dfrbp_1, 1 sg13g2_buf_4"))
+COLUMN_BITS = (0, 3, 7)
+COLUMN_WIDTH = 8
 WEAKEST = re.compile(r"^upset: (\S+) (\S+) weakest node (\S+) with D = ([01]), ([-+\d.e]+) fC( \(capped\))?$")
 
 
@@ -142,12 +148,63 @@ def areas(cell):
                       re.M)
     if not match:
         raise ReportError(f"{lef}: no SIZE")
+    return float(match.group(1)) * float(match.group(2)), kit_area("sg13g2_dfrbp_1")
+
+
+def kit_area(name):
     try:
         kit = liberty.read(pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / KIT_LIBRARY)
-        kit_area = float(kit.child("cell", "sg13g2_dfrbp_1").attribute("area"))
+        return float(kit.child("cell", name).attribute("area"))
     except (liberty.LibertyError, KitError, ValueError) as error:
         raise ReportError(str(error)) from None
-    return float(match.group(1)) * float(match.group(2)), kit_area
+
+
+def column_figures(run, corner):
+    names = [f"{side}_{name}" for side, _ in COLUMN_SIDES
+             for name in (*(f"min_dq_bit{bit}_ps" for bit in COLUMN_BITS), *(f"p_{part}_uw" for part in PARTS))]
+    return bench_figures(run, corner, "column", names + ["spine_skew_ps", "spine_slew_ps", "col_p_int_driver_uw"])
+
+
+def column_table(cell, run=RUN, spec=SPEC):
+    """Area, D-Q of bits 0, 3 and 7 and power per bit of a column beside eight kit flip-flops and a buffer."""
+    found, marked = run_of(run), extrapolated(spec)
+    own_area, _ = areas(cell)
+    kit_total = COLUMN_WIDTH * kit_area("sg13g2_dfrbp_1") + kit_area("sg13g2_buf_4")
+    per_bit = {"col": own_area / COLUMN_WIDTH, "kit": kit_total / COLUMN_WIDTH}
+    figures = {corner: column_figures(run, corner) for corner in found.corners}
+    dq_heads = " | ".join(f"D-Q bit {bit}" for bit in COLUMN_BITS)
+    lines = [
+        COLUMN_BEGIN,
+        "",
+        f"| column | corner | area per bit | {dq_heads} | P_CLK | P_D | P_INT | P_TOT |",
+        "|---|---|---|" + "---|" * len(COLUMN_BITS) + "---|" * len(PARTS),
+    ]
+    for side, name in COLUMN_SIDES:
+        for corner in found.corners:
+            values = figures[corner]
+            delays = [f"{values[f'{side}_min_dq_bit{bit}_ps']:.1f} ps" for bit in COLUMN_BITS]
+            powers = [microwatts(values[f"{side}_p_{part}_uw"]) for part in PARTS]
+            lines.append(f"| {name or cell} | {label(corner, marked)} | {per_bit[side]:.2f} um2 | "
+                         f"{' | '.join(delays)} | {' | '.join(powers)} |")
+    lines += [
+        "",
+        "| corner | CLK to CLKB skew | spine slew | P_INT per bit with D held low |",
+        "|---|---|---|---|",
+    ]
+    for corner in found.corners:
+        values = figures[corner]
+        lines.append(f"| {label(corner, marked)} | {values['spine_skew_ps']:.1f} ps | {values['spine_slew_ps']:.1f} ps "
+                     f"| {microwatts(values['col_p_int_driver_uw'])} |")
+    lines += [
+        "",
+        " ".join([found.said("column bench"),
+                  f"The area per bit is the LEF size of {cell}, end-caps and clock driver included, and the kit's "
+                  f"Liberty areas of eight sg13g2_dfrbp_1 and one sg13g2_buf_4, each divided by {COLUMN_WIDTH}. "
+                  "Power is that of the random patterns, one for each bit, per bit.", *marked_note(found, marked)]),
+        "",
+        COLUMN_END,
+    ]
+    return "\n".join(lines)
 
 
 def table(cell, run=RUN, spec=SPEC):
@@ -311,6 +368,13 @@ def pulse_table(cell, study=STUDY):
     return "\n".join(lines)
 
 
+def cell_kind(name):
+    try:
+        return load(path_of(name), name).kind
+    except CellError as error:
+        raise ReportError(str(error)) from None
+
+
 def update(path, text, begin=BEGIN, end=END):
     path = Path(path)
     old = path.read_text()
@@ -335,6 +399,16 @@ def main(argv=None):
             print(f"report: {error}", file=sys.stderr)
             return 1
         print(f"report: wrote the pulse table of {datasheet}")
+        return 0
+    try:
+        column = cell_kind(arguments.cell) == "column"
+        if column:
+            update(datasheet, column_table(arguments.cell, arguments.run), COLUMN_BEGIN, COLUMN_END)
+    except (ReportError, OSError) as error:
+        print(f"report: {error}", file=sys.stderr)
+        return 1
+    if column:
+        print(f"report: wrote the column table of {datasheet}")
         return 0
     try:
         # Build every table before writing, so that the later ones do not see the first as a local change

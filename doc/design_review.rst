@@ -10,7 +10,7 @@ once the spines had moved to the slice edges. R22 records a change made while th
 built. R23 to R27 come from the review of the block and DICE-column plan ("Review of the block and
 DICE-column plan"), and R28 to R30 are faults that were found by running the project's own tools on
 cases that their tests did not hold yet. R31 to R33 record what was found while the upset bench was
-built. Each finding is listed with its fix and the test or
+built, and R34 to R39 what was found while the tiler and the first column were built. Each finding is listed with its fix and the test or
 run that covers it. When you change the architecture later, add the change and its findings to this
 table.
 
@@ -35,8 +35,10 @@ it does, and "open" when none of it is built yet.
      - The tiler orients every slice by its slot, the number of pitches below it, with R0 in even
        slots and MX in odd ones. It checks that the rail nets agree at every junction and that
        both end-caps meet VSS.
-     - Not built yet (tiler).
-     - open
+     - tests/test_tiler.py places a one- and a two-pitch driver in every slot and checks the rail
+       net of every junction, and a case that orients by bit index must short VDD to VSS.
+       signoff's drc and lvs of belas_col8_tgff check the built column.
+     - covered
    * - R2
      - high
      - Qcrit was judged after the next clock edge, where D rewrites a struck slave latch. Every
@@ -96,8 +98,8 @@ it does, and "open" when none of it is built yet.
        because belas_dp8 places columns, not slices.
      - Every cell is declared with ``row = false``. Abutment is judged by the DRC of the columns and
        of belas_col8x2_tgff, in which two columns abut left to right.
-     - signoff/belas.toml lists belas_tgff_1 with ``row = false``. The DRC and LVS of the columns
-       and of belas_col8x2_tgff are not built yet (tiler).
+     - signoff/belas.toml lists every cell with ``row = false``, and its drc and lvs check
+       belas_col8_tgff. belas_col8x2_tgff, which abuts two columns, is not built yet.
      - covered in part
    * - R7
      - medium
@@ -437,4 +439,64 @@ it does, and "open" when none of it is built yet.
        tests/cases/upset_kit_nodes.toml.
      - test_storage_labels in tests/test_layout.py, the [[latch]] cases of tests/test_upset.py and
        signoff's lvs and lef checks of belas_tgff_1.
+     - covered
+   * - R34
+     - medium
+     - The plan let the clock driver be "whatever its height". A slice of an even number of
+       pitches has VSS at both ends, so in an odd slot its MX orientation puts VSS on a VDD
+       junction, whichever way it is turned.
+     - The tiler refuses a slice of an even number of pitches in an odd slot and says so, and a
+       column must have an even number of pitches so that both end-caps meet VSS. The two-pitch
+       belas_clkdrv_20 sits in slot 4 of belas_col8_tgff.
+     - test_driver_in_every_slot and test_odd_column_leaves_an_end_cap_on_vdd in
+       tests/test_tiler.py.
+     - covered
+   * - R35
+     - medium
+     - The kit's KLayout LVS purges circuits without devices, so the end-cap and tap compared as
+       empty and passed whatever their metal held.
+     - ``make lvs-klayout`` compares the labelled metal nets of a cell without devices with its
+       schematic's ports, and fails on a net that joins two ports or a port without a label.
+     - The tap cases of tests/test_lvs_klayout.py, and signoff's lvs of belas_endcap_20 and
+       belas_tap_20.
+     - covered
+   * - R36
+     - medium
+     - The LEF writer took pin labels from every level of the hierarchy, so a column's LEF listed
+       the D, Q, CLK and CLKB labels of its slices as pins of the column.
+     - The LEF writer takes pins and labels from the top cell only. The slices' pins stay in their
+       own LEF files.
+     - tests/test_lef.py and signoff's lef check of belas_col8_tgff, whose 19 pins are its ports.
+     - covered
+   * - R37
+     - high
+     - Each output of belas_col8_tgff carried in its internal_power the energy of a CK edge that
+       switches all eight bits. signoff's arcs check, which switches fewer bits, found 278 to 299 fJ
+       at ss_1p08V_125C against 404 fJ in the Liberty, beyond its factor of 1.35.
+     - An output's energy is the CK edge that leaves every output alone plus an even share of the
+       rest of the edge that switches all bits, so it stands for a CK edge that switches that bit
+       alone. The Liberty header says so.
+     - signoff's arcs check of belas_col8_tgff at both CI corners.
+     - covered
+   * - R38
+     - medium
+     - D of a TG flip-flop loads the open master when the clock is low (8.1 fF in the column) and
+       only the closed transmission gate when it is high (2.5 fF). Liberty gives one capacitance,
+       the greater. signoff's arcs check measured some of the column's D pins with CK high and
+       failed them, since no single value lies within 1.35 of both.
+     - Nothing in the design changes. The items stay in signoff/pending as a tool row, and a test
+       measures D in both CK states and checks that Liberty gives the open master's value.
+     - test_column_data_capacitance_is_that_of_the_open_master in tests/test_char.py.
+     - covered in part
+   * - R39
+     - medium
+     - The column's setup and hold searches took about 35 minutes of processor time for both CI
+       corners, where the plan gives the whole characterisation stage 15 minutes on 2 cores. Its
+       hold deck runs two columns, and its setup and hold lie beyond the slice's brackets, so
+       every search moved its bracket once.
+     - A column searches hold on the switching race alone, then runs both races at the result and
+       searches again with both for any bit whose standing race fails there. Its brackets are
+       shifted by the clock driver's delay, so that no search moves them at the CI corners.
+     - The column hold cases of tests/test_char.py, with a standing race that fails above the
+       switching race's limit on either bit, and make check's stage times.
      - covered

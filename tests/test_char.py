@@ -9,9 +9,10 @@ import pytest
 
 from belas import ROOT, spice
 from belas import liberty as reader
-from belas.char import deck, engine, liberty, measure, pins, search
+from belas import cell as cells
+from belas.char import deck, driver, engine, liberty, measure, pins, search
 from belas.char.__main__ import main
-from belas.char.cells import FLIP_FLOPS, FlipFlop
+from belas.char.cells import COLUMNS, DRIVERS, FLIP_FLOPS, PHYSICAL, Column, Driver, FlipFlop, Physical, bus, check
 from belas.char.deck import CharError
 from belas.char.liberty import Characterised
 from belas.char.measure import Point
@@ -477,3 +478,515 @@ def test_delayed_clock_moves_the_brackets(tmp_path, clock_slew):
     # its pass end, so each of these was found only after the bracket moved.
     assert max(found["setup", edge] for edge in (0, 1)) < search.BRACKETS["setup"][1]
     assert max(found["hold", edge] for edge in (0, 1)) > search.BRACKETS["hold"][0]
+
+
+# committed Liberty
+
+def committed_figures(path):
+    """Figures of belas_tgff_1 as a committed Liberty gives them, on the CI grid."""
+    cell = reader.read(path).child("cell", FLOP.name)
+    result = Characterised(FLOP, float(cell.attribute("area")), ROOT / "build" / "extracted" / "belas_tgff_1.spice")
+    for group in cell.children("leakage_power"):
+        result.leakage[group.attributes["when"]] = float(group.attributes["value"]) * 1e-9
+    for pin in cell.children("pin"):
+        name = pin.args[0]
+        if pin.attributes["direction"] == "input":
+            for edge in (1, 0):
+                result.capacitance[name, edge] = float(pin.attributes[f"{measure.EDGES[edge]}_capacitance"]) * 1e-12
+            for timing in pin.children("timing"):
+                kind = timing.attributes["timing_type"].split("_")[0]
+                for edge in (1, 0):
+                    rows = reader.table(timing.child(f"{measure.EDGES[edge]}_constraint"))[2]
+                    for (at, data), (to, clock) in itertools.product(enumerate(GRID.constraint_slews), repeat=2):
+                        result.constraint[kind, edge, data, clock] = rows[at][to] * 1e-9
+            # The reader takes only two-axis tables, so the one row of input energy is split here.
+            for power in pin.children("internal_power"):
+                when = power.attributes.get("when", "1")
+                for edge in (1, 0):
+                    row = power.child(f"{measure.EDGES[edge]}_power").attributes["values"][0].split(",")
+                    for at, slew in enumerate(GRID.slews):
+                        result.energy[name, when, edge, slew] = float(row[at]) * 1e-12
+            continue
+        timing, power = pin.child("timing"), pin.child("internal_power")
+        for edge in (1, 0):
+            label = measure.EDGES[edge]
+            delay, transition, energy = (reader.table(group.child(kind))[2] for group, kind in
+                                         ((timing, f"cell_{label}"), (timing, f"{label}_transition"),
+                                          (power, f"{label}_power")))
+            for (at, slew), (to, load) in itertools.product(enumerate(GRID.slews), enumerate(GRID.loads)):
+                result.delay[edge, slew, load] = Point(delay[at][to] * 1e-9, transition[at][to] * 1e-9,
+                                                       energy[at][to] * 1e-12, "low")
+    return result
+
+
+def mean_apart(text):
+    """The text without its cell_leakage_power lines, and their values."""
+    lines = text.splitlines()
+    mean = [line.strip().startswith("cell_leakage_power :") for line in lines]
+    return ([line for line, dropped in zip(lines, mean) if not dropped],
+            [float(line.split(":")[1].strip(" ;")) for line, dropped in zip(lines, mean) if dropped])
+
+
+def cell_group(text, name):
+    """Lines of one cell group of a Liberty text."""
+    lines = text.splitlines()
+    start = lines.index(f"  cell ({name}) {{")
+    stop = lines.index("  }", start)
+    return "\n".join(lines[start:stop + 1])
+
+
+@pytest.mark.parametrize("corner", ["tt_1p20V_27C", "ss_1p08V_125C"])
+def test_committed_liberty_written_again(corner):
+    path = ROOT / "lib" / f"belas_{corner}.lib"
+    print(f"writing the belas_tgff_1 group of {path.name} again from its own figures")
+    text = liberty.library(spice.corner(corner), [committed_figures(path)], GRID)
+    written, means = mean_apart(cell_group(text, FLOP.name))
+    committed, committed_means = mean_apart(cell_group(path.read_text(), FLOP.name))
+    assert written == committed
+
+    # The mean is taken here of the states as printed, so its last digit may differ by one.
+    print(f"  the same byte for byte but for cell_leakage_power, {means} nW against {committed_means} nW")
+    assert means == pytest.approx(committed_means, abs=1.01e-5)
+
+
+# columns, the clock driver and cells without logic
+
+COLUMN = COLUMNS["belas_col8_tgff"]
+DRIVER = DRIVERS["belas_clkdrv_20"]
+COLUMN_GRID, DRIVER_GRID = engine.COLUMN_GRID, engine.DRIVER_GRID
+
+
+def stub_netlist(folder, cell):
+    """A netlist that holds only the cell's .subckt line, for decks that are composed and not run."""
+    path = folder / f"{cell.name}.spice"
+    path.write_text(f".subckt {cell.name} {' '.join(cell.ports)}\n.ends\n")
+    return path
+
+
+def characterised_column(flop=COLUMN, grid=COLUMN_GRID):
+    """Made-up figures of a column, different for every bit."""
+    result = Characterised(flop, 330.0, ROOT / "build" / "extracted" / f"{flop.name}.spice")
+    for bit, (data, output) in enumerate(flop.bits):
+        for edge, (at, slew), (to, load) in itertools.product((0, 1), enumerate(grid.slews), enumerate(grid.loads)):
+            result.delay[output, edge, slew, load] = Point((200 + 10 * at + to + 5 * edge + bit) * 1e-12,
+                                                           (40 + at + to) * 1e-12, (150 + edge + bit) * 1e-15, "low")
+        for kind, edge, data_slew, clock in itertools.product(("setup", "hold"), (0, 1), grid.constraint_slews,
+                                                               grid.constraint_slews):
+            result.constraint[data, kind, edge, data_slew, clock] = \
+                (1 if kind == "setup" else -1) * (data_slew + clock + edge * 1e-12) + bit * 1e-12
+        for when, edge, slew in itertools.product(("!CK", "CK"), (0, 1), grid.slews):
+            result.energy[data, when, edge, slew] = (1 + edge + bit) * 1e-15
+        for edge in (0, 1):
+            result.capacitance[data, edge] = (8 + edge) * 1e-15
+    for edge, slew in itertools.product((0, 1), grid.slews):
+        result.energy["CK", "1", edge, slew] = (140 + edge) * 1e-15
+    result.capacitance.update({("CK", 0): 6e-15, ("CK", 1): 7e-15})
+    for levels in itertools.product((0, 1), repeat=3):
+        result.leakage[pins.state_text(flop, flop.levels(*levels))] = 1.3e-9
+    return result
+
+
+def characterised_driver(clock_driver=DRIVER, grid=DRIVER_GRID):
+    result = Characterised(clock_driver, 33.6, ROOT / "build" / "extracted" / f"{clock_driver.name}.spice")
+    for (at, pin), edge, slew, load in itertools.product(enumerate(clock_driver.output_pins), (0, 1), grid.slews,
+                                                           grid.loads):
+        result.delay[pin, edge, slew, load] = Point((100 + 20 * at + 5 * edge) * 1e-12, 60e-12, 20e-15, "")
+    result.capacitance.update({("CK", 0): 6e-15, ("CK", 1): 7e-15})
+    result.leakage.update({"!CK": 0.8e-9, "CK": 0.9e-9})
+    return result
+
+
+def characterised_physical(name):
+    result = Characterised(PHYSICAL[name], 13.44)
+    for pin, edge in itertools.product(result.flop.through, (0, 1)):
+        result.capacitance[pin, edge] = 0.7e-15
+    return result
+
+
+def every_kind():
+    return [characterised(), characterised_column(), characterised_driver(),
+            characterised_physical("belas_endcap_20"), characterised_physical("belas_tap_20")]
+
+
+def test_column_deck_drives_and_loads_every_bit(tmp_path):
+    netlist = stub_netlist(tmp_path, COLUMN)
+    bench = measure.clock_bench(COLUMN, 1, "high", 20e-12, 40e-15)
+    lines = measure.measures(COLUMN, bench, 1, TT.vdd, measure.EVENT - 0.1e-9)
+    text = deck.compose(TT, COLUMN, netlist, [bench], lines, measure.END)
+    print("a Clk-Q deck of the column holds a source, a load, a start check and Clk-Q of every bit")
+    waveforms = set()
+    for data, output in COLUMN.bits:
+        source = next(line for line in text.splitlines() if line.startswith(f"vrhigh_{data.lower()} "))
+        waveforms.add(source.split(" 0 pwl")[1])
+        assert f"crhigh_load_{output.lower()} rhigh_{output.lower()} 0 4e-14" in text
+        assert f".meas tran rhigh_loaded_missed_{output.lower()} " in text
+        assert f".meas tran rhigh_mid_{output.lower()} when v(rhigh_{output.lower()})" in text
+    assert len(waveforms) == 1 and "vrhigh_ck rhigh_ck 0 pwl(" in text and "clkb" not in text
+    print(f"  every D pin moves alike: {waveforms.pop()[:60]}...")
+
+    print("and a hold deck of the column races every bit at an offset of its own")
+    race = search.Race(TT, COLUMN, netlist, "hold", 1, 20e-12, 20e-12, tmp_path)
+    offsets = {pin: bit * 10e-12 for bit, pin in enumerate(COLUMN.data_pins)}
+    for bench in race.benches(offsets):
+        for pin in COLUMN.data_pins:
+            assert [time for time, _ in bench.events(pin)] == [search.EVENT + offsets[pin]]
+
+    print("and the walk moves every D pin at each data step")
+    spans = pins.windows(COLUMN, 20e-12)
+    data_steps = [span for span in spans if span.pin in COLUMN.data_pins]
+    assert data_steps and all(set(pins.moved(COLUMN, span)) == set(COLUMN.data_pins) for span in data_steps)
+    assert len({pins.state_text(COLUMN, span.after) for span in spans}) == 8
+
+
+def test_column_bit_not_loaded_fails(tmp_path, fake_ngspice):
+    print("a column deck in which Q5 is off its start level once loaded")
+    fake_ngspice.setenv("CHAR_NGSPICE_SET", "rlow_loaded_missed_q5=0.2")
+    bench = measure.clock_bench(COLUMN, 1, "low", 20e-12, 2e-15)
+    text = deck.compose(TT, COLUMN, stub_netlist(tmp_path, COLUMN), [bench], [], measure.END)
+    with pytest.raises(CharError) as error:
+        deck.run(text, tmp_path, "loaded")
+    print(f"  {error.value}")
+    assert "start state of bench rlow did not load at Q5" in str(error.value)
+
+
+def test_column_missing_output_measure_fails(tmp_path, fake_ngspice):
+    print("a column Clk-Q run in which Q3 never crosses 50 %")
+    fake_ngspice.setenv("CHAR_NGSPICE_FAIL", "rlow_mid_q3")
+    with pytest.raises(spice.SimError) as error:
+        measure.clock_points(TT, COLUMN, stub_netlist(tmp_path, COLUMN), 20e-12, 2e-15, (1,), tmp_path)
+    print(f"  {error.value}")
+    assert "measure rlow_mid_q3 failed" in str(error.value)
+
+
+DRIVER_LEVELS = "start_clkb=1.2,rise_clk_final=1.2,fall_clkb_final=1.2"
+
+
+@pytest.mark.parametrize("failing, error_type, words", [
+    ("rise_clk_mid", CharError, "CLK never crosses its mid threshold after CK's rise"),
+    ("fall_clkb_upper", CharError, "CLKB never crosses its upper threshold after CK's fall"),
+    ("rise_clk_final", spice.SimError, "measure rise_clk_final failed"),
+], ids=["delay", "transition", "final level"])
+def test_driver_missing_output_measure_fails(tmp_path, fake_ngspice, failing, error_type, words):
+    print(f"a clock driver run in which {failing} is missing")
+    fake_ngspice.setenv("CHAR_NGSPICE_SET", DRIVER_LEVELS)
+    fake_ngspice.setenv("CHAR_NGSPICE_FAIL", failing)
+    with pytest.raises(error_type) as error:
+        driver.run(TT, DRIVER, stub_netlist(tmp_path, DRIVER), 60e-12, 0.07e-12, tmp_path)
+    print(f"  {error.value}")
+    assert words in str(error.value)
+
+
+def test_column_liberty_reads_back():
+    result = characterised_column()
+    text = liberty.library(TT, [result], engine.GRIDS)
+    cell = reader.parse(text).child("cell", COLUMN.name)
+    groups = cell.children("ff")
+    print(f"the column's Liberty reads back with {len(groups)} ff groups")
+    assert [(group.args, group.attributes["clocked_on"], group.attributes["next_state"]) for group in groups] == \
+        [([f"IQ{bit}", f"IQN{bit}"], "CK", f"D{bit}") for bit in range(8)]
+    assert cell.child("pin", "CK").attributes["clock"] == "true"
+    pairs = 0
+    for bit, (data, output) in enumerate(COLUMN.bits):
+        arcs = {timing.attributes["timing_type"]: timing for timing in cell.child("pin", data).children("timing")}
+        assert set(arcs) == {"setup_rising", "hold_rising"}
+        assert all(timing.attributes["related_pin"] == "CK" for timing in arcs.values())
+        rows = reader.table(arcs["hold_rising"].child("fall_constraint"))[2]
+        for (at, data_slew), (to, clock) in itertools.product(enumerate(COLUMN_GRID.constraint_slews), repeat=2):
+            assert rows[at][to] * 1e-9 == pytest.approx(result.constraint[data, "hold", 0, data_slew, clock], abs=1e-15)
+        pairs += 1
+
+        pin = cell.child("pin", output)
+        assert pin.attributes["function"] == f"IQ{bit}"
+        timing = pin.child("timing")
+        assert (timing.attributes["related_pin"], timing.attributes["timing_type"]) == ("CK", "rising_edge")
+        rows = reader.table(timing.child("cell_fall"))[2]
+        assert rows[1][0] * 1e-9 == pytest.approx(result.delay[output, 0, COLUMN_GRID.slews[1], COLUMN_GRID.loads[0]]
+                                                  .delay, abs=1e-15)
+    print(f"  and {pairs} setup and hold pairs from CK, each bit with its own figures")
+    assert pairs == 8
+    assert "column_delay_2x2" in text and "column_constraint_2x2" in text
+
+
+def test_flip_flop_unchanged_beside_other_kinds():
+    alone = liberty.library(TT, [characterised()], GRID)
+    together = liberty.library(TT, every_kind(), engine.GRIDS)
+    start = "  cell (belas_tgff_1) {"
+    print("belas_tgff_1's cell group and templates in a library of every kind of cell")
+    group = alone[alone.index(start):alone.index("\n  }\n", alone.index(start))]
+    assert group in together
+    templates = alone[alone.index("  lu_table_template"):alone.index(start)]
+    assert templates in together
+    assert len(reader.parse(together).children("cell")) == 5
+
+
+def test_header_states_each_grid():
+    text = liberty.library(TT, every_kind(), engine.GRIDS)
+    header = " ".join(" ".join(line.strip(" /*") for line in text[:text.index("library (")].splitlines()).split())
+    print("checking the header for the grid of every cell")
+    for words in ("CI grid of belas_tgff_1: delay, slew and energy of Q at CLK slews 0.02, 0.06, 0.24 ns and loads "
+                  "0.002, 0.01, 0.04 pF. Setup and hold at D and CLK slews 0.02, 0.24 ns",
+                  "CI grid of belas_col8_tgff: delay, slew and energy of Q0 to Q7 at CK slews 0.02, 0.24 ns and "
+                  "loads 0.002, 0.04 pF. Setup and hold at D0 to D7 and CK slews 0.02, 0.24 ns",
+                  "CI grid of belas_clkdrv_20: delay, slew and energy of CLK and CLKB at CK slews 0.02, 0.06, 0.24 ns "
+                  "and loads 0.035, 0.07, 0.14 pF, with the same load on every output in each run",
+                  "0.06 ns slew (0.02 ns for belas_col8_tgff)", "each bit at a data offset of its own",
+                  "dont_touch and dont_use"):
+        assert words in header, words
+    for words in ("( ", " )", "  ", "None"):
+        assert words not in header, words
+
+
+def test_driver_arcs_have_their_sense():
+    cell = reader.parse(liberty.library(TT, [characterised_driver()], engine.GRIDS)).child("cell", DRIVER.name)
+    for pin, function, sense in (("CLK", "CK", "positive_unate"), ("CLKB", "!CK", "negative_unate")):
+        group = cell.child("pin", pin)
+        timing = group.child("timing")
+        print(f"{pin}: function {group.attributes['function']}, {timing.attributes['timing_sense']} from "
+              f"{timing.attributes['related_pin']}")
+        assert (group.attributes["function"], timing.attributes["timing_sense"]) == (function, sense)
+        assert timing.attributes["timing_type"] == "combinational"
+        assert {kind.kind for kind in timing.groups} == {"cell_rise", "cell_fall", "rise_transition",
+                                                          "fall_transition"}
+        assert {table.kind for table in group.child("internal_power").groups} == {"rise_power", "fall_power"}
+    assert sorted(group.attributes["when"] for group in cell.children("leakage_power")) == ["!CK", "CK"]
+    assert "capacitance" in cell.child("pin", "CK").attributes
+
+
+def test_physical_cells_have_no_timing():
+    library = reader.parse(liberty.library(TT, [characterised_physical("belas_endcap_20"),
+                                                characterised_physical("belas_tap_20")], engine.GRIDS))
+    for name, supplies, through in (("belas_endcap_20", ["VSS"], []),
+                                    ("belas_tap_20", ["VDD", "VSS"], ["CLK", "CLKB"])):
+        cell = library.child("cell", name)
+        print(f"{name}: supplies {[group.args[0] for group in cell.children('pg_pin')]}, "
+              f"pins {[group.args[0] for group in cell.children('pin')]}")
+        assert [group.args[0] for group in cell.children("pg_pin")] == supplies
+        assert [group.args[0] for group in cell.children("pin")] == through
+        assert cell.attributes["dont_touch"] == cell.attributes["dont_use"] == "true"
+        assert float(cell.attributes["area"]) == 13.44
+        assert all(not group.groups and "capacitance" in group.attributes for group in cell.children("pin"))
+        assert not cell.children("ff") and not cell.children("leakage_power")
+
+
+def test_driver_store_takes_greatest():
+    for order in (1, -1):
+        result = characterised_driver()
+        result.capacitance, result.leakage = {}, {}
+        slew = DRIVER_GRID.capacitance_slew
+        runs = [driver.Figures({}, {("CK", 1): farads}, {"CK": [watts]})
+                for farads, watts in ((5e-15, 2e-9), (7e-15, 1e-9))][::order]
+        for load, figures in zip(DRIVER_GRID.loads, runs):
+            engine.store(result, "driver", (slew, load), figures, DRIVER_GRID)
+        print(f"stored from two driver runs in order {order}: {result.capacitance}, {result.leakage}")
+        assert result.capacitance["CK", 1] == 7e-15 and result.leakage["CK"] == 2e-9
+
+
+def test_garbled_column_input_fails(tmp_path):
+    print("a column netlist whose .subckt lacks D7")
+    netlist = tmp_path / "short.spice"
+    netlist.write_text(f".subckt {COLUMN.name} {' '.join(port for port in COLUMN.ports if port != 'D7')}\n.ends\n")
+    bench = measure.clock_bench(COLUMN, 1, "low", 20e-12, 2e-15)
+    with pytest.raises(CharError) as error:
+        deck.compose(TT, COLUMN, netlist, [bench], [], measure.END)
+    print(f"  {error.value}")
+    assert "lacks D7" in str(error.value)
+
+    print("a column with fewer data pins than outputs")
+    with pytest.raises(CharError):
+        Column("char_uneven", clock="CK", data=bus("D", 2), output=bus("Q", 3))
+
+    print("a cell.toml that calls the column a storage slice")
+    text = cells.path_of(COLUMN.name).read_text().replace('kind = "column"', 'kind = "storage"\nheight_pitches = 8')
+    text = "\n".join(line for line in text.splitlines() if not line.startswith(("slices", '    "', "]")))
+    path = tmp_path / "cell.toml"
+    path.write_text(text)
+    with pytest.raises(CharError) as error:
+        check(COLUMN, cells.load(path, COLUMN.name))
+    print(f"  {error.value}")
+    assert "kind storage" in str(error.value)
+    print(f"and the committed cell.toml of {COLUMN.name} is taken")
+    check(COLUMN, cells.load(cells.path_of(COLUMN.name), COLUMN.name))
+
+
+def test_unknown_cell_fails(capsys):
+    print("asking for a cell that the characteriser does not know")
+    assert main(["--corner", TT.name, "--cell", "nokit_cell", "--out", "build/char_test"]) == 1
+    said = capsys.readouterr().err
+    print(f"  {said.strip()}")
+    assert "no cell nokit_cell is known" in said
+
+
+# stand-ins for the column, its clock driver and the tap, run in ngspice
+
+STANDIN_COLUMN = Column("standin_col2", clock="CK", data=bus("D", 2), output=bus("Q", 2))
+STANDIN_DRIVER = Driver("standin_clkdrv", input="CK", follower="CLK", inverter="CLKB")
+STANDIN_TAP = Physical("standin_tap", "tap", through=("CLK", "CLKB"), power="VDD")
+
+# one point of each table, so that every kind of run is made once
+STANDIN_GRIDS = {"column": liberty.Grid((60e-12,), (2e-15,), (60e-12,), name="column", pin_slew=60e-12),
+                 "driver": liberty.Grid((60e-12,), (70e-15,), (), name="driver", pin_slew=60e-12),
+                 "tap": GRID}
+
+
+def standin(folder, name, extracted=(), cases=()):
+    """A stand-in case joined with the extracted netlists and the cases that it instantiates."""
+    path = folder / f"{name}.spice"
+    parts = [spice.netlist(cell).read_text() for cell in extracted]
+    path.write_text("\n".join(parts + [(CASES / f"{case}.spice").read_text() for case in (*cases, name)]))
+    return path
+
+
+@pytest.fixture(scope="module")
+def standin_library(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("standins")
+    cells = [(STANDIN_COLUMN, standin(folder, "char_standin_col2", ("belas_tgff_1",), ("char_standin_clkdrv",)), 100.0),
+             (STANDIN_DRIVER, standin(folder, "char_standin_clkdrv"), 33.6),
+             (STANDIN_TAP, standin(folder, "char_standin_tap"), 13.44)]
+    print(f"\ncharacterising a two-bit column, its clock driver and a tap at {TT.name}")
+    written = engine.characterise_cells([TT.name], cells, folder / "lib", folder / "work",
+                                        len(os.sched_getaffinity(0)), STANDIN_GRIDS)
+    return reader.read(written[0])
+
+
+def test_standin_column_characterises(standin_library):
+    cell = standin_library.child("cell", STANDIN_COLUMN.name)
+    committed = reader.read(ROOT / "lib" / f"belas_{TT.name}.lib").child("cell", FLOP.name)
+    assert len(cell.children("ff")) == 2
+    found = {}
+    for data, output in STANDIN_COLUMN.bits:
+        for timing in cell.child("pin", data).children("timing"):
+            for edge in measure.EDGES:
+                found[data, timing.attributes["timing_type"], edge] = \
+                    reader.table(timing.child(f"{edge}_constraint"))[2][0][0]
+        timing = cell.child("pin", output).child("timing")
+        for edge in measure.EDGES:
+            found[output, edge] = reader.table(timing.child(f"cell_{edge}"))[2][0][0]
+    for key in sorted(found):
+        print(f"  {' '.join(key)}: {found[key] * 1e3:.1f} ps")
+
+    # Both bits are the same flip-flop on the same spines, so they must agree.
+    for kind, edge in itertools.product(("setup_rising", "hold_rising"), measure.EDGES):
+        assert abs(found["D0", kind, edge] - found["D1", kind, edge]) <= search.TOLERANCE * 1e9
+    for edge in measure.EDGES:
+        assert found["Q0", edge] == pytest.approx(found["Q1", edge], abs=1e-4)
+
+    # The clock reaches the flip-flops late, so setup falls and hold grows against a bare slice.
+    setup, hold = (max(found["D0", kind, edge] for edge in measure.EDGES) for kind in ("setup_rising", "hold_rising"))
+    bare = {kind: [group for group in committed.child("pin", "D").children("timing")
+                   if group.attributes["timing_type"] == kind][0] for kind in ("setup_rising", "hold_rising")}
+    bare_setup, bare_hold = (min(min(row) for edge in measure.EDGES
+                                 for row in reader.table(bare[kind].child(f"{edge}_constraint"))[2])
+                             for kind in ("setup_rising", "hold_rising"))
+    print(f"  worst setup {setup * 1e3:.1f} ps and hold {hold * 1e3:.1f} ps; belas_tgff_1 alone has setups from "
+          f"{bare_setup * 1e3:.1f} ps")
+    assert setup < bare_setup and hold > -0.05
+
+    # The D pins of the stand-in are those of belas_tgff_1.
+    capacitance = float(cell.child("pin", "D0").attributes["capacitance"])
+    assert capacitance == pytest.approx(float(committed.child("pin", "D").attributes["capacitance"]), rel=0.05)
+
+
+def test_standin_driver_characterises(standin_library):
+    cell = standin_library.child("cell", STANDIN_DRIVER.name)
+    for pin, sense in (("CLK", "positive_unate"), ("CLKB", "negative_unate")):
+        timing = cell.child("pin", pin).child("timing")
+        delays = {edge: reader.table(timing.child(f"cell_{edge}"))[2][0][0] for edge in measure.EDGES}
+        print(f"  {pin}: {timing.attributes['timing_sense']}, rise {delays['rise'] * 1e3:.1f} ps, "
+              f"fall {delays['fall'] * 1e3:.1f} ps")
+        assert timing.attributes["timing_sense"] == sense and all(0.02 < delay < 0.5 for delay in delays.values())
+    assert 1e-3 < float(cell.child("pin", "CK").attributes["capacitance"]) < 0.02
+
+
+def test_standin_tap_capacitance(standin_library):
+    cell = standin_library.child("cell", STANDIN_TAP.name)
+    for pin, farads in (("CLK", 0.68e-15), ("CLKB", 0.85e-15)):
+        found = float(cell.child("pin", pin).attributes["capacitance"]) * 1e-12
+        print(f"  {pin} passes through {found * 1e15:.3f} fF of wire, {farads * 1e15:g} fF to the rails")
+        assert found == pytest.approx(farads, rel=0.1)
+
+
+def test_swapped_driver_outputs_fail(tmp_path):
+    netlist = standin(tmp_path, "char_standin_clkdrv")
+    with open(netlist, "a") as text:
+        text.write("\n.subckt standin_swapped CK CLK CLKB VDD VSS\nxdriver CK CLKB CLK VDD VSS standin_clkdrv\n"
+                   ".ends standin_swapped\n")
+    swapped = Driver("standin_swapped", input="CK", follower="CLK", inverter="CLKB")
+    print("a clock driver whose CLK and CLKB are swapped")
+    with pytest.raises(CharError) as error:
+        driver.run(TT, swapped, netlist, 60e-12, 70e-15, tmp_path)
+    print(f"  {error.value}")
+    assert "CLK is 1.2 V with !CK, not 0 V as its function CK gives" in str(error.value)
+
+
+# column hold: the switching race first, both races at the result
+
+def modelled_race(monkeypatch, standing_limits, switching_limit=100.0):
+    """A two-bit column hold race whose switching race passes from switching_limit ps and whose standing
+    race glitches below standing_limits[pin] ps; returns the race and the decks it ran."""
+    flop = Column("standin_col2", clock="CK", data=bus("D", 2), output=bus("Q", 2))
+    race = search.Race(TT, flop, None, "hold", 1, 0.02e-9, 0.02e-9, None)
+    decks = []
+
+    def outcomes(offsets, standing=True):
+        decks.append(("both" if standing else "switching", dict(offsets)))
+        found = {}
+        for pin, offset in offsets.items():
+            glitch = 0.5 if standing and offset * 1e12 < standing_limits[pin] else 0.0
+            found[pin] = (offset * 1e12 >= switching_limit, 300e-12, glitch)
+        return found
+
+    monkeypatch.setattr(race, "outcomes", outcomes)
+    return race, decks
+
+
+def test_column_hold_without_standing_failure(monkeypatch):
+    race, decks = modelled_race(monkeypatch, {"D0": -1e9, "D1": -1e9})
+    found = race.limits()
+    print(f"  hold {', '.join(f'{pin} {value * 1e12:.2f} ps' for pin, value in found.items())} in {len(decks)} decks")
+    assert all(100.0 <= value * 1e12 <= 102.0 for value in found.values())
+    assert [kind for kind, _ in decks] == ["both"] + ["switching"] * (len(decks) - 2) + ["both"]
+
+
+@pytest.mark.parametrize("limits", [{"D0": -1e9, "D1": 150.0}, {"D0": 150.0, "D1": -1e9}], ids=["D1", "D0"])
+def test_column_hold_searched_again_where_standing_fails(monkeypatch, limits):
+    race, decks = modelled_race(monkeypatch, limits)
+    found = race.limits()
+    late = max(limits, key=limits.get)
+    early = min(limits, key=limits.get)
+    print(f"  standing race of {late} glitches below 150 ps: hold {late} {found[late] * 1e12:.2f} ps, "
+          f"{early} {found[early] * 1e12:.2f} ps")
+    assert 150.0 <= found[late] * 1e12 <= 152.0
+    assert 100.0 <= found[early] * 1e12 <= 102.0
+    again = [offsets for kind, offsets in decks[1:] if kind == "both"][1:]
+    assert again and all(set(offsets) == {"D0", "D1"} for offsets in again)
+
+
+# column data capacitance in both clock states
+
+def data_charge(tmp_path, corner, bit, clock):
+    """Charge over swing (F) of D<bit> of the extracted column falling with CK held at clock."""
+    netlist = spice.netlist(COLUMN.name)
+    sources = [f"vd{index} d{index} 0 {'pwl(0 {v} 1n {v} 1.033n 0)'.format(v=corner.vdd) if index == bit else 0}"
+               for index in range(8)]
+    text = "\n".join([f"* {COLUMN.name} D{bit} charge over swing", spice.header(corner), f'.include "{netlist}"',
+                      f"xcol {' '.join(port.lower() for port in COLUMN.ports)} {COLUMN.name}",
+                      f"vvdd vdd 0 {corner.vdd:g}", "vvss vss 0 0", f"vck ck 0 {clock * corner.vdd:g}", *sources,
+                      ".tran 1p 3n", f".meas tran charge integ i(vd{bit}) from=0.5n to=3n", ".end", ""])
+    found = spice.run(text, tmp_path / f"d{bit}_ck{clock}", ["charge"], name="charge")
+    return abs(found["charge"]) / corner.vdd
+
+
+@pytest.mark.parametrize("bit", [0, 3, 7])
+def test_column_data_capacitance_is_that_of_the_open_master(tmp_path, bit):
+    # Stands in for signoff's arcs capacitance items of the column's D pins, which measure some pins
+    # with CK high (see signoff/pending).
+    netlist = spice.netlist(COLUMN.name)
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} not found (run make extract)")
+    pin = reader.read(ROOT / "lib" / f"belas_{TT.name}.lib").child("cell", COLUMN.name).child("pin", f"D{bit}")
+    given = float(pin.attribute("capacitance")) * 1e-12
+    low, high = (data_charge(tmp_path, TT, bit, clock) for clock in (0, 1))
+    print(f"  D{bit}: Liberty {given * 1e15:.3f} fF, charge over swing {low * 1e15:.3f} fF with CK low and "
+          f"{high * 1e15:.3f} fF with CK high")
+    assert low / 1.35 <= given <= low * 1.35
+    assert high < low / 2

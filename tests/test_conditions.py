@@ -60,7 +60,7 @@ def test_specification_figures():
 
 
 def test_committed_decks_pass():
-    flops = {"dq.sp": 2, "power.sp": 2, "upset.sp": 24}
+    flops = {"column_dq.sp": 16, "column_power.sp": 16, "dq.sp": 2, "power.sp": 2, "tap_spines.sp": 0, "upset.sp": 24}
     assert [deck.name for deck in DECKS] == list(flops)
     for deck in DECKS:
         print(f"case: committed {deck.name}")
@@ -146,6 +146,57 @@ def test_unknown_cell_fails(tmp_path):
     print("case: an instance with a port left out")
     deck = edit(deck, r"^(xload_dut3 .*) nokit_inv_1$", r"xload_dut3 y_dut3 q_dut vdd sg13g2_inv_1")
     refused(deck, "xload_dut3 connects 3 nodes to the 4 ports of sg13g2_inv_1")
+
+
+# column decks
+
+@pytest.mark.parametrize("name", ["column_dq.sp", "column_power.sp"])
+@pytest.mark.parametrize("count", [13, 15])
+def test_column_bit_load_both_ways(tmp_path, name, count):
+    print(f"case: {count} loads on Q5 of the column in {name}")
+    deck = copy_deck(tmp_path, name)
+    if count < 14:
+        edit(deck, r"^xload_col5_14 .*\n", "")
+    else:
+        edit(deck, r"^xload_col5_14 y_col5_14( .*)$", r"\g<0>\nxload_col5_15 y_col5_15\1")
+    message = refused(deck, f"Q5 of xcol (belas_col8_tgff) drives {count} sg13g2_inv_1, the specification asks for 14")
+    assert "Q4 of xcol" not in message and "Q6 of xcol" not in message
+
+
+def test_column_bits_shorted(tmp_path):
+    print("case: Q1 and Q2 of the column on one node")
+    deck = edit(copy_deck(tmp_path, "column_dq.sp"), r"^(xcol .*) q_col2 ", r"\1 q_col1 ")
+    refused(deck, "Q1 of xcol (belas_col8_tgff) on q_col1 also reaches Q2 of xcol")
+
+
+def test_kit_column_clock_through_its_buffer(tmp_path):
+    print("case: the clock of the kit column through sg13g2_buf_4, as committed")
+    print(f"  {bench_conditions.check(copy_deck(tmp_path, 'column_dq.sp'))}")
+
+    print("case: D of a kit flip-flop through a buffer")
+    deck = edit(copy_deck(tmp_path, "column_dq.sp"), r"^(xkit2 q_kit2 qn_kit2 clk_kit) d_kit2 ", r"\1 d_buf2 ")
+    deck = edit(deck, r"^xbuf .*$", r"\g<0>\nxbuf2 d_buf2 d_kit2 vdd 0 sg13g2_buf_4")
+    refused(deck, "D of xkit2 (sg13g2_dfrbp_1) is not driven by a source to ground")
+
+    print("case: the buffer's input through a resistor")
+    deck = edit(copy_deck(tmp_path, "column_dq.sp"), r"^vck ck 0 ", "rck ck_src ck 100\nvck ck_src 0 ")
+    message = refused(deck, "CLK of xkit0 (sg13g2_dfrbp_1) is not driven", "CK of xcol (belas_col8_tgff) is not driven")
+    assert "CLK of xkit7 (sg13g2_dfrbp_1)" in message
+
+    print("case: the clock through two buffers")
+    deck = edit(copy_deck(tmp_path, "column_dq.sp"), r"^xbuf clk_kit ck ",
+                "xbuf0 ck_buf ck vdd 0 sg13g2_buf_4\nxbuf clk_kit ck_buf ")
+    refused(deck, "CLK of xkit0 (sg13g2_dfrbp_1) is not driven by a source to ground")
+
+
+@pytest.mark.parametrize("factor", [0.9, 1.1])
+def test_column_data_ramp_both_ways(tmp_path, monkeypatch, factor):
+    print(f"case: belas.column writing data ramps of {factor:g} times the deck's slew")
+    writer = power.data_source
+    monkeypatch.setattr(power, "data_source",
+                        lambda name, node, bits, vdd, slew: writer(name, node, bits, vdd, slew * factor))
+    refused(copy_deck(tmp_path, "column_power.sp"),
+            f"vd_col0 (data.sp of pattern random line 1) ramps in {100 * factor:g} ps")
 
 
 # ramps
@@ -333,3 +384,33 @@ def test_bench_runs_refuse_a_wrong_deck(tmp_path):
     print(f"  | {str(error.value)[:160]}")
     assert "rises in 110 ps" in str(error.value)
     assert not (tmp_path / "work").exists()
+
+
+# decks of cells without outputs
+
+def tap_deck(tmp_path, old="", new=""):
+    text = (ROOT / "benches" / "tap_spines.sp").read_text()
+    if old:
+        assert old in text
+        text = text.replace(old, new)
+    deck = tmp_path / "tap_spines.sp"
+    deck.write_text(text)
+    return deck
+
+
+def test_tap_deck_with_a_slow_ramp_fails(tmp_path):
+    print("case: the tap deck with CLK ramped in 50 ps")
+    deck = tap_deck(tmp_path, "{start+slew} {vdd})", "{start+slew/2} {vdd})")
+    with pytest.raises(ConditionError) as error:
+        bench_conditions.check(deck)
+    print(f"  | {error.value}")
+    assert "vclk" in str(error.value) and "50 ps" in str(error.value)
+
+
+def test_deck_of_a_kit_cell_without_q_fails(tmp_path):
+    print("case: the tap deck with sg13g2_inv_1 in place of belas_tap_20")
+    deck = tap_deck(tmp_path, "xtap clk clkb vdd vss belas_tap_20", "xinv clk clkb vdd vss sg13g2_inv_1")
+    with pytest.raises(ConditionError) as error:
+        bench_conditions.check(deck)
+    print(f"  | {error.value}")
+    assert "no flip-flop with an output Q" in str(error.value)

@@ -465,3 +465,16 @@ def test_kit_reads_lef(built):
     macro = layout.cell(CELL)
     assert macro is not None
     assert macro.bbox() == db.Box(0, um(-0.22), um(9.60), um(3.58))
+
+
+def test_column_pins_are_its_ports():
+    # R36: the slices' labels inside a column must not become pins of the column.
+    lef = ROOT / "build" / "lef" / "belas_col8_tgff.lef"
+    if not lef.is_file():
+        pytest.fail(f"{lef} not found; run make lef")
+    _, pins, _ = parse(lef.read_text())
+    ports = [f"D{bit}" for bit in range(8)] + ["CK"] + [f"Q{bit}" for bit in range(8)] + ["VDD", "VSS"]
+    print(f"  pins of belas_col8_tgff: {' '.join(pins)}")
+    assert sorted(pins) == sorted(ports)
+    assert pins["VDD"]["USE"] == "POWER" and set(pins["VDD"]["layers"]) == {"Metal4"}
+    assert all(set(pins[name]["layers"]) == {"Metal3"} for name in ports[:17])

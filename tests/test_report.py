@@ -9,7 +9,8 @@ import pytest
 from belas import ROOT, report
 
 CASES = ROOT / "tests" / "cases"
-LOGS = {"dq": CASES / "report_dq.out", "power": CASES / "report_power.out", "upset": CASES / "report_upset.out"}
+LOGS = {"dq": CASES / "report_dq.out", "power": CASES / "report_power.out", "upset": CASES / "report_upset.out",
+        "column": CASES / "report_column.out"}
 CI = ("tt_1p20V_27C", "ss_1p08V_125C")
 EVERY = CI + ("ff_1p32V_m40C", "ss_1p08V_m40C", "ss_1p08V_150C")
 
@@ -260,3 +261,43 @@ def test_study_pulses_match_the_makefile():
     line = next(line for line in text.splitlines() if line.startswith("STUDY_PULSES :="))
     pulses = [tuple(int(value) for value in pair.split(",")) for pair in line.split(":=")[1].split()]
     assert pulses == list(report.PULSES)
+
+
+# column table
+
+def test_column_table_from_run(tmp_path):
+    text = report.column_table("belas_col8_tgff", make_run(tmp_path))
+    rows = [line for line in text.splitlines() if line.startswith("| belas_col8_tgff |")]
+    print("\n".join(f"  {row}" for row in rows))
+    assert len(rows) == 2
+
+    # 9.60 x 36.96 um over 8 bits, and (8 x 52.6176 + 14.5152) / 8 um2 for the kit
+    assert rows[0].startswith("| belas_col8_tgff | tt_1p20V_27C | 44.35 um2 | 282.8 ps | 282.0 ps | 282.8 ps |")
+    assert rows[0].endswith("| 0.28 uW | 1.52 uW | 32.88 uW | 34.69 uW |")
+    kit = [line for line in text.splitlines() if line.startswith("| 8 sg13g2_dfrbp_1, 1 sg13g2_buf_4 |")]
+    assert len(kit) == 2 and kit[0].startswith("| 8 sg13g2_dfrbp_1, 1 sg13g2_buf_4 | tt_1p20V_27C | 54.43 um2 | 449.3 ps")
+    assert "| tt_1p20V_27C | 13.6 ps | 37.0 ps | 20.16 uW |" in text
+    assert "column bench of `signoff run signoff/belas.toml` on commit " in text
+
+
+@pytest.mark.parametrize("figure", ["kit_min_dq_bit7_ps", "col_p_int_driver_uw", "spine_skew_ps"])
+def test_column_table_missing_figure_fails(tmp_path, figure):
+    run = make_run(tmp_path)
+    log = run / "spec" / "column" / "ss_1p08V_125C" / "command.log"
+    log.write_text(log.read_text().replace(f"{figure} =", f"{figure} :"))
+    with pytest.raises(report.ReportError, match=figure):
+        report.column_table("belas_col8_tgff", run)
+    print(f"  a column log without {figure} fails")
+
+
+def test_column_report_writes_only_its_table(tmp_path, monkeypatch):
+    written = []
+    monkeypatch.setattr(report, "update", lambda path, text, begin=report.BEGIN, end=report.END:
+                        written.append((path, text, begin, end)))
+    assert report.main(["belas_col8_tgff", "--run", str(make_run(tmp_path))]) == 0
+    assert len(written) == 1
+    path, text, begin, end = written[0]
+    assert path == ROOT / "cells" / "belas_col8_tgff" / "datasheet.md"
+    assert (begin, end) == (report.COLUMN_BEGIN, report.COLUMN_END)
+    assert text.startswith(begin) and "| belas_col8_tgff | ss_1p08V_125C |" in text
+    print("  python -m belas.report belas_col8_tgff writes the column table alone")

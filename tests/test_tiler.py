@@ -141,7 +141,7 @@ def built(tmp_path_factory):
 
     def boxes(name):
         index = layout.layer(*kit.layer(name))
-        return [box for box in layout.cell(COLUMN).shapes(index).each_box()]
+        return [shape.box for shape in layout.cell(COLUMN).shapes(index).each() if shape.is_box()]
 
     return column, texts, boxes, layout.dbu, ROOT
 

@@ -5,6 +5,7 @@ import re
 import pytest
 
 from belas import ROOT, liberty, verilog
+from belas.cell import load as load_cell
 
 CASE = ROOT / "tests" / "cases" / "verilog_ff.lib"
 
@@ -98,3 +99,115 @@ def test_garbled_liberty_fails(tmp_path):
                    "not a number")
     expect_failure(write_case(tmp_path, '"0.081, 0.092, 0.131"', '"0.081, 0.092"'),
                    "does not match its indices")
+
+
+# the column, its clock driver and cells without logic
+
+COLUMN_CASE = ROOT / "tests" / "cases" / "verilog_col8.lib"
+DRIVER_CASE = ROOT / "tests" / "cases" / "verilog_clkdrv.lib"
+DRIVER_CELL = ROOT / "tests" / "cases" / "verilog_clkdrv.toml"
+
+
+def bit_specify(text, bit):
+    delay = re.search(rf"\(posedge CK => \(Q{bit} : D{bit}\)\) = \(([^,]+), ([^)]+)\);", text)
+    rise = re.search(rf"\$setuphold \(posedge CK, posedge D{bit}, ([^,]+), ([^)]+)\);", text)
+    fall = re.search(rf"\$setuphold \(posedge CK, negedge D{bit}, ([^,]+), ([^)]+)\);", text)
+    assert delay and rise and fall, text
+    return [float(value) for match in (delay, rise, fall) for value in match.groups()]
+
+
+def changed(tmp_path, case, old, new, count=1):
+    text = case.read_text()
+    assert text.count(old) >= count, old
+    path = tmp_path / case.name
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+def driver_model(path):
+    return verilog.write("belas_clkdrv_20", path, load_cell(DRIVER_CELL, "belas_clkdrv_20"))
+
+
+def test_column_specify_values():
+    print("  writing the model of the column's case Liberty")
+    text = verilog.write("belas_col8_tgff", COLUMN_CASE)
+    ports = ", ".join([f"D{bit}" for bit in range(8)] + ["CK"] + [f"Q{bit}" for bit in range(8)])
+    assert f"module belas_col8_tgff ({ports});" in text
+    assert "VDD" not in text and "VSS" not in text
+    assert text.count("always @(posedge CK)") == 1
+    for bit in range(8):
+        # delays at 0.02 ns and 0.04 pF, constraints the largest of each table
+        rise, fall, setup_rise, hold_rise, setup_fall, hold_fall = bit_specify(text, bit)
+        assert (rise, fall) == (pytest.approx(0.245 + bit / 1000), pytest.approx(0.240 + bit / 1000))
+        assert (setup_rise, setup_fall) == (pytest.approx(-0.007 + bit / 1000), pytest.approx(-0.010 + bit / 1000))
+        assert (hold_rise, hold_fall) == (pytest.approx(0.083 + bit / 1000), pytest.approx(0.080 + bit / 1000))
+        assert f"    Q{bit} <= D{bit};" in text
+    print("  each bit's delay, setup and hold come from its own pins")
+
+
+def test_column_largest_constraint_in_either_order(tmp_path):
+    found = []
+    for old, new in (('"-0.02200, -0.03200", \\\n            "-0.00200, -0.01200"',
+                      '"-0.00200, -0.03200", \\\n            "-0.02200, -0.01200"'),
+                     ('"-0.02200, -0.03200", \\\n            "-0.00200, -0.01200"',
+                      '"-0.02200, -0.03200", \\\n            "-0.01200, -0.00100"')):
+        found.append(bit_specify(verilog.write("belas_col8_tgff", changed(tmp_path, COLUMN_CASE, old, new)), 5)[2])
+    print(f"  bit 5's largest setup wherever it lies: {found}")
+    assert found == [-0.002, -0.001]
+
+
+def test_column_missing_parts_fail(tmp_path):
+    with pytest.raises(verilog.VerilogError, match="no point at slew 0.02"):
+        verilog.write("belas_col8_tgff", changed(tmp_path, COLUMN_CASE, 'index_1 ("0.0200, 0.2400");\n'
+                                                 '          index_2 ("0.002000, 0.040000");',
+                                                 'index_1 ("0.0300, 0.2400");\n'
+                                                 '          index_2 ("0.002000, 0.040000");'))
+    with pytest.raises(verilog.VerilogError, match="clocked on CK, CLK"):
+        verilog.write("belas_col8_tgff", changed(tmp_path, COLUMN_CASE, 'clocked_on : "CK"; next_state : "D3"',
+                                                 'clocked_on : "CLK"; next_state : "D3"'))
+    with pytest.raises(verilog.VerilogError, match="0 pins have the function IQ6"):
+        verilog.write("belas_col8_tgff", changed(tmp_path, COLUMN_CASE, 'function : "IQ6";', ""))
+    with pytest.raises(verilog.VerilogError, match="0 setup_rising arcs"):
+        verilog.write("belas_col8_tgff", changed(tmp_path, COLUMN_CASE, "setup_rising", "setup_falling"))
+    print("  a missing point, a second clock, a missing output and a missing arc each fail")
+
+
+def test_garbled_column_liberty_fails(tmp_path):
+    with pytest.raises(verilog.VerilogError, match="not a number"):
+        verilog.write("belas_col8_tgff", changed(tmp_path, COLUMN_CASE, '"0.20500, 0.24500"', '"0.20500, slow"'))
+    with pytest.raises(verilog.VerilogError, match="ends inside a group"):
+        text = COLUMN_CASE.read_text()
+        path = tmp_path / "cut.lib"
+        path.write_text(text[: text.rindex("\n", 0, len(text) // 2) + 1])
+        verilog.write("belas_col8_tgff", path)
+    print("  a word in a table and a file cut in half each fail")
+
+
+def test_driver_model():
+    print("  writing the model of the clock driver's case Liberty")
+    text = driver_model(DRIVER_CASE)
+    assert "module belas_clkdrv_20 (CK, CLK, CLKB);" in text
+    assert "  assign CLK = CK;" in text and "  assign CLKB = ~CK;" in text
+    # delays at 0.06 ns and 0.07 pF, CLKB 20 ps behind CLK in the case
+    assert "    (CK => CLK) = (0.125, 0.12);" in text
+    assert "    (CK => CLKB) = (0.145, 0.14);" in text
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("timing_sense : negative_unate;", "timing_sense : positive_unate;", "CLKB has function !CK but timing_sense"),
+    ("timing_sense : positive_unate;", "timing_sense : negative_unate;", "CLK has function CK but timing_sense"),
+    ('function : "!CK";', 'function : "CK & CLK";', "expected one input or its inverse"),
+    ('related_pin : "CK";', 'related_pin : "CLKB";', "0 combinational arcs from CK"),
+], ids=["CLKB positive", "CLK negative", "two inputs", "no arc"])
+def test_driver_wrong_arc_fails(tmp_path, old, new, message):
+    with pytest.raises(verilog.VerilogError, match=re.escape(message)):
+        driver_model(changed(tmp_path, DRIVER_CASE, old, new))
+    print(f"  failed as expected: {message}")
+
+
+def test_physical_modules():
+    for cell, header in (("belas_endcap_20", "module belas_endcap_20 ();"),
+                         ("belas_tap_20", "module belas_tap_20 (CLK, CLKB);")):
+        text = verilog.write(cell, ROOT / "tests" / "cases" / "absent.lib")
+        print(f"  {header}")
+        assert header in text and "VDD" not in text and "VSS" not in text and "specify" not in text

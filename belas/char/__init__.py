@@ -1,4 +1,4 @@
-"""Liberty characterisation of the BELAS flip-flops"""
+"""Liberty characterisation of the BELAS cells"""
 
 from belas.char.measure import clk_q
 from belas.char.search import hold, setup

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from belas import ROOT
 from belas.cell import CellError
-from belas.char.cells import FLIP_FLOPS
+from belas.char.cells import TIMED
 from belas.char.deck import CharError
 from belas.char.engine import characterise
 from belas.kit import KitError
@@ -25,9 +25,9 @@ def processors():
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python -m belas.char",
-                                     description="Characterise flip-flops into build/lib/belas_CORNER.lib.")
+                                     description="Characterise cells into build/lib/belas_CORNER.lib.")
     parser.add_argument("--corner", action="append", required=True, help="a corner of the locked limits files")
-    parser.add_argument("--cell", action="append", help=f"default: {', '.join(FLIP_FLOPS)}")
+    parser.add_argument("--cell", action="append", help=f"default: {', '.join(TIMED)}")
     parser.add_argument("--out", default="build/lib", type=Path)
     parser.add_argument("--work", default="build/char", type=Path)
     parser.add_argument("--jobs", type=int, default=processors(), help="default: the processors this process may use")
@@ -43,7 +43,7 @@ def main(argv=None):
         for folder in COMMITTED:
             if out.is_relative_to(ROOT / folder):
                 raise CharError(f"{options.out} lies under {folder}/, which make views fills; write under build/")
-        characterise(list(dict.fromkeys(options.corner)), list(dict.fromkeys(options.cell or FLIP_FLOPS)),
+        characterise(list(dict.fromkeys(options.corner)), list(dict.fromkeys(options.cell or TIMED)),
                      options.out, options.work, options.jobs)
     except (CharError, SimError, CellError, TemplateError, KitError) as error:
         print(f"char: FAIL {error}", file=sys.stderr)

@@ -65,10 +65,10 @@ def subckt_ports(netlist, name):
 
 @dataclass
 class Bench:
-    """One instance of the cell with sources of its own and a load on its output.
+    """One instance of the cell with sources of its own and the same load on every output.
 
-    start gives the level of data and clock, and the level that the output holds, once the start
-    state has been clocked in at LOADED. The clock must start low.
+    start gives the level of each data pin and of the clock, and the level that each output holds,
+    once the start state has been clocked in at LOADED. The clock must start low.
     """
 
     name: str
@@ -87,7 +87,7 @@ class Bench:
 
     def loading(self, flop):
         """{pin: (level at time 0, edges)} of data and clock, with the start state clocked in first."""
-        for pin in (flop.data, flop.clock, flop.output):
+        for pin in (*flop.data_pins, flop.clock, *flop.output_pins):
             if pin not in self.start:
                 raise CharError(f"deck: bench {self.name} gives no start level of {pin}")
         if self.start[flop.clock] != 0:
@@ -97,11 +97,13 @@ class Bench:
             if time - ramp(slew) / 2 < LOADED:
                 raise CharError(f"deck: bench {self.name} moves {pin} at {time * 1e9:.4g} ns, before the start "
                                 f"state is loaded at {LOADED * 1e9:g} ns")
-        stored, data = self.start[flop.output], self.start[flop.data]
-        clock = [(LOAD_RISE, QUICK), (LOAD_FALL, QUICK)]
-        written = [(LOAD_DATA, QUICK)] if stored != data else []
-        return {flop.data: (stored, written + self.events(flop.data)),
-                flop.clock: (0, clock + self.events(flop.clock))}
+        found = {}
+        for data, output in flop.bits:
+            stored = self.start[output]
+            written = [(LOAD_DATA, QUICK)] if stored != self.start[data] else []
+            found[data] = (stored, written + self.events(data))
+        found[flop.clock] = (0, [(LOAD_RISE, QUICK), (LOAD_FALL, QUICK)] + self.events(flop.clock))
+        return found
 
 
 def compose(corner, flop, netlist, benches, measures, end, tolerance=None, max_step=MAX_STEP):
@@ -123,14 +125,36 @@ def compose(corner, flop, netlist, benches, measures, end, tolerance=None, max_s
             level, edges = loading[flop.clock]
             lines.append(f"{bench.source(flop.complement)} {bench.node(flop.complement)} 0 "
                          f"pwl({waveform(1 - level, edges, corner.vdd)})")
-        lines.append(f"c{bench.name}_load {bench.node(flop.output)} 0 {bench.load:.6g}")
+        lines += [f"c{bench.name}_load{flop.tag(output)} {bench.node(output)} 0 {bench.load:.6g}"
+                  for output in flop.output_pins]
     loaded = []
     for bench in benches:
-        name = f"{bench.name}_loaded"
-        loaded += [find(name, f"v({bench.node(flop.output)})", LOADED),
-                   f".meas tran {bench.name}{MISSED} param='abs({name} / vdd - {bench.start[flop.output]})'"]
+        for output in flop.output_pins:
+            name = f"{bench.name}_loaded{flop.tag(output)}"
+            loaded += [find(name, f"v({bench.node(output)})", LOADED),
+                       f".meas tran {bench.name}{MISSED}{flop.tag(output)} "
+                       f"param='abs({name} / vdd - {bench.start[output]})'"]
     lines += ["", f".option {OPTIONS} abstol={tolerance or abstol(corner):.3g}",
               f".tran {TIME_STEP:g} {end:.12g} 0 {max_step:g}", *loaded, *measures, ".end", ""]
+    return "\n".join(lines)
+
+
+def compose_plain(corner, cell, netlist, bench, waveforms, loads, measures, end, max_step=MAX_STEP):
+    """Text of a deck of one instance that holds no state: {pin: (level at time 0, edges)}, {pin: F}."""
+    ports = subckt_ports(netlist, cell.name)
+    missing = [pin for pin in cell.ports if pin not in ports]
+    if missing:
+        raise CharError(f"netlist: .subckt {cell.name} in {netlist} lacks {' '.join(missing)}")
+    lines = [f"* {cell.name} at {corner.name}, written by belas.char", spice.header(corner), f'.include "{netlist}"',
+             "", f"x{bench.name} {' '.join(bench.node(port) for port in ports)} {cell.name}"]
+    if cell.power:
+        lines.append(f"{bench.source(cell.power)} {bench.node(cell.power)} 0 {corner.vdd:g}")
+    lines.append(f"{bench.source(cell.ground)} {bench.node(cell.ground)} 0 0")
+    for pin, (level, edges) in waveforms.items():
+        lines.append(f"{bench.source(pin)} {bench.node(pin)} 0 pwl({waveform(level, edges, corner.vdd)})")
+    lines += [f"c{bench.name}_{pin.lower()} {bench.node(pin)} 0 {farads:.6g}" for pin, farads in loads.items()]
+    lines += ["", f".option {OPTIONS} abstol={abstol(corner):.3g}", f".tran {TIME_STEP:g} {end:.12g} 0 {max_step:g}",
+              *measures, ".end", ""]
     return "\n".join(lines)
 
 
@@ -164,12 +188,13 @@ class Found(dict):
 
 def run(text, folder, name, expected=()):
     """Figures of a composed deck, which fails where a bench's start state did not load."""
-    missed = re.findall(rf"^\.meas tran (\w+{MISSED}) ", text, re.MULTILINE)
+    missed = re.findall(rf"^\.meas tran (\w+{MISSED}\w*) ", text, re.MULTILINE)
     found = Found(spice.run(text, folder, expected=[*expected, *missed], name=name))
     for measure in missed:
         if found[measure] > SETTLED:
-            bench = measure[:-len(MISSED)]
-            raise CharError(f"deck: the start state of bench {bench} did not load; its output is "
+            bench, _, output = measure.partition(MISSED)
+            bit = f" at {output[1:].upper()}" if output else ""
+            raise CharError(f"deck: the start state of bench {bench} did not load{bit}; its output is "
                             f"{found[measure] * 100:.0f} % of the supply away from its level at {LOADED * 1e9:g} ns; "
                             f"see {folder}/{name}.log")
     return found

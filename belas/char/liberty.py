@@ -2,6 +2,7 @@
 
 import textwrap
 from dataclasses import dataclass, field
+from functools import partial
 from pathlib import Path
 
 from belas import ROOT
@@ -12,17 +13,34 @@ from belas.char.measure import EDGES
 
 NS, PF, PJ, NW = 1e-9, 1e-12, 1e-12, 1e-9
 UNITS = {NS: "ns", PF: "pF"}
-DELAY_TEMPLATE, CONSTRAINT_TEMPLATE = "delay_3x3", "constraint_2x2"
-ENERGY_TEMPLATE, INPUT_ENERGY_TEMPLATE = "energy_3x3", "energy_3"
+REGISTERS = ("storage", "column")
 
 
 @dataclass
 class Grid:
+    """Table axes of a cell; name sets its templates apart, and pin capacitance is taken at pin_slew."""
+
     slews: tuple
     loads: tuple
     constraint_slews: tuple
     steps: int = search.STEPS
     tolerance: float = search.TOLERANCE
+    name: str = ""
+    pin_slew: float = None
+
+    @property
+    def capacitance_slew(self):
+        return self.slews[1] if self.pin_slew is None else self.pin_slew
+
+    def template(self, kind, axes):
+        prefix = f"{self.name}_" if self.name else ""
+        return f"{prefix}{kind}_{'x'.join(str(len(values)) for values, _ in axes)}"
+
+    def axes(self):
+        """{role: axes} of the tables; a driver has no constraint or input energy."""
+        slew, load, constraint = (self.slews, NS), (self.loads, PF), (self.constraint_slews, NS)
+        return {"delay": (slew, load), "constraint": (constraint, constraint), "energy": (slew, load),
+                "input energy": (slew,)}
 
 
 @dataclass
@@ -31,7 +49,7 @@ class Characterised:
 
     flop: object
     area: float
-    netlist: Path
+    netlist: Path = None
     delay: dict = field(default_factory=dict)         # (edge, slew, load): measure.Point
     constraint: dict = field(default_factory=dict)    # (kind, edge, data slew, clock slew): s
     energy: dict = field(default_factory=dict)        # (pin, when, edge, slew): J
@@ -78,52 +96,166 @@ def percent(fraction):
     return f"{fraction * 100:g} %"
 
 
+def pins_text(pins):
+    return pins[0] if len(pins) == 1 else f"{pins[0]} to {pins[-1]}"
+
+
+ROLES = {"data": lambda flop: pins_text(flop.data_pins), "output": lambda flop: pins_text(flop.output_pins),
+         "clock": lambda flop: flop.clock, "power": lambda flop: flop.power}
+
+
 def named(results, role):
     """The pin of a role in every cell, one name where all agree."""
-    return " or ".join(dict.fromkeys(getattr(result.flop, role) for result in results))
+    return " or ".join(dict.fromkeys(ROLES[role](result.flop) for result in results))
 
 
-def header(corner, results, grid):
+def listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def values_text(values, scale):
+    return ", ".join(f"{value / scale:g}" for value in values)
+
+
+def grid_of(grids, cell):
+    """The grid of a cell: grids is one grid for every cell or {kind: grid}."""
+    return grids if isinstance(grids, Grid) else grids[cell.kind]
+
+
+def grouped(results, grids):
+    """[(grid, results)] in the order that the grids are first met."""
+    found = {}
+    for result in results:
+        grid = grid_of(grids, result.flop)
+        found.setdefault(id(grid), (grid, []))[1].append(result)
+    return list(found.values())
+
+
+def register_paragraphs(results, grids, alone):
+    """Grid, search and walk paragraphs of the flip-flops and columns."""
+    groups = grouped(results, grids)
+    data, clock, output = (named(results, role) for role in ("data", "clock", "output"))
+    grid_text = ""
+    for grid, members in groups:
+        title = "CI grid"
+        if not alone or len(groups) > 1:
+            title += f" of {listed(member.flop.name for member in members)}"
+        grid_text += (f"{title}: delay, slew and energy of {named(members, 'output')} at {named(members, 'clock')} "
+                      f"slews {values_text(grid.slews, NS)} ns and loads {values_text(grid.loads, PF)} pF. Setup and "
+                      f"hold at {named(members, 'data')} and {named(members, 'clock')} slews "
+                      f"{values_text(grid.constraint_slews, NS)} ns, each a bisection of {grid.steps} steps to "
+                      f"{grid.tolerance * 1e12:g} ps. ")
+    grid_text += (f"Every run first clocks its start state in with one {clock} pulse. Each delay is that of the "
+                  f"slower of two ways into the state before the measured edge ({data} set while {clock} is low, "
+                  "or while it is high before it falls).")
+    columns = [result.flop.name for result in results if result.flop.kind == "column"]
+    if columns:
+        grid_text += (f" {listed(columns)} {'is' if len(columns) == 1 else 'are'} measured on every bit at once. "
+                      "Each run drives every data pin and loads every output alike, and the setup and hold of all "
+                      "bits are searched side by side, each bit at a data offset of its own.")
+    search_text = (
+        f"Setup and hold are the offsets at which Clk-Q has grown by {percent(search.PUSH_OUT)} over its "
+        f"unstressed value, at the lightest load of the delay table. For hold, {output} must also settle "
+        f"within {percent(deck.SETTLED)} of its rail with no glitch beyond {percent(deck.SETTLED)} of the rail. "
+        f"Where both ends of a bracket agree, the bracket moves by its own width, at most {search.MOVES} times. "
+        "Each figure is the passing end of the last bracket.")
+    slews = {}
+    for result in results:
+        slews.setdefault(grid_of(grids, result.flop).capacitance_slew, []).append(result.flop.name)
+    first, *others = slews.items()
+    slew_text = f"{first[0] / NS:g} ns slew"
+    if others:
+        slew_text += " (" + ", ".join(f"{slew / NS:g} ns for {listed(names)}" for slew, names in others) + ")"
+    walk_text = (
+        f"Pin capacitance is charge over swing at {slew_text}, the greatest over the states "
+        "of the walk for each edge, and capacitance is the greater of the two. Leakage is in nW, from all "
+        f"sources {pins.SPACING / NS:g} ns after each state of {data}, {clock} and {output} is set, and "
+        "cell_leakage_power is the mean of the states.")
+    return [grid_text, search_text, walk_text]
+
+
+def energy_paragraph(results):
+    registers = [result for result in results if result.flop.kind in REGISTERS]
+    drivers = [result.flop for result in results if result.flop.kind == "driver"]
+    pairs = [result for result in registers if result.flop.complement]
+    powered = registers + [result for result in results if result.flop.kind == "driver"]
+    text = f"Energy is in pJ, drawn from {named(powered, 'power')} less leakage."
+    if registers:
+        output = named(registers, "output")
+        text += (f" On a rising {output} the load's C*VDD^2 is taken out. Input energy is for edges that leave "
+                 f"{output} alone, the greatest over the states of the walk.")
+    if pairs:
+        text += " A clock edge's input energy is split evenly between the clock and its complement."
+    columns = [result.flop for result in registers if result.flop.kind == "column"]
+    if columns:
+        clocks = listed(dict.fromkeys(column.clock for column in columns))
+        text += (f" The energy of a column's output is that of the whole column at a {clocks} edge that switches "
+                 f"that bit alone: the rising {clocks} edge that leaves every output alone, plus an even share of "
+                 f"the rest of the energy of a {clocks} edge that switches every bit alike, less the C*VDD^2 of "
+                 "every rising output's load. A tool that adds the energies of the outputs switched by one edge "
+                 "therefore counts the column's clock driver once for each. A column's data pins move together "
+                 "in the walk and share the energy of each of their edges.")
+    for clock_driver in drivers:
+        text += (f" An edge of {clock_driver.input} at {clock_driver.name} switches "
+                 f"{listed(clock_driver.output_pins)}, which share "
+                 "its energy evenly once the C*VDD^2 of the rising output's load is taken out.")
+    return text
+
+
+def driver_paragraph(results, grids):
+    text = ""
+    for result in results:
+        cell, grid = result.flop, grid_of(grids, result.flop)
+        text += (f"CI grid of {cell.name}: delay, slew and energy of {listed(cell.output_pins)} at {cell.input} "
+                 f"slews {values_text(grid.slews, NS)} ns and loads {values_text(grid.loads, PF)} pF, with the same "
+                 f"load on every output in each run. Its {cell.input} capacitance is charge over swing at "
+                 f"{grid.capacitance_slew / NS:g} ns, the greatest over the loads, and its leakage is read "
+                 f"{pins.SPACING / NS:g} ns after each edge of {cell.input}. ")
+    return text.strip()
+
+
+def physical_paragraph(results):
+    names = [result.flop.name for result in results]
+    text = (f"{listed(names)} {'has' if len(names) == 1 else 'have'} no logic and "
+            f"{'is' if len(names) == 1 else 'are'} marked dont_touch and dont_use.")
+    for result in results:
+        if result.flop.through:
+            text += (f" The pins {listed(result.flop.through)} of {result.flop.name} only pass through, and their "
+                     "capacitance is charge over swing with each pin moved on its own.")
+    return text
+
+
+def header(corner, results, grids):
     cells = ", ".join(result.flop.name for result in results)
-    netlists = ", ".join(shown(result.netlist) for result in results)
-    data, clock, output, power = (named(results, role) for role in ("data", "clock", "output", "power"))
-    pairs = list(dict.fromkeys((result.flop.complement, result.flop.clock) for result in results
+    netlists = ", ".join(shown(result.netlist) for result in results if result.netlist)
+    kinds = {kind: [result for result in results if result.flop.kind in kinds_of]
+             for kind, kinds_of in (("register", REGISTERS), ("driver", ("driver",)), ("physical", ("tap", "endcap")))}
+    pairs = list(dict.fromkeys((result.flop.complement, result.flop.clock) for result in kinds["register"]
                                if result.flop.complement))
     complements = " and ".join(f"{complement} of {clock_pin}" for complement, clock_pin in pairs)
-    slews, loads, constraint_slews = (", ".join(f"{value / scale:g}" for value in values) for values, scale in
-                                      ((grid.slews, NS), (grid.loads, PF), (grid.constraint_slews, NS)))
     ramps = (f"Every input is driven by a straight ramp, so a table slew s is a 0 to 100 % ramp of "
              f"s / {(deck.UPPER - deck.LOWER) / deck.DERATE:g}.")
     if pairs:
         ramps += (f" The complement pin ({complements}) is driven as the ideal complement, on the same ramp and "
                   f"with the same {percent(deck.MIDDLE)} point.")
-    shared = (f" A clock edge's input energy is split evenly between the clock and its complement."
-              if pairs else "")
+    source = f"from its own ngspice runs on {netlists}" if netlists else "without ngspice runs"
     paragraphs = [
         f"belas_{corner.name}: Liberty of {cells} at {corner.name} ({corner.process}, {corner.vdd:g} V, "
-        f"{corner.temp:g} C). Generated by belas.char from its own ngspice runs on {netlists}. "
-        "Do not edit; run make char.",
+        f"{corner.temp:g} C). Generated by belas.char {source}. Do not edit; run make char.",
         f"Delays are taken at {percent(deck.MIDDLE)} of the input and of the output swing, and slews from "
         f"{percent(deck.LOWER)} to {percent(deck.UPPER)} of the swing, for rise and fall alike, with "
         f"slew_derate_from_library {deck.DERATE:g}. {ramps}",
-        f"CI grid: delay, slew and energy of {output} at {clock} slews {slews} ns and loads {loads} pF. "
-        f"Setup and hold at {data} and {clock} slews {constraint_slews} ns, each a bisection of "
-        f"{grid.steps} steps to {grid.tolerance * 1e12:g} ps. Every run first clocks its start state in with "
-        f"one {clock} pulse. Each delay is that of the slower of two ways into the state before the measured "
-        f"edge ({data} set while {clock} is low, or while it is high before it falls).",
-        f"Setup and hold are the offsets at which Clk-Q has grown by {percent(search.PUSH_OUT)} over its "
-        f"unstressed value, at the lightest load of the delay table. For hold, {output} must also settle "
-        f"within {percent(deck.SETTLED)} of its rail with no glitch beyond {percent(deck.SETTLED)} of the rail. "
-        f"Where both ends of a bracket agree, the bracket moves by its own width, at most {search.MOVES} times. "
-        "Each figure is the passing end of the last bracket.",
-        f"Pin capacitance is charge over swing at {grid.slews[1] / NS:g} ns slew, the greatest over the states "
-        "of the walk for each edge, and capacitance is the greater of the two. Leakage is in nW, from all "
-        f"sources {pins.SPACING / NS:g} ns after each state of {data}, {clock} and {output} is set, and "
-        "cell_leakage_power is the mean of the states.",
-        f"Energy is in pJ, drawn from {power} less leakage. On a rising {output} the load's C*VDD^2 is "
-        f"taken out. Input energy is for edges that leave {output} alone, the greatest over the states of "
-        f"the walk.{shared}",
     ]
+    alone = not kinds["driver"]
+    if kinds["register"]:
+        paragraphs += register_paragraphs(kinds["register"], grids, alone)
+    if kinds["driver"]:
+        paragraphs.append(driver_paragraph(kinds["driver"], grids))
+    if kinds["register"] or kinds["driver"]:
+        paragraphs.append(energy_paragraph(results))
+    if kinds["physical"]:
+        paragraphs.append(physical_paragraph(kinds["physical"]))
     lines = ["/*"]
     for at, paragraph in enumerate(paragraphs):
         lines += [" *"] * bool(at) + [f" * {line}" for line in textwrap.wrap(paragraph, 96)]
@@ -135,13 +267,47 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def library(corner, results, grid):
-    """Text of the library of one corner."""
+# template kind, variables and axes of each table role
+TEMPLATES = {
+    "delay": ("lu_table_template", ("input_net_transition", "total_output_net_capacitance")),
+    "constraint": ("lu_table_template", ("constrained_pin_transition", "related_pin_transition")),
+    "energy": ("power_lut_template", ("input_transition_time", "total_output_net_capacitance")),
+    "input energy": ("power_lut_template", ("input_transition_time",)),
+}
+ROLES_OF = {"storage": tuple(TEMPLATES), "column": tuple(TEMPLATES), "driver": ("delay", "energy")}
+
+
+def template_name(grid, role):
+    return grid.template("energy" if role == "input energy" else role, grid.axes()[role])
+
+
+def templates(results, grids):
+    """Lines of the table templates of every cell, each name once."""
+    found, lines = {}, []
+    for result in results:
+        grid = grid_of(grids, result.flop)
+        for role in ROLES_OF.get(result.flop.kind, ()):
+            kind, variables = TEMPLATES[role]
+            axes = grid.axes()[role]
+            name = template_name(grid, role)
+            text = [f"{kind} ({name}) {{"]
+            text += [f"  variable_{at} : {variable};" for at, variable in enumerate(variables, 1)]
+            text += [f"  {index(at, values, scale)}" for at, (values, scale) in enumerate(axes, 1)]
+            text += ["}", ""]
+            if name in found and found[name] != text:
+                raise CharError(f"liberty: two grids give template {name} different axes")
+            if name not in found:
+                found[name] = text
+                lines += text
+    return lines
+
+
+def library(corner, results, grids):
+    """Text of the library of one corner; grids is one grid for every cell or {kind: grid}."""
     name = f"belas_{corner.name}"
-    lines = header(corner, results, grid) + [f"library ({name}) {{"]
-    slew_axis, load_axis = (grid.slews, NS), (grid.loads, PF)
-    constraint_axis = (grid.constraint_slews, NS)
-    flop = results[0].flop
+    lines = header(corner, results, grids) + [f"library ({name}) {{"]
+    supplies = dict.fromkeys(pin for result in results for pin in (result.flop.power,) if pin)
+    grounds = dict.fromkeys(result.flop.ground for result in results)
     body = [
         "delay_model : table_lookup;",
         'time_unit : "1ns";',
@@ -163,8 +329,8 @@ def library(corner, results, grid):
         "nom_process : 1;",
         f"nom_voltage : {corner.vdd:g};",
         f"nom_temperature : {corner.temp:g};",
-        f"voltage_map ({flop.power}, {corner.vdd:g});",
-        f"voltage_map ({flop.ground}, 0);",
+        *[f"voltage_map ({supply}, {corner.vdd:g});" for supply in supplies],
+        *[f"voltage_map ({ground}, 0);" for ground in grounds],
         f"operating_conditions ({corner.name}) {{",
         f'  process_corner : "{corner.process}";',
         "  process : 1;",
@@ -174,57 +340,113 @@ def library(corner, results, grid):
         f"default_operating_conditions : {corner.name};",
         "",
     ]
-    templates = (("lu_table_template", DELAY_TEMPLATE, ("input_net_transition", "total_output_net_capacitance"),
-                  (slew_axis, load_axis)),
-                 ("lu_table_template", CONSTRAINT_TEMPLATE, ("constrained_pin_transition", "related_pin_transition"),
-                  (constraint_axis, constraint_axis)),
-                 ("power_lut_template", ENERGY_TEMPLATE, ("input_transition_time", "total_output_net_capacitance"),
-                  (slew_axis, load_axis)),
-                 ("power_lut_template", INPUT_ENERGY_TEMPLATE, ("input_transition_time",), (slew_axis,)))
-    for kind, template, variables, axes in templates:
-        body.append(f"{kind} ({template}) {{")
-        body += [f"  variable_{at} : {variable};" for at, variable in enumerate(variables, 1)]
-        body += [f"  {index(at, values, scale)}" for at, (values, scale) in enumerate(axes, 1)]
-        body += ["}", ""]
+    body += templates(results, grids)
     for result in results:
-        body += cell(result, grid)
+        body += cell(result, grid_of(grids, result.flop))
     lines += nested(body) + ["}", ""]
     return "\n".join(lines)
 
 
 def cell(result, grid):
     """Lines of one cell group."""
+    writers = {"storage": register, "column": register, "driver": driver, "tap": physical, "endcap": physical}
+    return writers[result.flop.kind](result, grid)
+
+
+def leakage(result):
     flop = result.flop
-    slew_axis, load_axis = (grid.slews, NS), (grid.loads, PF)
-    constraint_axis = (grid.constraint_slews, NS)
     if not result.leakage:
         raise CharError(f"liberty: {flop.name} has no leakage")
-    lines = [f"cell ({flop.name}) {{", f"  area : {result.area:g};",
-             f"  cell_leakage_power : {sum(result.leakage.values()) / len(result.leakage) / NW:.5f};"]
+    lines = [f"  cell_leakage_power : {sum(result.leakage.values()) / len(result.leakage) / NW:.5f};"]
     for state, watts in sorted(result.leakage.items()):
         lines += [f'  leakage_power () {{ when : "{state}"; value : {watts / NW:.5f}; }}']
-    lines += [f"  pg_pin ({flop.power}) {{ pg_type : primary_power; voltage_name : {flop.power}; }}",
-              f"  pg_pin ({flop.ground}) {{ pg_type : primary_ground; voltage_name : {flop.ground}; }}",
-              f'  ff (IQ, IQN) {{ clocked_on : "{flop.clock}"; next_state : "{flop.data}"; }}']
+    return lines
+
+
+def supplies(cell):
+    lines = [f"  pg_pin ({cell.power}) {{ pg_type : primary_power; voltage_name : {cell.power}; }}"] * bool(cell.power)
+    return lines + [f"  pg_pin ({cell.ground}) {{ pg_type : primary_ground; voltage_name : {cell.ground}; }}"]
+
+
+def capacitance(result, pin):
+    rise, fall = (result.capacitance.get((pin, edge)) for edge in (1, 0))
+    if rise is None or fall is None:
+        raise CharError(f"liberty: {result.flop.name} has no capacitance of {pin}")
+    return [f"capacitance : {max(rise, fall) / PF:.6f};", f"rise_capacitance : {rise / PF:.6f};",
+            f"fall_capacitance : {fall / PF:.6f};"]
+
+
+def related(cell):
+    return [f"related_power_pin : {cell.power};"] * bool(cell.power) + [f"related_ground_pin : {cell.ground};"]
+
+
+def delay_tables(result, grid, key, what):
+    """cell and transition tables of both output edges; key(edge, slew, load) finds their Point."""
+    axes = grid.axes()["delay"]
+    lines = []
+    for edge in (1, 0):
+        for kind, attribute in ((f"cell_{EDGES[edge]}", "delay"), (f"{EDGES[edge]}_transition", "transition")):
+            lines += nested(table(kind, template_name(grid, "delay"), axes,
+                                  lambda slew, load, edge=edge, attribute=attribute:
+                                  figure(result.delay, key(edge, slew, load), attribute),
+                                  NS, 5, what))
+    return lines
+
+
+def energy_tables(result, grid, key, what, energy=None):
+    """rise_power and fall_power tables; energy(edge, slew, load) replaces the Point's own energy where given."""
+    energy = energy or (lambda edge, slew, load: figure(result.delay, key(edge, slew, load), "energy"))
+    lines = []
+    for edge in (1, 0):
+        lines += nested(table(f"{EDGES[edge]}_power", template_name(grid, "energy"), grid.axes()["energy"],
+                              lambda slew, load, edge=edge: energy(edge, slew, load), PJ, 7, what))
+    return lines
+
+
+def one_bit_energy(result, output, edge, slew, load):
+    """Energy of a column at a clock edge that switches one bit, from the edge that switches all of them
+    and the clock edge that switches none: the idle edge plus an even share of the rest."""
+    flop = result.flop
+    switched = figure(result.delay, (output, edge, slew, load), "energy")
+    idle = result.energy.get((flop.clock, "1", 1, slew))
+    if switched is None or idle is None:
+        return None
+    return idle + (switched - idle) / len(flop.bits)
+
+
+def state_names(flop, at):
+    """Names of a bit's state and its inverse; a one-bit cell's carry no number."""
+    number = "" if len(flop.bits) == 1 else str(at)
+    return f"IQ{number}", f"IQN{number}"
+
+
+def register(result, grid):
+    """Lines of a flip-flop or a column, with one ff group for each bit."""
+    flop = result.flop
+    constraint_axis = grid.axes()["constraint"]
+
+    # A column's figures are keyed by pin, a flip-flop's by their conditions alone.
+    def keyed(pin, *key):
+        return key if flop.kind == "storage" else (pin, *key)
+
+    lines = [f"cell ({flop.name}) {{", f"  area : {result.area:g};", *leakage(result), *supplies(flop)]
+    for at, (data, _) in enumerate(flop.bits):
+        state, inverse = state_names(flop, at)
+        lines.append(f'  ff ({state}, {inverse}) {{ clocked_on : "{flop.clock}"; next_state : "{data}"; }}')
 
     # inputs
     for pin in flop.inputs:
-        rise, fall = (result.capacitance.get((pin, edge)) for edge in (1, 0))
-        if rise is None or fall is None:
-            raise CharError(f"liberty: {flop.name} has no capacitance of {pin}")
         body = ["direction : input;"]
         body += ["clock : true;"] * (pin == flop.clock)
-        body += [f"related_power_pin : {flop.power};", f"related_ground_pin : {flop.ground};",
-                 f"capacitance : {max(rise, fall) / PF:.6f};", f"rise_capacitance : {rise / PF:.6f};",
-                 f"fall_capacitance : {fall / PF:.6f};"]
-        if pin == flop.data:
+        body += related(flop) + capacitance(result, pin)
+        if pin in flop.data_pins:
             for kind in ("setup", "hold"):
                 body += ["timing () {", f'  related_pin : "{flop.clock}";', f"  timing_type : {kind}_rising;"]
                 for edge in (1, 0):
-                    body += nested(table(f"{EDGES[edge]}_constraint", CONSTRAINT_TEMPLATE,
-                                         (constraint_axis, constraint_axis),
+                    body += nested(table(f"{EDGES[edge]}_constraint", template_name(grid, "constraint"),
+                                         constraint_axis,
                                          lambda data, clock, kind=kind, edge=edge:
-                                         result.constraint.get((kind, edge, data, clock)),
+                                         result.constraint.get(keyed(pin, kind, edge, data, clock)),
                                          NS, 5, f"the {kind} of {flop.name}/{pin}"))
                 body.append("}")
         whens = sorted({when for (owner, when, _, _) in result.energy if owner == pin})
@@ -235,31 +457,60 @@ def cell(result, grid):
             body += [f'  when : "{when}";'] * (when != "1")
             body += [f"  related_pg_pin : {flop.power};"]
             for edge in (1, 0):
-                body += nested(table(f"{EDGES[edge]}_power", INPUT_ENERGY_TEMPLATE, (slew_axis,),
+                body += nested(table(f"{EDGES[edge]}_power", template_name(grid, "input energy"),
+                                     grid.axes()["input energy"],
                                      lambda slew, when=when, edge=edge: result.energy.get((pin, when, edge, slew)),
                                      PJ, 7, f"the energy of {flop.name}/{pin}"))
             body.append("}")
         lines += [f"  pin ({pin}) {{", *nested(body, 2), "  }"]
 
-    # output
-    body = ["direction : output;", 'function : "IQ";', f"related_power_pin : {flop.power};",
-            f"related_ground_pin : {flop.ground};", f"max_capacitance : {grid.loads[-1] / PF:.6f};",
-            "timing () {", f'  related_pin : "{flop.clock}";', "  timing_type : rising_edge;",
-            "  timing_sense : non_unate;"]
-    for edge in (1, 0):
-        for kind, attribute in ((f"cell_{EDGES[edge]}", "delay"), (f"{EDGES[edge]}_transition", "transition")):
-            body += nested(table(kind, DELAY_TEMPLATE, (slew_axis, load_axis),
-                                 lambda slew, load, edge=edge, attribute=attribute:
-                                 figure(result.delay, (edge, slew, load), attribute),
-                                 NS, 5, f"{flop.name}/{flop.output}"))
-    body += ["}", "internal_power () {", f'  related_pin : "{flop.clock}";', f"  related_pg_pin : {flop.power};"]
-    for edge in (1, 0):
-        body += nested(table(f"{EDGES[edge]}_power", ENERGY_TEMPLATE, (slew_axis, load_axis),
-                             lambda slew, load, edge=edge: figure(result.delay, (edge, slew, load), "energy"),
-                             PJ, 7, f"the energy of {flop.name}/{flop.output}"))
-    body.append("}")
-    lines += [f"  pin ({flop.output}) {{", *nested(body, 2), "  }", "}", ""]
-    return lines
+    # outputs
+    for at, (_, output) in enumerate(flop.bits):
+        body = ["direction : output;", f'function : "{state_names(flop, at)[0]}";', *related(flop),
+                f"max_capacitance : {grid.loads[-1] / PF:.6f};",
+                "timing () {", f'  related_pin : "{flop.clock}";', "  timing_type : rising_edge;",
+                "  timing_sense : non_unate;"]
+        body += delay_tables(result, grid, lambda *key, output=output: keyed(output, *key), f"{flop.name}/{output}")
+        body += ["}", "internal_power () {", f'  related_pin : "{flop.clock}";', f"  related_pg_pin : {flop.power};"]
+        energy = None
+        if flop.kind == "column":
+            energy = partial(one_bit_energy, result, output)
+        body += energy_tables(result, grid, lambda *key, output=output: keyed(output, *key),
+                              f"the energy of {flop.name}/{output}", energy)
+        body.append("}")
+        lines += [f"  pin ({output}) {{", *nested(body, 2), "  }"]
+    return lines + ["}", ""]
+
+
+def driver(result, grid):
+    """Lines of a clock driver: one input and outputs that follow it or its inverse."""
+    cell = result.flop
+    lines = [f"cell ({cell.name}) {{", f"  area : {result.area:g};", *leakage(result), *supplies(cell)]
+    body = ["direction : input;", *related(cell), *capacitance(result, cell.input)]
+    lines += [f"  pin ({cell.input}) {{", *nested(body, 2), "  }"]
+    for pin, follows in cell.outputs:
+        function, sense = (cell.input, "positive_unate") if follows else (f"!{cell.input}", "negative_unate")
+        body = ["direction : output;", f'function : "{function}";', *related(cell),
+                f"max_capacitance : {grid.loads[-1] / PF:.6f};",
+                "timing () {", f'  related_pin : "{cell.input}";', f"  timing_sense : {sense};",
+                "  timing_type : combinational;"]
+        body += delay_tables(result, grid, lambda *key, pin=pin: (pin, *key), f"{cell.name}/{pin}")
+        body += ["}", "internal_power () {", f'  related_pin : "{cell.input}";', f"  related_pg_pin : {cell.power};"]
+        body += energy_tables(result, grid, lambda *key, pin=pin: (pin, *key), f"the energy of {cell.name}/{pin}")
+        body.append("}")
+        lines += [f"  pin ({pin}) {{", *nested(body, 2), "  }"]
+    return lines + ["}", ""]
+
+
+def physical(result, grid):
+    """Lines of an end-cap or tap, in the manner of the kit's filler cells, with its feed-through pins."""
+    cell = result.flop
+    lines = [f"cell ({cell.name}) {{", f"  area : {result.area:g};", "  cell_leakage_power : 0;",
+             "  dont_touch : true;", "  dont_use : true;", *supplies(cell)]
+    for pin in cell.through:
+        body = ["direction : input;", *related(cell), *capacitance(result, pin)]
+        lines += [f"  pin ({pin}) {{", *nested(body, 2), "  }"]
+    return lines + ["}", ""]
 
 
 def figure(points, key, attribute):
@@ -267,8 +518,8 @@ def figure(points, key, attribute):
     return None if point is None else getattr(point, attribute)
 
 
-def write(path, corner, results, grid):
-    text = library(corner, results, grid)
+def write(path, corner, results, grids):
+    text = library(corner, results, grids)
     try:
         parsed = reader.parse(text)
     except reader.LibertyError as error:
@@ -279,5 +530,3 @@ def write(path, corner, results, grid):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path
-
-

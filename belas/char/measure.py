@@ -39,38 +39,44 @@ def slowest(points):
 
 
 def clock_bench(flop, edge, way, slew, load):
-    """Output edge edge at the clock edge at EVENT, after the preamble of way."""
-    edges = [(getattr(flop, role), time * STEP, QUICK) for role, time in WAYS[way]] + [(flop.clock, EVENT, slew)]
-    start = {flop.data: 1 - edge, flop.clock: 0, flop.output: 1 - edge}
-    return deck.Bench(f"{EDGES[edge][0]}{way}", start, edges, load)
+    """Output edge edge on every bit at the clock edge at EVENT, after the preamble of way."""
+    pins = {"data": flop.data_pins, "clock": (flop.clock,)}
+    edges = [(pin, time * STEP, QUICK) for role, time in WAYS[way] for pin in pins[role]] + [(flop.clock, EVENT, slew)]
+    return deck.Bench(f"{EDGES[edge][0]}{way}", flop.levels(1 - edge, 0, 1 - edge), edges, load)
 
 
 def measures(flop, bench, edge, vdd, start):
-    node, supply = bench.node(flop.output), bench.source(flop.power)
-    name = bench.name
-    return [deck.cross(f"{name}_mid", node, deck.MIDDLE, edge, vdd, start),
-            deck.cross(f"{name}_lower", node, deck.LOWER, edge, vdd, start),
-            deck.cross(f"{name}_upper", node, deck.UPPER, edge, vdd, start),
-            deck.find(f"{name}_final", f"v({node})", END),
-            deck.integral(f"{name}_charge", f"i({supply})", start, END),
-            deck.find(f"{name}_standing", f"i({supply})", END)]
+    supply, name, lines = bench.source(flop.power), bench.name, []
+    for output in flop.output_pins:
+        node, tag = bench.node(output), flop.tag(output)
+        lines += [deck.cross(f"{name}_mid{tag}", node, deck.MIDDLE, edge, vdd, start),
+                  deck.cross(f"{name}_lower{tag}", node, deck.LOWER, edge, vdd, start),
+                  deck.cross(f"{name}_upper{tag}", node, deck.UPPER, edge, vdd, start),
+                  deck.find(f"{name}_final{tag}", f"v({node})", END)]
+    return lines + [deck.integral(f"{name}_charge", f"i({supply})", start, END),
+                    deck.find(f"{name}_standing", f"i({supply})", END)]
 
 
-def figures(flop, bench, edge, way, corner, start, found, where):
-    """Point of one bench from the measures of its run."""
-    name, vdd = bench.name, corner.vdd
-    final = found[f"{name}_final"]
+def figures(flop, bench, edge, way, corner, start, found, where, output=None):
+    """Point of one output of a bench from the measures of its run.
+
+    The energy is that of the whole bench, so the bits of a column, which switch together, are each
+    given the energy of the clock edge that switches them all.
+    """
+    output = output or flop.output_pins[0]
+    name, vdd, tag = bench.name, corner.vdd, flop.tag(output)
+    final = found[f"{name}_final{tag}"]
     if abs(final - edge * vdd) > SETTLED * vdd:
-        raise CharError(f"{flop.name} at {corner.name}: {flop.output} ends at {final:.3g} V instead of "
+        raise CharError(f"{flop.name} at {corner.name}: {output} ends at {final:.3g} V instead of "
                         f"{edge * vdd:g} V after the clock edge ({where})")
     energy = -vdd * (found[f"{name}_charge"] - found[f"{name}_standing"] * (END - start))
-    energy -= bench.load * vdd ** 2 * edge
-    return Point(found[f"{name}_mid"] - EVENT, abs(found[f"{name}_upper"] - found[f"{name}_lower"]) / deck.DERATE,
-                 energy, way)
+    energy -= bench.load * vdd ** 2 * edge * len(flop.output_pins)
+    return Point(found[f"{name}_mid{tag}"] - EVENT,
+                 abs(found[f"{name}_upper{tag}"] - found[f"{name}_lower{tag}"]) / deck.DERATE, energy, way)
 
 
-def clock_edges(corner, flop, netlist, slew, load, edges, folder, name="delay"):
-    """{edge: the slowest way's Point} at one clock slew and load."""
+def clock_points(corner, flop, netlist, slew, load, edges, folder, name="delay"):
+    """{(output, edge): the slowest way's Point} of every bit at one clock slew and load."""
     start = EVENT - deck.ramp(slew) / 2 - 10e-12
     benches = {(edge, way): clock_bench(flop, edge, way, slew, load) for edge in edges for way in WAYS}
     lines = [line for (edge, _), one in benches.items() for line in measures(flop, one, edge, corner.vdd, start)]
@@ -78,9 +84,15 @@ def clock_edges(corner, flop, netlist, slew, load, edges, folder, name="delay"):
     expected = [line.split()[2] for line in lines]
     found = deck.run(text, folder, name, expected)
     where = f"clock slew {slew * 1e9:g} ns, load {load * 1e12:g} pF; see {folder}/{name}.log"
-    return {edge: slowest([figures(flop, benches[edge, way], edge, way, corner, start, found, where)
-                           for way in WAYS])
-            for edge in edges}
+    return {(output, edge): slowest([figures(flop, benches[edge, way], edge, way, corner, start, found, where, output)
+                                     for way in WAYS])
+            for output in flop.output_pins for edge in edges}
+
+
+def clock_edges(corner, flop, netlist, slew, load, edges, folder, name="delay"):
+    """{edge: the slowest way's Point} of a one-bit cell at one clock slew and load."""
+    points = clock_points(corner, flop, netlist, slew, load, edges, folder, name)
+    return {edge: points[flop.output_pins[0], edge] for edge in edges}
 
 
 def clk_q(corner, slew, load, edge, cell="belas_tgff_1", folder=None):

@@ -41,23 +41,30 @@ def greatest(values, what):
     return max(values)
 
 
+def role_pins(flop, role):
+    """Pins that a step of the walk moves: every data pin together, or the clock."""
+    return flop.data_pins if role == "data" else (flop.clock,)
+
+
 def windows(flop, slew):
     """The walk's edges, each with the states around it and the span from its start to the next one."""
-    state = {flop.data: 0, flop.clock: 0, flop.output: 0}
+    state = flop.levels(0, 0, 0)
     found, half = [], deck.ramp(slew) / 2 + 10e-12
     for at, (role, level) in enumerate(WALK, 1):
-        pin = getattr(flop, role)
-        if state[pin] == level:
-            raise CharError(f"walk: step {at} leaves {pin} at {level}")
-        after = flop.stores(state, pin, level)
-        found.append(Window(pin, level, state, after, at * SPACING - half, (at + 1) * SPACING - half))
+        pins = role_pins(flop, role)
+        if state[pins[0]] == level:
+            raise CharError(f"walk: step {at} leaves {pins[0]} at {level}")
+        after = state
+        for pin in pins:
+            after = flop.stores(after, pin, level)
+        found.append(Window(pins[0], level, state, after, at * SPACING - half, (at + 1) * SPACING - half))
         state = after
     return found
 
 
 def moved(flop, window):
     """{pin: its edge} of the pins that a window's edge moves."""
-    pins = {window.pin: window.edge}
+    pins = dict.fromkeys(flop.data_pins if window.pin in flop.data_pins else (window.pin,), window.edge)
     if window.pin == flop.clock and flop.complement:
         pins[flop.complement] = 1 - window.edge
     return pins
@@ -68,39 +75,44 @@ def level(flop, state, pin):
 
 
 def state_text(flop, state):
-    return " & ".join(f"{'' if state[pin] else '!'}{pin}" for pin in (flop.data, flop.clock, flop.output))
+    return " & ".join(f"{'' if state[pin] else '!'}{pin}" for pin in (*flop.data_pins, flop.clock, *flop.output_pins))
 
 
 def walk(corner, flop, netlist, slew, folder, name="walk"):
     """Figures of the walk at one input slew."""
     vdd, spans = corner.vdd, windows(flop, slew)
-    bench = deck.Bench("p", {flop.data: 0, flop.clock: 0, flop.output: 0},
-                       [(span.pin, (at + 1) * SPACING, slew) for at, span in enumerate(spans)], 2e-15)
+    edges = [(pin, (at + 1) * SPACING, slew) for at, span in enumerate(spans)
+             for pin in moved(flop, span) if pin != flop.complement]
+    bench = deck.Bench("p", flop.levels(0, 0, 0), edges, 2e-15)
     supply, lines = bench.source(flop.power), []
     for at, span in enumerate(spans):
         lines += [deck.integral(f"w{at}_{flop.power}", f"i({supply})", span.start, span.stop),
-                  deck.find(f"w{at}_i{flop.power}", f"i({supply})", span.stop),
-                  deck.find(f"w{at}_{flop.output}", f"v({bench.node(flop.output)})", span.stop)]
+                  deck.find(f"w{at}_i{flop.power}", f"i({supply})", span.stop)]
+        lines += [deck.find(f"w{at}_{output}", f"v({bench.node(output)})", span.stop) for output in flop.output_pins]
         lines += [deck.find(f"w{at}_i{pin}", f"i({bench.source(pin)})", span.stop) for pin in flop.inputs]
         lines += [deck.integral(f"w{at}_{pin}", f"i({bench.source(pin)})", span.start, span.stop)
                   for pin in moved(flop, span)]
     text = deck.compose(corner, flop, netlist, [bench], lines, spans[-1].stop + 10e-12, tolerance=1e-15,
-                     max_step=SEQUENCE_MAX_STEP)
+                        max_step=SEQUENCE_MAX_STEP)
     found = deck.run(text, folder, name, [line.split()[2] for line in lines])
     figures = Figures()
     for at, span in enumerate(spans):
-        length, output = span.stop - span.start, found[f"w{at}_{flop.output}"]
-        if abs(output - span.after[flop.output] * vdd) > SETTLED * vdd:
-            raise CharError(f"{flop.name} at {corner.name}: {flop.output} is {output:.3g} V after step {at + 1} "
-                            f"of the walk, not {span.after[flop.output] * vdd:g} V; see {folder}/{name}.log")
+        length = span.stop - span.start
+        for output in flop.output_pins:
+            volts = found[f"w{at}_{output}"]
+            if abs(volts - span.after[output] * vdd) > SETTLED * vdd:
+                raise CharError(f"{flop.name} at {corner.name}: {output} is {volts:.3g} V after step {at + 1} "
+                                f"of the walk, not {span.after[output] * vdd:g} V; see {folder}/{name}.log")
         for pin, edge in moved(flop, span).items():
             charge = found[f"w{at}_{pin}"] - found[f"w{at}_i{pin}"] * length
             figures.capacitance.setdefault((pin, edge), []).append(abs(charge) / vdd)
-        if span.after[flop.output] == span.before[flop.output]:
+
+        # A data edge of a column moves every data pin, which share its energy.
+        if all(span.after[output] == span.before[output] for output in flop.output_pins):
             energy = -vdd * (found[f"w{at}_{flop.power}"] - found[f"w{at}_i{flop.power}"] * length)
             for pin, edge in moved(flop, span).items():
                 when = "1"
-                if pin == flop.data:
+                if pin in flop.data_pins:
                     when = f"{'' if span.before[flop.clock] else '!'}{flop.clock}"
                 share = energy / len(moved(flop, span))
                 figures.energy.setdefault((pin, when, edge), []).append(share)

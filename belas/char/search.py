@@ -14,6 +14,11 @@ PUSH_OUT = 0.10
 # (pass end, fail end) of each search; both are simulated before the bisection starts
 BRACKETS = {"setup": (0.45e-9, -0.05e-9), "hold": (0.20e-9, -0.30e-9)}
 
+# A column's setup and hold at CK are those of its slices shifted by the clock driver's delay, from
+# -0.30 to -0.03 ns and 0.11 to 0.35 ns at the CI corners, so its brackets sit that much lower for
+# setup and higher for hold, and a search needs no move.
+COLUMN_BRACKETS = {"setup": (0.15e-9, -0.35e-9), "hold": (0.55e-9, 0.05e-9)}
+
 # Where both ends agree, the bracket moves by its own width. A slow clock edge puts setup below
 # the fail end, and a column's hold at CK includes its clock driver's delay, which is beyond the
 # pass end at ss. Two moves reach setups from -1.05 to 1.45 ns and holds from -1.3 to 1.2 ns.
@@ -41,7 +46,10 @@ def settled(volts, level, vdd):
 
 
 class Race:
-    """Decks of one setup or hold search: the data edge edge at offset from the clock edge at EVENT."""
+    """Decks of one setup or hold search: each data edge edge at its offset from the clock edge at EVENT.
+
+    Every bit of a column races in the same deck, each at an offset of its own.
+    """
 
     def __init__(self, corner, flop, netlist, kind, edge, data_slew, clock_slew, folder, name=None,
                  load=deck.Bench.load):
@@ -52,61 +60,127 @@ class Race:
         self.start = EVENT - deck.ramp(clock_slew) / 2 - 10e-12
         self.runs, self.reference = 0, None
 
-    def benches(self, offset):
-        """The switching race, and for hold the standing one, whose output must not glitch."""
+    def benches(self, offsets, standing=True):
+        """The switching race, and for hold the standing one, whose outputs must not glitch."""
         flop, edge = self.flop, self.edge
         clock = (flop.clock, EVENT, self.clock_slew)
         if self.kind == "setup":
-            start = {flop.data: 1 - edge, flop.clock: 0, flop.output: 1 - edge}
-            return [deck.Bench("w", start, [clock, (flop.data, EVENT - offset, self.data_slew)], self.load)]
-        late = (flop.data, EVENT + offset, self.data_slew)
-        return [deck.Bench("w", {flop.data: 1 - edge, flop.clock: 0, flop.output: edge}, [clock, late], self.load),
-                deck.Bench("t", {flop.data: 1 - edge, flop.clock: 0, flop.output: 1 - edge}, [clock, late],
-                           self.load)]
+            early = [(pin, EVENT - offsets[pin], self.data_slew) for pin in flop.data_pins]
+            return [deck.Bench("w", flop.levels(1 - edge, 0, 1 - edge), [clock, *early], self.load)]
+        late = [(pin, EVENT + offsets[pin], self.data_slew) for pin in flop.data_pins]
+        switching = deck.Bench("w", flop.levels(1 - edge, 0, edge), [clock, *late], self.load)
+        if not standing:
+            return [switching]
+        return [switching, deck.Bench("t", flop.levels(1 - edge, 0, 1 - edge), [clock, *late], self.load)]
 
-    def outcome(self, offset):
-        """(whether the right level is stored, Clk-Q by the last crossing or None, the standing glitch in V)."""
+    def outcomes(self, offsets, standing=True):
+        """{data pin: (whether the right level is stored, Clk-Q by the last crossing or None, the standing
+        glitch in V)} with each data edge at its offset; without the standing race the glitch is 0."""
         flop, vdd, end = self.flop, self.corner.vdd, END[self.kind]
         stored = self.edge if self.kind == "setup" else 1 - self.edge
-        benches = self.benches(offset)
+        benches = self.benches(offsets, standing)
+        standing = len(benches) > 1
+
         # A stored level must cross the middle, while a lost one may not reach it at all.
-        lines = [deck.find("w_final", f"v({benches[0].node(flop.output)})", end)]
-        if self.kind == "hold":
-            node = benches[1].node(flop.output)
-            lines += [deck.extreme("t_peak", ("max", "min")[stored], f"v({node})", self.start, end),
-                      deck.find("t_final", f"v({node})", end)]
+        lines, crossings = [], []
+        for output in flop.output_pins:
+            tag = flop.tag(output)
+            lines.append(deck.find(f"w_final{tag}", f"v({benches[0].node(output)})", end))
+            if standing:
+                node = benches[1].node(output)
+                lines += [deck.extreme(f"t_peak{tag}", ("max", "min")[stored], f"v({node})", self.start, end),
+                          deck.find(f"t_final{tag}", f"v({node})", end)]
+            crossings.append(deck.cross(f"w_mid{tag}", benches[0].node(output), deck.MIDDLE, stored, vdd,
+                                        self.start, "last"))
         expected = [line.split()[2] for line in lines]
-        lines.append(deck.cross("w_mid", benches[0].node(flop.output), deck.MIDDLE, stored, vdd, self.start, "last"))
         name = f"{self.name}_{self.runs:02d}"
         self.runs += 1
-        found = deck.run(deck.compose(self.corner, flop, self.netlist, benches, lines, end), self.folder, name,
-                         expected)
-        works = settled(found["w_final"], stored, vdd)
-        if works and "w_mid" not in found:
-            raise CharError(f"search: {flop.output} ends right but never crosses {deck.MIDDLE * 100:g} %; "
-                            f"see {self.folder}/{name}.log")
-        delay = found["w_mid"] - EVENT if works else None
-        glitch = 0.0
-        if self.kind == "hold":
-            glitch = abs(found["t_peak"] - stored * vdd)
-            works &= settled(found["t_final"], stored, vdd)
-        return works, delay, glitch
+        found = deck.run(deck.compose(self.corner, flop, self.netlist, benches, lines + crossings, end), self.folder,
+                         name, expected)
+
+        found_of = {}
+        for data, output in flop.bits:
+            tag = flop.tag(output)
+            works = settled(found[f"w_final{tag}"], stored, vdd)
+            if works and f"w_mid{tag}" not in found:
+                raise CharError(f"search: {output} ends right but never crosses {deck.MIDDLE * 100:g} %; "
+                                f"see {self.folder}/{name}.log")
+            delay = found[f"w_mid{tag}"] - EVENT if works else None
+            glitch = 0.0
+            if standing:
+                glitch = abs(found[f"t_peak{tag}"] - stored * vdd)
+                works &= settled(found[f"t_final{tag}"], stored, vdd)
+            found_of[data] = (works, delay, glitch)
+        return found_of
+
+    def outcome(self, offset):
+        """The outcome of a one-bit cell's race at offset."""
+        return self.outcomes({self.flop.data_pins[0]: offset})[self.flop.data_pins[0]]
+
+    def judge(self, outcome, reference):
+        works, delay, glitch = outcome
+        return works and delay <= (1 + PUSH_OUT) * reference and glitch <= SETTLED * self.corner.vdd
 
     def passes(self, offset):
-        works, delay, glitch = self.outcome(offset)
-        return (works and delay <= (1 + PUSH_OUT) * self.reference
-                and glitch <= SETTLED * self.corner.vdd)
+        return self.judge(self.outcome(offset), self.reference)
+
+    def failed_unstressed(self, pin=""):
+        bit = f" at {pin}" if pin else ""
+        return CharError(f"search: {self.flop.name} fails its {self.kind} race{bit} at {self.corner.name} even "
+                         f"with the data edge {UNSTRESSED * 1e9:g} ns away; see {self.folder}")
 
     def limit(self):
         works, self.reference, glitch = self.outcome(UNSTRESSED)
         if not works or glitch > SETTLED * self.corner.vdd:
-            raise CharError(f"search: {self.flop.name} fails its {self.kind} race at {self.corner.name} even with "
-                            f"the data edge {UNSTRESSED * 1e9:g} ns away; see {self.folder}")
+            raise self.failed_unstressed()
         return bisect(self.passes, *BRACKETS[self.kind])
+
+    def limits(self):
+        """{data pin: limit (s)} of every bit, searched side by side, one deck for each step of all."""
+        pins = self.flop.data_pins
+        references = {}
+        for pin, (works, delay, glitch) in self.outcomes(dict.fromkeys(pins, UNSTRESSED)).items():
+            if not works or glitch > SETTLED * self.corner.vdd:
+                raise self.failed_unstressed(pin)
+            references[pin] = delay
+
+        # A bit whose search is over keeps its data edge at the unstressed offset.
+        def measure(points, standing=True):
+            offsets = {pin: points.get(pin, UNSTRESSED * PS) / PS for pin in pins}
+            found = self.outcomes(offsets, standing)
+            return {pin: self.judge(found[pin], references[pin]) for pin in points}
+
+        def search(searched, standing=True):
+            passing, failing = COLUMN_BRACKETS[self.kind]
+            searches = {pin: bisection.bisect(passing * PS, failing * PS, TOLERANCE * PS, STEPS, MOVES)
+                        for pin in searched}
+            try:
+                return bisection.lockstep(searches, lambda points: measure(points, standing),
+                                          name=lambda pin: f"{self.kind} of {pin}")
+            except bisection.SearchError as error:
+                raise CharError(f"search: {error}") from None
+
+        # The standing race doubles a hold deck, so hold is searched on the switching race alone. Both
+        # races then run at the result, and a bit whose standing race fails there is searched again
+        # with both.
+        if self.kind == "setup":
+            found = search(pins)
+        else:
+            found = search(pins, standing=False)
+            confirmed = measure(found)
+            again = [pin for pin in pins if not confirmed[pin]]
+            if again:
+                found.update(search(again))
+        return {pin: value / PS for pin, value in found.items()}
 
 
 def constraint(corner, flop, netlist, kind, edge, data_slew, clock_slew, folder, name=None, load=deck.Bench.load):
     return Race(corner, flop, netlist, kind, edge, data_slew, clock_slew, folder, name, load).limit()
+
+
+def constraints(corner, flop, netlist, kind, edge, data_slew, clock_slew, folder, name=None, load=deck.Bench.load):
+    """{data pin: setup or hold (s)} of every bit of a column."""
+    return Race(corner, flop, netlist, kind, edge, data_slew, clock_slew, folder, name, load).limits()
 
 
 def _search(kind, corner, data_slew, clock_slew, edge, cell, folder, load=deck.Bench.load):

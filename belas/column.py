@@ -1,0 +1,501 @@
+"""Column bench of belas_col8_tgff beside eight sg13g2_dfrbp_1"""
+
+import argparse
+import math
+import os
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from belas import ROOT, bench_conditions, dq, power, spice
+from belas.bisection import SearchError, lockstep
+from belas.kit import KitError
+
+COLUMN = "belas_col8_tgff"
+KIT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_buf_4", "sg13g2_inv_1")
+DQ_DECK = ROOT / "benches" / "column_dq.sp"
+POWER_DECK = ROOT / "benches" / "column_power.sp"
+DATA = "data.sp"
+SimError = spice.SimError
+
+BITS = tuple(range(8))
+MEASURED = (0, 3, 7)
+FAR = (0, 7)
+PORTS = (*(f"d{bit}" for bit in BITS), "ck", *(f"q{bit}" for bit in BITS), "vdd", "vss")
+SPINES = ("clk", "clkb")
+EDGES = dq.EDGES
+
+# deck prefix of each column and its name in messages
+SIDES = {"col": "column", "kit": "kit column"}
+KEYS = tuple(f"{side}{bit}" for side in SIDES for bit in MEASURED)
+
+# The driver delays the clock at the slices, so the column's least D-Q lies at a smaller offset
+# before CK than a slice's, below zero for a slow driver. The sweep is widened on that side.
+SWEEP = (-200.0, 450.0)
+
+# measures of the spine run, in the deck's names
+CROSSINGS = ("clk_fall", "clkb_rise", "clk_rise", "clkb_fall")
+SLEWS = {(spine, edge): f"slew_{spine}_{edge}" for spine in SPINES for edge in EDGES}
+
+# Every bit takes its own 32-cycle sequence with half its cycles capturing a change, bit 0 that of
+# belas.power. D held low leaves the slices idle, so the column's supply then feeds its driver alone.
+PATTERNS = {
+    "random": {bit: power.random_pattern(seed=power.RANDOM_SEED + bit) for bit in BITS},
+    "0000": {bit: "0000" for bit in BITS},
+}
+PARTS = power.PARTS
+
+
+def label(key):
+    return f"{SIDES[key[:3]]} bit {key[3:]}"
+
+
+# extracted netlists
+
+@dataclass(frozen=True)
+class Netlist:
+    path: Path
+    cell: str
+    ports: tuple
+    devices: tuple
+    capacitors: tuple
+
+
+def statements(text):
+    """Lines with comments dropped and continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and joined:
+            joined[-1] += " " + line.lstrip()[1:]
+        else:
+            joined.append(line.strip())
+    return joined
+
+
+def read_netlist(path):
+    """The first subcircuit of an extracted netlist, with its devices and capacitors."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        reason = getattr(error, "strerror", None) or error
+        raise SimError(f"netlist: cannot read {path}: {reason}") from None
+
+    lines = statements(text)
+    start = next((index for index, line in enumerate(lines) if line.lower().startswith(".subckt ")), None)
+    if start is None:
+        raise SimError(f"netlist: {path} defines no subcircuit")
+    words = lines[start].lower().split()
+    if len(words) < 3:
+        raise SimError(f"netlist: the .subckt line of {path} names no ports")
+    cell, ports = words[1], tuple(words[2:])
+    end = next((index for index in range(start + 1, len(lines)) if lines[index].lower().startswith(".ends")),
+               None)
+    if end is None:
+        raise SimError(f"netlist: subcircuit {cell} of {path} has no .ends")
+
+    devices, capacitors = [], []
+    for line in lines[start + 1:end]:
+        words = line.lower().split()
+        if words[0].startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            if len(plain) < 2:
+                raise SimError(f"netlist: cannot read the device {line!r} of {path}")
+            devices.append((words[0], tuple(plain[:-1]), plain[-1]))
+        elif words[0].startswith("c"):
+            try:
+                if len(words) < 4:
+                    raise bench_conditions.ConditionError("too few words")
+                value = bench_conditions.evaluate(words[3], {})
+            except bench_conditions.ConditionError:
+                raise SimError(f"netlist: cannot read the capacitor {line!r} of {path}") from None
+            capacitors.append((words[0], words[1], words[2], value))
+    if not devices:
+        raise SimError(f"netlist: subcircuit {cell} of {path} holds no device")
+    return Netlist(path, cell, ports, tuple(devices), tuple(capacitors))
+
+
+def capacitance(netlist, net):
+    """Sum of the capacitors between a net and any other net, in F."""
+    net = net.lower()
+    return sum(value for _, plus, minus, value in netlist.capacitors if net in (plus, minus) and plus != minus)
+
+
+def bit_nets(bit):
+    return lambda node: node.startswith(f"xbit{bit}_") or node in (f"d{bit}", f"q{bit}")
+
+
+def clock_gates(netlist, bit):
+    """Gate nodes of the MOS devices of one bit that are not nets of the bit or its rails."""
+    inside = bit_nets(bit)
+    gates = set()
+    for _, nodes, model in netlist.devices:
+        if not model.startswith("sg13_lv_") or len(nodes) != 4:
+            continue
+        drain, gate, source, _ = nodes
+        if (inside(drain) or inside(source)) and not inside(gate) and gate not in ("vdd", "vss"):
+            gates.add(gate)
+    return gates
+
+
+def column_netlist(path):
+    """The extracted column, refused unless its ports and its spines are those that the decks probe."""
+    netlist = read_netlist(path)
+    if netlist.ports != PORTS:
+        raise SimError(f"netlist: {netlist.cell} of {netlist.path} has ports {' '.join(netlist.ports)}, "
+                       f"not {' '.join(PORTS)}")
+
+    # The decks probe each spine as one node, which only a C-only extraction keeps
+    for bit in FAR:
+        gates = clock_gates(netlist, bit)
+        if gates != set(SPINES):
+            raise SimError(f"netlist: the clocked devices of bit {bit} in {netlist.path} are gated by "
+                           f"{', '.join(sorted(gates)) or 'no node'}, not by the single nodes "
+                           f"{' and '.join(SPINES)} that the bench probes")
+    return netlist
+
+
+# conditions of a run
+
+@dataclass(frozen=True)
+class Conditions:
+    corner: str
+    header: str
+    vdd: float
+    column: Path
+    netlists: tuple
+    folder: Path
+    cell: str = COLUMN
+
+
+def from_signoff(environment):
+    given = spice.from_signoff(environment)
+    netlist = column_netlist(given.netlist)
+    return Conditions(given.corner, given.header, given.vdd, given.netlist, tuple(map(spice.netlist, KIT_CELLS)),
+                      given.folder, netlist.cell)
+
+
+def from_corner(name, work, column=None):
+    corner = spice.corner(name)
+    path = Path(column).resolve() if column else spice.EXTRACTED / f"{COLUMN}.spice"
+    netlist = column_netlist(path)
+    return Conditions(corner.name, spice.header(corner), corner.vdd, path, tuple(map(spice.netlist, KIT_CELLS)),
+                      Path(work) / corner.name, netlist.cell)
+
+
+def conditions_of(corner, work, environment, column=None):
+    if corner:
+        return from_corner(corner, work, column)
+    if environment.get("SIGNOFF_CORNER"):
+        return from_signoff(environment)
+    raise SimError("give --corner, or run under signoff")
+
+
+def deck(conditions, template, parameters):
+    """A runnable deck of a column bench, with the netlist's own cell in place of the column's name."""
+    text = Path(template).read_text()
+    if conditions.cell != COLUMN:
+        text, count = re.subn(rf"(?m)^(xcol\s.*\s){COLUMN}\s*$", rf"\g<1>{conditions.cell}", text)
+        if count != 1:
+            raise SimError(f"deck: {Path(template).name} holds {count} instances xcol of {COLUMN}")
+    return dq.deck(text, conditions.header, (conditions.column, *conditions.netlists), parameters)
+
+
+# D-Q and spine runs
+
+@dataclass(frozen=True)
+class Spine:
+    skew: dict
+    slew: dict
+
+
+def read(text, vdd, rise):
+    """({key: dq.Sample}, Spine) of one run's output, times in ps.
+
+    A failed CK-Q measure means that Q never crossed and gives None. Every other value must be there.
+    """
+    expected = [f"{name}_{key}" for key in KEYS for name in ("before", "after")]
+    expected += [*CROSSINGS, *SLEWS.values()]
+    values = spice.parse(text, expected)
+    failed = set()
+    for line in text.splitlines():
+        match = spice.FAILED_MEASURE.match(line)
+        if match:
+            failed.add(match.group(1).lower())
+
+    samples = {}
+    old = 0.0 if rise else vdd
+    for key in KEYS:
+        name = f"clkq_{key}"
+        if name in values:
+            clkq = values[name] * 1e12
+        elif name in failed:
+            clkq = None
+        else:
+            raise SimError(f"ngspice: no value for measure {name}")
+        samples[key] = dq.Sample(clkq, values[f"before_{key}"], values[f"after_{key}"])
+        if abs(samples[key].before - old) > dq.RAIL * vdd:
+            raise SimError(f"Q of {label(key)} is at {samples[key].before:.3f} V before the edge instead of "
+                           f"its old value {old:g} V")
+
+    # Take the skew at each CK edge as CLK less CLKB
+    skew = {"rise": (values["clk_rise"] - values["clkb_fall"]) * 1e12,
+            "fall": (values["clk_fall"] - values["clkb_rise"]) * 1e12}
+    slew = {pair: values[name] * 1e12 for pair, name in SLEWS.items()}
+    return samples, Spine(skew, slew)
+
+
+class Runs:
+    """Runs of the D-Q deck for one data edge, one after the other in their own folder."""
+
+    def __init__(self, conditions, name, rise):
+        self.conditions = conditions
+        self.folder = conditions.folder / name.replace(" ", "_")
+        self.label = f"{conditions.corner} {name}"
+        self.rise = rise
+        self.count = 0
+
+    def run(self, offsets):
+        """Samples and spine of one run; a bit left out sees D early."""
+        parameters = {f"offset_{key}": f"{offset:.4f}p" for key, offset in offsets.items()}
+        parameters["rising"] = str(int(self.rise))
+        text = deck(self.conditions, DQ_DECK, parameters)
+        self.count += 1
+        name = f"run{self.count:03d}"
+        spice.run(text, self.folder, name=name)
+        return read((self.folder / f"{name}.log").read_text(), self.conditions.vdd, self.rise)
+
+    def report(self, message):
+        print(f"  {self.label} run {self.count}: {message}", flush=True)
+
+
+def spine_task(conditions):
+    """Skew and slew of both spines, and the CK-Q of every measured bit with D early."""
+    runs = Runs(conditions, "spine", True)
+    samples, spine = runs.run({})
+    for key, sample in samples.items():
+        if not dq.settled(sample, conditions.vdd, True):
+            raise SimError(f"{label(key)} does not capture D set {dq.EARLY:g} ps before CK")
+    runs.report("skew " + ", ".join(f"{value:.2f} ps at the {edge} of CK" for edge, value in spine.skew.items())
+                + "; slew " + ", ".join(f"{spine_name.upper()} {edge} {value:.2f} ps"
+                                        for (spine_name, edge), value in spine.slew.items()))
+    runs.report(", ".join(f"{label(key)} CK-Q {samples[key].clkq:.2f} ps" for key in KEYS))
+    return spine
+
+
+def dq_task(conditions, edge):
+    """Least D-Q of every measured bit of both columns for one data edge, searched in lockstep."""
+    runs = Runs(conditions, f"{edge} dq", edge == "rise")
+
+    def measure(offsets):
+        samples, _ = runs.run(offsets)
+        outcomes, words = {}, []
+        for key, offset in offsets.items():
+            sample = samples[key]
+            captured = dq.settled(sample, conditions.vdd, runs.rise)
+            outcomes[key] = offset + sample.clkq if captured else math.inf
+            words.append(f"{key} at {offset:.2f} ps " + (f"{outcomes[key]:.2f}" if captured else "no capture"))
+        runs.report(", ".join(words))
+        return outcomes
+
+    sweeps = lockstep({key: dq.golden(*SWEEP) for key in KEYS}, measure,
+                      name=lambda key: f"{conditions.corner} {edge} D, {label(key)}")
+    results = {}
+    for key in KEYS:
+        offset, value = dq.least(sweeps[key])
+        results[key] = value
+        runs.report(f"{label(key)} least D-Q {value:.2f} ps at {offset:.2f} ps")
+    return results
+
+
+# power runs
+
+def data_file(template, name, vdd):
+    """Text of data.sp for a pattern, with the ramp time of the deck's .param slew."""
+    slew = bench_conditions.parameter(template, "slew")
+    return "\n".join(power.data_source(f"vd_{side}{bit}", f"d_{side}{bit}", PATTERNS[name][bit], vdd, slew)
+                     for side in SIDES for bit in BITS) + "\n"
+
+
+def written(text):
+    """The data.sp of every pattern, for the bench conditions check, at a supply of 1."""
+    names = list(PATTERNS)
+    runs = [{DATA: (data_file(text, name, 1.0), f"{DATA} of pattern {name}")} for name in names]
+    return f" with the {DATA} of patterns {' and '.join(names)}", runs
+
+
+def follows(table, side, patterns, vdd, slew):
+    """Fail unless every Q of a column takes every bit of its pattern after its edge."""
+    for bit in BITS:
+        node = f"v(q_{side}{bit})"
+        for index, value in enumerate(patterns[bit]):
+            moment = power.edge(power.WARMUP + index) + power.PERIOD - slew
+            level = power.at(table["time"], power.column(table, node), moment)
+            if abs(level - int(value) * vdd) > power.RAIL * vdd:
+                raise SimError(f"power: Q{bit} of the {SIDES[side]} is at {level:.3f} V in cycle {index} of "
+                               f"{patterns[bit]}, where D was {value}")
+
+
+def split(table, side, patterns, vdd):
+    """P_CLK, P_D, P_INT and P_TOT of a column per bit, in uW."""
+    start, stop = power.window(patterns[0])
+    times = table["time"]
+
+    # Take each source's current as the current it delivers, which is minus ngspice's i(v)
+    def delivered(source, node=None):
+        current = [-value for value in power.column(table, f"i({source})")]
+        level = power.column(table, f"v({node})") if node else None
+        return power.charge(times, current, start, stop, level, vdd)
+
+    seconds = stop - start
+    figures = {
+        "clk": vdd * delivered(f"vck_{side}", f"ck_{side}") / seconds,
+        "d": vdd * sum(delivered(f"vd_{side}{bit}", f"d_{side}{bit}") for bit in BITS) / seconds,
+        "int": vdd * delivered(f"vvdd_{side}") / seconds,
+    }
+    if not figures["clk"] > 0:
+        raise SimError(f"power: the clock source of the {SIDES[side]} delivered no charge "
+                       f"({figures['clk']:.3g} W)")
+    figures["tot"] = sum(figures.values())
+    for part, source in (("d", "data sources"), ("int", "supply")):
+        if figures[part] < -power.RETURNED * figures["tot"]:
+            raise SimError(f"power: the {source} of the {SIDES[side]} took back {-figures[part] * 1e6:.3g} uW, "
+                           f"more than {power.RETURNED:.0%} of P_TOT")
+    return {part: value * 1e6 / len(BITS) for part, value in figures.items()}
+
+
+def power_task(conditions, name):
+    """Power per bit of both columns for one pattern."""
+    patterns = PATTERNS[name]
+    folder = conditions.folder / f"pattern_{name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    template = POWER_DECK.read_text()
+    slew = bench_conditions.parameter(template, "slew")
+    (folder / DATA).write_text(data_file(template, name, conditions.vdd))
+
+    text = deck(conditions, POWER_DECK, {"cycles": str(power.WARMUP + len(patterns[0]))})
+    spice.run(text, folder, name="power")
+    columns = [f"i({source})" for side in SIDES for source in (f"vck_{side}", f"vvdd_{side}")]
+    columns += [f"i(vd_{side}{bit})" for side in SIDES for bit in BITS]
+    columns += [f"v({node})" for side in SIDES for node in (f"ck_{side}", *(f"d_{side}{bit}" for bit in BITS),
+                                                             *(f"q_{side}{bit}" for bit in BITS))]
+    table = power.read_data(folder / "power.dat", columns)
+
+    results = {}
+    for side in SIDES:
+        follows(table, side, patterns, conditions.vdd, slew)
+        results[side] = split(table, side, patterns, conditions.vdd)
+        print(f"  {conditions.corner} {name} {SIDES[side]} per bit: "
+              + ", ".join(f"P_{part.upper()} {value:.3f} uW" for part, value in results[side].items()), flush=True)
+    return results
+
+
+# figures
+
+def finite(value, what):
+    if not (isinstance(value, (int, float)) and math.isfinite(value)):
+        raise SimError(f"figures: {what} is {value!r}")
+    return value
+
+
+def worst(values, what):
+    """The largest of several figures, each of which must be a finite number."""
+    values = [finite(value, what) for value in values]
+    if not values:
+        raise SimError(f"figures: no value of {what}")
+    return max(values)
+
+
+def figures(spine, delays=None, powers=None):
+    """Printed figures from the Spine, {edge: {key: least D-Q}} and {pattern: {side: {part: uW}}}."""
+    table = {
+        "spine_skew_ps": worst((abs(value) for value in spine.skew.values()), "the spine skew"),
+        "spine_slew_ps": worst(spine.slew.values(), "the spine slew"),
+    }
+    if delays is not None:
+        for side in SIDES:
+            try:
+                for bit in MEASURED:
+                    table[f"{side}_min_dq_bit{bit}_ps"] = worst(
+                        (delays[edge][f"{side}{bit}"] for edge in EDGES), f"the least D-Q of {label(side + str(bit))}")
+            except (KeyError, TypeError) as error:
+                raise SimError(f"figures: no least D-Q {error} of the {SIDES[side]}") from None
+            table[f"{side}_min_dq_ps"] = worst((table[f"{side}_min_dq_bit{bit}_ps"] for bit in MEASURED),
+                                               f"the least D-Q of the {SIDES[side]}")
+    if powers is not None:
+        try:
+            for side in SIDES:
+                for part in PARTS:
+                    table[f"{side}_p_{part}_uw"] = finite(powers["random"][side][part],
+                                                          f"P_{part.upper()} of the {SIDES[side]}")
+            table["col_p_int_driver_uw"] = finite(powers["0000"]["col"]["int"], "P_INT of the idle column")
+        except (KeyError, TypeError) as error:
+            raise SimError(f"figures: no power figure {error}") from None
+    return table
+
+
+def task(kind, conditions, item):
+    if kind == "spine":
+        return kind, item, spine_task(conditions)
+    if kind == "dq":
+        return kind, item, dq_task(conditions, item)
+    return kind, item, power_task(conditions, item)
+
+
+def measure(conditions, jobs=1, spine_only=False):
+    """The figures of one corner as {name: value}."""
+    decks = (DQ_DECK,) if spine_only else (DQ_DECK, POWER_DECK)
+    for path in (*decks, conditions.column, *conditions.netlists):
+        if not Path(path).is_file():
+            raise SimError(f"{path} not found")
+    for path in decks:
+        bench_conditions.check(path)
+
+    # Run the long tasks first, at most one ngspice per worker
+    work = [("spine", None)]
+    if not spine_only:
+        work = [("power", "random"), ("dq", "rise"), ("dq", "fall"), ("power", "0000"), *work]
+    done = dq.run_all(task, conditions, work, jobs)
+
+    found = {(kind, item): result for kind, item, result in done}
+    if spine_only:
+        return figures(found["spine", None])
+    delays = {edge: found["dq", edge] for edge in EDGES}
+    powers = {name: found["power", name] for name in PATTERNS}
+    return figures(found["spine", None], delays, powers)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m belas.column", description=__doc__)
+    parser.add_argument("--corner", help="a corner of the limits files; signoff's if left out")
+    parser.add_argument("--work", default=str(ROOT / "build" / "column"), help="folder for the runs")
+    parser.add_argument("--netlist", help=f"extracted column, build/extracted/{COLUMN}.spice by default")
+    parser.add_argument("--spine", action="store_true", help="run only the spine skew and slew")
+    parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1),
+                        help="ngspice runs at a time, at most 4")
+    args = parser.parse_args(argv)
+
+    start = time.monotonic()
+    try:
+        conditions = conditions_of(args.corner, args.work, os.environ, args.netlist)
+        print(f"column: {conditions.cell} beside eight sg13g2_dfrbp_1 at {conditions.corner} in "
+              f"{conditions.folder}", flush=True)
+        if not args.spine:
+            print(f"column: random patterns of seeds {power.RANDOM_SEED} to {power.RANDOM_SEED + len(BITS) - 1}, "
+                  f"one a bit", flush=True)
+        table = measure(conditions, args.jobs, args.spine)
+    except (SimError, SearchError, KitError, OSError) as error:
+        print(f"column: FAIL {error}", file=sys.stderr)
+        return 1
+    print(f"column: {conditions.corner} done in {time.monotonic() - start:.1f} s", flush=True)
+    for name, value in table.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

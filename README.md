@@ -39,7 +39,7 @@ The other targets run single steps.
 | target | action |
 |---|---|
 | `make netlist` | netlists every schematic with xschem into build/netlist/, once for simulation and once for LVS |
-| `make gds` | writes build/gds/ from each cell's layout generator |
+| `make gds` | writes build/gds/ from each slice's layout generator, and each column with the tiler |
 | `make lvs-klayout` | runs the PDK's KLayout LVS of each layout against its LVS netlist |
 | `make lef` | writes build/lef/ from the GDS |
 | `make extract` | runs `signoff extract` on every cell and on the kit cells that the benches use, into build/extracted/ |
@@ -47,7 +47,7 @@ The other targets run single steps.
 | `make verilog` | writes build/verilog/CELL.v with specify values taken from the tt Liberty |
 | `make views` | copies the built LEF, Liberty and Verilog from build/ into cells/ and lib/ |
 | `make signoff` | runs signoff on signoff/belas.toml |
-| `make report` | writes the timing, power and critical-charge tables of each datasheet from the last run of `make corners` |
+| `make report` | writes the comparison tables of each datasheet from the last run of `make corners` |
 | `make corners` | characterises every cell at each corner of signoff/corners.toml and signs off there with signoff/belas_corners.toml |
 | `make conditions` | checks that every deck under benches/ has the load and the ramps of the specification's bench conditions |
 | `make check-corners` | checks that signoff/corners.toml holds exactly the corners of the specification, as the locked limits files define them |
@@ -58,13 +58,35 @@ Everything that is built goes under build/, which is never committed. After a ch
 or to the characteriser, run `make views` and commit the copied views, because signoff compares
 them with the ones that it has just built.
 
+## Columns
+
+A column is a list of slices in its cell.toml, bottom to top, and belas.tiler builds its layout and
+its schematic from that list. belas_col8_tgff holds eight belas_tgff_1 bits, the clock driver
+belas_clkdrv_20 between bits 3 and 4, and an end-cap belas_endcap_20 at each end. belas_tap_20 is a
+well tap that a column can take wherever it needs more ties. You can build one column alone, for
+example:
+
+```
+python3 -m belas.tiler belas_col8_tgff --netlist
+python3 -m belas.tiler belas_col8_tgff
+```
+
+The first command writes the schematic netlists under build/netlist/ and the second the GDS under
+build/gds/, after the slices have been built. The tiler prints each slot with its orientation and
+the rail nets at both edges, and it stops with a message when a slice is unknown, has another width,
+lands in a slot that its height does not fit, or when an end-cap is missing or meets VDD. spec/belas.md
+gives the rules under "Columns".
+
 ## Benches
 
-signoff runs three benches of the project's own on the extracted netlists, beside the kit's cells.
+signoff runs four benches of the project's own on the extracted netlists, beside the kit's cells.
 The D-Q bench (belas.dq) gives the minimum D-Q, the optimal setup, hold, Clk-Q and FO4. The power
 bench (belas.power) gives P_CLK, P_D, P_INT and P_TOT for each data pattern and the EDP. Both run
 beside sg13g2_dfrbp_1. The upset bench (belas.upset) gives the critical charge of every storage
-node of belas_tgff_1, sg13g2_dfrbp_1 and sg13g2_dlhq_1 for both stored values. You can also run
+node of belas_tgff_1, sg13g2_dfrbp_1 and sg13g2_dlhq_1 for both stored values. The column bench
+(belas.column) gives the CLK to CLKB skew and the spine slew of belas_col8_tgff, the least D-Q of
+bits 0, 3 and 7 and the power per bit, beside eight sg13g2_dfrbp_1 clocked through one
+sg13g2_buf_4. You can also run
 any of them at one corner without signoff, for example:
 
 ```
@@ -72,8 +94,8 @@ python3 -m belas.power --corner ss_1p08V_150C
 python3 -m belas.upset --corner tt_1p20V_27C --pulse 5,50
 ```
 
-Each run writes its decks and logs under build/dq/, build/power/ or build/upset/, one folder for
-each corner.
+Each run writes its decks and logs under build/dq/, build/power/, build/upset/ or build/column/,
+one folder for each corner.
 spec/belas.md gives the conditions, the searches and the limits.
 
 ## Characterisation

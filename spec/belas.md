@@ -37,6 +37,54 @@ VDD rail. Each strap therefore lies on the side of the slice away from the spine
 its rail, so that its via stack never lands in a clock row. template/slice.toml gives the tracks,
 and its reader refuses a strap on the wrong side.
 
+## Columns
+
+belas.tiler builds a column from the list of slices in its cell.toml, bottom to top. belas_col8_tgff
+is an end-cap, bits 0 to 3, belas_clkdrv_20, bits 4 to 7 and an end-cap, so the driver sits in the
+middle and each spine runs four bits from it. Every slice is drawn with VSS at its bottom. The tiler
+places a slice by its slot, the number of pitches below it counted from the top of the bottom
+end-cap: R0 in an even slot and MX in an odd one, so that neighbours share a rail. A slice of an even
+number of pitches has VSS at both ends and fits only an even slot, and a column must have an even
+number of pitches so that both end-caps meet VSS. The tiler refuses a list that breaks either rule,
+a list without an end-cap at each end, a slice that it does not know and a slice of another width.
+
+| slice | height | contents |
+|---|---|---|
+| belas_tgff_1 | 1 pitch | one bit |
+| belas_clkdrv_20 | 2 pitches | CK to the CLK and CLKB spines |
+| belas_tap_20 | 2 pitches | dense well and substrate ties, spines fed through |
+| belas_endcap_20 | 1.68 um | substrate tie on the column's outer VSS rail |
+
+The tiler runs the VDD and VSS straps on Metal4 over the whole column on the template's strap
+tracks, with a Via1, Via2 and Via3 stack on every rail of their net, and gives the column its pins:
+Di and Qi of bit i on the pin track at the left and right edges, CK at the driver's left edge, and
+the straps as VDD and VSS. It writes the column's schematic from the same list, with each slice's
+own subcircuit and one instance of it for every slot, so that LVS compares the drawn column with a
+netlist that no layout step has touched.
+
+| port | direction | layer | notes |
+|---|---|---|---|
+| D0 to D7 | input | Metal3 | left edge, bit i |
+| CK | input | Metal3 | left edge of the clock driver |
+| Q0 to Q7 | output | Metal3 | right edge, bit i |
+| VDD, VSS | power, ground | Metal4 | straps over the whole column |
+
+The clock driver sees the two spines of eight bits as its load. The skew between the 50 % points of
+CLK and CLKB at the far bits (0 and 7) must not exceed 20 ps at either CK edge, which is a fifth of
+the 100 ps ramp of the bench conditions, so that the two phases still cross inside the clock edge
+that the slices were characterised with. The 20 to 80 % slew of each spine at the far bits must not
+exceed 100 ps, which keeps every bit's clock edge inside the clock slews of the slice tables. Both
+are measured on the extracted column with CK driven as in the bench conditions.
+
+End-cap and tap slices hold no devices and drive no output. They have a layout, a LEF, a schematic
+with their ports only and a Verilog module without logic, and no Liberty, because they have nothing
+to time. The spines pass through the tap, which must add no more than 2 fF to either of them, less
+than a third of what one bit's clock pin adds, so that a tap costs the driver less than a bit. The
+tap bench measures it as the charge that each spine's source delivers over its swing, with CLK and
+CLKB ramped together. The kit's KLayout LVS drops a circuit that has no devices, so `make
+lvs-klayout` compares their labelled metal nets with the schematic's ports instead, and signoff's
+own LVS compares them as it does every cell.
+
 ## Corners
 
 The corners are locked in signoff/belas.limits.toml, which CI runs, and
@@ -171,6 +219,13 @@ complement of CLK. The CI grid has three clock slews (0.02, 0.06 and 0.24 ns) by
 setup and hold. Setup and hold are bisected to 2 ps in 8 steps at 0.002 pF. Where both ends of a
 bracket give the same result, the bracket moves by its own width, at most twice, because a column's
 hold at CK includes its clock driver's delay and a slow clock edge puts setup below zero.
+
+A column is timed from CK with its clock driver inside, on a grid of two clock slews (0.02 and 0.24
+ns) by two loads (0.002 and 0.04 pF) and two data slews by two clock slews for setup and hold,
+because one column deck simulates eight bits and the driver. All bits race in the same deck, each
+with its own data edge, and each bit's pins get their own tables. The clock driver is timed from CK
+to CLK and CLKB at the three clock slews of the slices and at loads of 0.035, 0.07 and 0.14 pF,
+which bracket the 70 fF of one spine of eight belas_tgff_1. End-cap and tap slices have no Liberty.
 
 Every run clocks its start state in with one clock pulse before its measured edges, and fails if the
 output is not at its start level when the pulse is over. An `.ic` on the output would set nothing
@@ -352,6 +407,9 @@ at -40 C and 150 C, and sensitive pairs, that were proven on the old cell.
 | P_TOT of belas_tgff_1 with the random pattern | <= 30 uW | every corner |
 | P_TOT of belas_tgff_1 with 0101 | <= 50 uW | every corner |
 | EDP of belas_tgff_1 | <= 15 fJ | every corner |
+| CLK to CLKB skew at the far bits of belas_col8_tgff | <= 20 ps | every corner |
+| spine slew at the far bits of belas_col8_tgff, 20 to 80 % | <= 100 ps | every corner |
+| load of belas_tap_20 on CLK and on CLKB | <= 2 fF | every corner |
 
 Each bound applies at every corner. CI judges the rows at tt_1p20V_27C and ss_1p08V_125C, and `make
 corners` judges them at all five.

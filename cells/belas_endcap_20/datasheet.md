@@ -12,3 +12,6 @@ pad on the rail.
 | port | direction | layer | notes |
 |---|---|---|---|
 | VSS | inout, ground | Metal1 | rail on the edge that meets the column |
+
+The cell has a LEF and an empty Verilog module. It has no Liberty and no input, so signoff's logic
+and arcs checks have nothing to simulate.

@@ -18,3 +18,9 @@ rely on the substrate. The CLK and CLKB spines pass through on tracks 0 and 19.
 
 The generator also draws a one-pitch tap (`draw(pitches=1)`), the other height that the template
 allows, with VSS at the bottom and VDD at the top.
+
+The cell has a LEF and a Verilog module that declares CLK and CLKB as inputs and holds no logic. It
+has no Liberty, because there is nothing to time, and signoff's logic check takes the tap bench in
+place of a simulation of logic. That bench ramps CLK and CLKB together and measures the load that
+the tap adds to each spine, which the specification bounds at 2 fF. The extracted tap gives 0.68 fF
+on CLK and 0.85 fF on CLKB (`signoff sim signoff/belas.toml tap --corner tt_1p20V_27C`).

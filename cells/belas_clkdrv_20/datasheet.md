@@ -1,0 +1,47 @@
+# belas_clkdrv_20
+
+belas_clkdrv_20 is the clock driver of a 20-site column. It takes CK at the column's left edge and
+drives the two clock spines that run through every bit, CLK in phase with CK and CLKB inverted. It is
+two bit pitches high (9.60 um x 6.72 um), with VSS rails at both edges and VDD in the middle, so the
+tiler places it in an even slot. In belas_col8_tgff it sits between bits 3 and 4, and each spine runs
+four bits from it in either direction.
+
+## Circuit
+
+Both outputs come from a chain of the same length, so that CLK and CLKB switch together.
+
+| stage | CLK path | CLKB path | nMOS | pMOS |
+|---|---|---|---|---|
+| input | CK to ckn, inverter | shared | 0.58 um | 1.05 um |
+| match | ckn to ck_buf, inverter | ckn to ckn_pass, transmission gate held on | 0.58 um, 0.50 um | 1.05 um, 1.00 um |
+| stage | ck_buf to clk_n, 4 fingers | ckn_pass to clkb_n, 4 fingers | 4 x 0.58 um | 4 x 1.05 um |
+| output | clk_n to CLK, 10 fingers | clkb_n to CLKB, 10 fingers | 10 x 0.58 um | 10 x 1.05 um |
+
+The CLK path has four inversions and the CLKB path three, with a transmission gate in place of the
+fourth. The transmission gate has the delay of an inverter without inverting, which keeps the two
+paths equal in length. All devices are sg13_lv_nmos and sg13_lv_pmos at the 0.13 um minimum length.
+
+## Layout
+
+The lower pitch holds the input and match inverters and the CLK stage and output inverters, and the
+upper pitch, mirrored about the VDD rail, holds the transmission gate and the CLKB stages. The stage
+and output fingers of both pitches line up against the right edge. CK enters on Metal3 at the pin
+track on the left edge and drops to the input gate. The spines run the full height on Metal2, CLK on
+track 0 and CLKB on track 19, as in every slice, and the two VSS rails are joined through the shared
+source strip of both pitches. The Metal4 straps of the column pass over the cell on the template's
+strap tracks.
+
+| port | direction | layer | notes |
+|---|---|---|---|
+| CK | input | Metal3 | left edge, pin track of the lower pitch |
+| CLK | output | Metal2 | spine, track 0, full height |
+| CLKB | output | Metal2 | spine, track 19, full height |
+| VDD | inout, power | Metal1 | rail at 3.36 um |
+| VSS | inout, ground | Metal1 | rails at 0 and 6.72 um |
+
+## Timing
+
+The Liberty of the library gives CK's capacitance and the delays from CK to CLK and CLKB over loads
+of 0.035, 0.07 and 0.14 pF, which bracket the 70 fF that one spine of eight belas_tgff_1 presents.
+The skew between the spines and their slew at the far bits are specification limits of the column
+and are listed in the datasheet of belas_col8_tgff, measured on the extracted column.
