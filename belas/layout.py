@@ -46,6 +46,20 @@ def rail_net(boundary):
     return "VDD" if boundary % 2 else "VSS"
 
 
+
+def write_gds(layout, path):
+    """GDS without timestamps, so that equal layouts give equal files.
+
+    The context info stays in, because the LEF writer tells the kit's PCells from drawn cells by it.
+    """
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
+    return path
+
 class Slice:
     """One slice cell, drawn in micrometres with VSS at y = 0.
 
@@ -189,18 +203,7 @@ class Slice:
         return bottom, top
 
     def write(self, path):
-        """GDS without timestamps, so that equal layouts give equal files.
-
-        The context info stays in, because the LEF writer tells the kit's PCells from
-        drawn cells by it.
-        """
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.gds2_write_timestamps = False
-        self.layout.write(str(path), options)
-        return path
+        return write_gds(self.layout, path)
 
 
 def output_path(cell, argv=None, description=None):

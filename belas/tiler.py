@@ -9,7 +9,7 @@ import klayout.db as db
 
 from belas import ROOT, cell as cells, kit
 from belas import template as slice_template
-from belas.layout import DBU_UM, GDS_DIR, VIA_UM, rail_net, to_dbu
+from belas.layout import DBU_UM, GDS_DIR, VIA_UM, rail_net, to_dbu, write_gds
 
 NETLIST_DIR = ROOT / "build" / "netlist"
 STRAP_LAYER = "Metal4"
@@ -286,13 +286,7 @@ class Column:
         return self
 
     def write(self, path):
-        path = Path(path)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.gds2_write_timestamps = False
-        self.layout.write(str(path), options)
-        return path
+        return write_gds(self.layout, path)
 
 
 def describe(name):

@@ -442,7 +442,7 @@ it does, and "open" when none of it is built yet.
      - covered
    * - R34
      - medium
-     - The plan let the clock driver be "whatever its height". A slice of an even number of
+     - The architecture let the clock driver be "whatever its height". A slice of an even number of
        pitches has VSS at both ends, so in an odd slot its MX orientation puts VSS on a VDD
        junction, whichever way it is turned.
      - The tiler refuses a slice of an even number of pitches in an odd slot and says so, and a
@@ -491,7 +491,7 @@ it does, and "open" when none of it is built yet.
    * - R39
      - medium
      - The column's setup and hold searches took about 35 minutes of processor time for both CI
-       corners, where the plan gives the whole characterisation stage 15 minutes on 2 cores. Its
+       corners, where the architecture gives the whole characterisation stage 15 minutes on 2 cores. Its
        hold deck runs two columns, and its setup and hold lie beyond the slice's brackets, so
        every search moved its bracket once.
      - A column searches hold on the switching race alone, then runs both races at the result and

@@ -79,14 +79,15 @@ gives the rules under "Columns".
 
 ## Benches
 
-signoff runs four benches of the project's own on the extracted netlists, beside the kit's cells.
+signoff runs five benches of the project's own on the extracted netlists, beside the kit's cells.
 The D-Q bench (belas.dq) gives the minimum D-Q, the optimal setup, hold, Clk-Q and FO4. The power
 bench (belas.power) gives P_CLK, P_D, P_INT and P_TOT for each data pattern and the EDP. Both run
 beside sg13g2_dfrbp_1. The upset bench (belas.upset) gives the critical charge of every storage
 node of belas_tgff_1, sg13g2_dfrbp_1 and sg13g2_dlhq_1 for both stored values. The column bench
 (belas.column) gives the CLK to CLKB skew and the spine slew of belas_col8_tgff, the least D-Q of
 bits 0, 3 and 7 and the power per bit, beside eight sg13g2_dfrbp_1 clocked through one
-sg13g2_buf_4. You can also run
+sg13g2_buf_4. CI runs only its spine measurement, and `make corners` runs it whole. The tap bench
+(benches/tap_spines.sp) gives the load that belas_tap_20 adds to each spine. You can also run
 any of them at one corner without signoff, for example:
 
 ```
