@@ -10,7 +10,7 @@ once the spines had moved to the slice edges. R22 records a change made while th
 built. R23 to R27 come from the review of the block and DICE-column plan ("Review of the block and
 DICE-column plan"), and R28 to R30 are faults that were found by running the project's own tools on
 cases that their tests did not hold yet. R31 to R33 record what was found while the upset bench was
-built, and R34 to R39 what was found while the tiler and the first column were built. Each finding is listed with its fix and the test or
+built, and R34 to R40 what was found while the tiler and the first column were built. Each finding is listed with its fix and the test or
 run that covers it. When you change the architecture later, add the change and its findings to this
 table.
 
@@ -499,4 +499,12 @@ it does, and "open" when none of it is built yet.
        shifted by the clock driver's delay, so that no search moves them at the CI corners.
      - The column hold cases of tests/test_char.py, with a standing race that fails above the
        switching race's limit on either bit, and make check's stage times.
+     - covered
+   * - R40
+     - high
+     - With a 0.50 um and 1.00 um transmission gate in the CLKB path of belas_clkdrv_20, CLK
+       lagged CLKB by 21.4 ps at ss_1p08V_150C, over the 20 ps skew limit, while tt gave 13.6 ps.
+     - The transmission gate is 0.45 um and 0.90 um, which puts the skew between -3.6 and 11.2 ps
+       at the five bench corners.
+     - The spine_skew row of the column bench at both CI corners and in ``make corners``.
      - covered

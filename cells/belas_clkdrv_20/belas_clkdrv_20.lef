@@ -55,9 +55,9 @@ MACRO belas_clkdrv_20
       RECT 0.5 1.24 0.855 1.5 ;
       RECT 0.59 0.22 0.75 1.06 ;
       RECT 0.59 1.68 0.75 3.14 ;
-      RECT 0.845 4.175 1.055 4.465 ;
-      RECT 0.87 4.04 1.03 4.175 ;
-      RECT 0.87 4.465 1.03 6.16 ;
+      RECT 0.845 4.175 0.87 4.465 ;
+      RECT 0.87 4.14 1.03 6.11 ;
+      RECT 1.03 4.175 1.055 4.465 ;
       RECT 1.035 1.24 2.025 1.5 ;
       RECT 1.075 0.635 1.285 0.925 ;
       RECT 1.075 2.255 1.285 2.545 ;
@@ -65,7 +65,7 @@ MACRO belas_clkdrv_20
       RECT 1.1 0.925 1.26 1.06 ;
       RECT 1.1 1.68 1.26 2.255 ;
       RECT 1.1 2.545 1.26 2.73 ;
-      RECT 1.38 4.04 1.54 6.16 ;
+      RECT 1.38 4.14 1.54 6.11 ;
       RECT 1.54 5.22 3.045 5.48 ;
       RECT 1.585 0.635 1.795 0.925 ;
       RECT 1.585 2.255 1.795 2.545 ;

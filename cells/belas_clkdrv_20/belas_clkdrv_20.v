@@ -11,8 +11,8 @@ module belas_clkdrv_20 (CK, CLK, CLKB);
   assign CLKB = ~CK;
 
   specify
-    (CK => CLK) = (0.23102, 0.2392);
-    (CK => CLKB) = (0.2315, 0.21964);
+    (CK => CLK) = (0.2283, 0.2363);
+    (CK => CLKB) = (0.2347, 0.2227);
   endspecify
 endmodule
 `endcelldefine

@@ -219,9 +219,8 @@ MACRO belas_col8_tgff
       RECT 0.815 25.86 0.975 26.38 ;
       RECT 0.815 30.74 0.975 31.26 ;
       RECT 0.815 32.58 0.975 33.1 ;
-      RECT 0.845 19.295 1.055 19.585 ;
-      RECT 0.87 19.16 1.03 19.295 ;
-      RECT 0.87 19.585 1.03 21.28 ;
+      RECT 0.845 19.295 0.87 19.585 ;
+      RECT 0.87 19.26 1.03 21.23 ;
       RECT 0.935 3.19 1.365 3.4 ;
       RECT 0.935 6.68 1.365 6.89 ;
       RECT 0.935 9.91 1.365 10.12 ;
@@ -230,6 +229,7 @@ MACRO belas_col8_tgff
       RECT 0.935 26.84 1.365 27.05 ;
       RECT 0.935 30.07 1.365 30.28 ;
       RECT 0.935 33.56 1.365 33.77 ;
+      RECT 1.03 19.295 1.055 19.585 ;
       RECT 1.035 16.36 2.025 16.62 ;
       RECT 1.075 15.755 1.285 16.045 ;
       RECT 1.075 17.375 1.285 17.665 ;
@@ -253,7 +253,7 @@ MACRO belas_col8_tgff
       RECT 1.325 30.46 1.825 31.26 ;
       RECT 1.325 32.58 1.825 33.38 ;
       RECT 1.325 34.3 1.825 34.8 ;
-      RECT 1.38 19.16 1.54 21.28 ;
+      RECT 1.38 19.26 1.54 21.23 ;
       RECT 1.54 20.34 3.045 20.6 ;
       RECT 1.585 15.755 1.795 16.045 ;
       RECT 1.585 17.375 1.795 17.665 ;

@@ -13,13 +13,16 @@ Both outputs come from a chain of the same length, so that CLK and CLKB switch t
 | stage | CLK path | CLKB path | nMOS | pMOS |
 |---|---|---|---|---|
 | input | CK to ckn, inverter | shared | 0.58 um | 1.05 um |
-| match | ckn to ck_buf, inverter | ckn to ckn_pass, transmission gate held on | 0.58 um, 0.50 um | 1.05 um, 1.00 um |
+| match | ckn to ck_buf, inverter | ckn to ckn_pass, transmission gate held on | 0.58 um, 0.45 um | 1.05 um, 0.90 um |
 | stage | ck_buf to clk_n, 4 fingers | ckn_pass to clkb_n, 4 fingers | 4 x 0.58 um | 4 x 1.05 um |
 | output | clk_n to CLK, 10 fingers | clkb_n to CLKB, 10 fingers | 10 x 0.58 um | 10 x 1.05 um |
 
 The CLK path has four inversions and the CLKB path three, with a transmission gate in place of the
 fourth. The transmission gate has the delay of an inverter without inverting, which keeps the two
-paths equal in length. All devices are sg13_lv_nmos and sg13_lv_pmos at the 0.13 um minimum length.
+paths equal in length. Its width sets the skew between the spines. At 0.50 and 1.00 um, CLK lagged
+CLKB by up to 21.4 ps at ss_1p08V_150C, over the 20 ps limit, and at 0.45 and 0.90 um the skew lies
+between -3.6 and 11.2 ps at the five bench corners (`python3 -m belas.column --spine --corner C` on the
+extracted column). All devices are sg13_lv_nmos and sg13_lv_pmos at the 0.13 um minimum length.
 
 ## Layout
 
