@@ -10,7 +10,7 @@ once the spines had moved to the slice edges. R22 records a change made while th
 built. R23 to R27 come from the review of the block and DICE-column plan ("Review of the block and
 DICE-column plan"), and R28 to R30 are faults that were found by running the project's own tools on
 cases that their tests did not hold yet. R31 to R33 record what was found while the upset bench was
-built, and R34 to R40 what was found while the tiler and the first column were built. Each finding is listed with its fix and the test or
+built, and R34 to R41 what was found while the tiler and the first column were built. Each finding is listed with its fix and the test or
 run that covers it. When you change the architecture later, add the change and its findings to this
 table.
 
@@ -507,4 +507,15 @@ it does, and "open" when none of it is built yet.
      - The transmission gate is 0.45 um and 0.90 um, which puts the skew between -3.6 and 11.2 ps
        at the five bench corners.
      - The spine_skew row of the column bench at both CI corners and in ``make corners``.
+     - covered
+   * - R41
+     - high
+     - With the column in the library, the faults tg_d_clk_swap and lib_125_from_27 ran signoff's
+       logic and arcs checks again on every cell of their planted copies. On 2 cores the arcs
+       check alone took 1154 s in the main run, and the first CI run with the column had spent
+       26 minutes in the signoff stage, still in its faults, when it was stopped.
+     - Each of the two faults names the item that catches it, on belas_tgff_1, so that signoff
+       checks the planted copy on that cell alone. Both are planted in belas_tgff_1 and were
+       caught by exactly these items before.
+     - signoff's faults check in CI.
      - covered
