@@ -37,6 +37,30 @@ supply power per bit with every D held low, which is drawn almost entirely by th
 the spines.
 
 <!-- column table: written by belas.report -->
+
+| column | corner | area per bit | D-Q bit 0 | D-Q bit 3 | D-Q bit 7 | P_CLK | P_D | P_INT | P_TOT |
+|---|---|---|---|---|---|---|---|---|---|
+| belas_col8_tgff | tt_1p20V_27C | 44.35 um2 | 282.9 ps | 282.2 ps | 282.9 ps | 0.28 uW | 1.46 uW | 32.92 uW | 34.67 uW |
+| belas_col8_tgff | ss_1p08V_125C | 44.35 um2 | 444.4 ps | 443.3 ps | 444.4 ps | 0.22 uW | 1.17 uW | 26.18 uW | 27.57 uW |
+| belas_col8_tgff | ff_1p32V_m40C | 44.35 um2 | 191.4 ps | 191.0 ps | 191.4 ps | 0.35 uW | 1.79 uW | 40.96 uW | 43.11 uW |
+| belas_col8_tgff | ss_1p08V_m40C | 44.35 um2 | 450.2 ps | 449.1 ps | 450.2 ps | 0.22 uW | 1.11 uW | 26.30 uW | 27.64 uW |
+| belas_col8_tgff | ss_1p08V_150C (extrapolated) | 44.35 um2 | 443.0 ps | 441.9 ps | 443.0 ps | 0.22 uW | 1.18 uW | 26.24 uW | 27.64 uW |
+| 8 sg13g2_dfrbp_1, 1 sg13g2_buf_4 | tt_1p20V_27C | 54.43 um2 | 449.3 ps | 449.3 ps | 449.3 ps | 0.37 uW | 0.37 uW | 31.04 uW | 31.78 uW |
+| 8 sg13g2_dfrbp_1, 1 sg13g2_buf_4 | ss_1p08V_125C | 54.43 um2 | 712.6 ps | 712.6 ps | 712.6 ps | 0.29 uW | 0.29 uW | 24.73 uW | 25.31 uW |
+| 8 sg13g2_dfrbp_1, 1 sg13g2_buf_4 | ff_1p32V_m40C | 54.43 um2 | 299.7 ps | 299.7 ps | 299.7 ps | 0.47 uW | 0.46 uW | 38.51 uW | 39.43 uW |
+| 8 sg13g2_dfrbp_1, 1 sg13g2_buf_4 | ss_1p08V_m40C | 54.43 um2 | 722.4 ps | 722.4 ps | 722.4 ps | 0.29 uW | 0.29 uW | 24.80 uW | 25.38 uW |
+| 8 sg13g2_dfrbp_1, 1 sg13g2_buf_4 | ss_1p08V_150C (extrapolated) | 54.43 um2 | 709.4 ps | 709.4 ps | 709.4 ps | 0.29 uW | 0.29 uW | 24.79 uW | 25.37 uW |
+
+| corner | CLK to CLKB skew | spine slew | P_INT per bit with D held low |
+|---|---|---|---|
+| tt_1p20V_27C | 7.5 ps | 36.5 ps | 20.15 uW |
+| ss_1p08V_125C | 7.4 ps | 55.3 ps | 16.03 uW |
+| ff_1p32V_m40C | 4.7 ps | 25.5 ps | 25.04 uW |
+| ss_1p08V_m40C | 3.6 ps | 51.0 ps | 16.12 uW |
+| ss_1p08V_150C (extrapolated) | 11.2 ps | 56.2 ps | 16.07 uW |
+
+Written by `python -m belas.report` from the column bench of `signoff run signoff/belas_corners.toml` on commit 149dd3b, 2026-12-23 (verdict OPEN). The area per bit is the LEF size of belas_col8_tgff, end-caps and clock driver included, and the kit's Liberty areas of eight sg13g2_dfrbp_1 and one sg13g2_buf_4, each divided by 8. Power is that of the random patterns, one for each bit, per bit. Figures at ss_1p08V_150C are extrapolated, because the kit's models are not qualified there (spec/belas.md, "Model validity at the hot corner").
+
 <!-- end of the column table -->
 
 The spine figures are taken on the extracted column, whose parasitics are capacitances only. Each
