@@ -498,10 +498,10 @@ it does, and "open" when none of it is built yet.
        searches again with both for any bit whose standing race fails there. Its brackets are
        shifted by the clock driver's delay, so that no search moves them at the CI corners.
      - The column hold cases of tests/test_char.py, with a standing race that fails above the
-       switching race's limit on either bit, and make check's stage times. The stage took 800 s of
-       its 900 s on commit 6717686 with nothing else running, and 828 to 905 s in three earlier
-       runs beside other work on the remaining cores, so its margin is small.
-     - covered
+       switching race's limit on either bit, and make check's stage times. The stage took 800 s and
+       959 s of its 900 s in two CI runs with nothing else running (commits 6717686 and 2903cf0),
+       and project:budget:char in signoff/pending holds the overrun.
+     - covered in part
    * - R40
      - high
      - With a 0.50 um and 1.00 um transmission gate in the CLKB path of belas_clkdrv_20, CLK
