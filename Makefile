@@ -95,7 +95,7 @@ report:
 
 # the specification's load and ramps in every bench deck
 conditions:
-	$(PYTHON) -m belas.bench_conditions
+	$(PYTHON) -m belas.bench.decks
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending
@@ -138,7 +138,8 @@ study: extract
 	@for pulse in $(STUDY_PULSES); do \
 		name=upset_$$(echo $$pulse | tr , _); \
 		scripts/stage "upset bench at tt_1p20V_27C, tr,tf = $$pulse ps" 0 \
-			$(PYTHON) -m belas.upset --corner tt_1p20V_27C --pulse $$pulse --work build/study/$$name \
+			$(PYTHON) -m belas.bench.upset --cell belas_tgff_1 --corner tt_1p20V_27C --pulse $$pulse \
+			--work build/study/$$name \
 			> build/study/$$name.txt 2>&1; \
 		status=$$?; grep -E '^(upset:|== stage)' build/study/$$name.txt; [ $$status -eq 0 ] || exit 1; \
 	done

@@ -9,7 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from belas import ROOT, liberty, spice, upset
+from belas import ROOT, liberty, spice
+from belas.bench import cells as bench_cells, upset
 from belas.cell import CellError, load, path_of
 from belas.kit import KitError, pdk_root
 from belas.spice import SimError, parse
@@ -272,7 +273,7 @@ def power_table(cell, run=RUN, spec=SPEC):
 def struck_cells(cell):
     """The cells of the upset bench, the datasheet's own cell first."""
     try:
-        return [upset.own(cell)] + upset.kit()
+        return upset.struck_of(bench_cells.load(cell))
     except SimError as error:
         raise ReportError(str(error)) from None
 
@@ -360,7 +361,7 @@ def pulse_table(cell, study=STUDY):
         "|---|" + "---|" * len(PULSES),
         *(f"| {struck.cell} | {' | '.join(column[struck.cell] for column in columns)} |" for struck in cells),
         "",
-        f"Written by `python -m belas.report --study` from the runs of belas.upset at {STUDY_CORNER} by "
+        f"Written by `python -m belas.report --study` from the runs of belas.bench.upset at {STUDY_CORNER} by "
         f"`make study` on commit {commit}, {date}.",
         "",
         PULSE_END,

@@ -1,4 +1,4 @@
-* Column D-Q bench of belas_col8_tgff beside eight sg13g2_dfrbp_1 on one sg13g2_buf_4
+* Column D-Q bench of an 8-bit column beside eight kit cells on one sg13g2_buf_4
 
 * search parameters, set for each run
 .param offset_col0=800p offset_col3=800p offset_col7=800p offset_kit0=800p offset_kit3=800p offset_kit7=800p
@@ -47,19 +47,9 @@ vd_kit6 d_kit6 0 pwl(0 {vdd*(1-rising)}
 vd_kit7 d_kit7 0 pwl(0 {vdd*(1-rising)}
 + {edge-offset_kit7-slew/2} {vdd*(1-rising)} {edge-offset_kit7+slew/2} {vdd*rising})
 
-* column under test
-xcol d_col0 d_col1 d_col2 d_col3 d_col4 d_col5 d_col6 d_col7 ck q_col0 q_col1 q_col2 q_col3 q_col4 q_col5 q_col6 q_col7 vdd 0 belas_col8_tgff
-
-* kit column, one buffer driving the clock of eight flip-flops
-xbuf clk_kit ck vdd 0 sg13g2_buf_4
-xkit0 q_kit0 qn_kit0 clk_kit d_kit0 vdd vdd 0 sg13g2_dfrbp_1
-xkit1 q_kit1 qn_kit1 clk_kit d_kit1 vdd vdd 0 sg13g2_dfrbp_1
-xkit2 q_kit2 qn_kit2 clk_kit d_kit2 vdd vdd 0 sg13g2_dfrbp_1
-xkit3 q_kit3 qn_kit3 clk_kit d_kit3 vdd vdd 0 sg13g2_dfrbp_1
-xkit4 q_kit4 qn_kit4 clk_kit d_kit4 vdd vdd 0 sg13g2_dfrbp_1
-xkit5 q_kit5 qn_kit5 clk_kit d_kit5 vdd vdd 0 sg13g2_dfrbp_1
-xkit6 q_kit6 qn_kit6 clk_kit d_kit6 vdd vdd 0 sg13g2_dfrbp_1
-xkit7 q_kit7 qn_kit7 clk_kit d_kit7 vdd vdd 0 sg13g2_dfrbp_1
+* the column under test, and the kit column of eight kit cells clocked through one
+* sg13g2_buf_4, written by belas.bench.column
+.include cells.sp
 
 * fourteen inverters on every Q
 xload_col0_1 y_col0_1 q_col0 vdd 0 sg13g2_inv_1

@@ -1,4 +1,4 @@
-* Column power bench of belas_col8_tgff beside eight sg13g2_dfrbp_1 on one sg13g2_buf_4
+* Column power bench of an 8-bit column beside eight kit cells on one sg13g2_buf_4
 
 * run length in clock cycles, set for each pattern
 .param cycles=6
@@ -15,22 +15,12 @@ vvdd_load vdd_load 0 {vdd}
 vck_col ck_col 0 pulse(0 {vdd} {first-slew/2} {slew} {slew} {period/2-slew} {period})
 vck_kit ck_kit 0 pulse(0 {vdd} {first-slew/2} {slew} {slew} {period/2-slew} {period})
 
-* data sources vd_col0 to vd_col7 and vd_kit0 to vd_kit7, written by belas.column for each pattern
+* data sources vd_col0 to vd_col7 and vd_kit0 to vd_kit7, written by belas.bench.column for each pattern
 .include data.sp
 
-* column under test
-xcol d_col0 d_col1 d_col2 d_col3 d_col4 d_col5 d_col6 d_col7 ck_col q_col0 q_col1 q_col2 q_col3 q_col4 q_col5 q_col6 q_col7 vdd_col 0 belas_col8_tgff
-
-* kit column, one buffer driving the clock of eight flip-flops
-xbuf clk_kit ck_kit vdd_kit 0 sg13g2_buf_4
-xkit0 q_kit0 qn_kit0 clk_kit d_kit0 vdd_kit vdd_kit 0 sg13g2_dfrbp_1
-xkit1 q_kit1 qn_kit1 clk_kit d_kit1 vdd_kit vdd_kit 0 sg13g2_dfrbp_1
-xkit2 q_kit2 qn_kit2 clk_kit d_kit2 vdd_kit vdd_kit 0 sg13g2_dfrbp_1
-xkit3 q_kit3 qn_kit3 clk_kit d_kit3 vdd_kit vdd_kit 0 sg13g2_dfrbp_1
-xkit4 q_kit4 qn_kit4 clk_kit d_kit4 vdd_kit vdd_kit 0 sg13g2_dfrbp_1
-xkit5 q_kit5 qn_kit5 clk_kit d_kit5 vdd_kit vdd_kit 0 sg13g2_dfrbp_1
-xkit6 q_kit6 qn_kit6 clk_kit d_kit6 vdd_kit vdd_kit 0 sg13g2_dfrbp_1
-xkit7 q_kit7 qn_kit7 clk_kit d_kit7 vdd_kit vdd_kit 0 sg13g2_dfrbp_1
+* the column under test, and the kit column of eight kit cells clocked through one
+* sg13g2_buf_4, written by belas.bench.column
+.include cells.sp
 
 * fourteen inverters on every Q
 xload_col0_1 y_col0_1 q_col0 vdd_load 0 sg13g2_inv_1
@@ -261,7 +251,7 @@ xload_kit7_14 y_kit7_14 q_kit7 vdd_load 0 sg13g2_inv_1
 * Keep the 10 ps step of the slice power bench, which resolves the supply currents of the clock edges.
 .tran 10p {first+cycles*period-slew/2}
 
-* source currents and levels and every Q, for belas.column to integrate
+* source currents and levels and every Q, for belas.bench.column to integrate
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,12 +1,14 @@
-* D-Q bench of belas_tgff_1 beside sg13g2_dfrbp_1
+* D-Q bench of a flip-flop or latch beside its kit cell
 
-* search parameters, set for each run
+* search parameters, set for each run, and closing=1 for a latch, which samples half a period
+* after the edge that opens it
 .param offset_dut=800p offset_ref=800p
 .param hold_dut=2n hold_ref=2n
 .param rise_dut=1 rise_ref=1
+.param closing=0
 
 * timing, with a first edge that sets Q to its old value one period before the measured edge
-.param slew=100p period=2n first=100p edge={first+period} settle=950p
+.param slew=100p period=2n first=100p edge={first+period} at={edge+closing*period/2} settle=950p
 
 * supply
 vvdd vdd 0 {vdd}
@@ -15,17 +17,16 @@ vvdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} {first-slew/2} {slew} {slew} {period/2-slew} {period})
 vclkb clkb 0 pulse({vdd} 0 {first-slew/2} {slew} {slew} {period/2-slew} {period})
 
-* data, new value at the offset before the edge and old value again at the hold time after it
+* data, new value at the offset before the sampling edge and old value again at the hold time after it
 vd_dut d_dut 0 pwl(0 {vdd*(1-rise_dut)}
-+ {edge-offset_dut-slew/2} {vdd*(1-rise_dut)} {edge-offset_dut+slew/2} {vdd*rise_dut}
-+ {edge+hold_dut-slew/2} {vdd*rise_dut} {edge+hold_dut+slew/2} {vdd*(1-rise_dut)})
++ {at-offset_dut-slew/2} {vdd*(1-rise_dut)} {at-offset_dut+slew/2} {vdd*rise_dut}
++ {at+hold_dut-slew/2} {vdd*rise_dut} {at+hold_dut+slew/2} {vdd*(1-rise_dut)})
 vd_ref d_ref 0 pwl(0 {vdd*(1-rise_ref)}
-+ {edge-offset_ref-slew/2} {vdd*(1-rise_ref)} {edge-offset_ref+slew/2} {vdd*rise_ref}
-+ {edge+hold_ref-slew/2} {vdd*rise_ref} {edge+hold_ref+slew/2} {vdd*(1-rise_ref)})
++ {at-offset_ref-slew/2} {vdd*(1-rise_ref)} {at-offset_ref+slew/2} {vdd*rise_ref}
++ {at+hold_ref-slew/2} {vdd*rise_ref} {at+hold_ref+slew/2} {vdd*(1-rise_ref)})
 
-* flip-flops
-xdut d_dut clk clkb q_dut vdd 0 belas_tgff_1
-xref q_ref qn_ref clk d_ref vdd vdd 0 sg13g2_dfrbp_1
+* the cell in the dut slot and its kit cell in the ref slot, written by belas.bench.dq
+.include cells.sp
 
 * fourteen inverters on each Q
 xload_dut1 y_dut1 q_dut vdd 0 sg13g2_inv_1
@@ -83,19 +84,23 @@ xfo4_6d g6d f6 vdd 0 sg13g2_inv_1
 
 * Keep the step at 10 ps, which holds Clk-Q around the least D-Q within about 0.5 ps of a run at
 * 2 ps. At 20 ps it is off by 1 to 5 ps, more than the searches resolve.
-.tran 10p {edge+settle+50p}
+.tran 10p {at+settle+50p}
 
-* Clk-Q of the measured edge, whichever way Q moves
-.meas tran clkq_dut trig v(clk) val={vdd/2} td={edge-period/4} rise=1
+* Clk-Q of the sampling edge, and of the opening edge with D set early, whichever way Q moves
+.meas tran clkq_dut trig v(clk) val={vdd/2} td={at-period/4} cross=1
++ targ v(q_dut) val={vdd/2} td={at-period/4} cross=1
+.meas tran clkq_ref trig v(clk) val={vdd/2} td={at-period/4} cross=1
++ targ v(q_ref) val={vdd/2} td={at-period/4} cross=1
+.meas tran openq_dut trig v(clk) val={vdd/2} td={edge-period/4} cross=1
 + targ v(q_dut) val={vdd/2} td={edge-period/4} cross=1
-.meas tran clkq_ref trig v(clk) val={vdd/2} td={edge-period/4} rise=1
+.meas tran openq_ref trig v(clk) val={vdd/2} td={edge-period/4} cross=1
 + targ v(q_ref) val={vdd/2} td={edge-period/4} cross=1
 
-* Q as the clock starts to rise, and where it has settled
+* Q as the opening edge starts, and where it has settled after the sampling edge
 .meas tran before_dut find v(q_dut) at={edge-slew/2}
 .meas tran before_ref find v(q_ref) at={edge-slew/2}
-.meas tran after_dut find v(q_dut) at={edge+settle}
-.meas tran after_ref find v(q_ref) at={edge+settle}
+.meas tran after_dut find v(q_dut) at={at+settle}
+.meas tran after_ref find v(q_ref) at={at+settle}
 
 * FO4 at the middle stage
 .meas tran fo4_fall trig v(f3) val={vdd/2} rise=1 targ v(f4) val={vdd/2} fall=1

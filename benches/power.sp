@@ -1,4 +1,4 @@
-* Power bench of belas_tgff_1 beside sg13g2_dfrbp_1
+* Power bench of a flip-flop or latch beside its kit cell
 
 * run length in clock cycles, set for each pattern
 .param cycles=6
@@ -6,22 +6,21 @@
 * timing
 .param slew=100p period=2n first=100p
 
-* one supply for each flip-flop and one for the loads, so that each flip-flop's draw stands alone
+* one supply for each cell and one for the loads, so that each cell's draw stands alone
 vvdd_dut vdd_dut 0 {vdd}
 vvdd_ref vdd_ref 0 {vdd}
 vvdd_load vdd_load 0 {vdd}
 
-* clock and its ideal complement, and the clock of sg13g2_dfrbp_1 from a source of its own
+* clock and its ideal complement, and the clock of the kit cell from a source of its own
 vclk clk 0 pulse(0 {vdd} {first-slew/2} {slew} {slew} {period/2-slew} {period})
 vclkb clkb 0 pulse({vdd} 0 {first-slew/2} {slew} {slew} {period/2-slew} {period})
 vclk_ref clk_ref 0 pulse(0 {vdd} {first-slew/2} {slew} {slew} {period/2-slew} {period})
 
-* data sources vd_dut and vd_ref, written by belas.power for each pattern
+* data sources vd_dut and vd_ref, written by belas.bench.power for each pattern
 .include data.sp
 
-* flip-flops
-xdut d_dut clk clkb q_dut vdd_dut 0 belas_tgff_1
-xref q_ref qn_ref clk_ref d_ref vdd_ref vdd_ref 0 sg13g2_dfrbp_1
+* the cell in the dut slot and its kit cell in the ref slot, written by belas.bench.power
+.include cells.sp
 
 * fourteen inverters on each Q
 xload_dut1 y_dut1 q_dut vdd_load 0 sg13g2_inv_1
@@ -56,7 +55,7 @@ xload_ref14 y_ref14 q_ref vdd_load 0 sg13g2_inv_1
 * Keep the 10 ps step of the D-Q bench, so that the supply currents of the clock edges are resolved.
 .tran 10p {first+cycles*period-slew/2}
 
-* source currents and levels and Q of both flip-flops, for belas.power to integrate
+* source currents and levels and Q of both cells, for belas.bench.power to integrate
 .control
 set wr_singlescale
 set wr_vecnames

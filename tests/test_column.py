@@ -1,5 +1,6 @@
 """Column bench tests."""
 
+import dataclasses
 import math
 import re
 import shutil
@@ -8,13 +9,15 @@ import sys
 
 import pytest
 
-from belas import ROOT, bench_conditions, column, liberty, power, spice
-from belas.bench_conditions import ConditionError
+from belas import ROOT, liberty, spice
+from belas.bench import cells, column, conditions as bench_conditions, power
+from belas.bench.conditions import ConditionError
 
 CORNER = "tt_1p20V_27C"
+COLUMN = "belas_col8_tgff"
 CASES = ROOT / "tests" / "cases"
 STAND_IN = (CASES / "column_standin_col8.spice", CASES / "column_standin_clkdrv.spice")
-EXTRACTED = (spice.EXTRACTED / f"{column.COLUMN}.spice", spice.EXTRACTED / "belas_clkdrv_20.spice")
+EXTRACTED = (spice.EXTRACTED / f"{COLUMN}.spice", spice.EXTRACTED / "belas_clkdrv_20.spice")
 LIBRARY = ROOT / "lib" / f"belas_{CORNER}.lib"
 
 
@@ -32,6 +35,16 @@ def log_text(drop=(), fail=()):
         elif name not in drop:
             lines.append(f"{name:<20}=  {value:.6e}")
     return "\n".join(lines) + "\n"
+
+
+def benched_of(netlist):
+    """belas_col8_tgff as the bench sees it, under the name of the netlist's first subcircuit."""
+    name = column.read_netlist(netlist).cell
+    return dataclasses.replace(cells.load(COLUMN), name=name)
+
+
+def conditions_of(work, netlist):
+    return column.conditions_of(benched_of(netlist), CORNER, work, {}, netlist)
 
 
 def spine(skews, slews):
@@ -131,18 +144,20 @@ def garbled(tmp_path, old, new, count=1):
 
 
 def test_stand_in_netlist_is_read():
-    netlist = column.column_netlist(STAND_IN[0])
+    ports = cells.load(COLUMN).ports
+    netlist = column.column_netlist(STAND_IN[0], "column_standin_col8", ports)
     wiring = column.capacitance(netlist, "CLK")
     print(f"  {netlist.cell}: {len(netlist.devices)} devices, {wiring * 1e15:.2f} fF of capacitors on CLK")
-    assert netlist.cell == "column_standin_col8" and netlist.ports == column.PORTS
+    assert netlist.cell == "column_standin_col8" and netlist.ports == tuple(port.lower() for port in ports)
     assert 8 * 2.7e-15 < wiring < 8 * 2.7e-15 + 25e-15
 
 
 @pytest.mark.parametrize("case, old, new, words", [
     ("no subcircuit", r"^\.subckt ", "* .subckt ", "defines no subcircuit"),
     ("no end", r"^\.ends.*$", "", "has no .ends"),
-    ("ports swapped", r" CK Q0 ", " Q0 CK ", "has ports d0 d1"),
-    ("port missing", r" VDD VSS$", " VDD", "has ports"),
+    ("ports swapped", r" CK Q0 ", " Q0 CK ", "D7 CK Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VDD VSS, but the .subckt line"),
+    ("port missing", r" VDD VSS$", " VDD", "but the .subckt line"),
+    ("another cell first", r"^\.subckt column_standin_col8 ", ".subckt belas_col8_other ", "defines belas_col8_other first"),
     ("garbled capacitor", r"^(Cw3 \S+ \S+) \S+$", r"\1 lots", "cannot read the capacitor"),
     ("no devices", r"^X\d+ .*\n", "", "holds no device"),
     ("spine split at bit 0", r"^(X\d+ xbit0_\w+) CLK ", r"\1 CLK__1 ", "clk__1, clkb, not by the single nodes"),
@@ -151,7 +166,7 @@ def test_garbled_netlist_fails(tmp_path, case, old, new, words):
     print(f"case: {case}")
     path = garbled(tmp_path, old, new)
     with pytest.raises(spice.SimError) as error:
-        column.column_netlist(path)
+        column.column_netlist(path, "column_standin_col8", cells.load(COLUMN).ports)
     print(f"  | {error.value}")
     assert words in str(error.value)
 
@@ -159,14 +174,14 @@ def test_garbled_netlist_fails(tmp_path, case, old, new, words):
 def test_missing_netlist_fails(tmp_path):
     print("case: no column netlist")
     with pytest.raises(spice.SimError) as error:
-        column.from_corner(CORNER, tmp_path, tmp_path / "nothing.spice")
+        column.conditions_of(cells.load(COLUMN), CORNER, tmp_path, {}, tmp_path / "nothing.spice")
     print(f"  | {error.value}")
     assert "cannot read" in str(error.value)
 
-    print("case: python3 -m belas.column on a garbled netlist")
+    print(f"case: python3 -m belas.bench.column --cell {COLUMN} on a garbled netlist")
     path = garbled(tmp_path, r"^\.subckt ", "* .subckt ")
-    result = subprocess.run([sys.executable, "-m", "belas.column", "--corner", CORNER, "--netlist", str(path),
-                             "--work", str(tmp_path / "work"), "--spine"],
+    result = subprocess.run([sys.executable, "-m", "belas.bench.column", "--cell", COLUMN, "--corner", CORNER,
+                             "--netlist", str(path), "--work", str(tmp_path / "work"), "--spine"],
                             cwd=ROOT, capture_output=True, text=True, timeout=60)
     print(f"  | {result.stderr.strip()}")
     assert result.returncode == 1 and "column: FAIL netlist:" in result.stderr
@@ -191,18 +206,20 @@ def test_thirteen_loads_are_refused(tmp_path, name, load, words):
     text, done = re.subn(rf"^xload_{load}_14 .*\n", "", deck.read_text(), flags=re.MULTILINE)
     assert done == 1
     deck.write_text(text)
+    conditions = column.conditions_of(cells.load(COLUMN), CORNER, tmp_path / "work", {})
+    note, runs = column.written(conditions, deck)
     with pytest.raises(ConditionError) as error:
-        bench_conditions.check(deck)
+        bench_conditions.check(deck, runs, note, folders=conditions.folders)
     print(f"  | {str(error.value)[:200]}")
     assert words in str(error.value)
 
 
 def test_bench_refuses_a_wrong_deck_before_running(tmp_path, monkeypatch):
-    print("case: belas.column on a column D-Q deck with 13 inverters on Q0 of the column")
+    print(f"case: belas.bench.column on a column D-Q deck with 13 inverters on Q0 of {COLUMN}")
     deck = copy_deck(tmp_path, "column_dq.sp")
     deck.write_text(re.sub(r"(?m)^xload_col0_14 .*\n", "", deck.read_text()))
     monkeypatch.setattr(column, "DQ_DECK", deck)
-    conditions = column.from_corner(CORNER, tmp_path / "work", STAND_IN[0])
+    conditions = column.conditions_of(cells.load(COLUMN), CORNER, tmp_path / "work", {})
     with pytest.raises(spice.SimError) as error:
         column.measure(conditions, spine_only=True)
     print(f"  | {error.value}")
@@ -261,14 +278,15 @@ def test_spine_slew_against_hand_model(tmp_path, netlists):
               f"R_out {resistance[edge]:.1f} ohm")
 
     # Sum the spine's capacitors and the gates of the eight clock pins
-    netlist = column.column_netlist(netlists[0])
+    benched = benched_of(netlists[0])
+    netlist = column.column_netlist(netlists[0], benched.name, benched.ports)
     wiring = column.capacitance(netlist, "clk")
     gates = len(column.BITS) * gate_capacitance()
     load = wiring + gates
     print(f"  C_spine {load * 1e15:.2f} fF: {wiring * 1e15:.2f} fF of capacitors on CLK and "
           f"{gates * 1e15:.2f} fF of gates")
 
-    found = column.spine_task(column.from_corner(CORNER, tmp_path / "bench", netlists[0]))
+    found = column.spine_task(conditions_of(tmp_path / "bench", netlists[0]))
     for edge, ohms in resistance.items():
         expected = math.log(4) * ohms * load * 1e12
         measured = found.slew["clk", edge]

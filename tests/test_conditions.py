@@ -1,15 +1,23 @@
 """Bench conditions tests."""
 
+import dataclasses
 import re
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
-from belas import ROOT, bench_conditions, dq, power, spice, upset
-from belas.bench_conditions import ConditionError
+from belas import ROOT, spice
+from belas.bench import cells, column, conditions as bench_conditions, dq, power, upset
+from belas.bench.common import CELLS_FILE
+from belas.bench.conditions import ConditionError
 
+CORNER = "tt_1p20V_27C"
+FLOP = "belas_tgff_1"
+COLUMN = "belas_col8_tgff"
+WORK = ROOT / "build" / "decks"
 DECKS = sorted((ROOT / "benches").glob("*.sp"))
 PATCH = ROOT / "tests" / "faults" / "bench_load_halved.patch"
 LOAD_ROW = "| load | Q drives 14 sg13g2_inv_1 taken from their extracted netlist |"
@@ -30,10 +38,51 @@ def edit(path, pattern, replacement, count=1):
     return path
 
 
-def refused(path, *words):
+def bench_files(deck):
+    """(note, runs, folders) that the bench of a deck hands the check, with the deck as its template."""
+    deck = Path(deck)
+    if deck.name in (dq.DECK.name, power.DECK.name):
+        found = dataclasses.replace(dq.conditions_of(cells.load(FLOP), CORNER, WORK, {}), template=deck)
+        note, runs = (dq if deck.name == dq.DECK.name else power).written(found)
+        return note, runs, found.folders
+    if deck.name == upset.DECK.name:
+        benched = cells.load(FLOP)
+        struck = upset.struck_of(benched)
+        found = dataclasses.replace(upset.conditions_of(benched, CORNER, WORK, {}, struck, upset.Conditions.pulse),
+                                    template=deck)
+        note, runs = upset.written(found, struck)
+        return note, runs, found.folders
+    if deck.name in (column.DQ_DECK.name, column.POWER_DECK.name):
+        found = column.conditions_of(cells.load(COLUMN), CORNER, WORK, {})
+        note, runs = column.written(found, deck)
+        return note, runs, found.folders
+    return "", None, (cells.CELLS,)
+
+
+def changed(runs, edits):
+    """The bench's runs with (pattern, replacement, count) edits made to the cells.sp of each."""
+    done = []
+    for run in runs:
+        text, label = run[CELLS_FILE]
+        for pattern, replacement, *count in edits:
+            text, found = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+            assert found == (count[0] if count else 1), f"{pattern!r} matched {found} times in {CELLS_FILE}"
+        done.append(run | {CELLS_FILE: (text, label)})
+    return done
+
+
+def checked(path, edits=()):
+    """Summary of the check of a deck with the files of its bench, cells.sp edited as given."""
+    note, runs, folders = bench_files(path)
+    if edits:
+        runs = changed(runs, edits)
+    return bench_conditions.check(path, runs, note, folders=folders)
+
+
+def refused(path, *words, edits=()):
     print(f"  checking {path.name}")
     with pytest.raises(ConditionError) as error:
-        bench_conditions.check(path)
+        checked(path, edits)
     print(f"  | {error.value}")
     for word in words:
         assert word in str(error.value)
@@ -41,7 +90,7 @@ def refused(path, *words):
 
 
 def run(*arguments):
-    result = subprocess.run([sys.executable, "-m", "belas.bench_conditions", *map(str, arguments)],
+    result = subprocess.run([sys.executable, "-m", "belas.bench.decks", *map(str, arguments)],
                             capture_output=True, text=True, cwd=ROOT, timeout=60)
     for line in (result.stdout + result.stderr).strip().splitlines():
         print(f"  | {line}")
@@ -53,26 +102,38 @@ def run(*arguments):
 def test_specification_figures():
     print("reading the Bench conditions table of spec/belas.md")
     text = bench_conditions.SPEC.read_text()
-    conditions = bench_conditions.required()
+    required = bench_conditions.required()
     assert LOAD_ROW in text and RAMP_ROW in text
-    assert (conditions.loads, conditions.load_cell) == (14, "sg13g2_inv_1")
-    assert conditions.ramp == pytest.approx(100e-12, abs=1e-18)
+    assert (required.loads, required.load_cell) == (14, "sg13g2_inv_1")
+    assert required.ramp == pytest.approx(100e-12, abs=1e-18)
 
 
 def test_committed_decks_pass():
     flops = {"column_dq.sp": 16, "column_power.sp": 16, "dq.sp": 2, "power.sp": 2, "tap_spines.sp": 0, "upset.sp": 24}
     assert [deck.name for deck in DECKS] == list(flops)
     for deck in DECKS:
-        print(f"case: committed {deck.name}")
-        summary = bench_conditions.check(deck)
+        print(f"case: committed {deck.name} with the files of its bench")
+        summary = checked(deck)
         print(f"  {summary}")
         assert summary.startswith(f"{flops[deck.name]} Q drive 14 sg13g2_inv_1 each")
 
-    print("running python3 -m belas.bench_conditions on the committed tree")
+    # Expect each deck of a bench once for every cell marked for that bench, and the tap deck alone
+    decks_of = {"dq": ["dq.sp"], "power": ["power.sp"], "upset": ["upset.sp"], "column": ["column_dq.sp", "column_power.sp"]}
+    expected = [(f"benches/{name}", f"{benched.name} on the {bench} bench")
+                for bench, names in decks_of.items() for benched in cells.marked(bench) for name in names]
+    expected.append(("benches/tap_spines.sp", "alone"))
+    print(f"  {len(expected)} pairs of deck and cell expected")
+
+    print("running python3 -m belas.bench.decks on the committed tree")
     result = run()
     assert result.returncode == 0
     verdicts = [line for line in result.stdout.splitlines() if re.search(r": (PASS|FAIL) ", line)]
-    assert verdicts == [line for line in verdicts if " PASS " in line] and len(verdicts) == len(DECKS)
+    passed = [re.fullmatch(r"bench conditions: PASS (\S+) \((.+?)\): (\d+) Q drive .*", line) for line in verdicts]
+    assert all(passed), "a deck failed or printed an unexpected verdict"
+    assert sorted((found[1], found[2]) for found in passed) == sorted(expected)
+    assert {Path(found[1]).name for found in passed} == {deck.name for deck in DECKS}
+    for found in passed:
+        assert int(found[3]) == flops[Path(found[1]).name]
 
 
 def test_port_order_matches_the_extracted_netlists():
@@ -125,7 +186,7 @@ def test_other_load_on_q_fails(tmp_path):
 def test_strike_source_on_q_is_no_load(tmp_path):
     print("case: a strike source on Q of belas_tgff_1")
     deck = edit(copy_deck(tmp_path, "dq.sp"), r"^xload_dut14 .*$", r"\g<0>\nistrike_dut q_dut 0 pwl(0 0 1n 1u 2n 0)")
-    print(f"  {bench_conditions.check(deck)}")
+    print(f"  {checked(deck)}")
 
     print("case: another current source on Q")
     deck = edit(deck, r"^istrike_dut ", "iextra ")
@@ -133,9 +194,20 @@ def test_strike_source_on_q_is_no_load(tmp_path):
 
 
 def test_deck_without_q_fails(tmp_path):
-    print("case: both flip-flops taken out of the D-Q bench")
-    deck = edit(copy_deck(tmp_path, "dq.sp"), r"^x(dut|ref) .*\n", "", 2)
-    refused(deck, "no flip-flop with an output Q")
+    print("case: both flip-flops taken out of the cells.sp of the D-Q bench")
+    refused(copy_deck(tmp_path, "dq.sp"), "no flip-flop with an output Q", edits=[(r"^x(dut|ref) .*\n", "", 2)])
+
+
+def test_missing_or_garbled_cells_file_fails(tmp_path):
+    print("case: the D-Q bench checked without the cells.sp that the bench writes")
+    deck = copy_deck(tmp_path, "dq.sp")
+    with pytest.raises(ConditionError) as error:
+        bench_conditions.check(deck)
+    print(f"  | {error.value}")
+    assert "cannot read the included file 'cells.sp'" in str(error.value)
+
+    print("case: a cells.sp whose belas_tgff_1 has no Q")
+    refused(deck, "xdut connects 5 nodes to the 6 ports of belas_tgff_1", edits=[(r"^(xdut .*) q_dut ", r"\1 ")])
 
 
 def test_unknown_cell_fails(tmp_path):
@@ -164,34 +236,33 @@ def test_column_bit_load_both_ways(tmp_path, name, count):
 
 
 def test_column_bits_shorted(tmp_path):
-    print("case: Q1 and Q2 of the column on one node")
-    deck = edit(copy_deck(tmp_path, "column_dq.sp"), r"^(xcol .*) q_col2 ", r"\1 q_col1 ")
-    refused(deck, "Q1 of xcol (belas_col8_tgff) on q_col1 also reaches Q2 of xcol")
+    print("case: Q1 and Q2 of the column on one node in cells.sp")
+    refused(copy_deck(tmp_path, "column_dq.sp"), "Q1 of xcol (belas_col8_tgff) on q_col1 also reaches Q2 of xcol",
+            edits=[(r"^(xcol .*) q_col2 ", r"\1 q_col1 ")])
 
 
 def test_kit_column_clock_through_its_buffer(tmp_path):
     print("case: the clock of the kit column through sg13g2_buf_4, as committed")
-    print(f"  {bench_conditions.check(copy_deck(tmp_path, 'column_dq.sp'))}")
+    print(f"  {checked(copy_deck(tmp_path, 'column_dq.sp'))}")
 
-    print("case: D of a kit flip-flop through a buffer")
-    deck = edit(copy_deck(tmp_path, "column_dq.sp"), r"^(xkit2 q_kit2 qn_kit2 clk_kit) d_kit2 ", r"\1 d_buf2 ")
-    deck = edit(deck, r"^xbuf .*$", r"\g<0>\nxbuf2 d_buf2 d_kit2 vdd 0 sg13g2_buf_4")
-    refused(deck, "D of xkit2 (sg13g2_dfrbp_1) is not driven by a source to ground")
+    print("case: D of a kit flip-flop through a buffer in cells.sp")
+    refused(copy_deck(tmp_path, "column_dq.sp"), "D of xkit2 (sg13g2_dfrbp_1) is not driven by a source to ground",
+            edits=[(r"^(xkit2 q_kit2 qn_kit2 clk_kit) d_kit2 ", r"\1 d_buf2 "),
+                   (r"^xbuf .*$", r"\g<0>\nxbuf2 d_buf2 d_kit2 vdd 0 sg13g2_buf_4")])
 
     print("case: the buffer's input through a resistor")
     deck = edit(copy_deck(tmp_path, "column_dq.sp"), r"^vck ck 0 ", "rck ck_src ck 100\nvck ck_src 0 ")
     message = refused(deck, "CLK of xkit0 (sg13g2_dfrbp_1) is not driven", "CK of xcol (belas_col8_tgff) is not driven")
     assert "CLK of xkit7 (sg13g2_dfrbp_1)" in message
 
-    print("case: the clock through two buffers")
-    deck = edit(copy_deck(tmp_path, "column_dq.sp"), r"^xbuf clk_kit ck ",
-                "xbuf0 ck_buf ck vdd 0 sg13g2_buf_4\nxbuf clk_kit ck_buf ")
-    refused(deck, "CLK of xkit0 (sg13g2_dfrbp_1) is not driven by a source to ground")
+    print("case: the clock through two buffers in cells.sp")
+    refused(copy_deck(tmp_path, "column_dq.sp"), "CLK of xkit0 (sg13g2_dfrbp_1) is not driven by a source to ground",
+            edits=[(r"^xbuf clk_kit ck ", "xbuf0 ck_buf ck vdd 0 sg13g2_buf_4\nxbuf clk_kit ck_buf ")])
 
 
 @pytest.mark.parametrize("factor", [0.9, 1.1])
 def test_column_data_ramp_both_ways(tmp_path, monkeypatch, factor):
-    print(f"case: belas.column writing data ramps of {factor:g} times the deck's slew")
+    print(f"case: belas.bench.column writing data ramps of {factor:g} times the deck's slew")
     writer = power.data_source
     monkeypatch.setattr(power, "data_source",
                         lambda name, node, bits, vdd, slew: writer(name, node, bits, vdd, slew * factor))
@@ -236,7 +307,7 @@ def test_clock_fall_time_and_swing(tmp_path):
 @pytest.mark.parametrize("key, change, ps", [("dut", "slew", "150"), ("ref", "slew/4", "75")])
 def test_data_ramp_of_dq_both_ways(tmp_path, key, change, ps):
     print(f"case: the rising D ramp of vd_{key} ends at +{change}")
-    deck = edit(copy_deck(tmp_path, "dq.sp"), rf"\{{edge-offset_{key}\+slew/2\}}", f"{{edge-offset_{key}+{change}}}")
+    deck = edit(copy_deck(tmp_path, "dq.sp"), rf"\{{at-offset_{key}\+slew/2\}}", f"{{at-offset_{key}+{change}}}")
     refused(deck, f"vd_{key} (dq.sp line", f"ramps in {ps} ps")
 
 
@@ -248,7 +319,7 @@ def test_data_level_of_dq(tmp_path):
 
 @pytest.mark.parametrize("factor", [0.9, 1.1])
 def test_data_ramp_of_power_both_ways(tmp_path, monkeypatch, factor):
-    print(f"case: belas.power writing data ramps of {factor:g} times the deck's slew")
+    print(f"case: belas.bench.power writing data ramps of {factor:g} times the deck's slew")
     writer = power.data_source
     monkeypatch.setattr(power, "data_source",
                         lambda name, node, bits, vdd, slew: writer(name, node, bits, vdd, slew * factor))
@@ -342,45 +413,52 @@ def test_fault_patch(tmp_path):
     text = PATCH.read_text()
     assert "deliberate" in "".join(text.splitlines()[:10])
     print("  the clean copy passes")
-    bench_conditions.check(copy / "benches" / "dq.sp")
+    print(f"  {checked(copy / 'benches' / 'dq.sp')}")
 
     for dry in (["--dry-run"], []):
         result = subprocess.run(["patch", "-p1", "--batch", "--forward", *dry, "-i", str(PATCH)], cwd=copy,
                                 capture_output=True, text=True, timeout=60)
         print(f"  | {result.stdout.strip()}")
         assert result.returncode == 0 and "FAILED" not in result.stdout + result.stderr
-    refused(copy / "benches" / "dq.sp", "Q of xdut (belas_tgff_1) drives 7 sg13g2_inv_1, the specification asks for 14")
+    message = "Q of xdut (belas_tgff_1) drives 7 sg13g2_inv_1, the specification asks for 14"
+    refused(copy / "benches" / "dq.sp", message)
+
+    print("  python3 -m belas.bench.decks on the patched copy")
+    result = run("--benches", copy / "benches")
+    failed = [line for line in result.stdout.splitlines() if ": FAIL " in line]
+    assert result.returncode == 1 and len(failed) == 1
+    assert "dq.sp: " in failed[0] and message in failed[0] and failed[0].endswith("(belas_tgff_1 on the dq bench)")
 
 
-def conditions_of(tmp_path, template):
-    netlists = (spice.netlist(dq.DUT), *map(spice.netlist, dq.KIT_CELLS))
-    return dq.Conditions("tt_1p20V_27C", "", 1.2, netlists, tmp_path / "work", template)
+def dq_conditions(tmp_path, template):
+    found = dq.conditions_of(cells.load(FLOP), CORNER, tmp_path / "work", {})
+    return dataclasses.replace(found, template=template)
 
 
 def test_bench_runs_refuse_a_wrong_deck(tmp_path):
-    print("case: belas.dq on a D-Q bench with seven loads on Q of belas_tgff_1")
+    print("case: belas.bench.dq on a D-Q bench with seven loads on Q of belas_tgff_1")
     deck = edit(copy_deck(tmp_path, "dq.sp"), r"^xload_dut(8|9|1[0-4]) .*\n", "", 7)
     with pytest.raises(spice.SimError) as error:
-        dq.measure(conditions_of(tmp_path, deck))
+        dq.measure(dq_conditions(tmp_path, deck))
     print(f"  | {error.value}")
     assert "drives 7 sg13g2_inv_1" in str(error.value)
     assert not (tmp_path / "work").exists()
 
-    print("case: belas.upset on an upset bench with clock ramps of 110 ps")
+    print("case: belas.bench.upset on an upset bench with clock ramps of 110 ps")
     deck = edit(copy_deck(tmp_path, "upset.sp"), r"^(\.param slew=)100p ", r"\g<1>110p ")
-    cells = [upset.own(upset.DUT)]
-    conditions = upset.Conditions("tt_1p20V_27C", "", 1.2, upset.netlists_of(spice.netlist(upset.DUT), cells),
-                                  tmp_path / "work", template=deck)
+    benched = cells.load(FLOP)
+    struck = upset.struck_of(benched, no_kit=True)
+    found = upset.conditions_of(benched, CORNER, tmp_path / "work", {}, struck, upset.Conditions.pulse)
     with pytest.raises(spice.SimError) as error:
-        upset.measure(conditions, cells)
+        upset.measure(dataclasses.replace(found, template=deck), struck)
     print(f"  | {str(error.value)[:160]}")
     assert "rises in 110 ps" in str(error.value)
     assert not (tmp_path / "work").exists()
 
-    print("case: belas.power on a power bench with clock ramps of 110 ps")
+    print("case: belas.bench.power on a power bench with clock ramps of 110 ps")
     deck = edit(copy_deck(tmp_path, "power.sp"), r"^(\.param slew=)100p ", r"\g<1>110p ")
     with pytest.raises(spice.SimError) as error:
-        power.measure(conditions_of(tmp_path, deck))
+        power.measure(dq_conditions(tmp_path, deck))
     print(f"  | {str(error.value)[:160]}")
     assert "rises in 110 ps" in str(error.value)
     assert not (tmp_path / "work").exists()

@@ -8,9 +8,13 @@ import sys
 
 import pytest
 
-from belas import ROOT, dq, spice
+from belas import ROOT, spice
+from belas.bench import cells, common, dq
+from belas.bisection import drive, lockstep
 
 INF = math.inf
+CELL = "belas_tgff_1"
+PREFIXES = {"dut": "", "ref": dq.prefix_of("sg13g2_dfrbp_1")}
 
 
 def flop(x):
@@ -28,9 +32,9 @@ def search(curve, low=dq.SWEEP[0], high=dq.SWEEP[1]):
         calls.append(point)
         return curve(point)
 
-    samples = dq.drive(dq.golden(low, high), measure)
-    offset, value = dq.least(samples)
-    setup = dq.drive(dq.latest(samples, low), measure)
+    samples = drive(common.golden(low, high), measure)
+    offset, value = common.least(samples)
+    setup = drive(common.latest(samples, low), measure)
     print(f"  least D-Q {value:.3f} ps at {offset:.3f} ps, setup {setup:.3f} ps, {len(calls)} samples")
     return offset, value, setup
 
@@ -43,19 +47,19 @@ def test_flip_flop_curve():
     print(f"  the least value on a 10 fs grid is {truth:.3f} ps")
     assert value - truth < 0.2
     assert 90.0 < setup <= offset
-    assert flop(setup) <= value + dq.MARGIN
-    assert flop(setup - dq.TOLERANCE) > value + dq.MARGIN
+    assert flop(setup) <= value + common.MARGIN
+    assert flop(setup - common.TOLERANCE) > value + common.MARGIN
 
 
 def test_flat_curve_gives_latest_offset():
     print("searching a latch-like curve, flat from 37.3 ps and failing below")
     offset, value, setup = search(lambda x: INF if x < 37.3 else 300.0)
     assert value == 300.0
-    assert 37.3 <= setup <= 37.3 + dq.TOLERANCE
+    assert 37.3 <= setup <= 37.3 + common.TOLERANCE
     print("searching a curve with its least value at 200 ps that stays within 1 ps down to 20 ps")
     offset, value, setup = search(lambda x: INF if x < 20.0 else 300.0 + 0.004 * abs(x - 200.0))
     assert abs(offset - 200.0) < 2.0
-    assert 20.0 <= setup <= 20.0 + dq.TOLERANCE
+    assert 20.0 <= setup <= 20.0 + common.TOLERANCE
 
 
 @pytest.mark.parametrize("step, expected", [(1.01, 80.0), (0.99, 0.0)])
@@ -71,43 +75,43 @@ def test_margin_limit(step, expected):
 
     offset, value, setup = search(curve)
     assert value == 300.0
-    assert expected <= setup <= expected + dq.TOLERANCE
+    assert expected <= setup <= expected + common.TOLERANCE
 
 
 @pytest.mark.parametrize("curve, end", [(lambda x: 300.0 + x, "late"), (lambda x: 300.0 - x, "early")])
 def test_minimum_on_sweep_end_fails(curve, end):
     print(f"searching a curve whose least value lies at the {end} end of the sweep")
-    with pytest.raises(dq.SearchError) as error:
-        dq.drive(dq.golden(*dq.SWEEP), curve)
+    with pytest.raises(common.SearchError) as error:
+        drive(common.golden(*dq.SWEEP), curve)
     print(f"  {error.value}")
     assert f"{end} end of the sweep" in str(error.value)
 
 
 def test_no_switching_fails():
     print("searching a simulation in which Q never switches")
-    with pytest.raises(dq.SearchError) as error:
-        dq.drive(dq.golden(*dq.SWEEP), lambda x: INF)
+    with pytest.raises(common.SearchError) as error:
+        drive(common.golden(*dq.SWEEP), lambda x: INF)
     print(f"  {error.value}")
     assert "never switched" in str(error.value)
 
 
 def test_golden_step_count():
     print("searching with too few samples for a 1 ps bracket")
-    with pytest.raises(dq.SearchError) as error:
-        dq.drive(dq.golden(*dq.SWEEP, steps=10), flop)
+    with pytest.raises(common.SearchError) as error:
+        drive(common.golden(*dq.SWEEP, steps=10), flop)
     print(f"  {error.value}")
     assert "after 10 samples" in str(error.value)
 
 
 def test_bisection():
     print("bisecting for the last passing point of a step at -48.3 ps")
-    found = dq.drive(dq.bisect(200.0, -200.0), lambda x: x >= -48.3)
+    found = drive(common.bisect(200.0, -200.0), lambda x: x >= -48.3)
     print(f"  found {found:.3f} ps")
-    assert -48.3 <= found <= -48.3 + dq.TOLERANCE
+    assert -48.3 <= found <= -48.3 + common.TOLERANCE
 
     print("bisecting with too few steps")
-    with pytest.raises(dq.SearchError) as error:
-        dq.drive(dq.bisect(200.0, -200.0, steps=5), lambda x: x >= -48.3)
+    with pytest.raises(common.SearchError) as error:
+        drive(common.bisect(200.0, -200.0, steps=5), lambda x: x >= -48.3)
     print(f"  {error.value}")
     assert "after 5 steps" in str(error.value)
 
@@ -116,8 +120,8 @@ def test_bisection():
                                            (lambda x: x < 0.0, "fails while")])
 def test_bisection_ends_must_differ(passes, words):
     print(f"bisecting a bracket whose ends give {passes(200.0)} and {passes(-200.0)}")
-    with pytest.raises(dq.SearchError) as error:
-        dq.drive(dq.bisect(200.0, -200.0), passes)
+    with pytest.raises(common.SearchError) as error:
+        drive(common.bisect(200.0, -200.0), passes)
     print(f"  {error.value}")
     assert words in str(error.value)
 
@@ -125,8 +129,8 @@ def test_bisection_ends_must_differ(passes, words):
 def test_latest_needs_a_failing_side():
     print("looking for the latest offset on a curve that stays flat down to the late end")
     samples = {0.0: 300.0, 100.0: 300.5, 200.0: 302.0}
-    with pytest.raises(dq.SearchError) as error:
-        dq.drive(dq.latest(samples, -50.0), lambda x: 300.0)
+    with pytest.raises(common.SearchError) as error:
+        drive(common.latest(samples, -50.0), lambda x: 300.0)
     print(f"  {error.value}")
     assert "both ends" in str(error.value)
 
@@ -139,8 +143,8 @@ def test_lockstep_shares_runs():
         runs.append(sorted(points))
         return {key: point >= {"dut": 10.0, "ref": -30.0}[key] for key, point in points.items()}
 
-    found = dq.lockstep({"dut": dq.bisect(200.0, -200.0, tolerance=50.0),
-                         "ref": dq.bisect(200.0, -200.0)}, measure)
+    found = lockstep({"dut": common.bisect(200.0, -200.0, tolerance=50.0),
+                      "ref": common.bisect(200.0, -200.0)}, measure)
     print(f"  {len(runs)} runs, found {found}")
     assert 10.0 <= found["dut"] <= 60.0 and -30.0 <= found["ref"] <= -29.0
     assert runs[0] == ["dut", "ref"] and runs[-1] == ["ref"]
@@ -156,19 +160,24 @@ def results(rise, fall):
                                                (285.0, 285.0, 285.0)])
 def test_worse_edge_min_dq(rise, fall, worse):
     print(f"taking the figure of minima {rise} ps rising and {fall} ps falling")
-    table = dq.figures(results({"min_dq": rise}, {"min_dq": fall}), 66.0)
+    table = dq.figures(results({"min_dq": rise}, {"min_dq": fall}), 66.0, dq.SLOTS, PREFIXES)
     assert table["min_dq_ps"] == worse
     assert (table["min_dq_rise_ps"], table["min_dq_fall_ps"]) == (rise, fall)
     assert table["min_dq_fo4"] == pytest.approx(worse / 66.0)
     assert table["dfrbp_min_dq_ps"] == 410.0
     assert table["dq_margin_ps"] == pytest.approx(410.0 - worse)
 
+    print("  showing the dut slot alone")
+    alone = dq.figures(results({"min_dq": rise}, {"min_dq": fall}), 66.0, ("dut",), PREFIXES)
+    assert alone == {name: value for name, value in table.items() if name in dq.NAMES}
+
 
 @pytest.mark.parametrize("name", ["setup", "hold", "clkq"])
 @pytest.mark.parametrize("first, second", [(10.0, 20.0), (20.0, 10.0), (-5.0, -5.0)])
 def test_worse_edge_others(name, first, second):
     print(f"taking the {name} figure of {first} ps rising and {second} ps falling")
-    table = dq.figures(results({"min_dq": 280.0, name: first}, {"min_dq": 290.0, name: second}), 50.0)
+    table = dq.figures(results({"min_dq": 280.0, name: first}, {"min_dq": 290.0, name: second}), 50.0,
+                       dq.SLOTS, PREFIXES)
     assert table[f"{name}_ps"] == max(first, second)
     assert table[f"{name}_fo4"] == pytest.approx(max(first, second) / 50.0)
 
@@ -177,15 +186,20 @@ def test_missing_result_or_fo4_fails():
     print("taking figures without a hold result, then with no FO4")
     broken = results({"min_dq": 280.0}, {"min_dq": 290.0})
     del broken["fall"]["ref"]["hold"]
+    with pytest.raises(spice.SimError) as error:
+        dq.figures(broken, 66.0, dq.SLOTS, PREFIXES)
+    print(f"  {error.value}")
+    assert "ref slot" in str(error.value)
     with pytest.raises(spice.SimError):
-        dq.figures(broken, 66.0)
-    with pytest.raises(spice.SimError):
-        dq.figures(results({"min_dq": 280.0}, {"min_dq": 290.0}), None)
+        dq.figures(results({"min_dq": 280.0}, {"min_dq": 290.0}), None, dq.SLOTS, PREFIXES)
 
 
+# The opening-edge Clk-Q differs from the sampling one here, so that a swap of the two shows
 OUTPUT = """\
 clkq_dut            =  1.648160e-10 targ=  2.416482e-09 trig=  2.250000e-09
 clkq_ref            =  2.694348e-10 targ=  2.519435e-09 trig=  2.250000e-09
+openq_dut           =  1.651250e-10 targ=  2.416792e-09 trig=  2.250000e-09
+openq_ref           =  2.697500e-10 targ=  2.519750e-09 trig=  2.250000e-09
 before_dut          =  1.200000e-05
 before_ref          =  -3.100000e-06
 after_dut           =  1.199981e+00
@@ -195,63 +209,92 @@ fo4_rise            =  6.421526e-11 targ=  1.840762e-09 trig=  1.776547e-09
 fo4                 =  6.63626e-11
 """
 
-FAILED = (" .meas tran clkq_ref trig v(clk) val=    6.0e-01     td=    1.75e-09     rise=1 targ v(q_ref) "
+FAILED = (" .meas tran clkq_ref trig v(clk) val=    6.0e-01     td=    1.75e-09     cross=1 targ v(q_ref) "
           "val=    6.0e-01     td=    1.75e-09     cross=1 failed!")
+
+
+def line_of(name):
+    return next(line for line in OUTPUT.splitlines() if line.split()[0] == name)
 
 
 def test_read_output():
     print("reading a run's measures")
     samples, fo4 = dq.read(OUTPUT, 1.2, rise=True)
     assert samples["dut"].clkq == pytest.approx(164.816)
+    assert samples["dut"].opened == pytest.approx(165.125)
+    assert samples["ref"].opened == pytest.approx(269.75)
     assert samples["ref"].after == pytest.approx(1.199833)
     assert fo4 == pytest.approx(66.3626)
     assert dq.settled(samples["dut"], 1.2, True) and not dq.settled(samples["dut"], 1.2, False)
+    assert dq.settled(samples["dut"], 1.2, True, "opened")
 
     print("reading a run in which Q of the reference never crossed")
-    text = OUTPUT.replace(OUTPUT.splitlines()[1], FAILED).replace("1.199833e+00", "2.0e-04")
+    text = OUTPUT.replace(line_of("clkq_ref"), FAILED).replace(line_of("openq_ref"), FAILED.replace("clkq_", "openq_"))
+    text = text.replace("1.199833e+00", "2.0e-04")
     samples, _ = dq.read(text, 1.2, rise=True)
     assert samples["ref"].clkq is None and not dq.settled(samples["ref"], 1.2, True)
+    assert samples["ref"].opened is None and not dq.settled(samples["ref"], 1.2, True, "opened")
+
+    print("reading a run in which Q of the reference crossed at the sampling edge alone")
+    samples, _ = dq.read(OUTPUT.replace(line_of("openq_ref"), FAILED.replace("clkq_", "openq_")), 1.2, rise=True)
+    assert samples["ref"].clkq == pytest.approx(269.4348) and samples["ref"].opened is None
+    assert dq.settled(samples["ref"], 1.2, True) and not dq.settled(samples["ref"], 1.2, True, "opened")
 
 
-@pytest.mark.parametrize("change", ["missing clkq", "missing after", "garbled fo4", "failed before",
-                                    "Q not at its old value"])
+@pytest.mark.parametrize("change", ["missing clkq", "missing openq", "missing after", "garbled fo4",
+                                    "failed before", "Q not at its old value"])
 def test_bad_output_fails(change):
-    line = {"missing clkq": 0, "missing after": 4, "garbled fo4": 8, "failed before": 2,
-            "Q not at its old value": 3}[change]
-    old = OUTPUT.splitlines()[line]
-    new = {"missing clkq": "", "missing after": "", "garbled fo4": "fo4 = 6.6e-11ps",
+    measure = {"missing clkq": "clkq_dut", "missing openq": "openq_ref", "missing after": "after_dut",
+               "garbled fo4": "fo4", "failed before": "before_dut", "Q not at its old value": "before_ref"}[change]
+    new = {"missing clkq": "", "missing openq": "", "missing after": "", "garbled fo4": "fo4 = 6.6e-11ps",
            "failed before": FAILED.replace("clkq_ref", "before_dut"),
            "Q not at its old value": "before_ref = 1.15"}[change]
     print(f"reading a run's measures with {change}")
     with pytest.raises(spice.SimError) as error:
-        dq.read(OUTPUT.replace(old, new), 1.2, rise=True)
+        dq.read(OUTPUT.replace(line_of(measure), new), 1.2, rise=True)
     print(f"  {error.value}")
 
 
-def test_deck_parameters():
+def test_deck_parameters(tmp_path):
     template = dq.DECK.read_text()
-    print("building a deck with both offsets set")
-    text = dq.deck(template, "* header\n.param vdd=1.2\n", ["/cells/a.spice"],
-                   {"offset_dut": "12.5000p", "offset_ref": "-3.0000p"})
+    print("building a deck with both offsets set and the closing edge chosen")
+    text = common.deck(template, "* header\n.param vdd=1.2\n", ["/cells/a.spice"],
+                       {"offset_dut": "12.5000p", "offset_ref": "-3.0000p", "closing": "1"})
     assert text.splitlines()[0] == template.splitlines()[0]
     assert '.include "/cells/a.spice"' in text
     assert "offset_dut=12.5000p" in text and "offset_ref=-3.0000p" in text
+    assert re.search(r"(?im)^\.param closing=1$", text)
     assert not re.search(r"(?im)^x.*\bm\s*=", template)
+
+    print(f"writing the {common.CELLS_FILE} of {CELL} beside sg13g2_dfrbp_1")
+    assert re.search(rf"(?im)^\.include {common.CELLS_FILE}$", template)
+    conditions = dq.conditions_of(cells.load(CELL), "tt_1p20V_27C", tmp_path / "work", {})
+    instances = dq.cells_file(conditions)
+    for line in instances.splitlines():
+        print(f"  | {line}")
+    assert instances.splitlines() == ["xdut d_dut clk clkb q_dut vdd 0 belas_tgff_1",
+                                      "xref q_ref qn_ref clk d_ref vdd vdd 0 sg13g2_dfrbp_1"]
+    assert not re.search(r"(?im)^x.*\bm\s*=", instances)
+    assert dq.written(conditions) == ("", [{common.CELLS_FILE: (instances, common.CELLS_FILE)}])
 
     print("building a deck with a parameter that the bench lacks")
     with pytest.raises(spice.SimError) as error:
-        dq.deck(template, "", [], {"offset_nosuch": "1p"})
+        common.deck(template, "", [], {"offset_nosuch": "1p"})
     print(f"  {error.value}")
     print("building a deck from a bench without its title line")
     with pytest.raises(spice.SimError):
-        dq.deck(template.split("\n", 1)[1], "", [], {})
+        common.deck(template.split("\n", 1)[1], "", [], {})
 
 
 def test_missing_netlist_fails(tmp_path):
     missing = tmp_path / "belas_tgff_1.spice"
     print(f"measuring with the netlist {missing} missing")
-    conditions = dq.Conditions("tt_1p20V_27C", "", 1.2, (missing, *map(spice.netlist, dq.KIT_CELLS)),
-                               tmp_path / "work")
+    benched = cells.load(CELL)
+    kit = spice.netlist(benched.beside)
+    sides = (dq.Side("dut", CELL, "", missing, benched.ports),
+             dq.Side("ref", benched.beside, PREFIXES["ref"], kit, tuple(common.subcircuit_ports(kit, benched.beside))))
+    conditions = dq.Conditions("tt_1p20V_27C", "", 1.2, sides, tmp_path / "work", benched.kind,
+                               spice.netlist(dq.LOAD_CELL))
     with pytest.raises(spice.SimError) as error:
         dq.measure(conditions)
     print(f"  {error.value}")
@@ -264,12 +307,11 @@ def test_missing_netlist_under_signoff_fails(tmp_path):
     header.write_text(spice.header(spice.corner("tt_1p20V_27C")))
     env = dict(os.environ, SIGNOFF_CORNER="tt_1p20V_27C", SIGNOFF_HEADER=str(header), SIGNOFF_VDD="1.2",
                SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path / "work"))
-    print("running python3 -m belas.dq under signoff with no cells.spice")
-    result = subprocess.run([sys.executable, "-m", "belas.dq"], capture_output=True, text=True, cwd=ROOT,
-                            env=env, timeout=60)
+    print(f"running python3 -m belas.bench.dq --cell {CELL} under signoff with no cells.spice")
+    result = subprocess.run([sys.executable, "-m", "belas.bench.dq", "--cell", CELL], capture_output=True,
+                            text=True, cwd=ROOT, env=env, timeout=60)
     for line in (result.stdout + result.stderr).strip().splitlines():
         print(f"  | {line}")
     assert result.returncode != 0
     assert "cells.spice not found" in result.stderr
     assert " = " not in result.stdout
-

@@ -7,7 +7,8 @@ import sys
 
 import pytest
 
-from belas import ROOT, char, dq, liberty, power, spice
+from belas import ROOT, char, liberty, spice
+from belas.bench import cells, dq, power
 from belas.kit import pdk_root
 
 CORNER = "tt_1p20V_27C"
@@ -41,7 +42,7 @@ def test_clk_q_against_own_deck(tmp_path, kind, start, end, direction):
 def test_setup_against_dq_bench(tmp_path):
     # Liberty setup at the D-Q bench's slews and the lightest load, against the bench's optimal setup
     liberty_ps = char.setup(CORNER, SLEW_NS * 1e-9, SLEW_NS * 1e-9, "rise", folder=tmp_path / "char") * 1e12
-    conditions = dq.from_corner(CORNER, tmp_path / "dq")
+    conditions = dq.conditions_of(cells.load("belas_tgff_1"), CORNER, tmp_path / "dq", {})
     _, results, _ = dq.setup_task(conditions, "rise")
     bench_ps = results["dut"]["setup"]
     print(f"  rising D setup: Liberty {liberty_ps:.2f} ps, D-Q bench {bench_ps:.2f} ps")
@@ -89,7 +90,7 @@ def test_fo4_against_kit_liberty(tmp_path):
                       + interpolate(timing.child("cell_fall"), slew, load))
 
     # Measure it in the D-Q bench's own chain
-    _, bench_ps = dq.Bench(dq.from_corner(CORNER, tmp_path), "fo4", True).run({}, {})
+    _, bench_ps = dq.Bench(dq.conditions_of(cells.load("belas_tgff_1"), CORNER, tmp_path, {}), "fo4", True).run({}, {})
     print(f"  FO4 of sg13g2_inv_1: kit Liberty {table_ps:.2f} ps, D-Q bench {bench_ps:.2f} ps")
     assert abs(bench_ps - table_ps) <= 0.15 * table_ps
 
@@ -99,7 +100,7 @@ def test_fo4_against_kit_liberty(tmp_path):
 def printed(tmp_path_factory):
     work = tmp_path_factory.mktemp("power")
     print(f"running the power bench at {CORNER} in {work}")
-    result = subprocess.run([sys.executable, "-m", "belas.power", "--corner", CORNER, "--work", str(work),
+    result = subprocess.run([sys.executable, "-m", "belas.bench.power", "--cell", "belas_tgff_1", "--corner", CORNER, "--work", str(work),
                              "--jobs", str(len(os.sched_getaffinity(0)))],
                             cwd=ROOT, capture_output=True, text=True)
     print(result.stdout[-2000:], result.stderr[-2000:])

@@ -4,12 +4,13 @@ import math
 
 import pytest
 
-from belas import bench_conditions, power
+from belas.bench import conditions as bench_conditions, power
 from belas.spice import SimError
 
 VDD = 1.2
 CAPACITANCE = 10e-15
 SLEW = bench_conditions.parameter(power.DECK.read_text(), "slew")
+PREFIXES = {"dut": "", "ref": "dfrbp_"}
 
 
 def ramp_table(bits, capacitance=CAPACITANCE, vdd=VDD):
@@ -141,8 +142,8 @@ def test_missing_or_dead_supply_fails():
 
     print("case: clock sources that deliver nothing")
     dead = dict(table, **{"i(vclk)": [0.0] * len(table["time"]), "i(vclkb)": [0.0] * len(table["time"])})
-    with pytest.raises(SimError, match="clock sources"):
-        power.powers(dead, "dut", bits, VDD)
+    with pytest.raises(SimError, match="clock sources of belas_tgff_1"):
+        power.powers(dead, "dut", bits, VDD, "belas_tgff_1")
 
 
 @pytest.mark.parametrize("fraction, fails", [(0.049, False), (0.051, True)])
@@ -202,17 +203,21 @@ def split(total):
 
 
 def results(total=20.0):
-    return {name: {key: split(total) for key in power.FLOPS} for name in power.PATTERNS}
+    return {name: {slot: split(total) for slot in power.SLOTS} for name in power.PATTERNS}
 
 
 def test_figures_and_edp():
     print("figures from four patterns and the minimum D-Q of each flip-flop")
-    table = power.figures(results(20.0), {"dut": 300.0, "ref": 450.0})
+    table = power.figures(results(20.0), {"dut": 300.0, "ref": 450.0}, power.SLOTS, PREFIXES)
     assert table["p_tot_random_uw"] == 20.0
     assert table["edp_fj"] == pytest.approx(6.0)
     assert table["dfrbp_edp_fj"] == pytest.approx(9.0)
     assert table["edp_margin_fj"] == pytest.approx(3.0)
     assert len(table) == 2 * (4 * len(power.PATTERNS) + 2) + 1
+
+    print("figures of the dut slot alone")
+    alone = power.figures(results(20.0), {"dut": 300.0}, ("dut",), PREFIXES)
+    assert alone == {name: value for name, value in table.items() if not name.startswith(("dfrbp_", "edp_margin"))}
 
 
 def test_edp_of_the_survey_latch():
@@ -237,7 +242,7 @@ def test_incomplete_figures_fail(case):
     else:
         delays["dut"] = 0.0
     with pytest.raises(SimError):
-        power.figures(found, delays)
+        power.figures(found, delays, power.SLOTS, PREFIXES)
 
 
 def test_q_must_follow_the_pattern():

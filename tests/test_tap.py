@@ -4,7 +4,8 @@ import re
 
 import pytest
 
-from belas import ROOT, bench_conditions, spice
+from belas import ROOT, spice
+from belas.bench import conditions as bench_conditions
 
 DECK = ROOT / "benches" / "tap_spines.sp"
 CORNER = "tt_1p20V_27C"

@@ -5,7 +5,8 @@ import re
 
 import pytest
 
-from belas import ROOT, bisection, cell, upset
+from belas import ROOT, bisection, cell
+from belas.bench import upset
 
 CASES = ROOT / "tests" / "cases"
 KIT_NODES = CASES / "upset_kit_nodes.toml"
@@ -33,6 +34,10 @@ def node(threshold, calls=None):
 
 def results_of(struck, qcrit, capped=False):
     return {key: upset.Result(qcrit(key), capped, 0.1) for key in struck.keys()}
+
+
+def margins(table):
+    return {name: value for name, value in table.items() if name.endswith("margin_fc")}
 
 
 # Qcrit search
@@ -157,24 +162,27 @@ def test_figures_weakest_and_margin():
     results = results_of(dut, lambda key: values[key[2]] + key[3])
     results |= results_of(kit, lambda key: 30.0 + key[3])
 
-    print("figures of a DUT and a kit cell without dfrbp_")
-    table = upset.figures([dut, kit], results)
+    print("figures of a DUT and a kit cell, with dfrbp_ asked for but not struck")
+    table = upset.figures([dut, kit], results, kit="dfrbp_")
     print(f"  qcrit_min_fc = {table['qcrit_min_fc']}, kit_qcrit_min_fc = {table['kit_qcrit_min_fc']}")
     assert table["qcrit_min_fc"] == 45.0
     assert table["kit_qcrit_min_fc"] == 30.0
     assert table["qcrit_b_0_fc"] == 45.0 and table["qcrit_a_1_fc"] == 61.0
-    assert "qcrit_kit_margin_fc" not in table
+    assert margins(table) == {}
 
     for reference in (30.0, 70.0):
         print(f"figures of a DUT at 45 fC beside dfrbp_ at {reference:g} fC")
         both = results | results_of(dfrbp, lambda key: reference)
-        table = upset.figures([dut, dfrbp], both)
+        table = upset.figures([dut, dfrbp], both, kit="dfrbp_")
         print(f"  qcrit_kit_margin_fc = {table['qcrit_kit_margin_fc']}")
-        assert table["qcrit_kit_margin_fc"] == pytest.approx(45.0 - reference)
+        assert margins(table) == {"qcrit_kit_margin_fc": pytest.approx(45.0 - reference)}
+
+        print("  the same cells with no kit prefix given")
+        assert margins(upset.figures([dut, dfrbp], both)) == {}
 
     print("figures of dfrbp_ alone and of the DUT alone")
-    assert "qcrit_kit_margin_fc" not in upset.figures([dfrbp], results_of(dfrbp, lambda key: 30.0))
-    assert "qcrit_kit_margin_fc" not in upset.figures([dut], results)
+    assert margins(upset.figures([dfrbp], results_of(dfrbp, lambda key: 30.0), kit="dfrbp_")) == {}
+    assert margins(upset.figures([dut], results, kit="dfrbp_")) == {}
 
     print("figures with a node left out")
     missing = dict(results)

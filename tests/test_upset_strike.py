@@ -2,17 +2,22 @@
 
 import pytest
 
-from belas import spice, upset
+from belas import spice
+from belas.bench import cells as bench_cells, upset
 
 CORNER = "tt_1p20V_27C"
-SLAVE = [(upset.DUT, "slave", "s1", 1), (upset.DUT, "slave", "s1", 0)]
+CELL = "belas_tgff_1"
+SLAVE = [(CELL, "slave", "s1", 1), (CELL, "slave", "s1", 0)]
 
 
 @pytest.fixture(scope="module")
 def slave(tmp_path_factory):
-    print(f"searching Qcrit of the slave node s1 of {upset.DUT} at {CORNER}, both stored values")
-    cells = [upset.own(upset.DUT)]
-    conditions = upset.conditions_of(CORNER, tmp_path_factory.mktemp("upset"), {}, cells, upset.Conditions.pulse)
+    print(f"searching Qcrit of the slave node s1 of {CELL} at {CORNER}, both stored values")
+    benched = bench_cells.load(CELL)
+    cells = upset.struck_of(benched, no_kit=True)
+    assert [struck.cell for struck in cells] == [CELL]
+    conditions = upset.conditions_of(benched, CORNER, tmp_path_factory.mktemp("upset"), {}, cells,
+                                     upset.Conditions.pulse)
     return upset.group_task(conditions, cells, SLAVE, "slave")
 
 
@@ -52,7 +57,7 @@ def strike(folder, value, charge_fc, step="1p", pulse=(10e-12, 150e-12)):
 
     # Charge s1 where it sits at 0 and discharge it where it sits at 1
     ends = "hit 0" if value == 0 else "0 hit"
-    text = DECK.format(header=spice.header(corner), dut=spice.netlist(upset.DUT),
+    text = DECK.format(header=spice.header(corner), dut=spice.netlist(CELL),
                        load=spice.netlist("sg13g2_inv_1"), data="{vdd}" if value else "0", loads=loads,
                        ends=ends, amplitude=charge_fc * 1e-15 / (pulse[1] - pulse[0]), rise=pulse[0],
                        fall=pulse[1], step=step)

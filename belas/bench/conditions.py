@@ -1,19 +1,15 @@
 """Bench conditions check"""
 
-import argparse
 import ast
 import math
 import re
-import sys
 from dataclasses import dataclass
-from functools import lru_cache
 from pathlib import Path
 
 from belas import ROOT, cell, spice
-from belas.kit import KitError, pdk_root
+from belas.bench import cells
 
 SPEC = ROOT / "spec" / "belas.md"
-BENCHES = ROOT / "benches"
 CELLS = ROOT / "cells"
 
 # table of the specification and the wording of its two rows
@@ -150,65 +146,39 @@ def row(rows, item, name):
 
 # ports of own and kit cells
 
-def kit_cdl():
-    try:
-        return pdk_root() / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl"
-    except KitError as error:
-        raise ConditionError(str(error)) from None
+def own_path(name, folders):
+    for folder in folders:
+        path = Path(folder) / name / "cell.toml"
+        if path.is_file():
+            return path
+    return None
 
 
-@lru_cache(maxsize=None)
-def kit_cells(path):
-    """{cell: (Port, ...)} of the kit's CDL, in port order, with directions from *.PININFO."""
-    try:
-        lines = Path(path).read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise ConditionError(f"cannot read the kit's CDL: {error}") from None
-    cells, current, directions = {}, None, {}
-
-    def close():
-        if current:
-            name, ports = current
-            cells[name] = tuple(Port(port, directions.get(port, "")) for port in ports)
-
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and len(words) >= 2:
-            close()
-            current, directions = (words[1].lower(), [word.lower() for word in words[2:]]), {}
-        elif words and words[0].startswith("+") and current and not directions:
-            current[1].extend(word.lower() for word in line.strip()[1:].split())
-        elif words and words[0].lower() == "*.pininfo" and current:
-            for word in words[1:]:
-                port, _, kind = word.rpartition(":")
-                directions[port.lower()] = {"I": "input", "O": "output", "B": "inout"}.get(kind.upper(), "")
-    close()
-    if not cells:
-        raise ConditionError(f"the kit's CDL {path} defines no cell")
-    return cells
-
-
-def ports(name, cells=CELLS):
-    """Ports of a cell in order: own cells from cells/CELL/cell.toml, kit cells from the kit's CDL."""
-    path = Path(cells) / name / "cell.toml"
-    if path.is_file():
+def ports(name, folders=(CELLS,)):
+    """Ports of a cell in order: own cells from FOLDER/CELL/cell.toml, kit cells from the kit's CDL."""
+    path = own_path(name, folders)
+    if path:
         try:
             own = cell.load(path, name)
         except cell.CellError as error:
             raise ConditionError(str(error)) from None
         return tuple(Port(port.name.lower(), port.direction) for port in own.ports)
-    found = kit_cells(kit_cdl()).get(name)
+    try:
+        found = cells.kit_cells(cells.kit_cdl()).get(name)
+    except cells.BenchCellError as error:
+        raise ConditionError(str(error)) from None
     if found is None:
-        raise ConditionError(f"{name} is neither an own cell under {shown(cells)}/ nor a cell of the kit's CDL")
+        raise ConditionError(f"{name} is neither an own cell under {', '.join(map(shown, folders))}/ nor a cell of "
+                             f"the kit's CDL")
     if any(not port.direction for port in found):
         raise ConditionError(f"the kit's CDL gives no direction for every port of {name}")
-    return found
+    return tuple(Port(port.name, port.direction) for port in found)
 
 
-def physical(name, cells=CELLS):
+def physical(name, folders=(CELLS,)):
     """Whether a cell is an own end-cap or tap, which has no output to load."""
-    path = Path(cells) / name / "cell.toml"
-    if not path.is_file():
+    path = own_path(name, folders)
+    if not path:
         return False
     try:
         return cell.load(path, name).kind in ("tap", "endcap")
@@ -412,30 +382,12 @@ def source(line, where):
 
 # checks
 
-def written_files(deck, text):
-    """Files that a bench writes beside its deck, as (note, [{name: (text, label)}] with one entry a run)."""
-    from belas import column, power, upset
+def check(deck, runs=None, note="", conditions=None, folders=(CELLS,)):
+    """Summary of a deck that meets the conditions; ConditionError naming every miss otherwise.
 
-    if Path(deck).name == upset.DECK.name:
-        try:
-            return upset.written(text)
-        except spice.SimError as error:
-            raise ConditionError(f"cannot write {upset.STRIKES} for the check: {error}") from None
-    if Path(deck).name == power.DECK.name:
-        names = list(power.PATTERNS)
-        runs = [{power.DATA: (power.data_file(text, power.PATTERNS[name], 1.0), f"{power.DATA} of pattern {name}")}
-                for name in names]
-        return f" with the {power.DATA} of patterns {', '.join(names[:-1])} and {names[-1]}", runs
-    if Path(deck).name == column.POWER_DECK.name:
-        try:
-            return column.written(text)
-        except spice.SimError as error:
-            raise ConditionError(f"cannot write {column.DATA} for the check: {error}") from None
-    return "", [{}]
-
-
-def check(deck, conditions=None, cells=CELLS):
-    """Summary of a deck that meets the conditions; ConditionError naming every miss otherwise."""
+    runs holds, for each run of the deck, the files that its bench writes beside it, as
+    {name: (text, label)}.
+    """
     conditions = conditions or required()
     try:
         text = Path(deck).read_text()
@@ -444,14 +396,10 @@ def check(deck, conditions=None, cells=CELLS):
         raise ConditionError(f"cannot read the deck {shown(deck)}: {reason}") from None
 
     misses, summary = [], None
-    try:
-        note, runs = written_files(deck, text)
-    except ConditionError as error:
-        raise ConditionError(f"{shown(deck)}: {error}") from None
-    for written in runs:
+    for written in runs or [{}]:
         try:
             circuit = read_circuit(text, Path(deck).name, written, Path(deck).parent)
-            found, summary = misses_of(circuit, conditions, cells)
+            found, summary = misses_of(circuit, conditions, folders)
         except ConditionError as error:
             found = [str(error)]
         misses += [miss for miss in found if miss not in misses]
@@ -460,10 +408,10 @@ def check(deck, conditions=None, cells=CELLS):
     return summary + note
 
 
-def misses_of(circuit, conditions, cells):
+def misses_of(circuit, conditions, folders):
     """([miss], summary) of one circuit."""
     misses = []
-    table = {name: ports(name, cells) for name in sorted({item.cell for item in circuit.instances})}
+    table = {name: ports(name, folders) for name in sorted({item.cell for item in circuit.instances})}
     for item in circuit.instances:
         if len(item.nodes) != len(table[item.cell]):
             misses.append(f"{item.name} connects {len(item.nodes)} nodes to the {len(table[item.cell])} ports "
@@ -472,7 +420,7 @@ def misses_of(circuit, conditions, cells):
         return misses, None
 
     # Find the input of the load cell
-    load_ports = table.get(conditions.load_cell) or ports(conditions.load_cell, cells)
+    load_ports = table.get(conditions.load_cell) or ports(conditions.load_cell, folders)
     inputs = [index for index, port in enumerate(load_ports) if port.direction == "input"]
     if len(inputs) != 1:
         raise ConditionError(f"{conditions.load_cell} has {len(inputs)} inputs, so its load cannot be counted")
@@ -484,7 +432,7 @@ def misses_of(circuit, conditions, cells):
                for name, found in table.items()}
     flops = [item for item in circuit.instances if outputs[item.cell]]
     # A deck of end-caps and taps alone has no Q to load, and its sources must still ramp.
-    alone = circuit.instances and all(physical(name, cells) for name in table)
+    alone = circuit.instances and all(physical(name, folders) for name in table)
     if not flops and not alone:
         misses.append("no flip-flop with an output Q")
     driven = {item.plus: item for item in circuit.sources if item.minus in GROUND}
@@ -593,37 +541,3 @@ def ramp_misses(item, parameters, ramp):
             misses.append(f"{label} reaches {value:g} V, not 0 or vdd")
             break
     return misses
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m belas.bench_conditions", description=__doc__)
-    parser.add_argument("--spec", default=str(SPEC), help="the specification with the Bench conditions table")
-    parser.add_argument("--benches", default=str(BENCHES), help="the folder of the decks")
-    args = parser.parse_args(argv)
-
-    try:
-        conditions = required(args.spec)
-    except ConditionError as error:
-        print(f"bench conditions: FAIL {error}", flush=True)
-        return 1
-    print(f"bench conditions: {shown(args.spec)} asks for {conditions.loads} {conditions.load_cell} on every Q "
-          f"and ramps of {conditions.ramp * 1e12:g} ps", flush=True)
-
-    decks = sorted(Path(args.benches).glob("*.sp"))
-    if not decks:
-        print(f"bench conditions: FAIL no deck *.sp in {shown(args.benches)}", flush=True)
-        return 1
-    failed = 0
-    for deck in decks:
-        try:
-            summary = check(deck, conditions)
-        except ConditionError as error:
-            print(f"bench conditions: FAIL {error}", flush=True)
-            failed += 1
-        else:
-            print(f"bench conditions: PASS {shown(deck)}: {summary}", flush=True)
-    return 1 if failed else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,24 +1,23 @@
 """Upset bench: critical charge of every storage node"""
 
-import argparse
 import math
 import os
 import re
 import sys
 import time
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from belas import ROOT, bench_conditions, bisection, cell, spice
+from belas import ROOT, bisection, cell, spice
+from belas.bench import cells as bench_cells, common, conditions as bench_conditions
 from belas.bisection import SearchError
 from belas.kit import KitError
 
 DECK = ROOT / "benches" / "upset.sp"
 KIT_NODES = ROOT / "tests" / "cases" / "upset_kit_nodes.toml"
 STRIKES = "strikes.sp"
-DUT = "belas_tgff_1"
+REFERENCE_PREFIX = "ref_"
 
 # strike pulse (tr, tf) in ps
 PULSE = (10.0, 150.0)
@@ -39,7 +38,9 @@ CHARGE = 0.02
 NO_CHARGE_FC = 1e-3
 
 Latch = cell.Latch
-PORT_ROLES = {"d": "data", "clkb": "clkb", "q": "q", "q_n": "qn", "vdd": "vdd", "vss": "0"}
+
+# deck nets of the port roles, the instance's name appended where it ends in _
+ROLE_NETS = {"d": "data_", "clk": "clk", "clkb": "clkb", "q": "q_", "qn": "qn_", "vdd": "vdd", "vss": "0"}
 
 SimError = spice.SimError
 
@@ -51,6 +52,7 @@ class Struck:
     clock: str
     ties: tuple
     latches: tuple
+    ports: tuple = ()
 
     def keys(self, values=(1, 0)):
         return [(self.cell, latch.name, node, value) for value in values for latch in self.latches
@@ -86,18 +88,19 @@ class Result:
 
 # cells and their latches
 
-def own(name):
-    """A cell of cells/NAME/cell.toml, struck as the bench's own cell."""
+def own(name, folder=bench_cells.CELLS, prefix=""):
+    """A cell of FOLDER/NAME/cell.toml, struck with its ports in the order that cell.toml gives."""
     try:
-        description = cell.load(cell.path_of(name), name)
+        description = cell.load(Path(folder) / name / "cell.toml", name)
     except cell.CellError as error:
         raise SimError(str(error)) from None
     if not description.latches:
         raise SimError(f"{name}: cell.toml has no [[latch]] for the upset bench")
-    clocks = [port.name for port in description.ports if port.name.lower() == "clk"]
-    if len(clocks) != 1:
+    clocks = [port.name for port in description.ports if re.fullmatch(r"clk\d*", port.name.lower())]
+    if not clocks:
         raise SimError(f"{name}: no port CLK to clock the upset bench")
-    return Struck(name, "", clocks[0], (), description.latches)
+    ports = tuple(port.name for port in description.ports)
+    return Struck(name, prefix, clocks[0], (), description.latches, ports)
 
 
 def kit(path=KIT_NODES):
@@ -138,16 +141,7 @@ def kit(path=KIT_NODES):
 
 
 def subcircuit_ports(path, name):
-    """Port names of a subcircuit, in order, from its netlist."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise SimError(f"cannot read {path}: {error}") from None
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            return [word for word in words[2:] if "=" not in word]
-    raise SimError(f"{path} defines no subcircuit {name}")
+    return common.subcircuit_ports(path, name)
 
 
 # strike pulse
@@ -215,13 +209,18 @@ def connections(struck, ports, name):
         key = port.lower()
         if key == struck.clock.lower():
             nets.append("clk")
-        elif key in ties:
+            continue
+        if key in ties:
             nets.append("vdd" if ties[key] == "high" else "0")
-        elif key in PORT_ROLES:
-            role = PORT_ROLES[key]
-            nets.append(role if role in ("clkb", "vdd", "0") else f"{role}_{name}")
-        else:
+            continue
+        try:
+            kind, bit = common.role(struck.cell, port)
+        except SimError:
+            kind, bit = None, None
+        if kind not in ROLE_NETS or bit is not None:
             raise SimError(f"{struck.cell}: no connection for port {port} in the upset bench")
+        found = ROLE_NETS[kind]
+        nets.append(f"{found}{name}" if found.endswith("_") else found)
     return nets
 
 
@@ -266,6 +265,9 @@ class Conditions:
     folder: Path
     pulse: Pulse = Pulse(PULSE[0] * 1e-12, PULSE[1] * 1e-12)
     template: Path = DECK
+    kit: str | None = None
+    reference: str | None = None
+    folders: tuple = (bench_cells.CELLS,)
 
 
 def strike_file(template, cells, netlists, runs, levels, pulse):
@@ -276,20 +278,19 @@ def strike_file(template, cells, netlists, runs, levels, pulse):
     load = (required.loads, required.load_cell, load_ports)
     table = {struck.cell: struck for struck in cells}
     lines = [".save all"]
+    ports = {struck.cell: common.checked_ports(struck.cell, struck.ports, netlists[struck.cell]) if struck.ports
+             else subcircuit_ports(netlists[struck.cell], struck.cell) for struck in cells}
     for (name, latch, node, value), charge in runs.items():
         struck = table[name]
-        ports = subcircuit_ports(netlists[name], name)
-        lines += instance(struck, ports, struck.latch(latch), node, value, charge * 1e-15,
+        lines += instance(struck, ports[name], struck.latch(latch), node, value, charge * 1e-15,
                           levels.get((name, latch, node, value), 1), timing, pulse, load)
     return "\n".join(lines) + "\n"
 
 
-def written(template):
+def written(conditions, cells):
     """(note, [{file: (text, label)}]) of strikes.sp for the bench conditions check, every node at the cap."""
-    cells = [own(DUT)] + kit()
-    netlists = netlists_of(spice.netlist(DUT), cells)
     runs = {key: CAP for struck in cells for key in struck.keys()}
-    text = strike_file(template, cells, netlists, runs, {}, Conditions.pulse)
+    text = strike_file(conditions.template.read_text(), cells, conditions.netlists, runs, {}, conditions.pulse)
     return f" with every node struck at the cap in {STRIKES}", [{STRIKES: (text, STRIKES)}]
 
 
@@ -411,28 +412,27 @@ def group_task(conditions, cells, keys, folder_name):
                               lambda key: f"{key[0]} {key[2]} with D = {key[3]}")
 
 
+def group_run(kind, conditions, item):
+    cells, keys, folder = item
+    return group_task(conditions, cells, keys, folder)
+
+
 def run_groups(conditions, cells, jobs):
     """{key: Result} of every node of every cell, one group of searches for each cell and stored value."""
-    groups = [(struck.keys((value,)), f"{struck.cell}_d{value}") for struck in cells for value in (1, 0)]
-    jobs = max(1, min(jobs, len(groups)))
+    work = [("group", (cells, struck.keys((value,)), f"{struck.cell}_d{value}")) for struck in cells
+            for value in (1, 0)]
     results = {}
-    if jobs == 1:
-        for keys, folder in groups:
-            results |= group_task(conditions, cells, keys, folder)
-        return results
-    with ProcessPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(group_task, conditions, cells, keys, folder) for keys, folder in groups]
-        try:
-            for future in futures:
-                results |= future.result()
-        except BaseException:
-            pool.shutdown(cancel_futures=True)
-            raise
+    for found in common.run_all(group_run, conditions, work, jobs):
+        results |= found
     return results
 
 
-def figures(cells, results):
-    """Printed figures: every node's Qcrit, cap flag and peak excursion of Q, and each cell's weakest."""
+def figures(cells, results, kit=None, reference=None):
+    """Printed figures: every node's Qcrit, cap flag and peak excursion of Q, and each cell's weakest.
+
+    kit and reference are the prefixes of the kit cell beside the cell and of its unhardened
+    reference, and each gives the cell's margin over that cell where both were struck.
+    """
     table = {}
     for struck in cells:
         found = {key: results[key] for key in struck.keys() if key in results}
@@ -446,8 +446,9 @@ def figures(cells, results):
         _, result = weakest(found)
         table[f"{struck.prefix}qcrit_min_fc"] = result.qcrit
         table[f"{struck.prefix}qcrit_min_capped"] = int(result.capped)
-    if "qcrit_min_fc" in table and "dfrbp_qcrit_min_fc" in table:
-        table["qcrit_kit_margin_fc"] = table["qcrit_min_fc"] - table["dfrbp_qcrit_min_fc"]
+    for prefix, name in ((reference, "qcrit_margin_fc"), (kit, "qcrit_kit_margin_fc")):
+        if prefix is not None and "qcrit_min_fc" in table and f"{prefix}qcrit_min_fc" in table:
+            table[name] = table["qcrit_min_fc"] - table[f"{prefix}qcrit_min_fc"]
     return table
 
 
@@ -455,35 +456,62 @@ def measure(conditions, cells, jobs=1):
     for path in (conditions.template, *conditions.netlists.values()):
         if not Path(path).is_file():
             raise SimError(f"{path} not found")
-    bench_conditions.check(conditions.template)
+    note, runs = written(conditions, cells)
+    bench_conditions.check(conditions.template, runs, note, folders=conditions.folders)
     results = run_groups(conditions, cells, jobs)
     for struck in cells:
         key, result = weakest({key: results[key] for key in struck.keys()})
         print(f"upset: {conditions.corner} {struck.cell} weakest node {key[2]} with D = {key[3]}, "
               f"{result.qcrit:g} fC" + (" (capped)" if result.capped else ""), flush=True)
-    return figures(cells, results)
+    return figures(cells, results, conditions.kit, conditions.reference)
 
 
-# conditions
+# cells and conditions
 
-def netlists_of(dut_netlist, cells, extracted=spice.EXTRACTED):
+def struck_of(benched, no_kit=False, path=KIT_NODES):
+    """The cells struck for a cell: the cell, its unhardened reference if it is hardened, and the kit's cells."""
+    if not benched.own:
+        raise SimError(f"{benched.name}: the upset bench strikes own cells, and the kit's cells beside them")
+    found = [own(benched.name, benched.folder)]
+    if benched.hardened:
+        folder = benched.folder if bench_cells.is_own(benched.reference, benched.folder) else bench_cells.CELLS
+        found.append(own(benched.reference, folder, REFERENCE_PREFIX))
+    if not no_kit:
+        kits = kit(path)
+        if benched.beside not in [struck.cell for struck in kits]:
+            raise SimError(f"{benched.name}: the kit cell beside it, {benched.beside}, has no entry in {path}")
+        found += kits
+    return found
+
+
+def prefixes(benched, cells):
+    """(kit prefix, reference prefix) of the margins, None for a cell that is not struck."""
+    table = {struck.cell: struck.prefix for struck in cells}
+    reference = REFERENCE_PREFIX if benched.hardened else None
+    return table.get(benched.beside), reference
+
+
+def netlists_of(dut, dut_netlist, cells, extracted=spice.EXTRACTED):
     load_cell = bench_conditions.required().load_cell
-    table = {struck.cell: spice.netlist(struck.cell, extracted) for struck in cells if struck.cell != DUT}
+    table = {struck.cell: spice.netlist(struck.cell, extracted) for struck in cells if struck.cell != dut}
     table[load_cell] = spice.netlist(load_cell, extracted)
-    table[DUT] = Path(dut_netlist)
+    table[dut] = Path(dut_netlist)
     return table
 
 
-def conditions_of(corner, work, environment, cells, pulse):
+def conditions_of(benched, corner, work, environment, cells, pulse, extracted=spice.EXTRACTED, netlist=None):
+    kit_prefix, reference = prefixes(benched, cells)
+    folders = tuple(dict.fromkeys((benched.folder, bench_cells.CELLS)))
     if corner:
         found = spice.corner(corner)
-        return Conditions(found.name, spice.header(found), found.vdd,
-                          netlists_of(spice.netlist(DUT), cells), Path(work) / found.name, pulse)
+        path = netlist or spice.netlist(benched.name, extracted)
+        return Conditions(found.name, spice.header(found), found.vdd, netlists_of(benched.name, path, cells, extracted),
+                          Path(work) / found.name, pulse, kit=kit_prefix, reference=reference, folders=folders)
     if not environment.get("SIGNOFF_CORNER"):
         raise SimError("give --corner, or run under signoff")
     given = spice.from_signoff(environment)
-    return Conditions(given.corner, given.header, given.vdd, netlists_of(given.netlist, cells), given.folder,
-                      pulse)
+    return Conditions(given.corner, given.header, given.vdd, netlists_of(benched.name, given.netlist, cells, extracted),
+                      given.folder, pulse, kit=kit_prefix, reference=reference, folders=folders)
 
 
 def pulse_of(text):
@@ -494,29 +522,27 @@ def pulse_of(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m belas.upset", description=__doc__)
-    parser.add_argument("--corner", help="a corner of the limits files; signoff's if left out")
-    parser.add_argument("--work", default=str(ROOT / "build" / "upset"), help="folder for the runs")
+    parser = common.parser_of("python3 -m belas.bench.upset", __doc__, "upset", 4, kinds=False)
     parser.add_argument("--pulse", default=f"{PULSE[0]:g},{PULSE[1]:g}", help="tr,tf of the strike in ps")
-    parser.add_argument("--no-kit", action="store_true", help="strike belas_tgff_1 alone")
-    parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1),
-                        help="ngspice runs at a time, at most 4")
+    parser.add_argument("--no-kit", action="store_true", help="strike the cell and its reference alone")
     args = parser.parse_args(argv)
 
     start = time.monotonic()
     try:
         pulse = pulse_of(args.pulse)
-        cells = [own(DUT)] + ([] if args.no_kit else kit())
-        conditions = conditions_of(args.corner, args.work, os.environ, cells, pulse)
-        print(f"upset: {', '.join(struck.cell for struck in cells)} at {conditions.corner}, tr = "
-              f"{pulse.rise * 1e12:g} ps, tf = {pulse.fall * 1e12:g} ps, in {conditions.folder}", flush=True)
-        table = measure(conditions, cells, args.jobs)
+        for benched in common.selected("upset", args, os.environ):
+            cells = struck_of(benched, args.no_kit)
+            conditions = conditions_of(benched, args.corner, args.work, os.environ, cells, pulse)
+            print(f"upset: {', '.join(struck.cell for struck in cells)} at {conditions.corner}, tr = "
+                  f"{pulse.rise * 1e12:g} ps, tf = {pulse.fall * 1e12:g} ps, in {conditions.folder}", flush=True)
+            table = measure(conditions, cells, args.jobs)
+            print(f"upset: {benched.name} at {conditions.corner} done in {time.monotonic() - start:.1f} s",
+                  flush=True)
+            for name, value in table.items():
+                print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     except (SimError, KitError, OSError) as error:
         print(f"upset: FAIL {error}", file=sys.stderr)
         return 1
-    print(f"upset: {conditions.corner} done in {time.monotonic() - start:.1f} s", flush=True)
-    for name, value in table.items():
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 

@@ -1,6 +1,5 @@
-"""Column bench of belas_col8_tgff beside eight sg13g2_dfrbp_1"""
+"""Column bench of an 8-bit column beside eight kit cells on one buffer"""
 
-import argparse
 import math
 import os
 import re
@@ -9,12 +8,14 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from belas import ROOT, bench_conditions, dq, power, spice
-from belas.bisection import SearchError, lockstep
+from belas import ROOT, spice
+from belas.bench import cells as bench_cells, common, conditions as bench_conditions, power
+from belas.bench.common import CELLS_FILE, SearchError, golden, least
+from belas.bisection import lockstep
 from belas.kit import KitError
 
-COLUMN = "belas_col8_tgff"
-KIT_CELLS = ("sg13g2_dfrbp_1", "sg13g2_buf_4", "sg13g2_inv_1")
+BUFFER = "sg13g2_buf_4"
+LOAD_CELL = "sg13g2_inv_1"
 DQ_DECK = ROOT / "benches" / "column_dq.sp"
 POWER_DECK = ROOT / "benches" / "column_power.sp"
 DATA = "data.sp"
@@ -23,9 +24,14 @@ SimError = spice.SimError
 BITS = tuple(range(8))
 MEASURED = (0, 3, 7)
 FAR = (0, 7)
-PORTS = (*(f"d{bit}" for bit in BITS), "ck", *(f"q{bit}" for bit in BITS), "vdd", "vss")
 SPINES = ("clk", "clkb")
-EDGES = dq.EDGES
+EDGES = ("rise", "fall")
+
+# D set long before CK
+EARLY = 800.0
+
+# clock and supply nets of the column and of the kit column in each deck
+SUPPLIES = {DQ_DECK.name: ("ck", "vdd", "ck", "vdd"), POWER_DECK.name: ("ck_col", "vdd_col", "ck_kit", "vdd_kit")}
 
 # deck prefix of each column and its name in messages
 SIDES = {"col": "column", "kit": "kit column"}
@@ -142,12 +148,13 @@ def clock_gates(netlist, bit):
     return gates
 
 
-def column_netlist(path):
-    """The extracted column, refused unless its ports and its spines are those that the decks probe."""
+def column_netlist(path, cell, ports):
+    """The extracted column, refused unless its ports are those of cell.toml and its spines those that the
+    decks probe."""
     netlist = read_netlist(path)
-    if netlist.ports != PORTS:
-        raise SimError(f"netlist: {netlist.cell} of {netlist.path} has ports {' '.join(netlist.ports)}, "
-                       f"not {' '.join(PORTS)}")
+    if netlist.cell != cell.lower():
+        raise SimError(f"netlist: {netlist.path} defines {netlist.cell} first, not {cell}")
+    common.checked_ports(cell, ports, netlist.path)
 
     # The decks probe each spine as one node, which only a C-only extraction keeps
     for bit in FAR:
@@ -169,40 +176,59 @@ class Conditions:
     column: Path
     netlists: tuple
     folder: Path
-    cell: str = COLUMN
+    cell: str
+    ports: tuple
+    beside: str
+    kit_ports: tuple
+    buffer_ports: tuple
+    folders: tuple = (bench_cells.CELLS,)
 
 
-def from_signoff(environment):
-    given = spice.from_signoff(environment)
-    netlist = column_netlist(given.netlist)
-    return Conditions(given.corner, given.header, given.vdd, given.netlist, tuple(map(spice.netlist, KIT_CELLS)),
-                      given.folder, netlist.cell)
-
-
-def from_corner(name, work, column=None):
-    corner = spice.corner(name)
-    path = Path(column).resolve() if column else spice.EXTRACTED / f"{COLUMN}.spice"
-    netlist = column_netlist(path)
-    return Conditions(corner.name, spice.header(corner), corner.vdd, path, tuple(map(spice.netlist, KIT_CELLS)),
-                      Path(work) / corner.name, netlist.cell)
-
-
-def conditions_of(corner, work, environment, column=None):
+def conditions_of(benched, corner, work, environment, netlist=None, extracted=spice.EXTRACTED):
+    """Conditions of a corner named on the command line, or else of the signoff run."""
+    if benched.kind != "column":
+        raise SimError(f"{benched.name}: the column bench runs a column, not a {benched.kind}")
+    kits = (benched.beside, BUFFER, LOAD_CELL)
+    paths = tuple(spice.netlist(name, extracted) for name in kits)
     if corner:
-        return from_corner(corner, work, column)
-    if environment.get("SIGNOFF_CORNER"):
-        return from_signoff(environment)
-    raise SimError("give --corner, or run under signoff")
+        found = spice.corner(corner)
+        path = Path(netlist).resolve() if netlist else spice.netlist(benched.name, extracted)
+        name, header, vdd, folder = found.name, spice.header(found), found.vdd, Path(work) / found.name
+    elif environment.get("SIGNOFF_CORNER"):
+        given = spice.from_signoff(environment)
+        path, name, header, vdd, folder = given.netlist, given.corner, given.header, given.vdd, given.folder
+    else:
+        raise SimError("give --corner, or run under signoff")
+    column_netlist(path, benched.name, benched.ports)
+    return Conditions(name, header, vdd, path, paths, folder, benched.name, benched.ports, benched.beside,
+                      tuple(common.subcircuit_ports(paths[0], benched.beside)),
+                      tuple(common.subcircuit_ports(paths[1], BUFFER)),
+                      tuple(dict.fromkeys((benched.folder, bench_cells.CELLS))))
 
 
-def deck(conditions, template, parameters):
-    """A runnable deck of a column bench, with the netlist's own cell in place of the column's name."""
-    text = Path(template).read_text()
-    if conditions.cell != COLUMN:
-        text, count = re.subn(rf"(?m)^(xcol\s.*\s){COLUMN}\s*$", rf"\g<1>{conditions.cell}", text)
-        if count != 1:
-            raise SimError(f"deck: {Path(template).name} holds {count} instances xcol of {COLUMN}")
-    return dq.deck(text, conditions.header, (conditions.column, *conditions.netlists), parameters)
+def cells_file(conditions, template):
+    """Text of cells.sp: the column, and the kit column of eight cells clocked through one buffer."""
+    ck, vdd, kit_ck, kit_vdd = SUPPLIES[Path(template).name]
+    nets = {("d", bit): f"d_col{bit}" for bit in BITS} | {("q", bit): f"q_col{bit}" for bit in BITS}
+    lines = [common.instance("xcol", conditions.cell, conditions.ports, nets | {"clk": ck, "vdd": vdd, "vss": "0"})]
+    buffer = {"x": "clk_kit", "a": kit_ck, "vdd": kit_vdd, "vss": "0"}
+    try:
+        lines.append(f"xbuf {' '.join(buffer[port.lower()] for port in conditions.buffer_ports)} {BUFFER}")
+    except KeyError as error:
+        raise SimError(f"{BUFFER}: no net for port {error} in the column bench") from None
+    for bit in BITS:
+        kit = {"d": f"d_kit{bit}", "clk": "clk_kit", "q": f"q_kit{bit}", "qn": f"qn_kit{bit}", "tie": kit_vdd,
+               "vdd": kit_vdd, "vss": "0"}
+        lines.append(common.instance(f"xkit{bit}", conditions.beside, conditions.kit_ports, kit))
+    return "\n".join(lines) + "\n"
+
+
+def deck(conditions, template, parameters, folder):
+    """A runnable deck of a column bench, with its cells.sp written into the run's folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / CELLS_FILE).write_text(cells_file(conditions, template))
+    return common.deck(Path(template).read_text(), conditions.header, (conditions.column, *conditions.netlists),
+                       parameters)
 
 
 # D-Q and spine runs
@@ -214,7 +240,7 @@ class Spine:
 
 
 def read(text, vdd, rise):
-    """({key: dq.Sample}, Spine) of one run's output, times in ps.
+    """({key: Sample}, Spine) of one run's output, times in ps.
 
     A failed CK-Q measure means that Q never crossed and gives None. Every other value must be there.
     """
@@ -237,8 +263,8 @@ def read(text, vdd, rise):
             clkq = None
         else:
             raise SimError(f"ngspice: no value for measure {name}")
-        samples[key] = dq.Sample(clkq, values[f"before_{key}"], values[f"after_{key}"])
-        if abs(samples[key].before - old) > dq.RAIL * vdd:
+        samples[key] = common.Sample(clkq, values[f"before_{key}"], values[f"after_{key}"])
+        if abs(samples[key].before - old) > common.RAIL * vdd:
             raise SimError(f"Q of {label(key)} is at {samples[key].before:.3f} V before the edge instead of "
                            f"its old value {old:g} V")
 
@@ -263,7 +289,7 @@ class Runs:
         """Samples and spine of one run; a bit left out sees D early."""
         parameters = {f"offset_{key}": f"{offset:.4f}p" for key, offset in offsets.items()}
         parameters["rising"] = str(int(self.rise))
-        text = deck(self.conditions, DQ_DECK, parameters)
+        text = deck(self.conditions, DQ_DECK, parameters, self.folder)
         self.count += 1
         name = f"run{self.count:03d}"
         spice.run(text, self.folder, name=name)
@@ -278,8 +304,8 @@ def spine_task(conditions):
     runs = Runs(conditions, "spine", True)
     samples, spine = runs.run({})
     for key, sample in samples.items():
-        if not dq.settled(sample, conditions.vdd, True):
-            raise SimError(f"{label(key)} does not capture D set {dq.EARLY:g} ps before CK")
+        if not common.settled(sample, conditions.vdd, True):
+            raise SimError(f"{label(key)} does not capture D set {EARLY:g} ps before CK")
     runs.report("skew " + ", ".join(f"{value:.2f} ps at the {edge} of CK" for edge, value in spine.skew.items())
                 + "; slew " + ", ".join(f"{spine_name.upper()} {edge} {value:.2f} ps"
                                         for (spine_name, edge), value in spine.slew.items()))
@@ -296,17 +322,17 @@ def dq_task(conditions, edge):
         outcomes, words = {}, []
         for key, offset in offsets.items():
             sample = samples[key]
-            captured = dq.settled(sample, conditions.vdd, runs.rise)
+            captured = common.settled(sample, conditions.vdd, runs.rise)
             outcomes[key] = offset + sample.clkq if captured else math.inf
             words.append(f"{key} at {offset:.2f} ps " + (f"{outcomes[key]:.2f}" if captured else "no capture"))
         runs.report(", ".join(words))
         return outcomes
 
-    sweeps = lockstep({key: dq.golden(*SWEEP) for key in KEYS}, measure,
+    sweeps = lockstep({key: golden(*SWEEP) for key in KEYS}, measure,
                       name=lambda key: f"{conditions.corner} {edge} D, {label(key)}")
     results = {}
     for key in KEYS:
-        offset, value = dq.least(sweeps[key])
+        offset, value = least(sweeps[key])
         results[key] = value
         runs.report(f"{label(key)} least D-Q {value:.2f} ps at {offset:.2f} ps")
     return results
@@ -321,10 +347,14 @@ def data_file(template, name, vdd):
                      for side in SIDES for bit in BITS) + "\n"
 
 
-def written(text):
-    """The data.sp of every pattern, for the bench conditions check, at a supply of 1."""
+def written(conditions, template):
+    """(note, runs) of the files that the bench writes beside a deck, for the bench conditions check."""
+    cells = (cells_file(conditions, template), CELLS_FILE)
+    if Path(template).name != POWER_DECK.name:
+        return "", [{CELLS_FILE: cells}]
+    text = Path(template).read_text()
     names = list(PATTERNS)
-    runs = [{DATA: (data_file(text, name, 1.0), f"{DATA} of pattern {name}")} for name in names]
+    runs = [{DATA: (data_file(text, name, 1.0), f"{DATA} of pattern {name}"), CELLS_FILE: cells} for name in names]
     return f" with the {DATA} of patterns {' and '.join(names)}", runs
 
 
@@ -377,7 +407,7 @@ def power_task(conditions, name):
     slew = bench_conditions.parameter(template, "slew")
     (folder / DATA).write_text(data_file(template, name, conditions.vdd))
 
-    text = deck(conditions, POWER_DECK, {"cycles": str(power.WARMUP + len(patterns[0]))})
+    text = deck(conditions, POWER_DECK, {"cycles": str(power.WARMUP + len(patterns[0]))}, folder)
     spice.run(text, folder, name="power")
     columns = [f"i({source})" for side in SIDES for source in (f"vck_{side}", f"vvdd_{side}")]
     columns += [f"i(vd_{side}{bit})" for side in SIDES for bit in BITS]
@@ -453,13 +483,14 @@ def measure(conditions, jobs=1, spine_only=False):
         if not Path(path).is_file():
             raise SimError(f"{path} not found")
     for path in decks:
-        bench_conditions.check(path)
+        note, runs = written(conditions, path)
+        bench_conditions.check(path, runs, note, folders=conditions.folders)
 
     # Run the long tasks first, at most one ngspice per worker
     work = [("spine", None)]
     if not spine_only:
         work = [("power", "random"), ("dq", "rise"), ("dq", "fall"), ("power", "0000"), *work]
-    done = dq.run_all(task, conditions, work, jobs)
+    done = common.run_all(task, conditions, work, jobs)
 
     found = {(kind, item): result for kind, item, result in done}
     if spine_only:
@@ -470,30 +501,28 @@ def measure(conditions, jobs=1, spine_only=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m belas.column", description=__doc__)
-    parser.add_argument("--corner", help="a corner of the limits files; signoff's if left out")
-    parser.add_argument("--work", default=str(ROOT / "build" / "column"), help="folder for the runs")
-    parser.add_argument("--netlist", help=f"extracted column, build/extracted/{COLUMN}.spice by default")
+    parser = common.parser_of("python3 -m belas.bench.column", __doc__, "column", 4, kinds=False)
+    parser.add_argument("--netlist", help="extracted column, build/extracted/CELL.spice by default")
     parser.add_argument("--spine", action="store_true", help="run only the spine skew and slew")
-    parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1),
-                        help="ngspice runs at a time, at most 4")
     args = parser.parse_args(argv)
 
     start = time.monotonic()
     try:
-        conditions = conditions_of(args.corner, args.work, os.environ, args.netlist)
-        print(f"column: {conditions.cell} beside eight sg13g2_dfrbp_1 at {conditions.corner} in "
-              f"{conditions.folder}", flush=True)
-        if not args.spine:
-            print(f"column: random patterns of seeds {power.RANDOM_SEED} to {power.RANDOM_SEED + len(BITS) - 1}, "
-                  f"one a bit", flush=True)
-        table = measure(conditions, args.jobs, args.spine)
+        for benched in common.selected("column", args, os.environ):
+            conditions = conditions_of(benched, args.corner, args.work, os.environ, args.netlist)
+            print(f"column: {conditions.cell} beside eight {conditions.beside} on one {BUFFER} at "
+                  f"{conditions.corner} in {conditions.folder}", flush=True)
+            if not args.spine:
+                print(f"column: random patterns of seeds {power.RANDOM_SEED} to "
+                      f"{power.RANDOM_SEED + len(BITS) - 1}, one a bit", flush=True)
+            table = measure(conditions, args.jobs, args.spine)
+            print(f"column: {conditions.cell} at {conditions.corner} done in {time.monotonic() - start:.1f} s",
+                  flush=True)
+            for name, value in table.items():
+                print(f"{name} = {value:.4f}")
     except (SimError, SearchError, KitError, OSError) as error:
         print(f"column: FAIL {error}", file=sys.stderr)
         return 1
-    print(f"column: {conditions.corner} done in {time.monotonic() - start:.1f} s", flush=True)
-    for name, value in table.items():
-        print(f"{name} = {value:.4f}")
     return 0
 
 

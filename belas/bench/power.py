@@ -1,6 +1,5 @@
-"""Power bench of belas_tgff_1 beside sg13g2_dfrbp_1"""
+"""Power bench of a flip-flop or latch beside its kit cell"""
 
-import argparse
 import dataclasses
 import math
 import os
@@ -9,7 +8,9 @@ import sys
 import time
 from pathlib import Path
 
-from belas import ROOT, bench_conditions, dq, spice
+from belas import ROOT, spice
+from belas.bench import common, conditions as bench_conditions, dq
+from belas.bench.common import CELLS_FILE
 from belas.kit import KitError
 
 DECK = ROOT / "benches" / "power.sp"
@@ -33,11 +34,12 @@ RAIL = 0.10
 RANDOM_CYCLES = 32
 RANDOM_SEED = 1
 
-# deck suffix of each flip-flop: cell, prefix of its figures, its clock and data sources and supply
-FLOPS = {
-    "dut": (dq.DUT, "", ("vclk", "vclkb"), "vd_dut", "vvdd_dut"),
-    "ref": ("sg13g2_dfrbp_1", "dfrbp_", ("vclk_ref",), "vd_ref", "vvdd_ref"),
+# clock sources, data source, supply and clock net of each slot of the deck
+SOURCES = {
+    "dut": (("vclk", "vclkb"), "vd_dut", "vvdd_dut", "clk"),
+    "ref": (("vclk_ref",), "vd_ref", "vvdd_ref", "clk_ref"),
 }
+SLOTS = tuple(SOURCES)
 PARTS = ("clk", "d", "int", "tot")
 
 # node of each driven source
@@ -102,7 +104,27 @@ def data_source(name, node, bits, vdd, slew):
 def data_file(template, bits, vdd):
     """Text of data.sp for a pattern, with the ramp time of the deck's .param slew."""
     slew = bench_conditions.parameter(template, "slew")
-    return "\n".join(data_source(FLOPS[key][3], f"d_{key}", bits, vdd, slew) for key in FLOPS) + "\n"
+    return "\n".join(data_source(SOURCES[slot][1], f"d_{slot}", bits, vdd, slew) for slot in SLOTS) + "\n"
+
+
+def cells_file(conditions):
+    """Text of cells.sp: each slot's cell on its own supply and clock."""
+    lines = []
+    for side in conditions.sides:
+        supply = SOURCES[side.slot][2].removeprefix("v")
+        nets = dq.nets(side.slot, vdd=supply, clock=SOURCES[side.slot][3])
+        lines.append(common.instance(f"x{side.slot}", side.cell, side.ports, nets))
+    return "\n".join(lines) + "\n"
+
+
+def written(conditions):
+    """(note, runs) of the files of every pattern's run, for the bench conditions check, at a supply of 1."""
+    template = Path(conditions.template).read_text()
+    cells = (cells_file(conditions), CELLS_FILE)
+    names = list(PATTERNS)
+    runs = [{DATA: (data_file(template, PATTERNS[name], 1.0), f"{DATA} of pattern {name}"), CELLS_FILE: cells}
+            for name in names]
+    return f" with the {DATA} of patterns {', '.join(names[:-1])} and {names[-1]}", runs
 
 
 def read_data(path, columns):
@@ -186,9 +208,10 @@ def column(table, name):
     return table[name]
 
 
-def powers(table, key, bits, vdd):
-    """P_CLK, P_D, P_INT and P_TOT of one flip-flop for one pattern, in uW."""
-    cell, _, clocks, data, supply = FLOPS[key]
+def powers(table, slot, bits, vdd, cell=None):
+    """P_CLK, P_D, P_INT and P_TOT of the cell in one slot for one pattern, in uW."""
+    clocks, data, supply, _ = SOURCES[slot]
+    cell = cell or slot
     start, stop = window(bits)
     times = table["time"]
 
@@ -214,38 +237,40 @@ def powers(table, key, bits, vdd):
     return {part: value * 1e6 for part, value in figures.items()}
 
 
-def follows(table, key, bits, vdd, slew):
-    """Fail unless Q of a flip-flop takes every bit of the pattern after its edge."""
-    cell = FLOPS[key][0]
+def follows(table, slot, bits, vdd, slew, cell=None):
+    """Fail unless Q of the cell in a slot takes every bit of the pattern after its edge."""
+    cell = cell or slot
     for index, bit in enumerate(bits):
         moment = edge(WARMUP + index) + PERIOD - slew
-        level = at(table["time"], column(table, f"v(q_{key})"), moment)
+        level = at(table["time"], column(table, f"v(q_{slot})"), moment)
         if abs(level - int(bit) * vdd) > RAIL * vdd:
             raise SimError(f"power: Q of {cell} is at {level:.3f} V in cycle {index} of pattern {bits}, "
                            f"where D was {bit}")
 
 
 def pattern_task(conditions, name, bits):
-    """Power of both flip-flops for one pattern."""
+    """Power of both slots for one pattern."""
     bits = checked(name, bits)
     folder = conditions.folder / f"pattern_{name}"
     folder.mkdir(parents=True, exist_ok=True)
     template = conditions.template.read_text()
     slew = bench_conditions.parameter(template, "slew")
     (folder / DATA).write_text(data_file(template, bits, conditions.vdd))
+    (folder / CELLS_FILE).write_text(cells_file(conditions))
 
-    text = dq.deck(template, conditions.header, conditions.netlists, {"cycles": str(WARMUP + len(bits))})
+    text = common.deck(template, conditions.header, conditions.netlists, {"cycles": str(WARMUP + len(bits))})
     spice.run(text, folder, name="power")
-    columns = sorted({f"i({source})" for key in FLOPS for source in (*FLOPS[key][2], *FLOPS[key][3:])}
-                     | {f"v({node})" for node in NODES.values()} | {f"v(q_{key})" for key in FLOPS})
+    columns = sorted({f"i({source})" for slot in SLOTS for source in (*SOURCES[slot][0], *SOURCES[slot][1:3])}
+                     | {f"v({node})" for node in NODES.values()} | {f"v(q_{slot})" for slot in SLOTS})
     table = read_data(folder / "power.dat", columns)
 
     results = {}
-    for key in FLOPS:
-        follows(table, key, bits, conditions.vdd, slew)
-        results[key] = powers(table, key, bits, conditions.vdd)
-        print(f"  {conditions.corner} {name} {FLOPS[key][0]}: "
-              + ", ".join(f"P_{part.upper()} {value:.3f} uW" for part, value in results[key].items()), flush=True)
+    for slot in SLOTS:
+        cell = conditions.name(slot)
+        follows(table, slot, bits, conditions.vdd, slew, cell)
+        results[slot] = powers(table, slot, bits, conditions.vdd, cell)
+        print(f"  {conditions.corner} {name} {cell}: "
+              + ", ".join(f"P_{part.upper()} {value:.3f} uW" for part, value in results[slot].items()), flush=True)
     return name, results
 
 
@@ -261,26 +286,29 @@ def edp(power_uw, delay_ps):
     return power_uw * 1e-6 * delay_ps * 1e-12 * 1e15
 
 
-def figures(patterns, delays):
-    """Printed figures from {pattern: {key: {part: uW}}} and {key: minimum D-Q in ps}."""
+def figures(patterns, delays, shown=SLOTS, prefixes=None):
+    """Printed figures from {pattern: {slot: {part: uW}}} and {slot: minimum D-Q in ps}."""
+    prefixes = prefixes or {"dut": "", "ref": "dfrbp_"}
     table = {}
-    for key, (cell, prefix, *_) in FLOPS.items():
+    for slot in shown:
+        prefix = prefixes[slot]
         for name in PATTERNS:
             try:
-                split = patterns[name][key]
+                split = patterns[name][slot]
                 values = {part: split[part] for part in PARTS}
             except (KeyError, TypeError) as error:
-                raise SimError(f"power: no figure {error} of {cell} for pattern {name}") from None
+                raise SimError(f"power: no figure {error} of the {slot} slot for pattern {name}") from None
             for part, value in values.items():
                 if not (isinstance(value, float) and math.isfinite(value)):
-                    raise SimError(f"power: P_{part.upper()} of {cell} for pattern {name} is {value!r}")
+                    raise SimError(f"power: P_{part.upper()} of the {slot} slot for pattern {name} is {value!r}")
                 table[f"{prefix}p_{part}_{name}_uw"] = value
-        delay = delays.get(key)
+        delay = delays.get(slot)
         if not (isinstance(delay, float) and math.isfinite(delay) and delay > 0):
-            raise SimError(f"power: the minimum D-Q of {cell} is {delay!r}")
+            raise SimError(f"power: the minimum D-Q of the {slot} slot is {delay!r}")
         table[f"{prefix}min_dq_ps"] = delay
         table[f"{prefix}edp_fj"] = edp(table[f"{prefix}p_tot_random_uw"], delay)
-    table["edp_margin_fj"] = table["dfrbp_edp_fj"] - table["edp_fj"]
+    if set(shown) == set(SLOTS):
+        table["edp_margin_fj"] = table[f"{prefixes['ref']}edp_fj"] - table["edp_fj"]
     return table
 
 
@@ -289,45 +317,45 @@ def measure(conditions, jobs=1):
     for path in (conditions.template, dq.DECK, *conditions.netlists):
         if not Path(path).is_file():
             raise SimError(f"{path} not found")
-    bench_conditions.check(conditions.template)
-    bench_conditions.check(dq.DECK)
+    note, runs = written(conditions)
+    bench_conditions.check(conditions.template, runs, note, folders=conditions.folders)
+    dq.check(dataclasses.replace(conditions, template=dq.DECK))
 
     # Run the four patterns and the two data edges of the minimum D-Q, one ngspice per worker
     work = [("pattern", (name, bits)) for name, bits in PATTERNS.items()]
     work += [("timing", edge) for edge in dq.EDGES]
-    done = dq.run_all(task, conditions, work, jobs)
+    done = common.run_all(task, conditions, work, jobs)
 
-    patterns, delays = {}, {key: 0.0 for key in FLOPS}
+    patterns, delays = {}, {slot: 0.0 for slot in SLOTS}
     for kind, (name, found, *_) in done:
         if kind == "pattern":
             patterns[name] = found
         else:
-            for key in FLOPS:
-                delays[key] = max(delays[key], found[key]["min_dq"])
-    return figures(patterns, delays)
+            for slot in SLOTS:
+                delays[slot] = max(delays[slot], found[slot]["min_dq"])
+    return figures(patterns, delays, conditions.shown, conditions.prefixes)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m belas.power", description=__doc__)
-    parser.add_argument("--corner", help="a corner of the limits files; signoff's if left out")
-    parser.add_argument("--work", default=str(ROOT / "build" / "power"), help="folder for the runs")
-    parser.add_argument("--jobs", type=int, default=min(6, os.cpu_count() or 1),
-                        help="ngspice runs at a time, at most 6")
-    args = parser.parse_args(argv)
-
+    args = common.parser_of("python3 -m belas.bench.power", __doc__, "power", 6).parse_args(argv)
     start = time.monotonic()
     try:
-        conditions = dataclasses.replace(dq.conditions_of(args.corner, args.work, os.environ), template=DECK)
-        print(f"power: {dq.DUT} beside sg13g2_dfrbp_1 at {conditions.corner} in {conditions.folder}", flush=True)
-        print(f"power: random pattern {PATTERNS['random']}, seed {RANDOM_SEED}, "
-              f"activity {activity(PATTERNS['random']):.0%}", flush=True)
-        table = measure(conditions, args.jobs)
+        for benched in common.selected("power", args, os.environ):
+            conditions = dataclasses.replace(dq.conditions_of(benched, args.corner, args.work, os.environ),
+                                             template=DECK)
+            beside = f" beside {benched.beside}" if benched.own else " alone"
+            print(f"power: {benched.name} ({benched.kind}){beside} at {conditions.corner} in {conditions.folder}",
+                  flush=True)
+            print(f"power: random pattern {PATTERNS['random']}, seed {RANDOM_SEED}, "
+                  f"activity {activity(PATTERNS['random']):.0%}", flush=True)
+            table = measure(conditions, args.jobs)
+            print(f"power: {benched.name} at {conditions.corner} done in {time.monotonic() - start:.1f} s",
+                  flush=True)
+            for name, value in table.items():
+                print(f"{name} = {value:.4f}")
     except (SimError, KitError, OSError) as error:
         print(f"power: FAIL {error}", file=sys.stderr)
         return 1
-    print(f"power: {conditions.corner} done in {time.monotonic() - start:.1f} s", flush=True)
-    for name, value in table.items():
-        print(f"{name} = {value:.4f}")
     return 0
 
 
