@@ -10,8 +10,9 @@ once the spines had moved to the slice edges. R22 records a change made while th
 built. R23 to R27 come from the review of the block and DICE-column plan ("Review of the block and
 DICE-column plan"), and R28 to R30 are faults that were found by running the project's own tools on
 cases that their tests did not hold yet. R31 to R33 record what was found while the upset bench was
-built, and R34 to R41 what was found while the tiler and the first column were built. Each finding is listed with its fix and the test or
-run that covers it. When you change the architecture later, add the change and its findings to this
+built, and R34 to R41 what was found while the tiler and the first column were built. R43 comes from
+the review of the generic benches that the DICE cells will run through. Each finding is listed with
+its fix and the test or run that covers it. When you change the architecture later, add the change and its findings to this
 table.
 
 The status is "covered" when the covering test or run exists, "covered in part" when only some of
@@ -64,7 +65,7 @@ it does, and "open" when none of it is built yet.
        of a column in one run. Work that does not fit moves to a make target and is listed in
        signoff/pending.
      - The CI time of every landing on 2 cores, printed by ``make check`` for each stage.
-       belas.char runs the 3 x 3 and 2 x 2 grids with 8 bisection steps, and belas.dq searches
+       belas.char runs the 3 x 3 and 2 x 2 grids with 8 bisection steps, and belas.bench.dq searches
        D-Q by golden section. The Qcrit and pair searches and the column runs are not built yet.
      - covered in part
    * - R4
@@ -382,14 +383,14 @@ it does, and "open" when none of it is built yet.
      - The D-Q bench with 7 instead of 14 sg13g2_inv_1 on each Q still signed off, because signoff
        takes the bench's printed figures as they are and nothing compared the decks with the
        specification's bench conditions.
-     - belas.bench_conditions reads the load and ramp rows of the specification's "Bench
+     - belas.bench.conditions reads the load and ramp rows of the specification's "Bench
        conditions" table and refuses every deck under benches/ in which a Q drives another load
-       or a clock or data source ramps in another time. belas.dq and belas.power run it before
-       they simulate, and ``make check`` runs it in its first stage. belas.power takes the data
-       ramp from the deck's ``.param slew``.
+       or a clock or data source ramps in another time. Every bench runs it before it simulates,
+       and ``make check`` runs it in its first stage through ``python3 -m belas.bench.decks``.
+       belas.bench.power takes the data ramp from the deck's ``.param slew``.
      - tests/test_conditions.py changes each condition of a copy in both directions, and the fault
        bench_load_halved (tests/faults/bench_load_halved.patch) drops seven loads from
-       benches/dq.sp and must make ``python3 -m belas.bench_conditions`` fail in signoff's faults
+       benches/dq.sp and must make ``python3 -m belas.bench.decks`` fail in signoff's faults
        check.
      - covered
    * - R30
@@ -520,4 +521,27 @@ it does, and "open" when none of it is built yet.
        checks the planted copy on that cell alone. Both are planted in belas_tgff_1 and were
        caught by exactly these items before.
      - signoff's faults check in CI.
+     - covered
+   * - R43
+     - high
+     - The benches named belas_tgff_1 in their code and decks, and five bench modules formed one
+       import circle. Generic benches take the kit cell beside each slice from cell.toml
+       (sg13g2_dlhq_1 beside belas_dicelat_1, sg13g2_dfrbp_1 beside belas_diceff_1). If
+       qcrit_margin_fc were taken against that kit cell, the bar at ss_1p08V_125C would fall from
+       belas_tgff_1's 17.2 fC to 10.2 or 10.9 fC, and a DICE node at 14 fC would pass where it
+       misses by 3.2 fC.
+     - belas/bench/ holds the benches, and each takes its cell, kind and kit cell from the
+       ``[bench]`` table of cell.toml and writes the instances from the cell's port order. The
+       conditions check is handed each bench's decks and written files and imports no bench. A
+       hardened cell also names its unhardened reference, and the upset bench strikes the cell,
+       the reference and the kit cells and prints qcrit_margin_fc over the reference and
+       qcrit_kit_margin_fc over the kit cell apart. A hardened cell that names no reference, or a
+       kit cell, fails.
+     - tests/test_upset_margins.py (reference above and below the kit cell, both orders of the
+       struck cells), tests/test_bench_cells.py (missing or kit reference, nokit beside, port
+       order against the netlist, unknown kind, each failing with the cell's name),
+       tests/test_standin.py (belas_tgff_1's netlist renamed through the D-Q and upset benches at
+       tt), tests/test_latch.py (sg13g2_dlhq_1 against a deck of its own) and
+       tests/test_imports.py (no import circle under belas/bench/). No DICE cell is drawn yet, so
+       the margin over the reference has only stand-in figures.
      - covered

@@ -80,23 +80,39 @@ gives the rules under "Columns".
 ## Benches
 
 signoff runs five benches of the project's own on the extracted netlists, beside the kit's cells.
-The D-Q bench (belas.dq) gives the minimum D-Q, the optimal setup, hold, Clk-Q and FO4. The power
-bench (belas.power) gives P_CLK, P_D, P_INT and P_TOT for each data pattern and the EDP. Both run
-beside sg13g2_dfrbp_1. The upset bench (belas.upset) gives the critical charge of every storage
-node of belas_tgff_1, sg13g2_dfrbp_1 and sg13g2_dlhq_1 for both stored values. The column bench
-(belas.column) gives the CLK to CLKB skew and the spine slew of belas_col8_tgff, the least D-Q of
-bits 0, 3 and 7 and the power per bit, beside eight sg13g2_dfrbp_1 clocked through one
-sg13g2_buf_4. CI runs only its spine measurement, and `make corners` runs it whole. The tap bench
-(benches/tap_spines.sp) gives the load that belas_tap_20 adds to each spine. You can also run
-any of them at one corner without signoff, for example:
+They live in belas/bench/. The D-Q bench (belas.bench.dq) gives the minimum D-Q, the optimal setup,
+hold, Clk-Q and FO4. The power bench (belas.bench.power) gives P_CLK, P_D, P_INT and P_TOT for each
+data pattern and the EDP. The upset bench (belas.bench.upset) gives the critical charge of every
+storage node of the cell and of sg13g2_dfrbp_1 and sg13g2_dlhq_1 for both stored values. The
+column bench (belas.bench.column) gives the CLK to CLKB skew and the spine slew of belas_col8_tgff,
+the least D-Q of bits 0, 3 and 7 and the power per bit, beside eight sg13g2_dfrbp_1 clocked through
+one sg13g2_buf_4. CI runs only its spine measurement, and `make corners` runs it whole. The tap
+bench (benches/tap_spines.sp) gives the load that belas_tap_20 adds to each spine.
+
+Each bench reads the `[bench]` table of cells/CELL/cell.toml:
+
+| key | meaning |
+|---|---|
+| kind | flip-flop, latch or column |
+| beside | the kit cell that the cell is compared with, for example sg13g2_dfrbp_1 |
+| benches | the benches that run the cell when no cell is named (dq, power, upset, column) |
+| hardened | true for an upset-hardened cell |
+| reference | the unhardened own cell that a hardened cell's qcrit_margin_fc is taken against |
+
+The decks instantiate the cell from the port order of its cell.toml, so a new slice needs a
+`[bench]` table and no bench code. A latch is timed against the closing edge of its gate. You can
+run a bench at one corner without signoff, on one cell with `--cell` or on every cell marked for it
+without. A kit cell runs alone when you give its kind:
 
 ```
-python3 -m belas.power --corner ss_1p08V_150C
-python3 -m belas.upset --corner tt_1p20V_27C --pulse 5,50
+python3 -m belas.bench.power --cell belas_tgff_1 --corner ss_1p08V_150C
+python3 -m belas.bench.upset --cell belas_tgff_1 --corner tt_1p20V_27C --pulse 5,50
+python3 -m belas.bench.dq --cell sg13g2_dlhq_1 --kind latch --corner tt_1p20V_27C
 ```
 
 Each run writes its decks and logs under build/dq/, build/power/, build/upset/ or build/column/,
-one folder for each corner.
+one folder for each corner. `python3 -m belas.bench.decks` checks every deck against the
+specification's bench conditions.
 spec/belas.md gives the conditions, the searches and the limits.
 
 ## Characterisation

@@ -159,12 +159,14 @@ Kit cells run in the same decks. For context, the survey's process ran at VDD = 
 the same nominal temperature as tt_1p20V_27C, with a fan-out-of-4 delay of 75 ps and transistor
 widths from 0.36 um to 10 um. Its load was the same number of minimal inverters of that process.
 
-`python3 -m belas.bench_conditions` reads the load and ramp rows of this table and refuses every
-deck under benches/ in which a Q drives another load or a clock or data source ramps in another
-time. A current source whose name begins with istrike is a particle strike and no load. The check
-reads the upset bench with every node struck at the cap. belas.dq, belas.power and belas.upset run
-the same check before they simulate, so a bench that you start on a wrong deck stops before its
-first run.
+`python3 -m belas.bench.decks` reads the load and ramp rows of this table and refuses every deck
+under benches/ in which a Q drives another load or a clock or data source ramps in another time.
+Each deck is checked with the files that its bench writes beside it (the cell instances, data
+sources and strikes) for every cell that cell.toml marks for that bench. A current source whose
+name begins with istrike is a particle strike and no load. The check reads the upset bench with
+every node struck at the cap. belas.bench.dq, belas.bench.power, belas.bench.upset and
+belas.bench.column run the same check before they simulate, so a bench that you start on a wrong
+deck stops before its first run.
 
 ## Timing
 
@@ -181,8 +183,12 @@ rising and once for a falling D. The terms follow the survey's "Timing Character
 | FO4 | the fan-out-of-4 delay of sg13g2_inv_1, measured in the same run. Every delay is also given in FO4 units |
 
 The optimal setup is taken at the latest offset near the minimum because a transparent latch or a
-pulsed flip-flop has a flat D-Q curve, on which the position of the minimum is arbitrary. Latches
-are measured from their closing edge and belas_hlff_1 from the end of its pulse.
+pulsed flip-flop has a flat D-Q curve, on which the position of the minimum is arbitrary.
+belas_hlff_1 is measured from the end of its pulse.
+
+A latch is swept against the closing edge of its gate. Minimum D-Q and optimal setup count from
+that edge and hold after it. Its Clk-Q is taken from the opening edge with D set 1800 ps before the
+closing edge, which is while the gate is low, so Q moves when the gate opens.
 
 Liberty setup and hold are not taken at the point where capture fails. Close to that point Clk-Q
 grows steeply, while the delay tables give the unstressed value, so a path that meets setup at the
@@ -193,11 +199,15 @@ and the delay tables are then no more than 10 % optimistic at any load.
 
 ### D-Q bench
 
-benches/dq.sp holds belas_tgff_1 and sg13g2_dfrbp_1 (RESET_B high) side by side, each with its
-own data source and 14 sg13g2_inv_1 on Q, under one clock of 2 ns period. A first clock edge sets
-Q to the old value one period before the measured edge. A five-stage chain of sg13g2_inv_1, each
-output loaded by four more, gives FO4 at its middle stage as the mean of the rising and falling
-delays. belas.dq searches both flip-flops in the same runs, and signoff runs it as the bench dq.
+benches/dq.sp holds the cell and the kit cell that its cell.toml names in `[bench] beside` side by
+side (sg13g2_dfrbp_1 with RESET_B high beside belas_tgff_1), each with its own data source and 14
+sg13g2_inv_1 on Q, under one clock of 2 ns period. belas.bench.dq writes both instances into the
+deck's cells.sp, the cell's from the port order of its cell.toml and the kit cell's from its
+extracted netlist, and refuses a cell whose extracted .subckt line gives another order. A first clock edge sets Q to the old value one period
+before the measured edge. A five-stage chain of sg13g2_inv_1, each output loaded by four more,
+gives FO4 at its middle stage as the mean of the rising and falling delays. belas.bench.dq searches
+both cells in the same runs, and signoff runs it as the bench dq. A kit cell named with `--cell`
+and `--kind` runs alone, in both slots of the deck, and only its own figures are printed.
 
 | search | range | ends when | fails when |
 |---|---|---|---|
@@ -208,6 +218,22 @@ delays. belas.dq searches both flip-flops in the same runs, and signoff runs it 
 A sample captures when Q lies within 10 % of the new rail 950 ps after the edge. The wait is that
 long because the rising Q of sg13g2_dfrbp_1 reaches only 0.89 V of 1.08 V by 650 ps at
 ss_1p08V_125C. The figure of each cell is the worse data edge for minimum D-Q, setup and hold.
+
+### Latch anchor
+
+sg13g2_dlhq_1 (transparent while GATE is high) is the kit's latch that belas_dicelat_1 is set
+beside. Its figures come from the D-Q and power benches with the cell alone and 14 sg13g2_inv_1 on
+Q, timed against the closing edge of GATE.
+
+| corner | minimum D-Q (ps) | Clk-Q (ps) | setup (ps) | hold (ps) | P_TOT, random (uW) |
+|---|---|---|---|---|---|
+| tt_1p20V_27C | 279.8 | 269.2 | 152.0 | -27.3 | 24.61 |
+| ss_1p08V_125C | 423.7 | 413.6 | 262.8 | -44.5 | 19.65 |
+
+The figures were written by `python3 -m belas.bench.dq --cell sg13g2_dlhq_1 --kind latch --corner
+CORNER` and the same command of belas.bench.power on commit f2ee5d6, 2026-12-23. The worse data
+edge is the rising one for minimum D-Q (246.7 ps falling at tt, 379.6 ps at ss). FO4 was 66.4 ps at
+tt and 104.3 ps at ss.
 
 ### Liberty
 
@@ -255,11 +281,12 @@ cells/belas_tgff_1/datasheet.md names, and the same amount is found in P_INT.
 
 ### Power bench
 
-benches/power.sp holds belas_tgff_1 and sg13g2_dfrbp_1 (RESET_B high) with 14 sg13g2_inv_1 on each
-Q, as the D-Q bench does. Each flip-flop has its own supply, clock and data sources, and the
-inverters of both loads share a third supply, so the draw of each flip-flop stands alone. The clock
-runs at 500 MHz with ramps of 100 ps. belas.power writes the data sources for each pattern and runs
-them as the bench power in signoff.
+benches/power.sp holds the cell and its kit cell with 14 sg13g2_inv_1 on each Q, as the D-Q bench
+does. Each cell has its own supply, clock and data sources, and the inverters of both loads share a
+third supply, so the draw of each cell stands alone. The clock runs at 500 MHz with ramps of 100 ps.
+belas.bench.power writes the instances and the data sources for each pattern and runs them as the
+bench power in signoff. A latch runs the same four patterns with the same split. D changes while
+its gate is low, and it passes D on when the gate opens at the next rising edge.
 
 | pattern | D at the successive rising edges |
 |---|---|
