@@ -275,15 +275,8 @@ def read(text, vdd, rise):
     return samples, Spine(skew, slew)
 
 
-class Runs:
-    """Runs of the D-Q deck for one data edge, one after the other in their own folder."""
-
-    def __init__(self, conditions, name, rise):
-        self.conditions = conditions
-        self.folder = conditions.folder / name.replace(" ", "_")
-        self.label = f"{conditions.corner} {name}"
-        self.rise = rise
-        self.count = 0
+class Runs(common.Runs):
+    """Runs of the column D-Q deck for one data edge."""
 
     def run(self, offsets):
         """Samples and spine of one run; a bit left out sees D early."""
@@ -294,9 +287,6 @@ class Runs:
         name = f"run{self.count:03d}"
         spice.run(text, self.folder, name=name)
         return read((self.folder / f"{name}.log").read_text(), self.conditions.vdd, self.rise)
-
-    def report(self, message):
-        print(f"  {self.label} run {self.count}: {message}", flush=True)
 
 
 def spine_task(conditions):

@@ -146,6 +146,22 @@ def run_all(task, conditions, work, jobs):
             raise
 
 
+# runs of one search
+
+class Runs:
+    """Runs of a deck for one data edge, one after the other in their own folder."""
+
+    def __init__(self, conditions, label, rise):
+        self.conditions = conditions
+        self.folder = conditions.folder / label.replace(" ", "_")
+        self.label = f"{conditions.corner} {label}"
+        self.rise = rise
+        self.count = 0
+
+    def report(self, message):
+        print(f"  {self.label} run {self.count}: {message}", flush=True)
+
+
 # samples of a D-Q run
 
 @dataclass(frozen=True)

@@ -184,15 +184,11 @@ def settled(sample, vdd, rise, delay="clkq"):
     return getattr(sample, delay) is not None and abs(sample.after - (vdd if rise else 0.0)) <= RAIL * vdd
 
 
-class Bench:
-    """Runs of the deck for one data edge, one after the other in their own folder."""
+class Bench(common.Runs):
+    """Runs of the D-Q deck for one data edge."""
 
     def __init__(self, conditions, label, rise):
-        self.conditions = conditions
-        self.folder = conditions.folder / label.replace(" ", "_")
-        self.label = f"{conditions.corner} {label}"
-        self.rise = rise
-        self.count = 0
+        super().__init__(conditions, label, rise)
         self.template = conditions.template.read_text()
         self.slew = bench_conditions.parameter(self.template, "slew") * 1e12
 
@@ -217,9 +213,6 @@ class Bench:
         name = f"run{self.count:03d}"
         spice.run(text, self.folder, name=name)
         return read((self.folder / f"{name}.log").read_text(), self.conditions.vdd, self.rise)
-
-    def report(self, message):
-        print(f"  {self.label} run {self.count}: {message}", flush=True)
 
 
 def setup_task(conditions, edge, optimal=True):
