@@ -59,7 +59,7 @@ the spines.
 | ss_1p08V_m40C | 3.6 ps | 51.0 ps | 16.12 uW |
 | ss_1p08V_150C (extrapolated) | 11.2 ps | 56.2 ps | 16.07 uW |
 
-Written by `python -m belas.report` from the column bench of `signoff run signoff/belas_corners.toml` on commit 149dd3b, 2026-12-23 (verdict OPEN). The area per bit is the LEF size of belas_col8_tgff, end-caps and clock driver included, and the kit's Liberty areas of eight sg13g2_dfrbp_1 and one sg13g2_buf_4, each divided by 8. Power is that of the random patterns, one for each bit, per bit. Figures at ss_1p08V_150C are extrapolated, because the kit's models are not qualified there (spec/belas.md, "Model validity at the hot corner").
+Written by `python -m belas.report` from the column bench of `signoff run signoff/belas_corners.toml` on commit b636911, 2026-12-23 (verdict OPEN). The area per bit is the LEF size of belas_col8_tgff, end-caps and clock driver included, and the kit's Liberty areas of eight sg13g2_dfrbp_1 and one sg13g2_buf_4, each divided by 8. Power is that of the random patterns, one for each bit, per bit. Figures at ss_1p08V_150C are extrapolated, because the kit's models are not qualified there (spec/belas.md, "Model validity at the hot corner").
 
 <!-- end of the column table -->
 

@@ -68,7 +68,7 @@ long before the edge.
 | belas_tgff_1 | ss_1p08V_150C (extrapolated) | 103.8 ps | 438.9 ps (4.23 FO4) | 275.4 ps (2.65 FO4) | 149.6 ps (1.44 FO4) | -50.8 ps (-0.49 FO4) | 32.26 um2 |
 | sg13g2_dfrbp_1 | ss_1p08V_150C (extrapolated) | 103.8 ps | 704.5 ps (6.78 FO4) | 403.0 ps (3.88 FO4) | 246.5 ps (2.37 FO4) | -49.2 ps (-0.47 FO4) | 52.62 um2 |
 
-Written by `python -m belas.report` from the dq bench of `signoff run signoff/belas_corners.toml` on commit 726a5e4, 2026-12-22 (verdict PASS). The area of belas_tgff_1 is its LEF size, and that of sg13g2_dfrbp_1 is the kit's Liberty area. Figures at ss_1p08V_150C are extrapolated, because the kit's models are not qualified there (spec/belas.md, "Model validity at the hot corner").
+Written by `python -m belas.report` from the dq bench of `signoff run signoff/belas_corners.toml` on commit b636911, 2026-12-23 (verdict OPEN). The area of belas_tgff_1 is its LEF size, and that of sg13g2_dfrbp_1 is the kit's Liberty area. Figures at ss_1p08V_150C are extrapolated, because the kit's models are not qualified there (spec/belas.md, "Model validity at the hot corner").
 
 <!-- end of the comparison table -->
 
@@ -148,7 +148,7 @@ with random data times the minimum D-Q.
 | sg13g2_dfrbp_1 | ss_1p08V_m40C | 23.42 uW | 715.7 ps | 16.76 fJ |
 | sg13g2_dfrbp_1 | ss_1p08V_150C (extrapolated) | 23.43 uW | 704.5 ps | 16.51 fJ |
 
-Written by `python -m belas.report` from the power bench of `signoff run signoff/belas_corners.toml` on commit 726a5e4, 2026-12-22 (verdict PASS). Figures at ss_1p08V_150C are extrapolated, because the kit's models are not qualified there (spec/belas.md, "Model validity at the hot corner").
+Written by `python -m belas.report` from the power bench of `signoff run signoff/belas_corners.toml` on commit b636911, 2026-12-23 (verdict OPEN). Figures at ss_1p08V_150C are extrapolated, because the kit's models are not qualified there (spec/belas.md, "Model validity at the hot corner").
 
 <!-- end of the power table -->
 
@@ -202,7 +202,7 @@ nodes and both values of D.
 | sg13g2_dlhq_1 | latch | qint_b | 0 | 58.2 | 43.4 | 82.4 | 48.4 | 43.0 |
 | sg13g2_dlhq_1 | weakest | all | both | 13.7 | 10.2 | 19.9 | 10.5 | 10.2 |
 
-Written by `python -m belas.report` from the upset bench of `signoff run signoff/belas_corners.toml` on commit 726a5e4, 2026-12-22 (verdict PASS). Figures at ss_1p08V_150C are extrapolated, because the kit's models are not qualified there (spec/belas.md, "Model validity at the hot corner").
+Written by `python -m belas.report` from the upset bench of `signoff run signoff/belas_corners.toml` on commit b636911, 2026-12-23 (verdict OPEN). Figures at ss_1p08V_150C are extrapolated, because the kit's models are not qualified there (spec/belas.md, "Model validity at the hot corner").
 
 <!-- end of the Qcrit table -->
 
@@ -222,6 +222,6 @@ leaves it less time.
 | sg13g2_dfrbp_1 | 15.2 (net6, D = 0) | 10.2 (net6, D = 0) | 23.0 (net6, D = 0) |
 | sg13g2_dlhq_1 | 13.7 (qint, D = 1) | 9.0 (qint, D = 1) | 21.5 (qint, D = 1) |
 
-Written by `python -m belas.report --study` from the runs of belas.upset at tt_1p20V_27C by `make study` on commit 726a5e4, 2026-12-22.
+Written by `python -m belas.report --study` from the runs of belas.bench.upset at tt_1p20V_27C by `make study` on commit b636911, 2026-12-23.
 
 <!-- end of the pulse table -->
