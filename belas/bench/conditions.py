@@ -52,12 +52,6 @@ class Required:
 
 
 @dataclass(frozen=True)
-class Port:
-    name: str
-    direction: str
-
-
-@dataclass(frozen=True)
 class Instance:
     name: str
     nodes: tuple
@@ -162,7 +156,7 @@ def ports(name, folders=(CELLS,)):
             own = cell.load(path, name)
         except cell.CellError as error:
             raise ConditionError(str(error)) from None
-        return tuple(Port(port.name.lower(), port.direction) for port in own.ports)
+        return tuple(cells.Port(port.name.lower(), port.direction) for port in own.ports)
     try:
         found = cells.kit_cells(cells.kit_cdl()).get(name)
     except cells.BenchCellError as error:
@@ -172,7 +166,7 @@ def ports(name, folders=(CELLS,)):
                              f"the kit's CDL")
     if any(not port.direction for port in found):
         raise ConditionError(f"the kit's CDL gives no direction for every port of {name}")
-    return tuple(Port(port.name, port.direction) for port in found)
+    return found
 
 
 def physical(name, folders=(CELLS,)):
