@@ -315,3 +315,47 @@ def test_missing_netlist_under_signoff_fails(tmp_path):
     assert result.returncode != 0
     assert "cells.spice not found" in result.stderr
     assert " = " not in result.stdout
+
+
+def test_driver_stands_before_both_cells(tmp_path):
+    print(f"writing the {common.CELLS_FILE} of {CELL} with D of both cells behind one {dq.LOAD_CELL}")
+    conditions = dq.conditions_of(cells.load(CELL), "tt_1p20V_27C", tmp_path / "work", {}, driver=dq.LOAD_CELL)
+    instances = dq.cells_file(conditions)
+    for line in instances.splitlines():
+        print(f"  | {line}")
+    assert instances.splitlines() == ["xdrv_dut dd_dut d_dut vdd 0 sg13g2_inv_1",
+                                      "xdut dd_dut clk clkb q_dut vdd 0 belas_tgff_1",
+                                      "xdrv_ref dd_ref d_ref vdd 0 sg13g2_inv_1",
+                                      "xref q_ref qn_ref clk dd_ref vdd vdd 0 sg13g2_dfrbp_1"]
+    assert conditions.folder.name == f"{CELL}_{dq.LOAD_CELL}"
+
+    print("the conditions check still sees the deck with D on its sources")
+    note, runs = dq.written(dq.dataclasses.replace(conditions, driver=None, driver_ports=()))
+    assert "xdut d_dut " in runs[0][common.CELLS_FILE][0]
+
+
+@pytest.mark.parametrize("driver, rise, source", [(None, True, "1"), (None, False, "0"),
+                                                  (dq.LOAD_CELL, True, "0"), (dq.LOAD_CELL, False, "1")])
+def test_driver_turns_the_source_edge(tmp_path, monkeypatch, driver, rise, source):
+    print(f"a {'rising' if rise else 'falling'} D at the cell with driver {driver}: the source must "
+          f"{'rise' if source == '1' else 'fall'}")
+    conditions = dq.conditions_of(cells.load(CELL), "tt_1p20V_27C", tmp_path / "work", {}, driver=driver)
+    seen = {}
+
+    def run(text, folder, name):
+        seen["text"] = text
+        raise spice.SimError("stopped after the deck was written")
+
+    monkeypatch.setattr(dq.spice, "run", run)
+    bench = dq.Bench(conditions, "probe", rise)
+    with pytest.raises(spice.SimError):
+        bench.run({"dut": 100.0}, {})
+    assert re.search(rf"(?im)^\.param rise_dut={source} rise_ref={source}$", seen["text"])
+
+
+def test_other_driver_fails(tmp_path):
+    print("asking for sg13g2_buf_4 as the D driver")
+    with pytest.raises(spice.SimError) as error:
+        dq.conditions_of(cells.load(CELL), "tt_1p20V_27C", tmp_path / "work", {}, driver="sg13g2_buf_4")
+    print(f"  {error.value}")
+    assert "sg13g2_inv_1" in str(error.value)

@@ -1,5 +1,6 @@
 """D-Q bench of a flip-flop or latch beside its kit cell"""
 
+import dataclasses
 import math
 import os
 import sys
@@ -66,15 +67,26 @@ def sides(benched, netlist, extracted=spice.EXTRACTED):
             Side("ref", benched.beside, prefix_of(benched.beside), kit_netlist, kit_ports))
 
 
-def nets(slot, vdd="vdd", clock="clk"):
+def nets(slot, vdd="vdd", clock="clk", driven=False):
     """Deck nets of the cell in a slot, by port role."""
-    return {"d": f"d_{slot}", "clk": clock, "clkb": "clkb", "q": f"q_{slot}", "qn": f"qn_{slot}",
+    data = f"dd_{slot}" if driven else f"d_{slot}"
+    return {"d": data, "clk": clock, "clkb": "clkb", "q": f"q_{slot}", "qn": f"qn_{slot}",
             "tie": vdd, "vdd": vdd, "vss": "0"}
 
 
 def cells_file(conditions):
-    """Text of cells.sp: the instance of each slot's cell."""
-    lines = [common.instance(f"x{side.slot}", side.cell, side.ports, nets(side.slot)) for side in conditions.sides]
+    """Text of cells.sp: the instance of each slot's cell, behind its D driver if the run has one."""
+    driven = conditions.driver is not None
+    lines = []
+    for side in conditions.sides:
+        if driven:
+            driver = {"a": f"d_{side.slot}", "y": f"dd_{side.slot}", "vdd": "vdd", "vss": "0"}
+            try:
+                words = [driver[port.lower()] for port in conditions.driver_ports]
+            except KeyError as error:
+                raise SimError(f"{conditions.driver}: no net for port {error} in the bench") from None
+            lines.append(f"xdrv_{side.slot} {' '.join(words)} {conditions.driver}")
+        lines.append(common.instance(f"x{side.slot}", side.cell, side.ports, nets(side.slot, driven=driven)))
     return "\n".join(lines) + "\n"
 
 
@@ -128,10 +140,17 @@ class Conditions:
     load: Path | None = None
     template: Path = DECK
     folders: tuple = (cells.CELLS,)
+    driver: str | None = None
+    driver_ports: tuple = ()
 
     @property
     def netlists(self):
         return (*(side.netlist for side in self.sides), self.load)
+
+    @property
+    def inverted(self):
+        """True where an inverting driver stands between the data source and D."""
+        return self.driver is not None
 
     @property
     def shown(self):
@@ -206,8 +225,9 @@ class Bench(common.Runs):
             if offset + hold < self.slew:
                 raise SimError(f"deck: D of the {slot} slot would return {offset + hold:g} ps after it changes, "
                                f"inside its own ramp")
+            # Drive the source the other way behind an inverter, so that D and Q still move with rise
             parameters |= {f"offset_{slot}": f"{offset:.4f}p", f"hold_{slot}": f"{hold:.4f}p",
-                           f"rise_{slot}": str(int(self.rise))}
+                           f"rise_{slot}": str(int(self.rise != self.conditions.inverted))}
         text = common.deck(self.template, self.conditions.header, self.conditions.netlists, parameters)
         self.count += 1
         name = f"run{self.count:03d}"
@@ -293,7 +313,8 @@ def check(conditions):
     for path in (conditions.template, *conditions.netlists):
         if not Path(path).is_file():
             raise SimError(f"{path} not found")
-    note, runs = written(conditions)
+    # Check the deck as the specification runs it, from ideal sources; a D driver is a study condition
+    note, runs = written(dataclasses.replace(conditions, driver=None, driver_ports=()))
     bench_conditions.check(conditions.template, runs, note, folders=conditions.folders)
 
 
@@ -319,33 +340,48 @@ def folders_of(benched):
     return tuple(dict.fromkeys((benched.folder, cells.CELLS)))
 
 
-def conditions_of(benched, corner, work, environment, extracted=spice.EXTRACTED, netlist=None):
-    """Conditions of a corner named on the command line, or else of the signoff run."""
+def conditions_of(benched, corner, work, environment, extracted=spice.EXTRACTED, netlist=None, driver=None):
+    """Conditions of a corner named on the command line, or else of the signoff run.
+
+    A driver, a kit inverter such as sg13g2_inv_1, stands between the data source and D of both slots,
+    and the delays then count from the source.
+    """
     load = spice.netlist(LOAD_CELL, extracted)
+    drive = {}
+    if driver is not None:
+        if driver != LOAD_CELL:
+            raise SimError(f"{driver}: the D driver must be {LOAD_CELL}, whose ports the bench knows")
+        drive = {"driver": driver, "driver_ports": tuple(common.subcircuit_ports(load, driver))}
     if corner:
         found = spice.corner(corner)
         path = netlist or spice.netlist(benched.name, extracted)
+        folder = Path(work) / found.name / (benched.name + (f"_{driver}" if driver else ""))
         return Conditions(found.name, spice.header(found), found.vdd, sides(benched, path, extracted),
-                          Path(work) / found.name / benched.name, benched.kind, load,
-                          folders=folders_of(benched))
+                          folder, benched.kind, load, folders=folders_of(benched), **drive)
     if environment.get("SIGNOFF_CORNER"):
         given = spice.from_signoff(environment)
         if not given.netlist.is_file():
             raise SimError(f"{given.netlist} not found")
         return Conditions(given.corner, given.header, given.vdd, sides(benched, given.netlist, extracted),
-                          given.folder, benched.kind, load, folders=folders_of(benched))
+                          given.folder, benched.kind, load, folders=folders_of(benched), **drive)
     raise SimError("give --corner, or run under signoff")
 
 
 def main(argv=None):
-    args = common.parser_of("python3 -m belas.bench.dq", __doc__, "dq", 4).parse_args(argv)
+    parser = common.parser_of("python3 -m belas.bench.dq", __doc__, "dq", 4)
+    parser.add_argument("--driver", help=f"drive D of both cells through one {LOAD_CELL}")
+    parser.add_argument("--netlist", help="extracted netlist of the cell, build/extracted/CELL.spice by default")
+    args = parser.parse_args(argv)
     start = time.monotonic()
     try:
         for benched in common.selected("dq", args, os.environ):
-            conditions = conditions_of(benched, args.corner, args.work, os.environ)
+            netlist = Path(args.netlist).resolve() if args.netlist else None
+            conditions = conditions_of(benched, args.corner, args.work, os.environ, netlist=netlist,
+                                       driver=args.driver)
             beside = f" beside {benched.beside}" if benched.own else " alone"
-            print(f"dq: {benched.name} ({benched.kind}){beside} at {conditions.corner} in {conditions.folder}",
-                  flush=True)
+            behind = f", D through one {args.driver}" if args.driver else ""
+            print(f"dq: {benched.name} ({benched.kind}){beside}{behind} at {conditions.corner} in "
+                  f"{conditions.folder}", flush=True)
             table = measure(conditions, args.jobs)
             print(f"dq: {benched.name} at {conditions.corner} done in {time.monotonic() - start:.1f} s", flush=True)
             for name, value in table.items():

@@ -6,6 +6,7 @@ S {}
 E {}
 T {belas_tgff_1  transmission-gate master-slave flip-flop, rising edge} 160 800 0 0 0.6 0.6 {}
 T {Two-phase clock, CLKB is the complement of CLK. The master is transparent while CLK is low and the slave while CLK is high.} 160 860 0 0 0.3 0.3 {}
+T {D drives only the input inverter MN9/MP9, and Q is the slave node that feeds back through MN8/MP8.} 160 935 0 0 0.3 0.3 {}
 T {Drawn after the Transmission Gate MS Latch slide (PowerPC 603 style) of the survey} 160 885 0 0 0.3 0.3 {}
 T {Digital System Clocking: Storage Elements in High-Performance and Low-Power Systems} 160 910 0 0 0.3 0.3 {}
 N 70 -90 70 0 {}
@@ -79,10 +80,12 @@ N -80 800 -40 800 {}
 N -80 840 -40 840 {}
 N -120 880 -80 880 {}
 N -120 920 -80 920 {}
-C {devices/ipin.sym} -10 0 0 0 {name=p1 lab=D}
+C {devices/lab_pin.sym} -10 0 0 0 {name=l61 sig_type=std_logic lab=dn}
+C {devices/ipin.sym} -80 760 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} -80 800 0 0 {name=p2 lab=CLK}
 C {devices/ipin.sym} -80 840 0 0 {name=p3 lab=CLKB}
-C {devices/opin.sym} 940 0 0 0 {name=p4 lab=Q}
+C {devices/lab_pin.sym} 940 0 0 1 {name=l62 sig_type=std_logic lab=x}
+C {devices/opin.sym} -80 960 0 1 {name=p4 lab=Q}
 C {devices/iopin.sym} -80 880 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -80 920 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 70 1 0 {name=MN1
@@ -167,32 +170,32 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 50 0 0 {name=MN6
 l=0.13u
-w=1.00u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 -50 0 0 {name=MP6
-l=0.13u
-w=1.60u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 570 0 0 {name=MN7
-l=0.13u
 w=0.50u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 820 470 0 0 {name=MP7
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 -50 0 0 {name=MP6
 l=0.13u
 w=0.80u
 ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 570 0 0 {name=MN7
+l=0.13u
+w=1.00u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 470 0 0 {name=MP7
+l=0.13u
+w=1.60u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -247,15 +250,39 @@ C {devices/lab_pin.sym} 840 420 1 0 {name=l46 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 840 620 3 0 {name=l47 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 470 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 570 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 520 0 0 {name=l50 sig_type=std_logic lab=Q}
+C {devices/lab_pin.sym} 720 520 0 0 {name=l50 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1060 470 3 0 {name=l53 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1060 570 1 0 {name=l54 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 1060 340 1 0 {name=l55 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1060 700 3 0 {name=l56 sig_type=std_logic lab=VSS}
-C {devices/lab_wire.sym} 930 520 0 0 {name=l57 sig_type=std_logic lab=sf}
+C {devices/lab_wire.sym} 930 520 0 0 {name=l57 sig_type=std_logic lab=Q}
 C {devices/lab_pin.sym} 1170 520 0 1 {name=l58 sig_type=std_logic lab=s1}
-C {devices/lab_pin.sym} -40 800 0 1 {name=l57 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} -40 840 0 1 {name=l58 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} -40 800 0 1 {name=l63 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} -40 840 0 1 {name=l64 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} -120 880 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -120 920 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=MN9
+l=0.13u
+w=0.50u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -100 0 0 {name=MP9
+l=0.13u
+w=0.80u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -220 100 0 0 {name=l65 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} -220 -100 0 0 {name=l66 sig_type=std_logic lab=D}
+C {devices/lab_pin.sym} -180 70 0 1 {name=l67 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} -180 -70 0 1 {name=l68 sig_type=std_logic lab=dn}
+C {devices/lab_pin.sym} -180 130 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -180 100 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -180 -130 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -180 -100 0 1 {name=l72 sig_type=std_logic lab=VDD}
 C {devices/title.sym} -120 1060 0 0 {name=l0 author="BELAS"}
