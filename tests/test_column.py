@@ -221,7 +221,7 @@ def test_bench_refuses_a_wrong_deck_before_running(tmp_path, monkeypatch):
     monkeypatch.setattr(column, "DQ_DECK", deck)
     conditions = column.conditions_of(cells.load(COLUMN), CORNER, tmp_path / "work", {})
     with pytest.raises(spice.SimError) as error:
-        column.measure(conditions, spine_only=True)
+        column.measure(conditions, mode="spine")
     print(f"  | {error.value}")
     assert "Q0 of xcol (belas_col8_tgff) drives 13 sg13g2_inv_1" in str(error.value)
     assert not (tmp_path / "work").exists()

@@ -8,8 +8,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from belas import ROOT, spice
-from belas.bench import cells as bench_cells, common, conditions as bench_conditions, power
+from belas import ROOT, cell as cell_description, spice
+from belas.bench import cells as bench_cells, common, conditions as bench_conditions, dq, power
 from belas.bench.common import CELLS_FILE, SearchError, golden, least
 from belas.bisection import lockstep
 from belas.kit import KitError
@@ -52,6 +52,17 @@ PATTERNS = {
     "0000": {bit: "0000" for bit in BITS},
 }
 PARTS = power.PARTS
+
+# parts of the column's power per bit with D held low, as printed
+SHARES = ("pins", "spines", "driver")
+
+# runs of each mode of the bench, the long ones first
+MODES = {
+    "spine": (("spine", None),),
+    "power": (("power", "random"), ("power", "0000"), ("pins", None), ("spine", None)),
+    "full": (("power", "random"), ("dq", "rise"), ("dq", "fall"), ("power", "0000"), ("pins", None),
+             ("spine", None)),
+}
 
 
 def label(key):
@@ -182,6 +193,8 @@ class Conditions:
     kit_ports: tuple
     buffer_ports: tuple
     folders: tuple = (bench_cells.CELLS,)
+    slices: tuple = ()
+    extracted: Path = spice.EXTRACTED
 
 
 def conditions_of(benched, corner, work, environment, netlist=None, extracted=spice.EXTRACTED):
@@ -203,7 +216,8 @@ def conditions_of(benched, corner, work, environment, netlist=None, extracted=sp
     return Conditions(name, header, vdd, path, paths, folder, benched.name, benched.ports, benched.beside,
                       tuple(common.subcircuit_ports(paths[0], benched.beside)),
                       tuple(common.subcircuit_ports(paths[1], BUFFER)),
-                      tuple(dict.fromkeys((benched.folder, bench_cells.CELLS))))
+                      tuple(dict.fromkeys((benched.folder, bench_cells.CELLS))),
+                      benched.described.slices if benched.described else (), Path(extracted))
 
 
 def cells_file(conditions, template):
@@ -388,17 +402,21 @@ def split(table, side, patterns, vdd):
     return {part: value * 1e6 / len(BITS) for part, value in figures.items()}
 
 
-def power_task(conditions, name):
-    """Power per bit of both columns for one pattern."""
-    patterns = PATTERNS[name]
+def power_run(conditions, name):
+    """Run the power deck of one pattern in its own folder, which is returned."""
     folder = conditions.folder / f"pattern_{name}"
     folder.mkdir(parents=True, exist_ok=True)
     template = POWER_DECK.read_text()
-    slew = bench_conditions.parameter(template, "slew")
     (folder / DATA).write_text(data_file(template, name, conditions.vdd))
-
-    text = deck(conditions, POWER_DECK, {"cycles": str(power.WARMUP + len(patterns[0]))}, folder)
+    text = deck(conditions, POWER_DECK, {"cycles": str(power.WARMUP + len(PATTERNS[name][0]))}, folder)
     spice.run(text, folder, name="power")
+    return folder
+
+
+def power_read(conditions, name, folder):
+    """Power per bit of both columns from the waveforms of one pattern's run."""
+    patterns = PATTERNS[name]
+    slew = bench_conditions.parameter(POWER_DECK.read_text(), "slew")
     columns = [f"i({source})" for side in SIDES for source in (f"vck_{side}", f"vvdd_{side}")]
     columns += [f"i(vd_{side}{bit})" for side in SIDES for bit in BITS]
     columns += [f"v({node})" for side in SIDES for node in (f"ck_{side}", *(f"d_{side}{bit}" for bit in BITS),
@@ -412,6 +430,64 @@ def power_task(conditions, name):
         print(f"  {conditions.corner} {name} {SIDES[side]} per bit: "
               + ", ".join(f"P_{part.upper()} {value:.3f} uW" for part, value in results[side].items()), flush=True)
     return results
+
+
+def power_task(conditions, name):
+    """Power per bit of both columns for one pattern."""
+    return power_read(conditions, name, power_run(conditions, name))
+
+
+# breakdown of the power with D held low
+
+def folder_of(conditions, name):
+    """The first cell folder of the bench that holds NAME/cell.toml."""
+    for folder in conditions.folders:
+        if (Path(folder) / name / "cell.toml").is_file():
+            return Path(folder)
+    raise SimError(f"{conditions.cell}: slice {name} has no cell.toml")
+
+
+def bit_of(conditions):
+    """The storage slice that every bit of the column is, from the slice list of its cell.toml."""
+    storage = []
+    for name in conditions.slices:
+        try:
+            if cell_description.load(folder_of(conditions, name) / name / "cell.toml", name).kind == "storage":
+                storage.append(name)
+        except cell_description.CellError as error:
+            raise SimError(f"{conditions.cell}: slice {name}: {error}") from None
+    if len(storage) != len(BITS) or len(set(storage)) != 1:
+        raise SimError(f"{conditions.cell}: the power breakdown needs {len(BITS)} bits of one storage slice, "
+                       f"and the slice list holds {', '.join(storage) or 'none'}")
+    return storage[0]
+
+
+def bit_conditions(conditions):
+    """Conditions of the slice power bench for the column's bit slice at the column's corner."""
+    bit = bit_of(conditions)
+    benched = bench_cells.load(bit, folder_of(conditions, bit))
+    netlist = spice.netlist(benched.name, conditions.extracted)
+    return dq.Conditions(conditions.corner, conditions.header, conditions.vdd,
+                         dq.sides(benched, netlist, conditions.extracted), conditions.folder / "pins",
+                         benched.kind, spice.netlist(dq.LOAD_CELL, conditions.extracted), power.DECK,
+                         dq.folders_of(benched))
+
+
+def pins_task(conditions):
+    """P_CLK of one bit slice with ideal clocks and D held low, in uW."""
+    _, results = power.pattern_task(conditions, "0000", power.PATTERNS["0000"])
+    return results["dut"]["clk"]
+
+
+def spine_capacitance(netlist):
+    """Capacitance of each spine in F, a capacitor between the two spines counted on both."""
+    return {net: capacitance(netlist, net) for net in SPINES}
+
+
+def spine_power(netlist, vdd):
+    """CV2f of both spines' extracted capacitance per bit, in uW."""
+    total = sum(spine_capacitance(netlist).values())
+    return total * vdd ** 2 / power.PERIOD / len(BITS) * 1e6
 
 
 # figures
@@ -430,8 +506,29 @@ def worst(values, what):
     return max(values)
 
 
-def figures(spine, delays=None, powers=None):
-    """Printed figures from the Spine, {edge: {key: least D-Q}} and {pattern: {side: {part: uW}}}."""
+def low_figures(low, shares=None):
+    """Figures with every D held low, from {side: {part: uW}} and the {pins, spines} parts in uW."""
+    table = {}
+    try:
+        table["col_p_int_driver_uw"] = finite(low["col"]["int"], "P_INT of the idle column")
+        for side in SIDES:
+            table[f"{side}_p_tot_low_uw"] = finite(low[side]["tot"], f"P_TOT of the {SIDES[side]} with D held low")
+    except (KeyError, TypeError) as error:
+        raise SimError(f"figures: no power figure {error} with D held low") from None
+    if shares is None:
+        return table
+    try:
+        pins = finite(shares["pins"], "the power of the bits' clock pins")
+        spines = finite(shares["spines"], "the power of the spines")
+    except (KeyError, TypeError) as error:
+        raise SimError(f"figures: no part {error} of the power with D held low") from None
+    return table | {"col_low_pins_uw": pins, "col_low_spines_uw": spines,
+                    "col_low_driver_uw": table["col_p_tot_low_uw"] - pins - spines}
+
+
+def figures(spine, delays=None, powers=None, shares=None):
+    """Printed figures from the Spine, {edge: {key: least D-Q}}, {pattern: {side: {part: uW}}} and the
+    {pins, spines} parts of the column's power with D held low."""
     table = {
         "spine_skew_ps": worst((abs(value) for value in spine.skew.values()), "the spine skew"),
         "spine_slew_ps": worst(spine.slew.values(), "the spine slew"),
@@ -446,16 +543,36 @@ def figures(spine, delays=None, powers=None):
                 raise SimError(f"figures: no least D-Q {error} of the {SIDES[side]}") from None
             table[f"{side}_min_dq_ps"] = worst((table[f"{side}_min_dq_bit{bit}_ps"] for bit in MEASURED),
                                                f"the least D-Q of the {SIDES[side]}")
-    if powers is not None:
-        try:
-            for side in SIDES:
-                for part in PARTS:
-                    table[f"{side}_p_{part}_uw"] = finite(powers["random"][side][part],
-                                                          f"P_{part.upper()} of the {SIDES[side]}")
-            table["col_p_int_driver_uw"] = finite(powers["0000"]["col"]["int"], "P_INT of the idle column")
-        except (KeyError, TypeError) as error:
-            raise SimError(f"figures: no power figure {error}") from None
+    if powers is None:
+        if shares is not None:
+            raise SimError("figures: the power breakdown needs the power with D held low")
+        return table
+
+    try:
+        for side in SIDES:
+            for part in PARTS:
+                table[f"{side}_p_{part}_uw"] = finite(powers["random"][side][part],
+                                                      f"P_{part.upper()} of the {SIDES[side]}")
+        low = powers["0000"]
+    except (KeyError, TypeError) as error:
+        raise SimError(f"figures: no power figure {error}") from None
+    table |= low_figures(low, shares)
+
+    # Take each margin as the kit column's P_TOT per bit less the column's
+    table["column_power_margin_random_uw"] = table["kit_p_tot_uw"] - table["col_p_tot_uw"]
+    table["column_power_margin_low_uw"] = table["kit_p_tot_low_uw"] - table["col_p_tot_low_uw"]
     return table
+
+
+def breakdown_text(conditions, table):
+    """Lines that show the parts of the column's power per bit with D held low."""
+    total = table["col_p_tot_low_uw"]
+    names = {"pins": f"clock pins of {bit_of(conditions)}", "spines": "spine wiring", "driver": "clock driver"}
+    lines = [f"column: {conditions.cell} per bit with D held low at {conditions.corner}, P_TOT {total:.3f} uW"]
+    for share in SHARES:
+        value = table[f"col_low_{share}_uw"]
+        lines.append(f"  {names[share]:<28} {value:8.3f} uW  {value / total:6.1%}")
+    return "\n".join(lines)
 
 
 def task(kind, conditions, item):
@@ -463,12 +580,16 @@ def task(kind, conditions, item):
         return kind, item, spine_task(conditions)
     if kind == "dq":
         return kind, item, dq_task(conditions, item)
+    if kind == "pins":
+        return kind, None, pins_task(item)
     return kind, item, power_task(conditions, item)
 
 
-def measure(conditions, jobs=1, spine_only=False):
-    """The figures of one corner as {name: value}."""
-    decks = (DQ_DECK,) if spine_only else (DQ_DECK, POWER_DECK)
+def measure(conditions, jobs=1, mode="full"):
+    """The figures of one corner as {name: value}; mode is spine, power or full."""
+    if mode not in MODES:
+        raise SimError(f"column: no mode {mode!r}, only {', '.join(MODES)}")
+    decks = (DQ_DECK,) if mode == "spine" else (DQ_DECK, POWER_DECK)
     for path in (*decks, conditions.column, *conditions.netlists):
         if not Path(path).is_file():
             raise SimError(f"{path} not found")
@@ -476,24 +597,33 @@ def measure(conditions, jobs=1, spine_only=False):
         note, runs = written(conditions, path)
         bench_conditions.check(path, runs, note, folders=conditions.folders)
 
-    # Run the long tasks first, at most one ngspice per worker
-    work = [("spine", None)]
-    if not spine_only:
-        work = [("power", "random"), ("dq", "rise"), ("dq", "fall"), ("power", "0000"), *work]
+    # Check the bit slice's own power deck too
+    work = list(MODES[mode])
+    if mode != "spine":
+        bit = bit_conditions(conditions)
+        note, runs = power.written(bit)
+        bench_conditions.check(bit.template, runs, note, folders=bit.folders)
+        work = [(kind, bit if kind == "pins" else item) for kind, item in work]
     done = common.run_all(task, conditions, work, jobs)
 
     found = {(kind, item): result for kind, item, result in done}
-    if spine_only:
+    if mode == "spine":
         return figures(found["spine", None])
-    delays = {edge: found["dq", edge] for edge in EDGES}
     powers = {name: found["power", name] for name in PATTERNS}
-    return figures(found["spine", None], delays, powers)
+    shares = {"pins": found["pins", None], "spines": spine_power(read_netlist(conditions.column), conditions.vdd)}
+    delays = {edge: found["dq", edge] for edge in EDGES} if mode == "full" else None
+    return figures(found["spine", None], delays, powers, shares)
 
 
 def main(argv=None):
     parser = common.parser_of("python3 -m belas.bench.column", __doc__, "column", 4, kinds=False)
     parser.add_argument("--netlist", help="extracted column, build/extracted/CELL.spice by default")
-    parser.add_argument("--spine", action="store_true", help="run only the spine skew and slew")
+    modes = parser.add_mutually_exclusive_group()
+    modes.add_argument("--spine", action="store_const", const="spine", dest="mode",
+                       help="run only the spine skew and slew")
+    modes.add_argument("--power", action="store_const", const="power", dest="mode",
+                       help="run the spines and the power of both data cases, without the D-Q search")
+    parser.set_defaults(mode="full")
     args = parser.parse_args(argv)
 
     start = time.monotonic()
@@ -502,10 +632,12 @@ def main(argv=None):
             conditions = conditions_of(benched, args.corner, args.work, os.environ, args.netlist)
             print(f"column: {conditions.cell} beside eight {conditions.beside} on one {BUFFER} at "
                   f"{conditions.corner} in {conditions.folder}", flush=True)
-            if not args.spine:
+            if args.mode != "spine":
                 print(f"column: random patterns of seeds {power.RANDOM_SEED} to "
-                      f"{power.RANDOM_SEED + len(BITS) - 1}, one a bit", flush=True)
-            table = measure(conditions, args.jobs, args.spine)
+                      f"{power.RANDOM_SEED + len(BITS) - 1}, one a bit, and every D held low", flush=True)
+            table = measure(conditions, args.jobs, args.mode)
+            if args.mode != "spine":
+                print(breakdown_text(conditions, table), flush=True)
             print(f"column: {conditions.cell} at {conditions.corner} done in {time.monotonic() - start:.1f} s",
                   flush=True)
             for name, value in table.items():
