@@ -40,6 +40,10 @@ COLUMN_END = "<!-- end of the column table -->"
 COLUMN_SIDES = (("col", None), ("kit", "8 sg13g2_dfrbp_1, 1 sg13g2_buf_4"))
 COLUMN_BITS = (0, 3, 7)
 COLUMN_WIDTH = 8
+BREAKDOWN_BEGIN = "<!-- breakdown table: written by belas.report -->"
+BREAKDOWN_END = "<!-- end of the breakdown table -->"
+SHARES = (("pins", "bits' clock pins"), ("spines", "spine wiring"), ("driver", "clock driver"))
+BENCH_HEAD = re.compile(r"^column: (\S+) beside .* at (\S+) in \S")
 WEAKEST = re.compile(r"^upset: (\S+) (\S+) weakest node (\S+) with D = ([01]), ([-+\d.e]+) fC( \(capped\))?$")
 
 
@@ -163,7 +167,8 @@ def kit_area(name):
 def column_figures(run, corner):
     names = [f"{side}_{name}" for side, _ in COLUMN_SIDES
              for name in (*(f"min_dq_bit{bit}_ps" for bit in COLUMN_BITS), *(f"p_{part}_uw" for part in PARTS))]
-    return bench_figures(run, corner, "column", names + ["spine_skew_ps", "spine_slew_ps", "col_p_int_driver_uw"])
+    return bench_figures(run, corner, "column", names + ["spine_skew_ps", "spine_slew_ps", "col_p_int_driver_uw",
+                                                        "col_p_tot_low_uw", "kit_p_tot_low_uw"])
 
 
 def column_table(cell, run=RUN, spec=SPEC):
@@ -189,23 +194,80 @@ def column_table(cell, run=RUN, spec=SPEC):
                          f"{' | '.join(delays)} | {' | '.join(powers)} |")
     lines += [
         "",
-        "| corner | CLK to CLKB skew | spine slew | P_INT per bit with D held low |",
-        "|---|---|---|---|",
+        "| corner | CLK to CLKB skew | spine slew | P_INT with D held low | P_TOT with D held low "
+        "| kit column's P_TOT with D held low |",
+        "|---|---|---|---|---|---|",
     ]
     for corner in found.corners:
         values = figures[corner]
         lines.append(f"| {label(corner, marked)} | {values['spine_skew_ps']:.1f} ps | {values['spine_slew_ps']:.1f} ps "
-                     f"| {microwatts(values['col_p_int_driver_uw'])} |")
+                     f"| {microwatts(values['col_p_int_driver_uw'])} | {microwatts(values['col_p_tot_low_uw'])} "
+                     f"| {microwatts(values['kit_p_tot_low_uw'])} |")
     lines += [
         "",
         " ".join([found.said("column bench"),
                   f"The area per bit is the LEF size of {cell}, end-caps and clock driver included, and the kit's "
                   f"Liberty areas of eight sg13g2_dfrbp_1 and one sg13g2_buf_4, each divided by {COLUMN_WIDTH}. "
-                  "Power is that of the random patterns, one for each bit, per bit.", *marked_note(found, marked)]),
+                  "Power in the first table is that of the random patterns, one for each bit, and every power "
+                  "figure is per bit.", *marked_note(found, marked)]),
         "",
         COLUMN_END,
     ]
     return "\n".join(lines)
+
+
+def breakdown_names():
+    return ["col_p_tot_low_uw", *(f"col_low_{share}_uw" for share, _ in SHARES)]
+
+
+def breakdown_rows(rows, said):
+    """The breakdown table from (corner label, figures) rows and the sentence that names the run."""
+    lines = [
+        BREAKDOWN_BEGIN,
+        "",
+        "| corner | P_TOT with D held low | " + " | ".join(name for _, name in SHARES) + " |",
+        "|---|---|" + "---|" * len(SHARES),
+    ]
+    for corner, values in rows:
+        total = values["col_p_tot_low_uw"]
+        if not total > 0:
+            raise ReportError(f"col_p_tot_low_uw at {corner} is {total:g} uW")
+        parts = [values[f"col_low_{share}_uw"] for share, _ in SHARES]
+        shares = [f"{microwatts(part)} ({100 * part / total:.0f} %)" for part in parts]
+        lines.append(f"| {corner} | {microwatts(total)} | {' | '.join(shares)} |")
+    return "\n".join([*lines, "", said, "", BREAKDOWN_END])
+
+
+def breakdown_table(cell, run=RUN, spec=SPEC):
+    """Parts of the column's power per bit with D held low, at every corner of a signoff run."""
+    found, marked = run_of(run), extrapolated(spec)
+    rows = [(label(corner, marked), bench_figures(run, corner, "column", breakdown_names()))
+            for corner in found.corners]
+    return breakdown_rows(rows, " ".join([found.said("column bench"), *marked_note(found, marked)]))
+
+
+def breakdown_of_output(cell, output, spec=SPEC):
+    """The breakdown table from the saved output of one run of the column bench."""
+    output = Path(output)
+    try:
+        text = output.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ReportError(f"cannot read {output}: {error}") from None
+    heads = [match.groups() for match in map(BENCH_HEAD.match, text.splitlines()) if match]
+    if len(heads) != 1 or heads[0][0] != cell:
+        raise ReportError(f"{output}: not the output of one run of the column bench on {cell}")
+    corner = heads[0][1]
+    try:
+        figures = parse(text, breakdown_names())
+    except SimError as error:
+        raise ReportError(f"{output}: {error}") from None
+    commit, date = head(output)
+    saved = output.relative_to(ROOT) if output.is_relative_to(ROOT) else output
+    said = (f"Written by `python -m belas.report {cell} --breakdown` from the output of `python3 -m "
+            f"belas.bench.column --cell {cell} --corner {corner}`, saved as {saved}, on commit {commit}, {date}.")
+    marked = extrapolated(spec)
+    notes = marked_note(Run("", [corner], commit, date, ""), marked)
+    return breakdown_rows([(label(corner, marked), figures)], " ".join([said, *notes]))
 
 
 def table(cell, run=RUN, spec=SPEC):
@@ -391,8 +453,19 @@ def main(argv=None):
     parser.add_argument("--run", default=str(RUN), help="folder of the signoff run, by default that of make corners")
     parser.add_argument("--study", nargs="?", const=str(STUDY), metavar="FOLDER",
                         help="write only the pulse table, from the outputs of make study")
+    parser.add_argument("--breakdown", metavar="OUTPUT",
+                        help="write only a column's power breakdown, from the saved output of one column bench run")
     arguments = parser.parse_args(argv)
     datasheet = ROOT / "cells" / arguments.cell / "datasheet.md"
+    if arguments.breakdown:
+        try:
+            update(datasheet, breakdown_of_output(arguments.cell, Path(arguments.breakdown).resolve()),
+                   BREAKDOWN_BEGIN, BREAKDOWN_END)
+        except (ReportError, OSError) as error:
+            print(f"report: {error}", file=sys.stderr)
+            return 1
+        print(f"report: wrote the breakdown table of {datasheet}")
+        return 0
     if arguments.study:
         try:
             update(datasheet, pulse_table(arguments.cell, arguments.study), PULSE_BEGIN, PULSE_END)
@@ -404,12 +477,15 @@ def main(argv=None):
     try:
         column = cell_kind(arguments.cell) == "column"
         if column:
-            update(datasheet, column_table(arguments.cell, arguments.run), COLUMN_BEGIN, COLUMN_END)
+            comparison = column_table(arguments.cell, arguments.run)
+            breakdown = breakdown_table(arguments.cell, arguments.run)
+            update(datasheet, comparison, COLUMN_BEGIN, COLUMN_END)
+            update(datasheet, breakdown, BREAKDOWN_BEGIN, BREAKDOWN_END)
     except (ReportError, OSError) as error:
         print(f"report: {error}", file=sys.stderr)
         return 1
     if column:
-        print(f"report: wrote the column table of {datasheet}")
+        print(f"report: wrote the column and breakdown tables of {datasheet}")
         return 0
     try:
         # Build every table before writing, so that the later ones do not see the first as a local change

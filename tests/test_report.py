@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import shutil
 
 import pytest
@@ -272,15 +273,15 @@ def test_column_table_from_run(tmp_path):
     assert len(rows) == 2
 
     # 9.60 x 36.96 um over 8 bits, and (8 x 52.6176 + 14.5152) / 8 um2 for the kit
-    assert rows[0].startswith("| belas_col8_tgff | tt_1p20V_27C | 44.35 um2 | 282.8 ps | 282.0 ps | 282.8 ps |")
-    assert rows[0].endswith("| 0.28 uW | 1.52 uW | 32.88 uW | 34.69 uW |")
+    assert rows[0].startswith("| belas_col8_tgff | tt_1p20V_27C | 44.35 um2 | 282.9 ps | 282.2 ps | 282.9 ps |")
+    assert rows[0].endswith("| 0.28 uW | 1.46 uW | 32.92 uW | 34.67 uW |")
     kit = [line for line in text.splitlines() if line.startswith("| 8 sg13g2_dfrbp_1, 1 sg13g2_buf_4 |")]
     assert len(kit) == 2 and kit[0].startswith("| 8 sg13g2_dfrbp_1, 1 sg13g2_buf_4 | tt_1p20V_27C | 54.43 um2 | 449.3 ps")
-    assert "| tt_1p20V_27C | 13.6 ps | 37.0 ps | 20.16 uW |" in text
+    assert "| tt_1p20V_27C | 7.5 ps | 36.5 ps | 20.15 uW | 20.43 uW | 15.67 uW |" in text
     assert "column bench of `signoff run signoff/belas.toml` on commit " in text
 
 
-@pytest.mark.parametrize("figure", ["kit_min_dq_bit7_ps", "col_p_int_driver_uw", "spine_skew_ps"])
+@pytest.mark.parametrize("figure", ["kit_min_dq_bit7_ps", "col_p_int_driver_uw", "spine_skew_ps", "kit_p_tot_low_uw"])
 def test_column_table_missing_figure_fails(tmp_path, figure):
     run = make_run(tmp_path)
     log = run / "spec" / "column" / "ss_1p08V_125C" / "command.log"
@@ -290,14 +291,62 @@ def test_column_table_missing_figure_fails(tmp_path, figure):
     print(f"  a column log without {figure} fails")
 
 
-def test_column_report_writes_only_its_table(tmp_path, monkeypatch):
+def test_column_report_writes_only_its_tables(tmp_path, monkeypatch):
     written = []
     monkeypatch.setattr(report, "update", lambda path, text, begin=report.BEGIN, end=report.END:
                         written.append((path, text, begin, end)))
     assert report.main(["belas_col8_tgff", "--run", str(make_run(tmp_path))]) == 0
-    assert len(written) == 1
-    path, text, begin, end = written[0]
-    assert path == ROOT / "cells" / "belas_col8_tgff" / "datasheet.md"
-    assert (begin, end) == (report.COLUMN_BEGIN, report.COLUMN_END)
-    assert text.startswith(begin) and "| belas_col8_tgff | ss_1p08V_125C |" in text
-    print("  python -m belas.report belas_col8_tgff writes the column table alone")
+    assert [(begin, end) for _, _, begin, end in written] == [(report.COLUMN_BEGIN, report.COLUMN_END),
+                                                            (report.BREAKDOWN_BEGIN, report.BREAKDOWN_END)]
+    for path, text, begin, _ in written:
+        assert path == ROOT / "cells" / "belas_col8_tgff" / "datasheet.md"
+        assert text.startswith(begin) and "| ss_1p08V_125C |" in text
+    print("  python -m belas.report belas_col8_tgff writes the column and breakdown tables alone")
+
+
+# breakdown of the column's power with D held low
+
+BREAKDOWN_ROW = "| tt_1p20V_27C | 20.43 uW | 8.04 uW (39 %) | 4.87 uW (24 %) | 7.51 uW (37 %) |"
+
+
+def test_breakdown_table_from_run(tmp_path):
+    text = report.breakdown_table("belas_col8_tgff", make_run(tmp_path))
+    print("\n".join(f"  {line}" for line in text.splitlines()[2:6]))
+    assert BREAKDOWN_ROW in text and "| ss_1p08V_125C |" in text
+    assert "column bench of `signoff run signoff/belas.toml` on commit " in text
+
+
+def test_breakdown_table_from_one_output(tmp_path):
+    output = shutil.copy(LOGS["column"], tmp_path / "column.out")
+    text = report.breakdown_of_output("belas_col8_tgff", output)
+    print("\n".join(f"  {line}" for line in text.splitlines()[2:]))
+    assert BREAKDOWN_ROW in text and len([line for line in text.splitlines() if line.startswith("| tt")]) == 1
+    assert "`python3 -m belas.bench.column --cell belas_col8_tgff --corner tt_1p20V_27C`" in text
+    assert f"saved as {output}, on commit " in text
+
+
+@pytest.mark.parametrize("case, old, new, words", [
+    ("driver part missing", "col_low_driver_uw =", "col_low_driver_uw :", "col_low_driver_uw"),
+    ("pin part garbled", r"col_low_pins_uw = \S+", "col_low_pins_uw = nan", "col_low_pins_uw"),
+    ("total garbled", r"col_p_tot_low_uw = \S+", "col_p_tot_low_uw = -", "col_p_tot_low_uw"),
+    ("another cell", "column: belas_col8_tgff beside", "column: belas_col8_dicelat beside", "one run of the column"),
+    ("two runs", r"\Z", "column: belas_col8_tgff beside x at ss_1p08V_125C in y\n", "one run of the column"),
+])
+def test_breakdown_of_a_garbled_output_fails(tmp_path, monkeypatch, case, old, new, words):
+    print(f"case: {case}")
+    monkeypatch.setattr(report, "update", lambda *arguments: pytest.fail("a garbled output was written"))
+    output = tmp_path / "column.out"
+    text, count = re.subn(old, new, LOGS["column"].read_text(), count=1)
+    assert count == 1
+    output.write_text(text)
+    with pytest.raises(report.ReportError) as error:
+        report.breakdown_of_output("belas_col8_tgff", output)
+    print(f"  | {error.value}")
+    assert words in str(error.value)
+    assert report.main(["belas_col8_tgff", "--breakdown", str(output)]) == 1
+
+
+def test_breakdown_of_a_missing_output_fails(tmp_path):
+    with pytest.raises(report.ReportError, match="cannot read"):
+        report.breakdown_of_output("belas_col8_tgff", tmp_path / "nothing.out")
+    print("  a missing bench output fails")
