@@ -311,6 +311,25 @@ golden-section search of the D-Q bench itself, so that its EDP does not depend o
 column counts its clock driver in P_INT, and per-bit figures divide the column's figure by its bit
 count.
 
+### Column power
+
+benches/column_power.sp holds the column and eight sg13g2_dfrbp_1 clocked through one sg13g2_buf_4,
+each with its own supply and clock source and 14 sg13g2_inv_1 on every Q. belas.bench.column runs it
+twice, once with a random pattern for each bit (seeds 1 to 8, each with the properties of the power
+bench's random pattern) and once with every D held low, and splits each column's power as above.
+The second case is the clock's own cost, which a datapath register pays in every cycle in which its
+data does not change.
+
+The column's P_TOT per bit with D held low is split into three parts.
+
+| part | taken as |
+|---|---|
+| bits' clock pins | P_CLK of the bit slice (belas_tgff_1) in the power bench with the 0000 pattern, at the same corner |
+| spine wiring | the sum, over CLK and over CLKB, of the capacitors of the extracted column between that net and any other, times VDD squared times 500 MHz, divided by 8 |
+| clock driver | P_TOT per bit with D held low less the other two parts |
+
+A capacitor between CLK and CLKB is counted once on each net.
+
 ## Hardening
 
 ### Strike pulse
@@ -462,3 +481,9 @@ with the random pattern and 45.4 uW with 0101 in the power bench at tt_1p20V_27C
 round these up to 30 uW and 50 uW. The EDP bound is the product of the random-pattern bound and the
 bound on the minimum D-Q (30 uW times 500 ps gives 15 fJ), so a slice that meets both also meets it.
 The EDP of sg13g2_dfrbp_1 less that of belas_tgff_1 is printed as edp_margin_fj and bounds nothing.
+
+A column should draw no more per bit than the kit column of the column bench, eight sg13g2_dfrbp_1
+clocked through one sg13g2_buf_4. The kit column's P_TOT per bit less that of belas_col8_tgff is
+printed as column_power_margin_random_uw with the random patterns and as column_power_margin_low_uw
+with every D held low. Both are aims with a bound of 0 uW at every corner, so they are printed
+beside the rows above and gate nothing.
