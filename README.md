@@ -86,8 +86,12 @@ data pattern and the EDP. The upset bench (belas.bench.upset) gives the critical
 storage node of the cell and of sg13g2_dfrbp_1 and sg13g2_dlhq_1 for both stored values. The
 column bench (belas.bench.column) gives the CLK to CLKB skew and the spine slew of belas_col8_tgff,
 the least D-Q of bits 0, 3 and 7 and the power per bit, beside eight sg13g2_dfrbp_1 clocked through
-one sg13g2_buf_4. CI runs only its spine measurement, and `make corners` runs it whole. The tap
-bench (benches/tap_spines.sp) gives the load that belas_tap_20 adds to each spine.
+one sg13g2_buf_4. The power is taken with random data and with every D held low, and the kit
+column's P_TOT per bit less the column's is printed for both cases (column_power_margin_random_uw
+and column_power_margin_low_uw). The column's power with D held low is also split into the bits'
+clock pins, the spine wiring and the clock driver. CI runs the bench with `--power`, which leaves
+out the D-Q search, and `make corners` runs it whole. `--spine` runs the spine measurement alone.
+The tap bench (benches/tap_spines.sp) gives the load that belas_tap_20 adds to each spine.
 
 Each bench reads the `[bench]` table of cells/CELL/cell.toml:
 
@@ -108,6 +112,15 @@ without. A kit cell runs alone when you give its kind:
 python3 -m belas.bench.power --cell belas_tgff_1 --corner ss_1p08V_150C
 python3 -m belas.bench.upset --cell belas_tgff_1 --corner tt_1p20V_27C --pulse 5,50
 python3 -m belas.bench.dq --cell sg13g2_dlhq_1 --kind latch --corner tt_1p20V_27C
+python3 -m belas.bench.column --cell belas_col8_tgff --corner ss_1p08V_125C --power
+```
+
+`make report` writes the column's breakdown table from the last run of `make corners`. You can also
+write it from one run of the column bench, from its saved output:
+
+```
+python3 -m belas.bench.column --cell belas_col8_tgff --corner tt_1p20V_27C --power > build/column_tt.out
+python3 -m belas.report belas_col8_tgff --breakdown build/column_tt.out
 ```
 
 Each run writes its decks and logs under build/dq/, build/power/, build/upset/ or build/column/,
