@@ -32,9 +32,9 @@ positive, because CLK reaches the bits about 0.2 ns after CK.
 The table compares the column with eight sg13g2_dfrbp_1 clocked through one sg13g2_buf_4. Both
 columns drive the bench conditions' load on every Q, and both see the same data patterns. D-Q is the
 least D to Q delay over the data offset, at the worse data edge, for the two far bits and one inner
-bit. Power is per bit with the random pattern of each bit, and the last table gives the column's
-supply power per bit with every D held low, which is drawn almost entirely by the clock driver and
-the spines.
+bit. Power is per bit. The first table gives it with the random pattern of each bit, and the second
+with every D held low, which is what a register pays in every cycle in which its data does not
+change.
 
 <!-- column table: written by belas.report -->
 
@@ -62,6 +62,28 @@ the spines.
 Written by `python -m belas.report` from the column bench of `signoff run signoff/belas_corners.toml` on commit b636911, 2026-12-23 (verdict OPEN). The area per bit is the LEF size of belas_col8_tgff, end-caps and clock driver included, and the kit's Liberty areas of eight sg13g2_dfrbp_1 and one sg13g2_buf_4, each divided by 8. Power is that of the random patterns, one for each bit, per bit. Figures at ss_1p08V_150C are extrapolated, because the kit's models are not qualified there (spec/belas.md, "Model validity at the hot corner").
 
 <!-- end of the column table -->
+
+## Power with D held low
+
+With every D held low the bits do not switch, so the column's power goes into its clock. The table
+splits P_TOT per bit into three parts, as the BELAS specification defines them under "Column
+power". The bits' clock pins are belas_tgff_1's own P_CLK in the slice power bench, the spine wiring
+is the extracted capacitance of CLK and CLKB switched at 500 MHz, and the clock driver is the rest.
+
+<!-- breakdown table: written by belas.report -->
+
+| corner | P_TOT with D held low | bits' clock pins | spine wiring | clock driver |
+|---|---|---|---|---|
+| tt_1p20V_27C | 20.43 uW | 8.04 uW (39 %) | 4.87 uW (24 %) | 7.51 uW (37 %) |
+
+Written by `python -m belas.report belas_col8_tgff --breakdown` from the output of `python3 -m belas.bench.column --cell belas_col8_tgff --corner tt_1p20V_27C`, saved as build/column/tt_1p20V_27C.out, on commit ed08b8e, 2026-12-23.
+
+<!-- end of the breakdown table -->
+
+Note that the first two parts overlap. Each slice's own stretch of CLK and CLKB, 5.85 fF of
+capacitors in the slice's extracted netlist, is part of the spines in the column's extraction and is
+also charged by the ideal clocks of the slice power bench. The driver's part is therefore understated
+by 5.85 fF times VDD squared times 500 MHz, which is 4.2 uW a bit at tt_1p20V_27C.
 
 The spine figures are taken on the extracted column, whose parasitics are capacitances only. Each
 spine runs on Metal2, 0.20 um wide, about 18.5 um from the driver to a far bit, which is about 8 ohm
