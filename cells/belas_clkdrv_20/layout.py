@@ -1,6 +1,7 @@
 """belas_clkdrv_20 layout."""
 
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 # Put the repository first on the path, so the generator runs under any Python with klayout.
@@ -51,6 +52,7 @@ VIA_REACH = VIA_HALF + 0.05
 CONT_HALF = 0.08
 POLY_PAD = 0.15
 METAL_SPACE = 0.21          # Metal2 and Metal3
+BAR_LENGTH = 0.35           # shortest gate bar of 0.09 um2 Metal1 (M1.d)
 
 
 def width_sites():
@@ -104,51 +106,98 @@ class Rows:
         self.via1(row, x, P_VIA_Y)
 
 
-def chain(rows, row, first_strip, right_end):
-    """Stage inverter of four fingers and output inverter of ten sharing one diffusion.
+@dataclass(frozen=True)
+class Chain:
+    """Strips and gates of a stage inverter and the output inverter that it drives."""
 
-    Only the first two stage gates are contacted, so that the output gate bar can run back
-    over the other two to the stage's last drain. Returns the output drain x.
+    strips: tuple
+    sources: tuple
+    stage_gates: tuple
+    out_gates: tuple
+    stage_drains: tuple
+    out_drains: tuple
+    contacts: tuple
+    join: float
+    out_first: float
+
+
+def chain_plan(first_strip, stage_fingers=STAGE_FINGERS, out_fingers=OUT_FINGERS):
+    """Strips of a stage and output inverter from the stage's first strip, a source.
+
+    An even stage of four or more fingers ends on a source that the output shares. Any other
+    stage ends on a drain, or is too short to keep its input contact clear of the output bar, so
+    the output starts on its own diffusion one pitch past the join.
     """
-    fingers = STAGE_FINGERS + OUT_FINGERS
-    strips = [round(first_strip + index * PCELL_FINGER_UM, 6) for index in range(fingers + 1)]
-    gates = [round(x + PCELL_STRIP_UM, 6) for x in strips[:-1]]
-    stage_gates, out_gates = gates[:STAGE_FINGERS], gates[STAGE_FINGERS:]
-    stage_drains = strips[1:STAGE_FINGERS:2]
-    out_drains = strips[STAGE_FINGERS + 1::2]
+    def at(index):
+        return round(first_strip + index * PCELL_FINGER_UM, 6)
+
+    stage = [at(index) for index in range(stage_fingers + 1)]
+    stage_drains = stage[1::2]
+    if stage_fingers >= 3:
+        join = stage_drains[-1]
+    else:
+        join = round(stage_drains[-1] + PCELL_FINGER_UM, 6)
+    shared = stage_fingers >= 3 and stage_fingers % 2 == 0
+    out_first = stage[-1] if shared else round(join + PCELL_FINGER_UM, 6)
+    out = [round(out_first + index * PCELL_FINGER_UM, 6) for index in range(out_fingers + 1)]
+
+    strips = tuple(dict.fromkeys(stage + out))
+    stage_gates = tuple(round(x + PCELL_STRIP_UM, 6) for x in stage[:-1])
+    out_gates = tuple(round(x + PCELL_STRIP_UM, 6) for x in out[:-1])
+    return Chain(strips, tuple(dict.fromkeys(stage[::2] + out[::2])), stage_gates, out_gates,
+                 tuple(stage_drains), tuple(out[1::2]), stage_gates[:2 if stage_fingers >= 3 else 1],
+                 join, out_first)
+
+
+def chain_pitches(stage_fingers, out_fingers):
+    """Pitches from the stage's first strip to the output's last strip."""
+    plan = chain_plan(0.0, stage_fingers, out_fingers)
+    return round(plan.strips[-1] / PCELL_FINGER_UM)
+
+
+def chain(rows, row, plan, right_end, stage_fingers=STAGE_FINGERS, out_fingers=OUT_FINGERS):
+    """Stage inverter and output inverter side by side, the stage's drains on the output gate bar.
+
+    Only the first one or two stage gates are contacted, so that the output gate bar can run back
+    over the others to the join.
+    """
+    stage_gates, out_gates = plan.stage_gates, plan.out_gates
 
     # place the transistors
-    for gate_x, count in ((stage_gates[0], STAGE_FINGERS), (out_gates[0], OUT_FINGERS)):
+    for gate_x, count in ((stage_gates[0], stage_fingers), (out_gates[0], out_fingers)):
         rows.nmos(row, N_WIDTH, gate_x, count)
         rows.pmos(row, P_WIDTH, gate_x, count)
-    for x in strips[::2]:
+    for x in plan.sources:
         rows.sources(row, x)
 
     # gates, joined in GatPoly across the gap and contacted
     for group in (stage_gates, out_gates):
         rows.box(row, "GatPoly", group[0] - POLY_PAD, POLY_BAR[0], group[-1] + POLY_PAD,
                  POLY_BAR[1])
-    for x in stage_gates[:2] + out_gates:
+    for x in plan.contacts + out_gates:
         rows.gate_contact(row, x)
-    rows.box(row, "Metal1", stage_gates[0] - VIA_REACH, BAR[0], stage_gates[1] + CONT_HALF, BAR[1])
-    join = stage_drains[-1]
+    stage_bar_end = max(plan.contacts[-1] + CONT_HALF, stage_gates[0] - VIA_REACH + BAR_LENGTH)
+    rows.box(row, "Metal1", stage_gates[0] - VIA_REACH, BAR[0], stage_bar_end, BAR[1])
+    join = plan.join
     rows.box(row, "Metal1", join - VIA_REACH, BAR[0], out_gates[-1] + CONT_HALF, BAR[1])
 
     # join the stage drains and drop onto the output gate bar
-    for x in stage_drains + out_drains:
+    for x in plan.stage_drains + plan.out_drains:
         rows.drains(row, x)
     for y in (N_VIA_Y, P_VIA_Y):
-        rows.box(row, "Metal2", stage_drains[0] - VIA_REACH, y - M2_HALF, stage_drains[-1] + VIA_REACH,
-                 y + M2_HALF)
-        rows.box(row, "Metal2", out_drains[0] - VIA_REACH, y - M2_HALF, right_end, y + M2_HALF)
+        rows.box(row, "Metal2", plan.stage_drains[0] - VIA_REACH, y - M2_HALF,
+                 max(plan.stage_drains[-1], join) + VIA_REACH, y + M2_HALF)
+        rows.box(row, "Metal2", plan.out_drains[0] - VIA_REACH, y - M2_HALF, right_end, y + M2_HALF)
     rows.box(row, "Metal2", join - M2_HALF, N_VIA_Y - VIA_REACH, join + M2_HALF, P_VIA_Y + VIA_REACH)
     rows.gate_via(row, join)
-    return strips
 
 
-def draw(sites=None):
+def draw(sites=None, out_fingers=OUT_FINGERS, stage_fingers=STAGE_FINGERS, pass_size=PASS, name=CELL):
+    """The driver at the committed size, or at another for the sizing study under its own name."""
     sites = width_sites() if sites is None else sites
-    cell = Slice(CELL, sites, pitches=2)
+    if min(out_fingers, stage_fingers) < 1:
+        raise LayoutError(f"{name}: {stage_fingers} stage and {out_fingers} output fingers")
+    cell = Slice(name, sites, pitches=2)
     template = cell.template
     spines = template.spines(sites)
     straps = template.straps(sites)
@@ -168,11 +217,16 @@ def draw(sites=None):
     clk, clkb = spines["CLK"], spines["CLKB"]
 
     # line up the stage and output inverters of both pitches against the right edge
-    fingers = STAGE_FINGERS + OUT_FINGERS
+    # An odd output ends on a drain, which is kept one pitch clear of the CLKB spine, because the
+    # lower pitch's drain is CLK.
     last_strip = round(width - EDGE - STRIP_EDGE, 6)
-    first_strip = round(last_strip - fingers * PCELL_FINGER_UM, 6)
-    lower = chain(rows, 0, first_strip, out_drains_end(first_strip))
-    chain(rows, 1, first_strip, clkb + M2_HALF)
+    if out_fingers % 2:
+        last_strip = round(last_strip - PCELL_FINGER_UM, 6)
+    first_strip = round(last_strip - chain_pitches(stage_fingers, out_fingers) * PCELL_FINGER_UM, 6)
+    plan = chain_plan(first_strip, stage_fingers, out_fingers)
+    sizes = (stage_fingers, out_fingers)
+    chain(rows, 0, plan, round(plan.out_drains[-1] + VIA_REACH, 6), *sizes)
+    chain(rows, 1, plan, clkb + M2_HALF, *sizes)
 
     # input and buffer inverters of the lower pitch
     buffer_drain = round(first_strip - PCELL_FINGER_UM, 6)
@@ -182,7 +236,7 @@ def draw(sites=None):
     input_source = round(input_drain - PCELL_FINGER_UM, 6)
     ck_x = round(input_source + 0.03, 6)
     if input_source - STRIP_EDGE < EDGE or ck_x - VIA_PAD < clk + M2_HALF + METAL_SPACE:
-        raise LayoutError(f"{CELL}: {sites} sites leave no room for the input inverter")
+        raise LayoutError(f"{name}: {sites} sites leave no room for the input inverter")
     for finger_width, place in ((INPUT, input_gate), (BUFFER, buffer_gate)):
         rows.nmos(0, finger_width[0], place)
         rows.pmos(0, finger_width[1], place)
@@ -215,7 +269,7 @@ def draw(sites=None):
     rows.gate_via(0, stage_gate)
 
     # return CLK from the first output drain to its spine over the lower VSS rail
-    clk_drop = lower[STAGE_FINGERS + 1]
+    clk_drop = plan.out_drains[0]
     cell.box("Metal2", clk_drop - M2_HALF, CLK_ROW_Y - M2_HALF, clk_drop + M2_HALF, P_VIA_Y + VIA_REACH)
     cell.box("Metal2", clk - M2_HALF, CLK_ROW_Y - M2_HALF, clk_drop + M2_HALF, CLK_ROW_Y + M2_HALF)
 
@@ -224,9 +278,9 @@ def draw(sites=None):
     pass_gate = round(pass_right - PCELL_GATE_UM, 6)
     pass_left_strip = round(pass_gate - PCELL_STRIP_UM, 6)
     pass_right_strip = round(pass_gate + PCELL_STRIP_UM, 6)
-    rows.nmos(1, PASS[0], pass_gate)
-    rows.pmos(1, PASS[1], pass_gate)
-    pass_joins(rows, pass_left_strip, pass_right_strip)
+    rows.nmos(1, pass_size[0], pass_gate)
+    rows.pmos(1, pass_size[1], pass_gate)
+    pass_joins(rows, pass_left_strip, pass_right_strip, pass_size)
     tie_gates(rows, pass_gate, pass_right)
 
     # carry ckn up from the input drain, across the VDD rail, to the left pass strip
@@ -242,8 +296,8 @@ def draw(sites=None):
     # pass ckn_pass to the stage gate bar of the upper pitch in Metal1
     rows.box(1, "Metal1", pass_right_strip - HALF_STRIP, BAR[0], stage_gate, BAR[1])
 
-    # join the two VSS rails through the shared source strip of both pitches
-    vss_x = lower[STAGE_FINGERS]
+    # join the two VSS rails through the output's first source strip in both pitches
+    vss_x = plan.out_first
     for row in (0, 1):
         rows.via1(row, vss_x, N_VIA_Y)
     cell.box("Metal2", vss_x - M2_HALF, N_VIA_Y - VIA_REACH, vss_x + M2_HALF,
@@ -253,16 +307,10 @@ def draw(sites=None):
     return cell
 
 
-def out_drains_end(first_strip):
-    """Right end of the lower output bus, at its last drain."""
-    last_drain = first_strip + (STAGE_FINGERS + OUT_FINGERS - 1) * PCELL_FINGER_UM
-    return round(last_drain + VIA_REACH, 6)
-
-
-def pass_joins(rows, left, right):
+def pass_joins(rows, left, right, pass_size=PASS):
     """Join the nMOS and pMOS strips of each pass node across the gap."""
     for x in (left, right):
-        rows.box(1, "Metal1", x - HALF_STRIP, N_TOP - PASS[0], x + HALF_STRIP, P_BOTTOM)
+        rows.box(1, "Metal1", x - HALF_STRIP, N_TOP - pass_size[0], x + HALF_STRIP, P_BOTTOM)
 
 
 def tie_gates(rows, gate, right):
@@ -304,7 +352,7 @@ def check_straps(cell, straps, vss_x, ckn_x):
     t = cell.template
     keep = t.strap_pad_width_um / 2 + METAL_SPACE + M2_HALF
     if ckn_x - straps["VDD"] < keep or abs(vss_x - straps["VSS"]) < keep:
-        raise LayoutError(f"{CELL}: Metal2 of a {cell.sites}-site slice lands within the spacing "
+        raise LayoutError(f"{cell.name}: Metal2 of a {cell.sites}-site slice lands within the spacing "
                           "of a strap pad")
 
 
