@@ -62,11 +62,27 @@ class Placed:
         return "MX" if self.mirrored else "R0"
 
 
-def piece(name):
+def found(name, file, folders, default):
+    """A cell's file from the first of folders that holds FOLDER/CELL/file, else from its usual place.
+
+    The folders hold cells built outside cells/ and build/, such as the variants of a study.
+    """
+    for folder in folders:
+        path = Path(folder) / name / file
+        if path.is_file():
+            return path
+    return Path(default)
+
+
+def shown(path):
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def piece(name, folders=()):
     """The Piece of a slice from its cell.toml."""
-    path = cells.path_of(name)
+    path = found(name, "cell.toml", folders, cells.path_of(name))
     if not path.is_file():
-        raise TilerError(f"tiler: unknown slice {name}: {path.relative_to(ROOT)} not found")
+        raise TilerError(f"tiler: unknown slice {name}: {shown(path)} not found")
     try:
         described = cells.load(path, name)
     except cells.CellError as error:
@@ -143,11 +159,11 @@ def column_ports(described):
     return [port.name for port in described.ports]
 
 
-def schematic(described, placed, flavour=".spice", netlist_dir=NETLIST_DIR):
+def schematic(described, placed, flavour=".spice", netlist_dir=NETLIST_DIR, folders=()):
     """Text of the column's netlist: each slice's own subcircuit once, then the column."""
     lines = [f"* {described.name}, written by belas.tiler from its slice list", ""]
     for name in dict.fromkeys(item.piece.name for item in placed):
-        path = Path(netlist_dir) / f"{name}{flavour}"
+        path = found(name, f"{name}{flavour}", folders, Path(netlist_dir) / f"{name}{flavour}")
         if not path.is_file():
             raise TilerError(f"tiler: netlist {path} of slice {name} not found; run make netlist")
         body = [line for line in path.read_text(encoding="utf-8").splitlines()
@@ -169,7 +185,7 @@ def schematic(described, placed, flavour=".spice", netlist_dir=NETLIST_DIR):
 class Column:
     """The column's layout: slice instances, their rails' straps and the column's pins."""
 
-    def __init__(self, described, placed, template, gds_dir=GDS_DIR):
+    def __init__(self, described, placed, template, gds_dir=GDS_DIR, folders=()):
         self.described, self.placed, self.template = described, placed, template
         self.layout = db.Layout()
         self.layout.dbu = DBU_UM
@@ -177,7 +193,8 @@ class Column:
         self.top = self.layout.create_cell(described.name)
         self.width = round(described.width_sites * template.site_um, 6)
         self.heights = {item.piece.name: self.height(item.piece) for item in placed}
-        self.cells = {name: self.read(Path(gds_dir) / f"{name}.gds", name) for name in self.heights}
+        self.cells = {name: self.read(found(name, f"{name}.gds", folders, Path(gds_dir) / f"{name}.gds"), name)
+                      for name in self.heights}
         self.ports = set(column_ports(described))
 
     def height(self, item):
@@ -289,8 +306,8 @@ class Column:
         return write_gds(self.layout, path)
 
 
-def describe(name):
-    path = cells.path_of(name)
+def describe(name, folders=()):
+    path = found(name, "cell.toml", folders, cells.path_of(name))
     try:
         described = cells.load(path, name)
     except cells.CellError as error:
@@ -300,9 +317,9 @@ def describe(name):
     return described
 
 
-def plan(name):
-    described = describe(name)
-    return described, orient([piece(item) for item in described.slices], described.width_sites)
+def plan(name, folders=()):
+    described = describe(name, folders)
+    return described, orient([piece(item, folders) for item in described.slices], described.width_sites)
 
 
 def main(argv=None):
@@ -312,9 +329,13 @@ def main(argv=None):
     parser.add_argument("--netlist", action="store_true", help="write build/netlist/COLUMN.spice and .lvs.spice")
     parser.add_argument("--gds-dir", type=Path, default=GDS_DIR)
     parser.add_argument("--out", type=Path, help="output folder, build/gds or build/netlist by default")
+    parser.add_argument("--cells", type=Path, action="append", default=[], metavar="FOLDER",
+                        help="a folder of cells built elsewhere, each in FOLDER/CELL/ with its cell.toml, GDS "
+                             "and netlists, searched before cells/ and build/")
     args = parser.parse_args(argv)
+    folders = tuple(args.cells)
     try:
-        described, placed = plan(args.column)
+        described, placed = plan(args.column, folders)
         for item in placed:
             print(f"tiler: slot {item.slot:2d} {item.orientation} {item.piece.name}, "
                   f"{item.bottom or '-'} to {item.top or '-'}")
@@ -323,11 +344,11 @@ def main(argv=None):
             for flavour in (".spice", ".lvs.spice"):
                 path = Path(out) / f"{described.name}{flavour}"
                 path.parent.mkdir(parents=True, exist_ok=True)
-                path.write_text(schematic(described, placed, flavour))
+                path.write_text(schematic(described, placed, flavour, folders=folders))
                 print(f"tiler: wrote {path}")
         else:
             template = slice_template.load()
-            column = Column(described, placed, template, args.gds_dir).draw()
+            column = Column(described, placed, template, args.gds_dir, folders).draw()
             path = column.write((args.out or GDS_DIR) / f"{described.name}.gds")
             print(f"tiler: wrote {path} ({column.width:.2f} x {column.total:.2f} um, "
                   f"{len(column.rails())} rails)")
