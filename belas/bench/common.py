@@ -115,6 +115,8 @@ def parser_of(prog, description, work, jobs, kinds=True):
                                        "cell.toml marks for the bench if left out")
     if kinds:
         parser.add_argument("--kind", choices=("flip-flop", "latch"), help="bench kind of a kit cell run alone")
+    parser.add_argument("--cells", type=Path, default=cells.CELLS, metavar="FOLDER",
+                        help="folder of the own cells' CELL/cell.toml, cells/ by default")
     parser.add_argument("--work", default=str(ROOT / "build" / work), help="folder for the runs")
     parser.add_argument("--jobs", type=int, default=min(jobs, os.cpu_count() or 1),
                         help=f"ngspice runs at a time, at most {jobs}")
@@ -123,7 +125,7 @@ def parser_of(prog, description, work, jobs, kinds=True):
 
 def selected(bench, args, environment):
     """The cells of a bench run; under signoff exactly one, since signoff gives one netlist."""
-    chosen = cells.select(bench, args.cell, getattr(args, "kind", None))
+    chosen = cells.select(bench, args.cell, getattr(args, "kind", None), getattr(args, "cells", cells.CELLS))
     if environment.get("SIGNOFF_CORNER") and not args.corner and len(chosen) != 1:
         raise SimError(f"signoff gives one netlist, so name the cell with --cell (marked: "
                        f"{', '.join(item.name for item in chosen)})")
