@@ -1,0 +1,1 @@
+"""Studies run by make study"""
