@@ -30,7 +30,7 @@ LIBS := $(CORNERS:%=build/lib/belas_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .PHONY: all netlist gds lvs-klayout lef extract char verilog views signoff check check-stages \
-        test conditions pending report corners check-corners study block clean
+        test conditions pending report corners check-corners study study-driver block clean
 
 all: views signoff
 
@@ -144,6 +144,15 @@ study: extract
 		status=$$?; grep -E '^(upset:|== stage)' build/study/$$name.txt; [ $$status -eq 0 ] || exit 1; \
 	done
 	@$(PYTHON) -m belas.report belas_tgff_1 --study
+	@$(MAKE) --no-print-directory study-driver
+
+# sizing sweep of the clock driver on its extracted column, into build/study/driver and the datasheet
+STUDY_CORES := 4
+study-driver: extract
+	@mkdir -p build/study/driver
+	@scripts/stage "sizing sweep of belas_clkdrv_20 on $(STUDY_CORES) cores" 0 \
+		$(PYTHON_EXE) -m belas.study.driver --cores $(STUDY_CORES)
+	@$(PYTHON) -m belas.study.driver --datasheet
 
 block:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1

@@ -51,7 +51,8 @@ The other targets run single steps.
 | `make corners` | characterises every cell at each corner of signoff/corners.toml and signs off there with signoff/belas_corners.toml |
 | `make conditions` | checks that every deck under benches/ has the load and the ramps of the specification's bench conditions |
 | `make check-corners` | checks that signoff/corners.toml holds exactly the corners of the specification, as the locked limits files define them |
-| `make study` | runs the upset bench at tt_1p20V_27C with the three strike pulses of the sensitivity study, into build/study/ |
+| `make study` | runs the upset bench at tt_1p20V_27C with the three strike pulses of the sensitivity study, into build/study/, then `make study-driver` |
+| `make study-driver` | sweeps the stage, output and pass gate sizes of belas_clkdrv_20 on the extracted column, into build/study/driver/ and the driver's datasheet |
 | `make block` | builds and signs off the belas_dp8 demo block (not built yet) |
 
 Everything that is built goes under build/, which is never committed. After a change to a cell
@@ -72,7 +73,8 @@ python3 -m belas.tiler belas_col8_tgff
 ```
 
 The first command writes the schematic netlists under build/netlist/ and the second the GDS under
-build/gds/, after the slices have been built. The tiler prints each slot with its orientation and
+build/gds/, after the slices have been built. With `--cells FOLDER`, the tiler also takes slices and columns
+that are built elsewhere, each in FOLDER/CELL/ with its cell.toml, GDS and netlists. The tiler prints each slot with its orientation and
 the rail nets at both edges, and it stops with a message when a slice is unknown, has another width,
 lands in a slot that its height does not fit, or when an end-cap is missing or meets VDD. spec/belas.md
 gives the rules under "Columns".
@@ -111,9 +113,20 @@ python3 -m belas.bench.dq --cell sg13g2_dlhq_1 --kind latch --corner tt_1p20V_27
 ```
 
 Each run writes its decks and logs under build/dq/, build/power/, build/upset/ or build/column/,
-one folder for each corner. `python3 -m belas.bench.decks` checks every deck against the
+one folder for each corner. `--cells FOLDER` finds an own cell's cell.toml under FOLDER instead of cells/. `python3 -m belas.bench.decks` checks every deck against the
 specification's bench conditions.
 spec/belas.md gives the conditions, the searches and the limits.
+
+## Driver sweep
+
+`make study-driver` sizes belas_clkdrv_20 on the extracted column. For output stages of 4, 5, 6, 8 and
+10 fingers a path, each behind a stage a quarter as wide, it draws the driver under its own name,
+tiles it into its own column and has signoff extract and match both. It then picks the CLKB pass gate
+of least skew at tt_1p20V_27C, runs the column bench's spines at every bench corner and the whole
+column bench at tt_1p20V_27C and ss_1p08V_125C. Every run is kept under build/study/driver/runs/, and
+the table goes to build/study/driver/table.md and into the driver's datasheet. The sweep takes about
+half an hour on the 4 cores that it uses by default (`STUDY_CORES`). It changes neither the committed
+driver nor build/extracted/.
 
 ## Characterisation
 

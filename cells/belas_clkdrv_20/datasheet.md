@@ -48,3 +48,24 @@ The Liberty of the library gives CK's capacitance and the delays from CK to CLK 
 of 0.035, 0.07 and 0.14 pF, which bracket the 70 fF that one spine of eight belas_tgff_1 presents.
 The skew between the spines and their slew at the far bits are specification limits of the column
 and are listed in the datasheet of belas_col8_tgff, measured on the extracted column.
+
+## Sizing sweep
+
+The stage and output widths are to be set by a sweep on the extracted column, which you run with
+`make study-driver` (`make study` runs it too). Each size of the sweep is drawn by layout.py under a
+name of its own, such as belas_clkdrv_20_o5s2p40 for 5 output and 2 stage fingers a path and a
+0.40 um pass nMOS, and tiled into its own copy of belas_col8_tgff. signoff extracts and matches both
+from a configuration in build/study/driver/, where every run of the sweep is kept. The transmission
+gate of each size is tuned again for skew, because a smaller stage changes the delay of both paths.
+The committed size above is not changed by the sweep.
+
+An output of an odd number of fingers ends on a drain, so it stops one pitch short of the CLKB spine.
+A stage of fewer than four fingers, or of an odd number, gets a diffusion apart from the output, because
+its drain would otherwise land on the shared strip or its input contact would crowd the output gate
+bar. The two VSS rails are then joined through the output's first source strip.
+
+<!-- sizing sweep: written by belas.study.driver -->
+
+No sweep has been written yet.
+
+<!-- end of the sizing sweep -->
