@@ -66,6 +66,27 @@ bar. The two VSS rails are then joined through the output's first source strip.
 
 <!-- sizing sweep: written by belas.study.driver -->
 
-No sweep has been written yet.
+| fingers (output, stage) | pass gate (nMOS / pMOS) | devices | slew / skew at tt_1p20V_27C | slew / skew at ss_1p08V_125C | slew / skew at ff_1p32V_m40C | slew / skew at ss_1p08V_m40C | slew / skew at ss_1p08V_150C | EDP per bit at tt_1p20V_27C | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| 4, 1 | 0.25 / 0.5 um (edge) | 26 | 74.8 / 6.9 ps | 108.0 / 11.8 ps | 45.1 / 2.5 ps | 100.1 / 16.2 ps | 110.2 / 12.7 ps | 8.31 fJ | refused, slew over 95 ps at ss_1p08V_125C, ss_1p08V_m40C, ss_1p08V_150C |
+| 5, 2 | 0.35 / 0.7 um | 34 | 55.8 / 3.6 ps | 84.1 / 8.3 ps | 35.0 / 0.4 ps | 77.7 / 12.3 ps | 85.8 / 11.5 ps | 8.54 fJ | kept |
+| 6, 2 | 0.35 / 0.7 um | 38 | 49.8 / 2.1 ps | 75.5 / 8.2 ps | 31.7 / 1.1 ps | 70.4 / 13.6 ps | 76.9 / 8.7 ps | 8.68 fJ | meets the limits at a higher EDP |
+| 8, 2 | 0.35 / 0.7 um | 46 | 44.8 / 3.3 ps | 68.3 / 9.5 ps | 28.7 / 2.0 ps | 64.0 / 15.0 ps | 69.4 / 9.5 ps | 9.04 fJ | refused, 46 devices, over 40 |
+| 10, 3 | 0.4 / 0.8 um | 58 | 38.3 / 0.1 ps | 58.6 / 5.9 ps | 25.9 / 0.1 ps | 54.7 / 12.5 ps | 59.6 / 6.1 ps | 9.65 fJ | refused, 58 devices, over 40 |
+
+| fingers (output, stage) | corner | D-Q bit 0 | D-Q bit 3 | D-Q bit 7 | P_TOT per bit, random | P_INT per bit, D low | EDP per bit |
+|---|---|---|---|---|---|---|---|
+| 4, 1 | tt_1p20V_27C | 298.3 ps | 297.9 ps | 298.3 ps | 27.85 uW | 13.32 uW | 8.31 fJ |
+| 4, 1 | ss_1p08V_125C | 468.8 ps | 468.3 ps | 468.8 ps | 22.19 uW | 10.64 uW | 10.40 fJ |
+| 5, 2 | tt_1p20V_27C | 290.7 ps | 290.1 ps | 290.7 ps | 29.40 uW | 14.87 uW | 8.54 fJ |
+| 5, 2 | ss_1p08V_125C | 456.9 ps | 456.1 ps | 456.9 ps | 23.41 uW | 11.86 uW | 10.70 fJ |
+| 6, 2 | tt_1p20V_27C | 288.3 ps | 287.7 ps | 288.3 ps | 30.11 uW | 15.58 uW | 8.68 fJ |
+| 6, 2 | ss_1p08V_125C | 452.9 ps | 452.1 ps | 452.9 ps | 23.97 uW | 12.42 uW | 10.86 fJ |
+| 8, 2 | tt_1p20V_27C | 286.0 ps | 285.4 ps | 286.0 ps | 31.61 uW | 17.08 uW | 9.04 fJ |
+| 8, 2 | ss_1p08V_125C | 449.4 ps | 448.5 ps | 449.4 ps | 25.16 uW | 13.61 uW | 11.31 fJ |
+| 10, 3 | tt_1p20V_27C | 283.6 ps | 283.0 ps | 283.6 ps | 34.01 uW | 19.49 uW | 9.65 fJ |
+| 10, 3 | ss_1p08V_125C | 445.8 ps | 444.7 ps | 445.8 ps | 27.06 uW | 15.52 uW | 12.06 fJ |
+
+Written by `python -m belas.study.driver` from the runs of `make study-driver` on commit 787a467, 2026-12-23, in 21 minutes on 4 cores. A size is kept when its spines stay within 95 ps of slew and 19 ps of skew at every bench corner, 5% inside the specification's limits, and its extracted driver holds at most 40 devices. Among those, the one of least EDP per bit at tt_1p20V_27C is kept, the EDP being P_TOT per bit with random data times the worst least D-Q of bits 0, 3 and 7. The size kept is belas_clkdrv_20_o5s2p35, whose layout passed signoff's DRC. The pass gate of each size is the one of least skew at tt_1p20V_27C among nMOS widths of 0.25, 0.3, 0.35, 0.4, 0.45, 0.5 um with the pMOS twice as wide, and (edge) marks a search that ended on the first or last width. P_INT with D held low is the column bench's col_p_int_driver_uw.
 
 <!-- end of the sizing sweep -->
