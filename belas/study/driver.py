@@ -44,7 +44,7 @@ SEARCH_CORNER = "tt_1p20V_27C"
 FULL_CORNERS = ("tt_1p20V_27C", "ss_1p08V_125C")
 EDP_CORNER = "tt_1p20V_27C"
 
-# The architecture gives the driver's budget in extracted device instances; no project file holds it.
+# Device budget of the swept driver, in instances of its extracted netlist. No limits file holds it yet.
 DEVICE_BUDGET = 40
 SPARE = 0.05
 
