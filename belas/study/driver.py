@@ -49,7 +49,7 @@ DEVICE_BUDGET = 40
 SPARE = 0.05
 
 # Swap in col_p_tot_low_uw, P_TOT per bit with D held low, once the column bench prints it.
-LOW_FIGURE = "col_p_int_driver_uw"
+LOW_FIGURE = "col_p_tot_low_uw"
 
 SPINE_FIGURES = ("spine_slew_ps", "spine_skew_ps")
 BITS = (0, 3, 7)

@@ -73,16 +73,16 @@ N 420 50 460 50 {}
 C {devices/lab_pin.sym} 460 50 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -50 0 0 {name=MP3
 l=0.13u
-w=4.20u
-ng=4
+w=2.10u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 50 0 0 {name=MN3
 l=0.13u
-w=2.32u
-ng=4
+w=1.16u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -105,16 +105,16 @@ N 720 50 760 50 {}
 C {devices/lab_pin.sym} 760 50 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -50 0 0 {name=MP4
 l=0.13u
-w=10.50u
-ng=10
+w=5.25u
+ng=5
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 50 0 0 {name=MN4
 l=0.13u
-w=5.80u
-ng=10
+w=2.90u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -137,7 +137,7 @@ N 1020 50 1060 50 {}
 C {devices/lab_pin.sym} 1060 50 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 250 0 0 {name=MP5
 l=0.13u
-w=0.90u
+w=0.70u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -145,7 +145,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 350 0 0 {name=MN5
 l=0.13u
-w=0.45u
+w=0.35u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -169,16 +169,16 @@ N 420 350 460 350 {}
 C {devices/lab_pin.sym} 460 350 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 250 0 0 {name=MP6
 l=0.13u
-w=4.20u
-ng=4
+w=2.10u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 350 0 0 {name=MN6
 l=0.13u
-w=2.32u
-ng=4
+w=1.16u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -201,16 +201,16 @@ N 720 350 760 350 {}
 C {devices/lab_pin.sym} 760 350 0 1 {name=l37 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 250 0 0 {name=MP7
 l=0.13u
-w=10.50u
-ng=10
+w=5.25u
+ng=5
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 350 0 0 {name=MN7
 l=0.13u
-w=5.80u
-ng=10
+w=2.90u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -38,8 +38,8 @@ CLK_ROW_Y = 0.205
 # device sizes, per finger for the two stages of each spine
 INPUT = (N_WIDTH, P_WIDTH)
 BUFFER = (N_WIDTH, P_WIDTH)
-PASS = (0.45, 0.90)
-STAGE_FINGERS, OUT_FINGERS = 4, 10
+PASS = (0.35, 0.70)
+STAGE_FINGERS, OUT_FINGERS = 2, 5
 
 EDGE = 0.11                 # Activ to the slice edge, half the Activ space and a grid step
 STRIP_EDGE = 0.15           # Activ past the outer S/D strip centre of a PCell
