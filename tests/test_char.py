@@ -11,6 +11,7 @@ from belas import ROOT, spice
 from belas import liberty as reader
 from belas import cell as cells
 from belas.char import deck, driver, engine, liberty, measure, pins, search
+from belas.bench import pins as bench_pins
 from belas.char.__main__ import main
 from belas.char.cells import COLUMNS, DRIVERS, FLIP_FLOPS, PHYSICAL, Column, Driver, FlipFlop, Physical, bus, check
 from belas.char.deck import CharError
@@ -977,9 +978,7 @@ def data_charge(tmp_path, corner, bit, clock):
 
 
 @pytest.mark.parametrize("bit", [0, 3, 7])
-def test_column_data_capacitance_is_that_of_the_open_master(tmp_path, bit):
-    # Stands in for signoff's arcs capacitance items of the column's D pins, which measure some pins
-    # with CK high (see signoff/pending).
+def test_column_data_capacitance_is_the_same_in_both_clock_states(tmp_path, bit):
     netlist = spice.netlist(COLUMN.name)
     if not netlist.is_file():
         pytest.fail(f"{netlist} not found (run make extract)")
@@ -988,5 +987,4 @@ def test_column_data_capacitance_is_that_of_the_open_master(tmp_path, bit):
     low, high = (data_charge(tmp_path, TT, bit, clock) for clock in (0, 1))
     print(f"  D{bit}: Liberty {given * 1e15:.3f} fF, charge over swing {low * 1e15:.3f} fF with CK low and "
           f"{high * 1e15:.3f} fF with CK high")
-    assert low / 1.35 <= given <= low * 1.35
-    assert high < low / 2
+    assert bench_pins.misses({"low": low, "high": high}, given) == []

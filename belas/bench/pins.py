@@ -13,6 +13,28 @@ SimError = spice.SimError
 RAMP = "33p"
 STATES = ("low", "high")
 
+# D must load the same in both clock states, and one Liberty value must describe both
+STATE_SPREAD = 0.20
+LIBERTY_SPREAD = 0.10
+
+
+def misses(found, given=None):
+    """Reasons why D's capacitance in the two states, and its Liberty value if given, disagree."""
+    values = [found.get(state) for state in STATES]
+    if any(not isinstance(value, float) or not value > 0 for value in values):
+        return [f"no capacitance in both clock states: {found!r}"]
+    low, high = values
+    reasons = []
+    if abs(low - high) > STATE_SPREAD * min(low, high):
+        reasons.append(f"D loads {low * 1e15:.3f} fF with CLK low and {high * 1e15:.3f} fF with CLK high, "
+                       f"more than {STATE_SPREAD:.0%} apart")
+    if given is not None:
+        for state, value in zip(STATES, values):
+            if abs(given - value) > LIBERTY_SPREAD * value:
+                reasons.append(f"Liberty gives {given * 1e15:.3f} fF, more than {LIBERTY_SPREAD:.0%} from "
+                               f"{value * 1e15:.3f} fF with CLK {state}")
+    return reasons
+
 
 def deck(benched, corner, netlist, state):
     """Text of a deck that moves D of one slice from vdd to 0 with CLK held at one level."""

@@ -263,7 +263,7 @@ C {devices/lab_pin.sym} -120 880 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -120 920 0 0 {name=l60 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=MN9
 l=0.13u
-w=0.50u
+w=0.55u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -271,7 +271,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -100 0 0 {name=MP9
 l=0.13u
-w=0.80u
+w=0.88u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -20,7 +20,7 @@ P_TOP = 2.70
 P_BOTTOM = P_TOP - P_WIDTH
 
 # input inverter, grown into the gap from the band edges
-INPUT = (0.50, 0.80)
+INPUT = (0.55, 0.88)
 
 # Metal1 levels between the bands, Cont and Via1 heights on them
 LOW = (1.16, 1.32)
@@ -177,10 +177,11 @@ def draw():
         tie(cell, x)
 
     # bring D down from the pin track to the input gate
-    cell.gate_contact(GIN, 1.29)
-    cell.box("Metal1", GIN - VIA_PAD, LOW[0], GIN + VIA_PAD, 1.59)
-    cell.via1(GIN, 1.335)
-    metal2_line(cell, GIN, 1.335, pin_y)
+    # The input nMOS grows into the gap, so its contact and Metal1 sit higher than the other gates'
+    cell.gate_contact(GIN, 1.34)
+    cell.box("Metal1", GIN - VIA_PAD, 1.21, GIN + VIA_PAD, 1.64)
+    cell.via1(GIN, 1.385)
+    metal2_line(cell, GIN, 1.385, pin_y)
     cell.box("Metal2", GIN - M2_HALF, 1.10, GIN + M2_HALF, 1.335)
     cell.via2(GIN, pin_y)
     cell.box("Metal3", 0, pin_bottom, GIN + REACH, pin_top)
