@@ -137,7 +137,7 @@ N 1020 50 1060 50 {}
 C {devices/lab_pin.sym} 1060 50 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 250 0 0 {name=MP5
 l=0.13u
-w=0.70u
+w=0.80u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -145,7 +145,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 350 0 0 {name=MN5
 l=0.13u
-w=0.35u
+w=0.40u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -38,7 +38,7 @@ CLK_ROW_Y = 0.205
 # device sizes, per finger for the two stages of each spine
 INPUT = (N_WIDTH, P_WIDTH)
 BUFFER = (N_WIDTH, P_WIDTH)
-PASS = (0.35, 0.70)
+PASS = (0.40, 0.80)
 STAGE_FINGERS, OUT_FINGERS = 2, 5
 
 EDGE = 0.11                 # Activ to the slice edge, half the Activ space and a grid step
