@@ -158,3 +158,17 @@ def test_chain_keeps_the_gate_bars_apart(stage, out):
     assert gap >= 0.18 - 1e-9
     assert vss >= layout.METAL_SPACE
     assert (stage >= 4 and stage % 2 == 0) == (plan.out_first == plan.strips[stage])
+
+
+@pytest.mark.parametrize("results", [{}, {"date": "2026-12-23 15:00 UTC"}, {"commit": "abc1234"},
+                                     {"commit": "", "date": "2026-12-23 15:00 UTC"},
+                                     {"commit": "abc1234", "date": "2026"}])
+def test_results_without_their_commit_fail(results):
+    print(f"case: crediting {results!r}")
+    with pytest.raises(driver.StudyError):
+        driver.credit_of(results)
+
+
+def test_results_name_their_own_commit():
+    results = {"commit": "abc1234 with local changes", "date": "2026-12-23 15:00 UTC"}
+    assert driver.credit_of(results) == ("abc1234 with local changes", "2026-12-23")

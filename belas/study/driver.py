@@ -387,9 +387,33 @@ def run_all(cores, work):
         return [future.result() for future in futures]
 
 
+def commit_now():
+    """The commit that the sweep builds from, marked where the tree has local changes."""
+    try:
+        commit = subprocess.run(["git", "log", "-1", "--format=%h"], cwd=ROOT, check=True, capture_output=True,
+                                text=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                  ":!cells/*/datasheet.md"], cwd=ROOT, check=True, capture_output=True,
+                                 text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise StudyError(f"git: {error}") from None
+    if not commit:
+        raise StudyError("git: no commit to credit the sweep to")
+    return commit + (" with local changes" if changed else "")
+
+
+def credit_of(results):
+    """(commit, date) that a sweep's results name, refused where either is missing."""
+    commit, date = results.get("commit"), results.get("date")
+    if not isinstance(commit, str) or not commit or not isinstance(date, str) or len(date) < 10:
+        raise StudyError(f"{RESULTS}: no commit and date of the sweep ({commit!r}, {date!r})")
+    return commit, date[:10]
+
+
 def sweep(core_count, outputs=OUTPUTS, widths=PASS_WIDTHS):
     """Build, extract and run every size; returns the results as written to results.json."""
     started, stamp = time.monotonic(), datetime.datetime.now(datetime.timezone.utc)
+    commit = commit_now()
     corners = corner_list.bench_corners()
     tried = candidates(outputs, widths)
     cores = Cores(core_count)
@@ -433,7 +457,7 @@ def sweep(core_count, outputs=OUTPUTS, widths=PASS_WIDTHS):
                                "p_tot_uw": full[size, corner]["col_p_tot_uw"],
                                "p_low_uw": full[size, corner][LOW_FIGURE]} for corner in FULL_CORNERS},
         })
-    return {"command": COMMAND, "date": stamp.strftime("%Y-%m-%d %H:%M UTC"), "cores": core_count,
+    return {"command": COMMAND, "commit": commit, "date": stamp.strftime("%Y-%m-%d %H:%M UTC"), "cores": core_count,
             "seconds": round(time.monotonic() - started), "corners": corners, "low_figure": LOW_FIGURE,
             "widths": list(widths), "sizes": sizes}
 
@@ -571,7 +595,7 @@ def main(argv=None):
         bounds = limits()
         if args.datasheet:
             results = read_results()
-            update(DATASHEET, table(results, report.head(RESULTS), bounds))
+            update(DATASHEET, table(results, credit_of(results), bounds))
             print(f"driver: wrote the sizing sweep of {DATASHEET.relative_to(ROOT)}")
             return 0
 
@@ -585,7 +609,7 @@ def main(argv=None):
             print(f"driver: running signoff's DRC of {kept.name}", flush=True)
             results["drc"] = {"driver": kept.name, "verdict": drc(kept.name, CELLS / kept.name)}
         RESULTS.write_text(json.dumps(results, indent=1) + "\n")
-        TABLE.write_text(table(results, report.head(RESULTS), bounds) + "\n")
+        TABLE.write_text(table(results, credit_of(results), bounds) + "\n")
         print(TABLE.read_text(), end="")
         if kept and results["drc"]["verdict"] != "pass":
             raise StudyError(f"signoff's DRC of {kept.name}: {results['drc']['verdict']}")
