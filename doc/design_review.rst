@@ -10,8 +10,10 @@ once the spines had moved to the slice edges. R22 records a change made while th
 built. R23 to R27 come from the review of the block and DICE-column plan ("Review of the block and
 DICE-column plan"), and R28 to R30 are faults that were found by running the project's own tools on
 cases that their tests did not hold yet. R31 to R33 record what was found while the upset bench was
-built, and R34 to R41 what was found while the tiler and the first column were built. R43 comes from
-the review of the generic benches that the DICE cells will run through. Each finding is listed with
+built, and R34 to R41 what was found while the tiler and the first column were built. R42 to R44 come
+from the review of the first column's capacitance rows, power and budgets, and R43 from the review of
+the generic benches that the DICE cells will run through. R46 records what was found while the
+column's power was split. Each finding is listed with
 its fix and the test or run that covers it. When you change the architecture later, add the change and its findings to this
 table.
 
@@ -485,10 +487,10 @@ it does, and "open" when none of it is built yet.
        only the closed transmission gate when it is high (2.5 fF). Liberty gives one capacitance,
        the greater. signoff's arcs check measured some of the column's D pins with CK high and
        failed them, since no single value lies within 1.35 of both.
-     - Nothing in the design changes. The items stay in signoff/pending as a tool row, and a test
-       measures D in both CK states and checks that Liberty gives the open master's value.
-     - test_column_data_capacitance_is_that_of_the_open_master in tests/test_char.py.
-     - covered in part
+     - At first nothing in the design changed, and the items stood in signoff/pending as tool rows.
+       R42 replaced that with an input inverter, so D now loads the same in both states.
+     - As R42.
+     - covered
    * - R39
      - medium
      - The column's setup and hold searches took about 35 minutes of processor time for both CI
@@ -522,6 +524,24 @@ it does, and "open" when none of it is built yet.
        caught by exactly these items before.
      - signoff's faults check in CI.
      - covered
+   * - R42
+     - high
+     - signoff's arcs check samples some clock states of a wide cell's pins and holds the Liberty
+       capacitance within 1.35 of each. It sampled D6 of belas_col8_tgff with CK high at tt (2.53
+       fF, the master's transmission gate off) and D3 and D5 at ss, against Liberty's open-master
+       8.38 to 8.48 fF, so three CI rows and six make-corners rows could never leave
+       signoff/pending. The DICE cells' access devices would load D the same way.
+     - belas_tgff_1 takes D through an input inverter (MN9/MP9, 0.55/0.88 um) and Q from the
+       slave node that feeds back through MN8/MP8, so D-Q gains no stage. Every storage slice
+       follows the same rule. Declaring the pin's capacitance as state-dependent would stop the
+       comparison, which is loosening a check, so it is not done.
+     - signoff's arcs check of belas_col8_tgff at both CI corners and in ``make corners`` with no
+       capacitance row in signoff/pending. tests/test_pins.py measures belas_tgff_1's D by charge
+       over swing with CLK low and high (within 20 % of each other, Liberty within 10 % of both,
+       with cases just past each limit in both orders), and
+       test_column_data_capacitance_is_the_same_in_both_clock_states in tests/test_char.py does the
+       same for D0, D3 and D7 of the column.
+     - covered
    * - R43
      - high
      - The benches named belas_tgff_1 in their code and decks, and five bench modules formed one
@@ -544,4 +564,34 @@ it does, and "open" when none of it is built yet.
        tt), tests/test_latch.py (sg13g2_dlhq_1 against a deck of its own) and
        tests/test_imports.py (no import circle under belas/bench/). No DICE cell is drawn yet, so
        the margin over the reference has only stand-in figures.
+     - covered
+   * - R44
+     - high
+     - belas_clkdrv_20's 10-finger output stages gave a 36 ps spine slew where the limit is 100 ps,
+       and the column drew 34.67 uW per bit with random data against 31.78 uW for eight
+       sg13g2_dfrbp_1 on one sg13g2_buf_4, and about 20 uW with every D held low against about
+       15.7 uW. Its 62 devices also made the column the largest cost of CI.
+     - The driver is sized by a sweep (``make study-driver``) of 4, 5, 6, 8 and 10 output fingers a
+       path, each with a stage of about a quarter of its width and the CLKB pass gate searched for
+       least skew. The size of least EDP per bit whose spines keep 5 % inside the slew and skew
+       limits at every bench corner, within 40 devices, is kept: 5 output and 2 stage fingers with
+       a 0.40/0.80 um pass gate, 34 devices. The column bench prints column_power_margin_uw, the
+       kit column's power per bit less the column's, for random data and for D held low as
+       stretch rows at both CI corners. The budget part of this finding is left to the CI-fit work.
+     - The sweep's table in the driver's datasheet, naming its run; tests/test_driver_sweep.py
+       (lesser EDP in both orders, slew and skew just past 95 %, 41 devices, empty sweep and
+       garbled figures failing); the column_power_margin rows of the column bench in signoff.
+     - covered in part
+   * - R46
+     - medium
+     - The column's power with D held low had no split, and a copy of the column bench that divides
+       the column's power by 4 bits instead of 8 passed every test.
+     - The column bench prints the held-data power per bit in three parts: the bits' own clock
+       pins (belas_tgff_1's P_CLK with ideal clocks), the spine wiring (the extracted capacitance
+       on CLK and CLKB times VDD squared times f, over 8) and the driver (the rest). Each slice's
+       own clock wiring lies in both of the first two parts, so the driver's part is understated
+       by about its CV2f, which the datasheet says.
+     - tests/test_column_power.py: the spine part against CV2f computed in the test, and a deck
+       written apart from the bench (tests/cases/column_power_low.sp) within 2 % of the bench's
+       held-data P_TOT, which fails on a planted copy of the bench that divides by 4.
      - covered

@@ -11,8 +11,8 @@ module belas_clkdrv_20 (CK, CLK, CLKB);
   assign CLKB = ~CK;
 
   specify
-    (CK => CLK) = (0.2283, 0.2363);
-    (CK => CLKB) = (0.2347, 0.2227);
+    (CK => CLK) = (0.21227, 0.2184);
+    (CK => CLKB) = (0.2166, 0.20999);
   endspecify
 endmodule
 `endcelldefine

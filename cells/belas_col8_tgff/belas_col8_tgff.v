@@ -41,30 +41,30 @@ module belas_col8_tgff (D0, D1, D2, D3, D4, D5, D6, D7, CK, Q0, Q1, Q2, Q3, Q4, 
   end
 
   specify
-    (posedge CK => (Q0 : D0)) = (0.37401, 0.3875);
-    $setuphold (posedge CK, posedge D0, -0.02773, 0.24922);
-    $setuphold (posedge CK, negedge D0, -0.03555, 0.24531);
-    (posedge CK => (Q1 : D1)) = (0.37303, 0.38622);
-    $setuphold (posedge CK, posedge D1, -0.02773, 0.24922);
-    $setuphold (posedge CK, negedge D1, -0.03555, 0.24531);
-    (posedge CK => (Q2 : D2)) = (0.37303, 0.38622);
-    $setuphold (posedge CK, posedge D2, -0.02773, 0.24922);
-    $setuphold (posedge CK, negedge D2, -0.03555, 0.24531);
-    (posedge CK => (Q3 : D3)) = (0.37477, 0.38683);
-    $setuphold (posedge CK, posedge D3, -0.02773, 0.24922);
-    $setuphold (posedge CK, negedge D3, -0.03555, 0.24727);
-    (posedge CK => (Q4 : D4)) = (0.37358, 0.38836);
-    $setuphold (posedge CK, posedge D4, -0.02773, 0.24922);
-    $setuphold (posedge CK, negedge D4, -0.03555, 0.24531);
-    (posedge CK => (Q5 : D5)) = (0.37303, 0.38622);
-    $setuphold (posedge CK, posedge D5, -0.02773, 0.24922);
-    $setuphold (posedge CK, negedge D5, -0.03555, 0.24531);
-    (posedge CK => (Q6 : D6)) = (0.37303, 0.38622);
-    $setuphold (posedge CK, posedge D6, -0.02773, 0.24922);
-    $setuphold (posedge CK, negedge D6, -0.03555, 0.24531);
-    (posedge CK => (Q7 : D7)) = (0.37401, 0.3875);
-    $setuphold (posedge CK, posedge D7, -0.02773, 0.24922);
-    $setuphold (posedge CK, negedge D7, -0.03555, 0.24531);
+    (posedge CK => (Q0 : D0)) = (0.40974, 0.3786);
+    $setuphold (posedge CK, posedge D0, 0.02695, 0.17109);
+    $setuphold (posedge CK, negedge D0, 0.02109, 0.17891);
+    (posedge CK => (Q1 : D1)) = (0.40926, 0.37818);
+    $setuphold (posedge CK, posedge D1, 0.02695, 0.17109);
+    $setuphold (posedge CK, negedge D1, 0.02109, 0.17891);
+    (posedge CK => (Q2 : D2)) = (0.40926, 0.37818);
+    $setuphold (posedge CK, posedge D2, 0.02695, 0.17109);
+    $setuphold (posedge CK, negedge D2, 0.02109, 0.17891);
+    (posedge CK => (Q3 : D3)) = (0.40958, 0.379);
+    $setuphold (posedge CK, posedge D3, 0.02695, 0.17109);
+    $setuphold (posedge CK, negedge D3, 0.02109, 0.17891);
+    (posedge CK => (Q4 : D4)) = (0.40982, 0.37851);
+    $setuphold (posedge CK, posedge D4, 0.02695, 0.17109);
+    $setuphold (posedge CK, negedge D4, 0.02109, 0.17891);
+    (posedge CK => (Q5 : D5)) = (0.40926, 0.37818);
+    $setuphold (posedge CK, posedge D5, 0.02695, 0.17109);
+    $setuphold (posedge CK, negedge D5, 0.02109, 0.17891);
+    (posedge CK => (Q6 : D6)) = (0.40926, 0.37818);
+    $setuphold (posedge CK, posedge D6, 0.02695, 0.17109);
+    $setuphold (posedge CK, negedge D6, 0.02109, 0.17891);
+    (posedge CK => (Q7 : D7)) = (0.40974, 0.3786);
+    $setuphold (posedge CK, posedge D7, 0.02695, 0.17109);
+    $setuphold (posedge CK, negedge D7, 0.02109, 0.17891);
   endspecify
 endmodule
 `endcelldefine

@@ -13,9 +13,9 @@ module belas_tgff_1 (D, CLK, CLKB, Q);
     Q <= D;
 
   specify
-    (posedge CLK => (Q : D)) = (0.18025, 0.19568);
-    $setuphold (posedge CLK, posedge D, 0.2293, 0.0125);
-    $setuphold (posedge CLK, negedge D, 0.22734, 0.07695);
+    (posedge CLK => (Q : D)) = (0.22548, 0.19436);
+    $setuphold (posedge CLK, posedge D, 0.26055, -0.05977);
+    $setuphold (posedge CLK, negedge D, 0.25469, -0.05391);
   endspecify
 endmodule
 `endcelldefine

@@ -12,10 +12,13 @@ the two clock phases from the column's CLK and CLKB spines and has no clock inve
 | Q | output | Metal3 | right slice edge, bit track 4 |
 | VDD, VSS | supply | Metal1 | rails on the bit boundaries |
 
-The master latch is open while CLK is low and the slave latch while CLK is high. Each latch holds
-its state through an inverter and a transmission gate that closes while the latch's input gate is
-open, so the keeper never fights a write. The storage nodes are m1, m2 and mf in the master and
-s1, Q and sf in the slave, where mf and sf are the outputs of the keeper inverters.
+D drives only the input inverter MN9/MP9, whose output dn feeds the master's transmission gate.
+Its load is therefore the same whatever the clock's state, and one Liberty value describes it. The
+master latch is open while CLK is low and the slave latch while CLK is high. Each latch holds its
+state through two inverters and a transmission gate that closes while the latch's input gate is
+open, so the keeper never fights a write. The storage nodes are m1, m2 and mf in the master and s1,
+x and Q in the slave. Q is the slave node that feeds back through MN8/MP8, which has the polarity of
+D behind the input inverter, so the cell needs no stage after the slave.
 
 ## Device sizes
 
@@ -24,14 +27,30 @@ and for the slice's bands.
 
 | devices | nMOS w | pMOS w | reason |
 |---|---|---|---|
-| MN6, MP6 (output inverter) | 1.00 um (2 fingers) | 1.60 um (2 fingers) | Q drives 14 sg13g2_inv_1, about 26 um of gate width, so the output stage takes the most width. Two fingers of the widest device that fits each band keep the fanout of this stage near 10 |
+| MN7, MP7 (output inverter, x to Q) | 1.00 um (2 fingers) | 1.60 um (2 fingers) | Q drives 14 sg13g2_inv_1, about 26 um of gate width, so the output stage takes the most width. Two fingers of the widest device that fits each band keep the fanout of this stage near 10 |
+| MN9, MP9 (input inverter) | 0.55 um | 0.88 um | the size of least D-Q with D driven by one sg13g2_inv_1 that keeps D at or under 3 fF (see "Input inverter") |
 | MN1, MP1, MN5, MP5 (input gates) | 0.50 um | 0.80 um | the widest single finger that fits each band. The pMOS is wider to match the nMOS conductance for a rising data edge |
-| MN2, MP2 (master inverter) | 0.50 um | 0.80 um | drives the slave input gate and the 2.6 um of gate of the output inverter |
-| MN3, MP3, MN4, MP4, MN7, MP7, MN8, MP8 (keepers) | 0.50 um | 0.80 um | the keeper gates are open only while the input gates are closed, so the keeper width does not limit writing. They take the same widths as the forward path in this drawing, which costs clock load that the power bench will show |
+| MN2, MP2 (master inverter) | 0.50 um | 0.80 um | drives the slave input gate and the keeper MN3/MP3 |
+| MN6, MP6 (slave inverter, s1 to x) | 0.50 um | 0.80 um | drives the 2.6 um of gate of the output inverter |
+| MN3, MP3, MN4, MP4, MN8, MP8 (keepers) | 0.50 um | 0.80 um | the keeper gates are open only while the input gates are closed, so the keeper width does not limit writing |
 
 The bands set the widest finger. The nMOS band lies between the p+ tie under VSS and the gate
 contacts in the middle of the slice, and the pMOS band between those contacts and the pSD edge
-0.18 um short of the n+ tie under VDD.
+0.18 um short of the n+ tie under VDD. The input inverter alone grows 0.05 um into the gap from the
+nMOS band and 0.08 um from the pMOS band, with its gate contact raised to clear its drain strips.
+
+The extracted netlist holds 20 device instances (18 in the schematic, with the output inverter's
+two fingers drawn apart).
+
+## Layout
+
+Both latches place their transmission gates as two columns whose gates change phase between the
+bands: the first column's nMOS and the second column's pMOS share one clock phase through a GatPoly
+run, and the other two share the other phase through Metal1. Every node of a latch then keeps one
+diffusion in both bands, and the input inverter shares dn's diffusion with the master's gates. The
+output inverter ends the diffusion at Q. The slave inverter stands on its own Activ at the right
+edge, because x cannot share a strip with Q, and its input s1 reaches it over the pMOS band in
+Metal2.
 
 ## Area
 
