@@ -13,16 +13,19 @@ Both outputs come from a chain of the same length, so that CLK and CLKB switch t
 | stage | CLK path | CLKB path | nMOS | pMOS |
 |---|---|---|---|---|
 | input | CK to ckn, inverter | shared | 0.58 um | 1.05 um |
-| match | ckn to ck_buf, inverter | ckn to ckn_pass, transmission gate held on | 0.58 um, 0.45 um | 1.05 um, 0.90 um |
-| stage | ck_buf to clk_n, 4 fingers | ckn_pass to clkb_n, 4 fingers | 4 x 0.58 um | 4 x 1.05 um |
-| output | clk_n to CLK, 10 fingers | clkb_n to CLKB, 10 fingers | 10 x 0.58 um | 10 x 1.05 um |
+| match | ckn to ck_buf, inverter | ckn to ckn_pass, transmission gate held on | 0.58 um, 0.40 um | 1.05 um, 0.80 um |
+| stage | ck_buf to clk_n, 2 fingers | ckn_pass to clkb_n, 2 fingers | 2 x 0.58 um | 2 x 1.05 um |
+| output | clk_n to CLK, 5 fingers | clkb_n to CLKB, 5 fingers | 5 x 0.58 um | 5 x 1.05 um |
 
 The CLK path has four inversions and the CLKB path three, with a transmission gate in place of the
 fourth. The transmission gate has the delay of an inverter without inverting, which keeps the two
-paths equal in length. Its width sets the skew between the spines. At 0.50 and 1.00 um, CLK lagged
-CLKB by up to 21.4 ps at ss_1p08V_150C, over the 20 ps limit, and at 0.45 and 0.90 um the skew lies
-between -3.6 and 11.2 ps at the five bench corners (`python3 -m belas.column --spine --corner C` on the
-extracted column). All devices are sg13_lv_nmos and sg13_lv_pmos at the 0.13 um minimum length.
+paths equal in length. Its width sets the skew between the spines. The output and stage widths are
+those of least energy per bit whose spines keep 5 % inside the slew and skew limits at every bench
+corner, and the pass gate is the one of least skew at tt_1p20V_27C for that size (see "Sizing
+sweep"). The earlier drawing, with 10 output and 4 stage fingers a path, gave a 36 ps spine slew
+where the limit is 100 ps and cost the column about 5 uW a bit with its data held. All devices are
+sg13_lv_nmos and sg13_lv_pmos at the 0.13 um minimum length, and the extracted netlist holds 34
+device instances, within the budget of 40.
 
 ## Layout
 
@@ -51,13 +54,13 @@ and are listed in the datasheet of belas_col8_tgff, measured on the extracted co
 
 ## Sizing sweep
 
-The stage and output widths are to be set by a sweep on the extracted column, which you run with
+The stage and output widths are set by a sweep on the extracted column, which you run with
 `make study-driver` (`make study` runs it too). Each size of the sweep is drawn by layout.py under a
 name of its own, such as belas_clkdrv_20_o5s2p40 for 5 output and 2 stage fingers a path and a
 0.40 um pass nMOS, and tiled into its own copy of belas_col8_tgff. signoff extracts and matches both
 from a configuration in build/study/driver/, where every run of the sweep is kept. The transmission
 gate of each size is tuned again for skew, because a smaller stage changes the delay of both paths.
-The committed size above is not changed by the sweep.
+The sweep does not change the committed size. It was set by hand to the size that the sweep keeps.
 
 An output of an odd number of fingers ends on a drain, so it stops one pitch short of the CLKB spine.
 A stage of fewer than four fingers, or of an odd number, gets a diffusion apart from the output, because
