@@ -13,14 +13,14 @@ def test_committed_cell():
     print(f"  {description.width_sites} sites, ports {[port.name for port in description.ports]}")
     assert [port.name for port in description.ports] == ["D", "CLK", "CLKB", "Q", "VDD", "VSS"]
     assert description.width_sites == 20
-    assert description.storage == ("m1", "m2", "mf", "s1", "Q", "sf")
+    assert description.storage == ("m1", "m2", "mf", "s1", "x", "Q")
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("width_sites = 20", "width_sites = 0", "not a whole number of sites"),
     ("width_sites = 20", 'width_sites = "20"', "not a whole number of sites"),
     ("width_sites = 20", "width_sites = true", "not a whole number of sites"),
-    ('nodes = ["m1", "m2", "mf", "s1", "Q", "sf"]', 'nodes = "m1"', "must be a list of net names"),
+    ('nodes = ["m1", "m2", "mf", "s1", "x", "Q"]', 'nodes = "m1"', "must be a list of net names"),
     ('direction = "output"', 'direction = "out"', "has direction 'out'"),
     ('name = "D"', 'name = "CLK"', "port CLK is listed twice"),
 ])

@@ -13,7 +13,7 @@ import pytest
 from belas import ROOT, lvs, netlist
 
 CELL = "belas_tgff_1"
-DEVICES = 16
+DEVICES = 18
 GDS = ROOT / "build" / "gds" / f"{CELL}.gds"
 GENERATOR = ROOT / "cells" / CELL / "layout.py"
 MOVED_LABEL = "Q"

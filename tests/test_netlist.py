@@ -15,8 +15,8 @@ PORTS = "D CLK CLKB Q VDD VSS"
 
 # name: drain gate source bulk, model, w, l, ng
 DEVICES = {
-    "MN1": ("m1 CLKB D VSS", "sg13_lv_nmos", "0.50u", "0.13u", "1"),
-    "MP1": ("m1 CLK D VDD", "sg13_lv_pmos", "0.80u", "0.13u", "1"),
+    "MN1": ("m1 CLKB dn VSS", "sg13_lv_nmos", "0.50u", "0.13u", "1"),
+    "MP1": ("m1 CLK dn VDD", "sg13_lv_pmos", "0.80u", "0.13u", "1"),
     "MN2": ("m2 m1 VSS VSS", "sg13_lv_nmos", "0.50u", "0.13u", "1"),
     "MP2": ("m2 m1 VDD VDD", "sg13_lv_pmos", "0.80u", "0.13u", "1"),
     "MN3": ("mf m2 VSS VSS", "sg13_lv_nmos", "0.50u", "0.13u", "1"),
@@ -25,12 +25,14 @@ DEVICES = {
     "MP4": ("m1 CLKB mf VDD", "sg13_lv_pmos", "0.80u", "0.13u", "1"),
     "MN5": ("s1 CLK m2 VSS", "sg13_lv_nmos", "0.50u", "0.13u", "1"),
     "MP5": ("s1 CLKB m2 VDD", "sg13_lv_pmos", "0.80u", "0.13u", "1"),
-    "MN6": ("Q s1 VSS VSS", "sg13_lv_nmos", "1.00u", "0.13u", "2"),
-    "MP6": ("Q s1 VDD VDD", "sg13_lv_pmos", "1.60u", "0.13u", "2"),
-    "MN7": ("sf Q VSS VSS", "sg13_lv_nmos", "0.50u", "0.13u", "1"),
-    "MP7": ("sf Q VDD VDD", "sg13_lv_pmos", "0.80u", "0.13u", "1"),
-    "MN8": ("s1 CLKB sf VSS", "sg13_lv_nmos", "0.50u", "0.13u", "1"),
-    "MP8": ("s1 CLK sf VDD", "sg13_lv_pmos", "0.80u", "0.13u", "1"),
+    "MN6": ("x s1 VSS VSS", "sg13_lv_nmos", "0.50u", "0.13u", "1"),
+    "MP6": ("x s1 VDD VDD", "sg13_lv_pmos", "0.80u", "0.13u", "1"),
+    "MN7": ("Q x VSS VSS", "sg13_lv_nmos", "1.00u", "0.13u", "2"),
+    "MP7": ("Q x VDD VDD", "sg13_lv_pmos", "1.60u", "0.13u", "2"),
+    "MN8": ("s1 CLKB Q VSS", "sg13_lv_nmos", "0.50u", "0.13u", "1"),
+    "MP8": ("s1 CLK Q VDD", "sg13_lv_pmos", "0.80u", "0.13u", "1"),
+    "MN9": ("dn D VSS VSS", "sg13_lv_nmos", "0.55u", "0.13u", "1"),
+    "MP9": ("dn D VDD VDD", "sg13_lv_pmos", "0.88u", "0.13u", "1"),
 }
 
 
@@ -84,8 +86,8 @@ def test_simulation_netlist_has_kit_devices(written):
     assert sorted(lines) == sorted(DEVICES)
     for name in DEVICES:
         assert lines[name][1:] == expected_words(name), name
-    print("checking that MN6 carries the total width over two fingers")
-    assert "w=1.00u" in lines["MN6"] and "ng=2" in lines["MN6"]
+    print("checking that MN7 carries the total width over two fingers")
+    assert "w=1.00u" in lines["MN7"] and "ng=2" in lines["MN7"]
 
 
 def test_missing_schematic_fails(tmp_path):
@@ -105,14 +107,14 @@ def copy_cell(tmp_path):
 
 
 def test_ignored_device_fails(tmp_path):
-    print("netlisting a copy whose MN7 is left out of the netlist (15 of 16 devices)")
+    print("netlisting a copy whose MN7 is left out of the netlist (17 of 18 devices)")
     schematic = copy_cell(tmp_path)
     text = schematic.read_text()
     assert "{name=MN7\n" in text
     schematic.write_text(text.replace("{name=MN7\n", "{name=MN7\nspice_ignore=true\n"))
     result = run_cli(CELL, "--cells-dir", tmp_path / "cells", "--out-dir", tmp_path / "out")
     assert result.returncode != 0
-    assert "15" in result.stderr and "16 kit devices" in result.stderr
+    assert "17" in result.stderr and "18 kit devices" in result.stderr
     assert not list((tmp_path / "out").glob("*.spice"))
 
 

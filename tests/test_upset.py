@@ -362,11 +362,11 @@ def test_committed_latches():
     master, slave = cell.load(COMMITTED, "belas_tgff_1").latches
     print(f"  {master}\n  {slave}")
     assert (master.name, master.holds, master.output, master.nodes) == ("master", "high", "m2", ("m1", "m2", "mf"))
-    assert (slave.name, slave.holds, slave.output, slave.nodes) == ("slave", "low", "Q", ("s1", "Q", "sf"))
+    assert (slave.name, slave.holds, slave.output, slave.nodes) == ("slave", "low", "Q", ("s1", "x", "Q"))
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('nodes = ["s1", "Q", "sf"]', 'nodes = ["s1", "Q", "sf", "m1"]', "node m1 is in latches master and slave"),
+    ('nodes = ["s1", "x", "Q"]', 'nodes = ["s1", "x", "Q", "m1"]', "node m1 is in latches master and slave"),
     ('nodes = ["m1", "m2", "mf"]', 'nodes = ["m1", "m2"]', "storage nodes mf are in no latch"),
     ('holds = "high"', 'holds = "rising"', "holds while the clock is 'rising'"),
     ('output = "m2"', 'output = "m9"', "has output 'm9', neither a storage node nor a port"),

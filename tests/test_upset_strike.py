@@ -55,8 +55,8 @@ def strike(folder, value, charge_fc, step="1p", pulse=(10e-12, 150e-12)):
     corner = spice.corner(CORNER)
     loads = "\n".join(f"xload{number} y{number} q vdd 0 sg13g2_inv_1" for number in range(1, 15))
 
-    # Charge s1 where it sits at 0 and discharge it where it sits at 1
-    ends = "hit 0" if value == 0 else "0 hit"
+    # Charge s1 where it sits at 0 and discharge it where it sits at 1; s1 follows D behind the input inverter
+    ends = "hit 0" if value == 1 else "0 hit"
     text = DECK.format(header=spice.header(corner), dut=spice.netlist(CELL),
                        load=spice.netlist("sg13g2_inv_1"), data="{vdd}" if value else "0", loads=loads,
                        ends=ends, amplitude=charge_fc * 1e-15 / (pulse[1] - pulse[0]), rise=pulse[0],
@@ -75,10 +75,11 @@ def test_second_simulation_holds_below_and_flips_above(slave, tmp_path):
     below, vdd = strike(tmp_path / "below", value, qcrit - 1.0)
     above, _ = strike(tmp_path / "above", value, qcrit + 0.5)
 
-    # s1 is the complement of D in the slave, so the strike charges it
-    assert abs(below["level"]) < 0.1 * vdd
-    assert below["judged"] > 0.9 * vdd
-    assert above["judged"] < 0.1 * vdd
+    # s1 and Q both hold D in the slave, so the strike pulls s1 away from D and flips Q above Qcrit
+    held = vdd * value
+    assert abs(below["level"] - held) < 0.1 * vdd
+    assert abs(below["judged"] - held) < 0.1 * vdd
+    assert abs(above["judged"] - held) > 0.9 * vdd
 
     # Check the injected charge of one run against the charge asked for
     assert abs(abs(above["charge"]) * 1e15 - (qcrit + 0.5)) <= 0.02 * (qcrit + 0.5)

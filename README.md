@@ -125,9 +125,20 @@ python3 -m belas.bench.column --cell belas_col8_tgff --corner tt_1p20V_27C --pow
 python3 -m belas.report belas_col8_tgff --breakdown build/column_tt.out
 ```
 
-Each run writes its decks and logs under build/dq/, build/power/, build/upset/ or build/column/,
-one folder for each corner. `--cells FOLDER` finds an own cell's cell.toml under FOLDER instead of cells/. `python3 -m belas.bench.decks` checks every deck against the
-specification's bench conditions.
+The D-Q bench can also drive D of both cells through one sg13g2_inv_1, so that the delay counts
+from a real gate's input and includes the load that D puts on it. The deck is checked against the
+bench conditions as it runs from its ideal sources. The pins bench gives a storage slice's D
+capacitance, by charge over swing, with CLK held low and held high:
+
+```
+python3 -m belas.bench.dq --cell belas_tgff_1 --corner tt_1p20V_27C --driver sg13g2_inv_1
+python3 -m belas.bench.pins --cell belas_tgff_1 --corner tt_1p20V_27C
+```
+
+Each run writes its decks and logs under build/dq/, build/power/, build/upset/, build/column/ or
+build/pins/, one folder for each corner. `--cells FOLDER` finds an own cell's cell.toml under FOLDER
+instead of cells/. `python3 -m belas.bench.decks` checks every deck against the specification's
+bench conditions.
 spec/belas.md gives the conditions, the searches and the limits.
 
 ## Driver sweep

@@ -14,6 +14,7 @@ Qi takes Di at the rising edge of CK. The column is 9.60 um wide and 36.96 um hi
 
 The driver sits in the middle, so each spine runs four bits above and four below it. The VDD and
 VSS straps run on Metal4 over the whole column, with a via stack on every rail of their net.
+The extracted column holds 194 device instances: 20 in each bit and 34 in the clock driver.
 
 | port | direction | layer | notes |
 |---|---|---|---|
@@ -35,6 +36,8 @@ least D to Q delay over the data offset, at the worse data edge, for the two far
 bit. Power is per bit. The first table gives it with the random pattern of each bit, and the second
 with every D held low, which is what a register pays in every cycle in which its data does not
 change.
+
+These figures are those of the column before belas_tgff_1 gained its input inverter and belas_clkdrv_20 its new size, from commit b636911. `make report` has not rebuilt them, because it refuses a run whose spec check failed (signoff/pending). The column bench's figures of the present column at tt_1p20V_27C, from the run of `make study-driver` at its kept size, are 371.7 ps least D-Q at bits 0 and 7 and 30.72 uW per bit with random data and 15.77 uW with D held low.
 
 <!-- column table: written by belas.report -->
 

@@ -52,6 +52,55 @@ output inverter ends the diffusion at Q. The slave inverter stands on its own Ac
 edge, because x cannot share a strip with Q, and its input s1 reaches it over the pMOS band in
 Metal2.
 
+## Input inverter
+
+The input inverter makes D's load the same in both clock states, so that one Liberty value holds
+for the pin (design review R42). The old cell, drawn without it up to commit a8609ff, took Q from
+the output of a two-finger inverter on s1. The table compares the two. D capacitance is charge over
+swing (`python3 -m belas.bench.pins`). D-Q is the least D-Q at the worse data edge, from the D-Q
+bench's ideal source and with D driven by one sg13g2_inv_1 (`python3 -m belas.bench.dq --driver
+sg13g2_inv_1`), where the delay counts from the inverter's input. The kit cell sees the same driver.
+
+| figure | corner | old cell | belas_tgff_1 | sg13g2_dfrbp_1 |
+|---|---|---|---|---|
+| D capacitance, CLK low / high | tt_1p20V_27C | 8.07 / 2.23 fF | 2.81 / 2.81 fF | |
+| D capacitance, CLK low / high | ss_1p08V_125C | 8.12 / 2.30 fF | 2.72 / 2.72 fF | |
+| least D-Q, ideal source | tt_1p20V_27C | 288.7 ps | 367.7 ps | 447.2 ps |
+| least D-Q, ideal source | ss_1p08V_125C | 440.8 ps | 571.7 ps | 707.4 ps |
+| least D-Q, one sg13g2_inv_1 | tt_1p20V_27C | 331.7 ps | 393.2 ps | 469.5 ps |
+| least D-Q, one sg13g2_inv_1 | ss_1p08V_125C | 512.6 ps | 613.2 ps | 743.4 ps |
+| Clk-Q | tt_1p20V_27C | 182.3 ps | 210.7 ps | 269.4 ps |
+| P_D, random data | tt_1p20V_27C | 1.41 uW | 0.51 uW | 0.37 uW |
+| P_TOT, random data | tt_1p20V_27C | 22.25 uW | 23.56 uW | 29.28 uW |
+| weakest Qcrit | tt_1p20V_27C | 23.8 fC | 22.7 fC | 15.2 fC |
+| weakest Qcrit | ss_1p08V_125C | 17.2 fC | 16.4 fC | 10.9 fC |
+
+The old cell's figures come from the extracted netlist of commit a8609ff: its ideal-source D-Q,
+P_TOT and Qcrit from the make-corners run on commit b636911 that the old datasheet gave, and the
+rest from runs of the two commands above on that netlist. The new cell's ideal-source figures,
+power and Qcrit come from `signoff run signoff/belas.toml` on commit cfddf35, and the driven D-Q
+and capacitance from the two commands on the same extracted netlist.
+
+The inverter and the slave inverter that restores Q's polarity put two inverters more in the D-Q
+path, so D-Q grows by 79 ps at tt and 131 ps at ss from the ideal source, and by 62 ps and 101 ps
+behind sg13g2_inv_1, where the old cell's 8 fF D also slowed the driver. Clk-Q grows by 28 ps at tt,
+because Q is one inverter further from s1. In return, P_D falls from 1.41 to 0.51 uW with random
+data, and the driver of D sees 2.8 fF in both states. At ss_1p08V_125C the cell misses the
+specification's 500 ps least D-Q and 200 ps setup, which signoff/pending lists.
+
+The inverter is sized for the least D-Q behind one sg13g2_inv_1 that keeps D at or under 3 fF. The
+sizes were first tried by changing the widths in the extracted netlist of the 0.50/0.80 um drawing,
+at tt_1p20V_27C:
+
+| input inverter (nMOS / pMOS) | D capacitance | least D-Q behind sg13g2_inv_1 |
+|---|---|---|
+| 0.50 / 0.80 um (drawn) | 2.63 fF | 396.8 ps |
+| 0.55 / 0.88 um | 2.82 fF | 393.0 ps |
+| 0.60 / 0.95 um | 2.99 fF | 389.9 ps |
+
+The 0.60/0.95 um inverter lies 0.01 fF under the bound in this estimate, which the drawn device's
+larger diffusion could exceed, so the cell takes 0.55/0.88 um. Drawn, it gives 2.81 fF and 393.2 ps.
+
 ## Area
 
 | cell | boundary | area |
@@ -71,6 +120,8 @@ corner, under the survey's conditions (spec/belas.md, "Bench conditions"). Both 
 sg13g2_inv_1, and each delay is also given in units of the FO4 delay of sg13g2_inv_1 measured in the
 same run. Every figure is that of the worse data edge, and Clk-Q is the unstressed value with D set
 long before the edge.
+
+These figures are those of the cell before its redraw with the input inverter, from commit b636911. `make report` has not rebuilt them, because it refuses a run whose spec check failed, and the redrawn cell misses the least D-Q and setup limits at the ss corners (signoff/pending). The figures of the redrawn cell at both CI corners are in the "Input inverter" table of this datasheet.
 
 <!-- comparison table: written by belas.report -->
 
@@ -108,6 +159,8 @@ while they rise or stay high, and P_INT is drawn from the cell's own supply, whi
 load. The kit's flip-flop buffers its clock inside the cell, so its clock buffers count in P_INT,
 while the clock of belas_tgff_1 comes from the column's driver and counts in P_CLK. EDP is P_TOT
 with random data times the minimum D-Q.
+
+These figures are those of the cell before its redraw with the input inverter, from commit b636911. `make report` has not rebuilt them, because it refuses a run whose spec check failed, and the redrawn cell misses the least D-Q and setup limits at the ss corners (signoff/pending). The figures of the redrawn cell at both CI corners are in the "Input inverter" table of this datasheet.
 
 <!-- power table: written by belas.report -->
 
@@ -189,6 +242,8 @@ and for the kit's sg13g2_dfrbp_1 (RESET_B held high) and sg13g2_dlhq_1. A node t
 1000 fC is shown as "1000 (held)". The row "weakest" gives the least Qcrit of the cell over all its
 nodes and both values of D.
 
+These figures are those of the cell before its redraw with the input inverter, from commit b636911. `make report` has not rebuilt them, because it refuses a run whose spec check failed, and the redrawn cell misses the least D-Q and setup limits at the ss corners (signoff/pending). The figures of the redrawn cell at both CI corners are in the "Input inverter" table of this datasheet.
+
 <!-- Qcrit table: written by belas.report -->
 
 | cell | latch | node | D | tt_1p20V_27C | ss_1p08V_125C | ff_1p32V_m40C | ss_1p08V_m40C | ss_1p08V_150C (extrapolated) |
@@ -232,6 +287,8 @@ specification's sensitivity study. The table gives its Qcrit in fC with the node
 The slow pulse (50 ps, 300 ps) spreads the same charge over a longer time, so the cell's own
 restoring current removes more of it before the latch flips, and the fast pulse (5 ps, 50 ps)
 leaves it less time.
+
+These figures are those of the cell before its redraw with the input inverter, from commit b636911. `make report` has not rebuilt them, because it refuses a run whose spec check failed, and the redrawn cell misses the least D-Q and setup limits at the ss corners (signoff/pending). The figures of the redrawn cell at both CI corners are in the "Input inverter" table of this datasheet.
 
 <!-- pulse table: written by belas.report --study -->
 
