@@ -93,3 +93,22 @@ bar. The two VSS rails are then joined through the output's first source strip.
 Written by `python -m belas.study.driver` from the runs of `make study-driver` on commit 787a467, 2026-12-23, in 21 minutes on 4 cores. A size is kept when its spines stay within 95 ps of slew and 19 ps of skew at every bench corner, 5% inside the specification's limits, and its extracted driver holds at most 40 devices. Among those, the one of least EDP per bit at tt_1p20V_27C is kept, the EDP being P_TOT per bit with random data times the worst least D-Q of bits 0, 3 and 7. The size kept is belas_clkdrv_20_o5s2p35, whose layout passed signoff's DRC. The pass gate of each size is the one of least skew at tt_1p20V_27C among nMOS widths of 0.25, 0.3, 0.35, 0.4, 0.45, 0.5 um with the pMOS twice as wide, and (edge) marks a search that ended on the first or last width. P_INT with D held low is the column bench's col_p_int_driver_uw.
 
 <!-- end of the sizing sweep -->
+
+The sweep above ran on bits without belas_tgff_1's input inverter. It was started again on the
+redrawn bits (commit b445201) and stopped, for lack of time, after its pass-gate search and these
+full bench runs, whose figures are the column bench's at the size's searched pass gate:
+
+| fingers (output, stage) | pass gate | corner | least D-Q, bits 0 / 3 / 7 | P_TOT per bit, random | P_TOT per bit, D low | EDP per bit |
+|---|---|---|---|---|---|---|
+| 4, 1 | 0.35 / 0.70 um | tt_1p20V_27C | 379.6 / 379.6 / 379.6 ps | 29.19 uW | 14.25 uW | 11.08 fJ |
+| 4, 1 | 0.35 / 0.70 um | ss_1p08V_125C | 603.3 / 603.3 / 603.3 ps | 23.29 uW | 11.38 uW | 14.05 fJ |
+| 5, 2 | 0.40 / 0.80 um | tt_1p20V_27C | 371.7 / 371.6 / 371.7 ps | 30.72 uW | 15.77 uW | 11.42 fJ |
+| 5, 2 | 0.40 / 0.80 um | ss_1p08V_125C | 590.5 / 590.4 / 590.5 ps | 24.50 uW | 12.59 uW | 14.47 fJ |
+| 6, 2 | 0.40 / 0.80 um | tt_1p20V_27C | 368.8 / 368.8 / 368.8 ps | 31.43 uW | 16.49 uW | 11.59 fJ |
+
+The order of the sizes is the same as on the earlier bits, and the pass gate of least skew for 5
+output fingers moved from 0.35/0.70 um to 0.40/0.80 um (2.0 ps of skew at tt_1p20V_27C against
+6.0 ps), so the driver is committed at 5 output and 2 stage fingers with the 0.40/0.80 um pass gate.
+The 4-finger size was not run again at the other corners; on the earlier bits its slew was over
+95 ps at all three ss corners. In signoff's run on commit cfddf35, the committed driver gives a
+spine slew of 88.5 ps and a skew of 7.7 ps at ss_1p08V_125C.

@@ -77,16 +77,17 @@ is the extracted capacitance of CLK and CLKB switched at 500 MHz, and the clock 
 
 | corner | P_TOT with D held low | bits' clock pins | spine wiring | clock driver |
 |---|---|---|---|---|
-| tt_1p20V_27C | 20.43 uW | 8.04 uW (39 %) | 4.87 uW (24 %) | 7.51 uW (37 %) |
+| tt_1p20V_27C | 15.77 uW | 8.64 uW (55 %) | 4.95 uW (31 %) | 2.19 uW (14 %) |
 
-Written by `python -m belas.report belas_col8_tgff --breakdown` from the output of `python3 -m belas.bench.column --cell belas_col8_tgff --corner tt_1p20V_27C`, saved as build/column/tt_1p20V_27C.out, on commit ed08b8e, 2026-12-23.
+Written by `python -m belas.report belas_col8_tgff --breakdown` from the output of `python3 -m belas.bench.column --cell belas_col8_tgff --corner tt_1p20V_27C`, saved as build/column/tt_1p20V_27C.out, on commit d32994c, 2026-12-23.
 
 <!-- end of the breakdown table -->
 
-Note that the first two parts overlap. Each slice's own stretch of CLK and CLKB, 5.85 fF of
+Note that the first two parts overlap. Each slice's own stretch of CLK and CLKB, 6.39 fF of
 capacitors in the slice's extracted netlist, is part of the spines in the column's extraction and is
 also charged by the ideal clocks of the slice power bench. The driver's part is therefore understated
-by 5.85 fF times VDD squared times 500 MHz, which is 4.2 uW a bit at tt_1p20V_27C.
+by 6.39 fF times VDD squared times 500 MHz, which is 4.6 uW a bit at tt_1p20V_27C, more than the
+2.19 uW that the table gives it.
 
 The spine figures are taken on the extracted column, whose parasitics are capacitances only. Each
 spine runs on Metal2, 0.20 um wide, about 18.5 um from the driver to a far bit, which is about 8 ohm
