@@ -60,7 +60,7 @@ name of its own, such as belas_clkdrv_20_o5s2p40 for 5 output and 2 stage finger
 0.40 um pass nMOS, and tiled into its own copy of belas_col8_tgff. signoff extracts and matches both
 from a configuration in build/study/driver/, where every run of the sweep is kept. The transmission
 gate of each size is tuned again for skew, because a smaller stage changes the delay of both paths.
-The sweep does not change the committed size. It was set by hand to the size that the sweep keeps.
+The sweep does not change the committed size. The size in layout.py and the schematic is the one that the sweep keeps.
 
 An output of an odd number of fingers ends on a drain, so it stops one pitch short of the CLKB spine.
 A stage of fewer than four fingers, or of an odd number, gets a diffusion apart from the output, because
