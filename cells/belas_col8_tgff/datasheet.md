@@ -37,7 +37,21 @@ bit. Power is per bit. The first table gives it with the random pattern of each 
 with every D held low, which is what a register pays in every cycle in which its data does not
 change.
 
-These figures are those of the column before belas_tgff_1 gained its input inverter and belas_clkdrv_20 its new size, from commit b636911. `make report` has not rebuilt them, because it refuses a run whose spec check failed (signoff/pending). The column bench's figures of the present column at tt_1p20V_27C, from the run of `make study-driver` at its kept size, are 371.7 ps least D-Q at bits 0 and 7 and 30.72 uW per bit with random data and 15.77 uW with D held low.
+The column as now drawn, with belas_tgff_1's input inverter and belas_clkdrv_20 at 5 output and 2
+stage fingers, gives these figures in the column bench of `signoff run signoff/belas_corners.toml`
+on commit 13aee88, 2026-12-23 (verdict FAIL on belas_tgff_1's spec rows, which signoff/pending
+lists). Power is per bit, and the margin is the kit column's P_TOT per bit less the column's.
+
+| corner | D-Q bit 0 / 3 / 7 | kit D-Q | P_TOT random | kit P_TOT random | margin | P_TOT, D low | kit P_TOT, D low | margin | spine slew / skew |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1p20V_27C | 371.7 / 371.6 / 371.7 ps | 449.5 ps | 30.72 uW | 31.78 uW | 1.07 uW | 15.77 uW | 15.68 uW | -0.09 uW | 59.1 / 2.0 ps |
+| ss_1p08V_125C | 590.4 / 590.3 / 590.4 ps | 712.6 ps | 24.50 uW | 25.31 uW | 0.82 uW | 12.59 uW | 12.54 uW | -0.04 uW | 88.5 / 7.7 ps |
+| ff_1p32V_m40C | 247.0 / 246.9 / 247.0 ps | 300.0 ps | 37.97 uW | 39.43 uW | 1.46 uW | 19.46 uW | 19.34 uW | -0.12 uW | 39.4 / 2.3 ps |
+| ss_1p08V_m40C | 600.2 / 600.2 / 600.2 ps | 722.5 ps | 24.55 uW | 25.38 uW | 0.83 uW | 12.65 uW | 12.65 uW | 0.00 uW | 81.2 / 11.7 ps |
+| ss_1p08V_150C (extrapolated) | 587.3 / 587.2 / 587.3 ps | 709.4 ps | 24.53 uW | 25.37 uW | 0.84 uW | 12.60 uW | 12.55 uW | -0.04 uW | 90.7 / 8.8 ps |
+
+The table below holds the figures of the column before the redraw, from commit b636911. `make
+report` has not rebuilt it, because it refuses a run whose spec check failed.
 
 <!-- column table: written by belas.report -->
 
