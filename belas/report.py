@@ -102,10 +102,8 @@ def run_of(run):
     return Run(name, corners, commit, date, verdict.split()[0] if verdict else "none")
 
 
-def head(output):
-    """(commit, date) that a run's output file is credited to; an output older than the commit fails."""
-    finished = Path(output).stat().st_mtime
-    date = datetime.datetime.fromtimestamp(finished, datetime.timezone.utc)
+def checkout():
+    """(commit, commit time, local changes) of the tree, the datasheets left out."""
     try:
         commit, committed = subprocess.run(["git", "log", "-1", "--format=%h %ct"], cwd=ROOT, check=True,
                                            capture_output=True, text=True).stdout.split()
@@ -115,6 +113,14 @@ def head(output):
                                  text=True).stdout.strip()
     except (OSError, ValueError, subprocess.CalledProcessError) as error:
         raise ReportError(f"git: {error}") from None
+    return commit, committed, bool(changed)
+
+
+def head(output):
+    """(commit, date) that a run's output file is credited to; an output older than the commit fails."""
+    finished = Path(output).stat().st_mtime
+    date = datetime.datetime.fromtimestamp(finished, datetime.timezone.utc)
+    commit, committed, changed = checkout()
 
     # Refuse a run older than the commit, which would credit its figures to code it never ran
     if int(committed) > finished:

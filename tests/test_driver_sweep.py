@@ -172,3 +172,12 @@ def test_results_without_their_commit_fail(results):
 def test_results_name_their_own_commit():
     results = {"commit": "abc1234 with local changes", "date": "2026-12-23 15:00 UTC"}
     assert driver.credit_of(results) == ("abc1234 with local changes", "2026-12-23")
+
+
+def test_device_count_of_a_missing_or_empty_netlist_fails(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt empty A\n.ends\n")
+    for path in (tmp_path / "nosuch.spice", empty):
+        print(f"case: counting the devices of {path.name}")
+        with pytest.raises(StudyError):
+            driver.device_count(path)

@@ -19,6 +19,7 @@ from pathlib import Path
 
 from belas import ROOT, cell as cells, corners as corner_list, report, spice, tiler
 from belas import template as slice_template
+from belas.bench import column
 
 DRIVER = "belas_clkdrv_20"
 COLUMN = "belas_col8_tgff"
@@ -331,8 +332,11 @@ def extract(sizes):
 
 
 def device_count(path):
-    """Device instances of an extracted netlist, its lines that start with X or M."""
-    return sum(1 for line in Path(path).read_text().splitlines() if line[:1].upper() in ("X", "M"))
+    """Device instances of an extracted netlist, as the column bench reads them."""
+    try:
+        return len(column.read_netlist(path).devices)
+    except spice.SimError as error:
+        raise StudyError(str(error)) from None
 
 
 # bench runs
@@ -390,15 +394,9 @@ def run_all(cores, work):
 def commit_now():
     """The commit that the sweep builds from, marked where the tree has local changes."""
     try:
-        commit = subprocess.run(["git", "log", "-1", "--format=%h"], cwd=ROOT, check=True, capture_output=True,
-                                text=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                                  ":!cells/*/datasheet.md"], cwd=ROOT, check=True, capture_output=True,
-                                 text=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise StudyError(f"git: {error}") from None
-    if not commit:
-        raise StudyError("git: no commit to credit the sweep to")
+        commit, _, changed = report.checkout()
+    except report.ReportError as error:
+        raise StudyError(str(error)) from None
     return commit + (" with local changes" if changed else "")
 
 
