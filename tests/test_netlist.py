@@ -159,3 +159,100 @@ def test_empty_home_and_foreign_pdk(tmp_path):
     assert (home / ".xschem").is_dir()
     for suffix in (".spice", ".lvs.spice"):
         assert (tmp_path / "out" / f"{CELL}{suffix}").is_file()
+
+
+# belas_dicelat_1 against its reference netlist
+
+DICE = "belas_dicelat_1"
+DICE_PORTS = ["D", "CLK0", "CLKB0", "CLK1", "CLKB1", "Q", "VDD", "VSS"]
+REFERENCE = ROOT / "tests" / "fixtures" / "belas_dicelat_1.reference.spice"
+SIZES = ("w", "l", "ng")
+
+
+def size(word, name):
+    value = word.lower().removesuffix("u")
+    try:
+        return float(value)
+    except ValueError:
+        raise AssertionError(f"{name}: cannot read the size {word!r}") from None
+
+
+def kit_devices(text, cell, prefix):
+    """{name: (drain gate source bulk, model, w, l, ng)} of a subcircuit's lines that begin with prefix."""
+    ports, elements = netlist.subcircuit(text, cell)
+    assert ports is not None, f"no .subckt {cell}"
+    found = {}
+    for line in elements:
+        words = line.split()
+        assert words[0][0].upper() == prefix, f"unexpected element {line!r}"
+        settings = dict(word.split("=", 1) for word in words[6:])
+        assert set(SIZES) <= set(settings), f"{words[0]}: no {', '.join(SIZES)} in {line!r}"
+        found[words[0][1:]] = (" ".join(words[1:5]), words[5],
+                               *(size(settings[key], words[0]) for key in SIZES))
+    return ports, found
+
+
+def differences(found, reference):
+    """Every device that is missing, extra or different between two device tables."""
+    misses = [f"{name} missing" for name in sorted(set(reference) - set(found))]
+    misses += [f"{name} extra" for name in sorted(set(found) - set(reference))]
+    for name in sorted(set(found) & set(reference)):
+        have, want = found[name], reference[name]
+        if have[:2] != want[:2] or any(abs(a - b) > 1e-9 for a, b in zip(have[2:], want[2:])):
+            misses.append(f"{name} is {have}, the reference {want}")
+    return misses
+
+
+@pytest.fixture(scope="module")
+def dice_written(tmp_path_factory):
+    out = tmp_path_factory.mktemp("dice")
+    print(f"netlisting {DICE} into {out}")
+    return netlist.write_netlists(DICE, out_dir=out)
+
+
+@pytest.fixture(scope="module")
+def reference():
+    ports, found = kit_devices(REFERENCE.read_text(), DICE, "X")
+    print(f"reference: {len(found)} devices on ports {' '.join(ports)}")
+    return ports, found
+
+
+@pytest.mark.parametrize("flavour, prefix", [(0, "X"), (1, "M")])
+def test_dice_matches_reference(dice_written, reference, flavour, prefix):
+    path = dice_written[flavour]
+    print(f"comparing {path.name} with {REFERENCE.name} device for device")
+    ports, found = kit_devices(path.read_text(), DICE, prefix)
+    assert ports == DICE_PORTS == reference[0]
+    misses = differences(found, reference[1])
+    for miss in misses:
+        print(f"  {miss}")
+    assert not misses
+    assert len(found) == 26
+
+
+def test_dice_bar_clocks_reach_no_device(dice_written):
+    _, found = kit_devices(dice_written[0].read_text(), DICE, "X")
+    print("checking that CLKB0 and CLKB1 are ports that gate no device")
+    used = {net for nets, *_ in found.values() for net in nets.split()}
+    assert not {"CLKB0", "CLKB1"} & used
+    assert {"CLK0", "CLK1"} <= used
+
+
+def test_dice_comparison_sees_each_change(reference):
+    _, want = reference
+    print("checking that the comparison reports a missing device, a moved net and a width 0.01 um off")
+    dropped = {name: value for name, value in want.items() if name != "MN14"}
+    assert differences(dropped, want) == ["MN14 missing"]
+    moved = dict(want, MN11=("a1 CLK0 dp VSS", *want["MN11"][1:]))
+    assert [miss.split()[0] for miss in differences(moved, want)] == ["MN11"]
+    wider = dict(want, MP17=(*want["MP17"][:2], want["MP17"][2] + 0.01, *want["MP17"][3:]))
+    assert [miss.split()[0] for miss in differences(wider, want)] == ["MP17"]
+    extra = dict(want, MN99=want["MN1"])
+    assert differences(extra, want) == ["MN99 extra"]
+
+
+def test_dice_garbled_size_fails():
+    print("reading a device line whose width is no number")
+    text = f".subckt {DICE} A B\nXMN1 a b c d sg13_lv_nmos w=wide l=0.13u ng=1\n.ends\n"
+    with pytest.raises(AssertionError, match="cannot read the size"):
+        kit_devices(text, DICE, "X")

@@ -144,16 +144,16 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 280 0 0 0 {name=MP2
 l=0.13u
-w=0.64u
-ng=1
+w=1.60u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 120 0 0 {name=MN2
 l=0.13u
-w=0.40u
-ng=1
+w=1.00u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
