@@ -2,11 +2,11 @@
 
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 PYTHON_EXE ?= $(PYTHON)
-SLICES := belas_tgff_1 belas_clkdrv_20 belas_endcap_20 belas_tap_20
+SLICES := belas_tgff_1 belas_dicelat_1 belas_clkdrv_20 belas_endcap_20 belas_tap_20
 COLUMNS := belas_col8_tgff
 CELLS := $(SLICES) $(COLUMNS)
 # cells with logic, which the characteriser times
-TIMED := belas_tgff_1 belas_clkdrv_20 belas_col8_tgff
+TIMED := belas_tgff_1 belas_dicelat_1 belas_clkdrv_20 belas_col8_tgff
 # cells whose datasheets carry comparison tables
 REPORTED := belas_tgff_1 belas_col8_tgff
 KIT_CELLS := sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_inv_1 sg13g2_buf_4
