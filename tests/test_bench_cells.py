@@ -46,7 +46,18 @@ def test_committed_cells():
                                                                      ("dq", "power", "upset"), False)
     assert flop.ports == ("D", "CLK", "CLKB", "Q", "VDD", "VSS")
     assert (column.kind, column.beside, column.benches) == ("column", "sg13g2_dfrbp_1", ("column",))
-    for bench, names in (("dq", ["belas_tgff_1"]), ("upset", ["belas_tgff_1"]), ("column", ["belas_col8_tgff"])):
+
+    latch = cells.load("belas_dicelat_1")
+    print(f"  {latch.name}: {latch.kind} beside {latch.beside}, reference {latch.reference}, benches {latch.benches}")
+    assert (latch.kind, latch.beside, latch.benches) == ("latch", "sg13g2_dlhq_1", ("dq", "power", "upset"))
+    assert (latch.hardened, latch.reference) == (True, "belas_tgff_1")
+    assert latch.ports == ("D", "CLK0", "CLKB0", "CLK1", "CLKB1", "Q", "VDD", "VSS")
+    print(f"  roles of its ports: {[common.role(latch.name, port)[0] for port in latch.ports]}")
+    assert [common.role(latch.name, port)[0] for port in latch.ports] == ["d", "clk", "clkb", "clk", "clkb", "q",
+                                                                        "vdd", "vss"]
+
+    both = ["belas_dicelat_1", "belas_tgff_1"]
+    for bench, names in (("dq", both), ("power", both), ("upset", both), ("column", ["belas_col8_tgff"])):
         assert [item.name for item in cells.marked(bench)] == names
 
 

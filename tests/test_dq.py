@@ -359,3 +359,113 @@ def test_other_driver_fails(tmp_path):
         dq.conditions_of(cells.load(CELL), "tt_1p20V_27C", tmp_path / "work", {}, driver="sg13g2_buf_4")
     print(f"  {error.value}")
     assert "sg13g2_inv_1" in str(error.value)
+
+
+# latch sweep and hold bracket
+
+def slow_latch(x, least_at=600.0):
+    """D-Q of a slow latch that is still writing at the closing edge until D leads it by least_at ps."""
+    if x < 250.0:
+        return INF
+    return 580.0 + 0.2 * max(0.0, least_at - x) + 0.01 * max(0.0, x - least_at)
+
+
+def test_latch_sweep_reaches_towards_the_opening_edge():
+    template = dq.DECK.read_text()
+    print("reading the sweep of each kind from benches/dq.sp")
+    latch = dq.sweep_of("latch", template)
+    print(f"  flip-flop {dq.sweep_of('flip-flop', template)} ps, latch {latch} ps")
+    assert dq.sweep_of("flip-flop", template) == dq.SWEEP
+    assert latch == (dq.SWEEP[0], 800.0)
+
+
+@pytest.mark.parametrize("least_at, fails", [(790.0, False), (810.0, True)])
+def test_latch_least_just_inside_and_past_the_sweep(least_at, fails):
+    low, high = dq.sweep_of("latch", dq.DECK.read_text())
+    print(f"searching a slow latch whose least D-Q lies at {least_at:g} ps, sweep {low:g} to {high:g} ps")
+    curve = lambda x: slow_latch(x, least_at)
+    if fails:
+        with pytest.raises(common.SearchError) as error:
+            drive(common.golden(low, high), curve)
+        print(f"  {error.value}")
+        assert "early end of the sweep" in str(error.value)
+        return
+    offset, value, setup = search(curve, low, high)
+    assert abs(offset - least_at) < 2.0 and value - 580.0 < 0.1
+
+
+def test_slow_latch_fails_on_the_flip_flop_sweep():
+    print("searching a slow latch whose least D-Q lies at 600 ps on the flip-flop sweep")
+    with pytest.raises(common.SearchError) as error:
+        drive(common.golden(*dq.SWEEP), slow_latch)
+    print(f"  {error.value}")
+    assert "early end of the sweep" in str(error.value)
+
+
+@pytest.mark.parametrize("name, value, early", [("period", "1.31n", 455.0), ("period", "1.3n", None),
+                                                 ("slew", "270p", 460.0), ("slew", "275p", None)])
+def test_short_latch_sweep_fails(name, value, early):
+    template = re.sub(rf"\b{name}=\S+", f"{name}={value}", dq.DECK.read_text(), count=1)
+    print(f"reading a latch sweep from a deck with {name}={value}")
+    if early is not None:
+        assert dq.sweep_of("latch", template) == (dq.SWEEP[0], early)
+        return
+    with pytest.raises(spice.SimError) as error:
+        dq.sweep_of("latch", template)
+    print(f"  {error.value}")
+    assert "inside the flip-flop sweep" in str(error.value)
+
+
+def test_latch_sweep_without_period_fails():
+    template = re.sub(r" period=\S+", "", dq.DECK.read_text(), count=1)
+    print("reading a latch sweep from a deck that sets no period")
+    with pytest.raises(spice.SimError) as error:
+        dq.sweep_of("latch", template)
+    print(f"  {error.value}")
+    assert "period" in str(error.value)
+
+
+@pytest.mark.parametrize("step, found", [(-199.0, -199.0), (-201.0, -201.0), (-599.0, -599.0), (-601.0, -601.0),
+                                         (-999.0, -999.0)])
+def test_latch_hold_bracket_moves(step, found):
+    moves = dq.hold_moves("latch")
+    print(f"bisecting a latch hold that passes down to {step:g} ps, with {moves} moves")
+    result = drive(common.bisect(*dq.HOLD_BRACKET, moves=moves), lambda x: x >= step)
+    print(f"  found {result:.3f} ps")
+    assert found <= result <= found + common.TOLERANCE
+
+
+def test_latch_hold_past_the_opening_edge_fails():
+    print("bisecting a latch hold that passes down to -1001 ps")
+    with pytest.raises(common.SearchError) as error:
+        drive(common.bisect(*dq.HOLD_BRACKET, moves=dq.hold_moves("latch")), lambda x: x >= -1001.0)
+    print(f"  {error.value}")
+    assert "after 2 moves" in str(error.value)
+
+
+def test_flip_flop_hold_bracket_stays():
+    print("bisecting a flip-flop hold that passes down to -201 ps")
+    assert dq.hold_moves("flip-flop") == 0
+    with pytest.raises(common.SearchError) as error:
+        drive(common.bisect(*dq.HOLD_BRACKET, moves=dq.hold_moves("flip-flop")), lambda x: x >= -201.0)
+    print(f"  {error.value}")
+    assert "both ends 200 and -200 ps pass" in str(error.value)
+
+
+# two copies of each clock phase
+
+def test_clock_copies_share_one_clock(tmp_path):
+    benched = cells.load("belas_dicelat_1")
+    print(f"writing the {common.CELLS_FILE} of belas_dicelat_1 beside {benched.beside}")
+    netlist = tmp_path / "belas_dicelat_1.spice"
+    netlist.write_text(".subckt belas_dicelat_1 D CLK0 CLKB0 CLK1 CLKB1 Q VDD VSS\n.ends\n")
+    conditions = dq.conditions_of(benched, "tt_1p20V_27C", tmp_path / "work", {}, netlist=netlist)
+    instances = dq.cells_file(conditions).splitlines()
+    for line in instances:
+        print(f"  | {line}")
+    assert instances == ["xdut d_dut clk clkb clk clkb q_dut vdd 0 belas_dicelat_1",
+                         "xref q_ref d_ref clk vdd 0 sg13g2_dlhq_1"]
+    assert conditions.kind == "latch"
+
+    print("checking the deck of belas_dicelat_1 against the bench conditions")
+    dq.check(conditions)

@@ -238,8 +238,8 @@ def least(samples):
     return offset, samples[offset]
 
 
-def bisect(good, bad, tolerance=TOLERANCE, steps=BISECT_STEPS):
-    return bisection.bisect(good, bad, tolerance, steps)
+def bisect(good, bad, tolerance=TOLERANCE, steps=BISECT_STEPS, moves=0):
+    return bisection.bisect(good, bad, tolerance, steps, moves)
 
 
 def latest(samples, low, margin=MARGIN, tolerance=TOLERANCE, steps=BISECT_STEPS):

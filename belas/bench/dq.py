@@ -23,6 +23,15 @@ SLOTS = ("dut", "ref")
 SWEEP = (-50.0, 450.0)
 HOLD_BRACKET = (200.0, -200.0)
 
+# A slow latch can still be writing at the closing edge with D 450 ps before it, so a latch's sweep
+# reaches towards its opening edge and stops two ramps short of it. Closer in, D and the opening
+# edge overlap and D-Q drops towards the Clk-Q of the opening edge, which is no D-Q.
+LATCH_GAP = 2
+
+# A latch may ignore a D change well before its closing edge, so its hold bracket moves earlier by
+# its own width up to twice, which reaches the opening edge.
+LATCH_HOLD_MOVES = 2
+
 # D set long before the edge that opens the cell and returning long after it samples
 EARLY = 800.0
 NEVER = 2000.0
@@ -32,6 +41,22 @@ GROWTH = 0.10
 
 NAMES = ("min_dq_ps", "min_dq_rise_ps", "min_dq_fall_ps", "setup_ps", "hold_ps", "clkq_ps", "fo4_ps",
          "min_dq_fo4", "setup_fo4", "hold_fo4", "clkq_fo4")
+
+
+def sweep_of(kind, template):
+    """(late, early) ends of the D-Q sweep in ps for a cell kind and the text of its deck."""
+    if kind != "latch":
+        return SWEEP
+    period = bench_conditions.parameter(template, "period") * 1e12
+    slew = bench_conditions.parameter(template, "slew") * 1e12
+    early = round(period / 2 - LATCH_GAP * slew, 6)
+    if not early > SWEEP[1]:
+        raise SimError(f"deck: a latch sweep to {early:g} ps would end inside the flip-flop sweep to {SWEEP[1]:g} ps")
+    return SWEEP[0], early
+
+
+def hold_moves(kind):
+    return LATCH_HOLD_MOVES if kind == "latch" else 0
 
 
 def prefix_of(kit_cell):
@@ -214,6 +239,7 @@ class Bench(common.Runs):
         # Offsets count from the closing edge of a latch, half a period after the edge that opens it
         self.closing = conditions.kind == "latch"
         self.early = EARLY + (bench_conditions.parameter(self.template, "period") * 1e12 / 2 if self.closing else 0)
+        self.sweep = sweep_of(conditions.kind, self.template)
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / CELLS_FILE).write_text(cells_file(conditions))
 
@@ -251,7 +277,7 @@ def setup_task(conditions, edge, optimal=True):
         bench.report(", ".join(words))
         return outcomes
 
-    sweeps = lockstep({slot: golden(*SWEEP) for slot in SLOTS}, measure,
+    sweeps = lockstep({slot: golden(*bench.sweep) for slot in SLOTS}, measure,
                       lambda slot: f"{conditions.name(slot)}, {edge} D")
     results = {}
     for slot in SLOTS:
@@ -261,7 +287,7 @@ def setup_task(conditions, edge, optimal=True):
     if not optimal:
         return edge, results, None
 
-    ends = lockstep({slot: latest(sweeps[slot], SWEEP[0]) for slot in SLOTS}, measure,
+    ends = lockstep({slot: latest(sweeps[slot], bench.sweep[0]) for slot in SLOTS}, measure,
                     lambda slot: f"{conditions.name(slot)}, {edge} D")
     for slot in SLOTS:
         results[slot]["setup"] = ends[slot]
@@ -298,7 +324,8 @@ def hold_task(conditions, edge):
                                + ("holds" if outcomes[slot] else "disturbed") for slot in holds))
         return outcomes
 
-    holds = lockstep({slot: common.bisect(*HOLD_BRACKET) for slot in SLOTS}, measure,
+    moves = hold_moves(conditions.kind)
+    holds = lockstep({slot: common.bisect(*HOLD_BRACKET, moves=moves) for slot in SLOTS}, measure,
                      lambda slot: f"{conditions.name(slot)}, {edge} D")
     results = {slot: {"clkq": unstressed[slot], "hold": holds[slot]} for slot in SLOTS}
     return edge, results, fo4
