@@ -370,45 +370,76 @@ def slow_latch(x, least_at=600.0):
     return 580.0 + 0.2 * max(0.0, least_at - x) + 0.01 * max(0.0, x - least_at)
 
 
-def test_latch_sweep_reaches_towards_the_opening_edge():
+def kit_latch(x):
+    """D-Q of a latch with its least value at 130 ps and a second, higher dip at 590 ps."""
+    if x < 100.0:
+        return INF
+    return 279.8 + 0.3 * max(0.0, 130.0 - x) + min(0.01 * (x - 130.0), 3.0) - 0.5 * math.exp(-abs(x - 590.0) / 20.0)
+
+
+def widened(curve, kind):
+    """Least D-Q, its offset and the setup of the bench's sweep for a kind, with every sample."""
+    low, high, further = dq.sweep_of(kind, dq.DECK.read_text())
+    calls, notes = [], []
+
+    def measure(point):
+        calls.append(point)
+        return curve(point)
+
+    samples = drive(dq.widening(low, high, further, notes.append), measure)
+    offset, value = common.least(samples)
+    setup = drive(common.latest(samples, low), measure)
+    print(f"  least D-Q {value:.3f} ps at {offset:.3f} ps, setup {setup:.3f} ps, {len(calls)} samples")
+    for note in notes:
+        print(f"  | {note}")
+    return offset, value, setup, notes
+
+
+def test_sweep_of_each_kind():
     template = dq.DECK.read_text()
     print("reading the sweep of each kind from benches/dq.sp")
-    latch = dq.sweep_of("latch", template)
-    print(f"  flip-flop {dq.sweep_of('flip-flop', template)} ps, latch {latch} ps")
-    assert dq.sweep_of("flip-flop", template) == dq.SWEEP
-    assert latch == (dq.SWEEP[0], 800.0)
+    print(f"  flip-flop {dq.sweep_of('flip-flop', template)} ps, latch {dq.sweep_of('latch', template)} ps")
+    assert dq.sweep_of("flip-flop", template) == (*dq.SWEEP, None)
+    assert dq.sweep_of("latch", template) == (*dq.SWEEP, 600.0)
 
 
-@pytest.mark.parametrize("least_at, fails", [(790.0, False), (810.0, True)])
-def test_latch_least_just_inside_and_past_the_sweep(least_at, fails):
-    low, high = dq.sweep_of("latch", dq.DECK.read_text())
-    print(f"searching a slow latch whose least D-Q lies at {least_at:g} ps, sweep {low:g} to {high:g} ps")
+@pytest.mark.parametrize("least_at, fails", [(440.0, False), (590.0, False), (610.0, True)])
+def test_latch_least_inside_and_past_the_sweeps(least_at, fails):
+    print(f"searching a slow latch whose least D-Q lies at {least_at:g} ps")
     curve = lambda x: slow_latch(x, least_at)
     if fails:
         with pytest.raises(common.SearchError) as error:
-            drive(common.golden(low, high), curve)
+            widened(curve, "latch")
         print(f"  {error.value}")
-        assert "early end of the sweep" in str(error.value)
+        assert "early end of the sweep (600 ps)" in str(error.value)
         return
-    offset, value, setup = search(curve, low, high)
+    offset, value, setup, notes = widened(curve, "latch")
     assert abs(offset - least_at) < 2.0 and value - 580.0 < 0.1
+    assert bool(notes) == (least_at > dq.SWEEP[1])
 
 
-def test_slow_latch_fails_on_the_flip_flop_sweep():
-    print("searching a slow latch whose least D-Q lies at 600 ps on the flip-flop sweep")
+def test_flip_flop_sweep_does_not_widen():
+    print("searching a curve whose least D-Q lies at 600 ps as a flip-flop")
     with pytest.raises(common.SearchError) as error:
-        drive(common.golden(*dq.SWEEP), slow_latch)
+        widened(slow_latch, "flip-flop")
     print(f"  {error.value}")
-    assert "early end of the sweep" in str(error.value)
+    assert "early end of the sweep (450 ps)" in str(error.value)
 
 
-@pytest.mark.parametrize("name, value, early", [("period", "1.31n", 455.0), ("period", "1.3n", None),
-                                                 ("slew", "270p", 460.0), ("slew", "275p", None)])
+def test_latch_keeps_the_first_sweep_when_it_holds_the_least():
+    print("searching a latch with its least D-Q at 130 ps and a higher dip at 590 ps")
+    offset, value, setup, notes = widened(kit_latch, "latch")
+    assert abs(offset - 130.0) < 2.0 and value < 279.9
+    assert not notes
+
+
+@pytest.mark.parametrize("name, value, early", [("period", "1.42n", 455.0), ("period", "1.4n", None),
+                                                 ("slew", "1p", 501.0), ("slew", "150p", 650.0)])
 def test_short_latch_sweep_fails(name, value, early):
     template = re.sub(rf"\b{name}=\S+", f"{name}={value}", dq.DECK.read_text(), count=1)
     print(f"reading a latch sweep from a deck with {name}={value}")
     if early is not None:
-        assert dq.sweep_of("latch", template) == (dq.SWEEP[0], early)
+        assert dq.sweep_of("latch", template) == (*dq.SWEEP, early)
         return
     with pytest.raises(spice.SimError) as error:
         dq.sweep_of("latch", template)

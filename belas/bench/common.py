@@ -187,6 +187,10 @@ def failed_measures(text):
     return found
 
 
+class EarlyEnd(SearchError):
+    pass
+
+
 # searches
 # Every search below is a generator that yields the point it wants simulated and is sent the
 # outcome. The tests drive them with synthetic curves, and the benches drive the searches of
@@ -227,7 +231,7 @@ def golden(low, high, tolerance=TOLERANCE, steps=GOLDEN_STEPS):
         raise SearchError(f"the least D-Q lies at the late end of the sweep ({low:g} ps), so the sweep "
                           f"is too narrow")
     if b >= high:
-        raise SearchError(f"the least D-Q lies at the early end of the sweep ({high:g} ps), so the sweep "
+        raise EarlyEnd(f"the least D-Q lies at the early end of the sweep ({high:g} ps), so the sweep "
                           f"is too narrow")
     return samples
 

@@ -23,13 +23,14 @@ SLOTS = ("dut", "ref")
 SWEEP = (-50.0, 450.0)
 HOLD_BRACKET = (200.0, -200.0)
 
-# A slow latch can still be writing at the closing edge with D 450 ps before it, so a latch's sweep
-# reaches towards its opening edge and stops two ramps short of it. Closer in, D and the opening
-# edge overlap and D-Q drops towards the Clk-Q of the opening edge, which is no D-Q.
-LATCH_GAP = 2
+# Search a latch again, to one ramp past a quarter period, where its least D-Q lies at the early end,
+# because a slow latch can still be writing at the closing edge. The deck sees Q only from a quarter
+# period before that edge, and on the wide sweep sg13g2_dlhq_1 has a second, higher minimum, so the
+# wide sweep never comes first.
+LATCH_LEAD = 1
 
-# A latch may ignore a D change well before its closing edge, so its hold bracket moves earlier by
-# its own width up to twice, which reaches the opening edge.
+# Move a latch's hold bracket earlier by its own width up to twice, which reaches the opening edge,
+# because a slow latch ignores a D change well before its closing edge.
 LATCH_HOLD_MOVES = 2
 
 # D set long before the edge that opens the cell and returning long after it samples
@@ -44,15 +45,30 @@ NAMES = ("min_dq_ps", "min_dq_rise_ps", "min_dq_fall_ps", "setup_ps", "hold_ps",
 
 
 def sweep_of(kind, template):
-    """(late, early) ends of the D-Q sweep in ps for a cell kind and the text of its deck."""
+    """(late, early, further) ends of the D-Q sweep in ps for a cell kind and the text of its deck.
+
+    further is the early end of the second sweep of a latch, and None for a flip-flop.
+    """
     if kind != "latch":
-        return SWEEP
+        return (*SWEEP, None)
     period = bench_conditions.parameter(template, "period") * 1e12
     slew = bench_conditions.parameter(template, "slew") * 1e12
-    early = round(period / 2 - LATCH_GAP * slew, 6)
+    early = round(period / 4 + LATCH_LEAD * slew, 6)
     if not early > SWEEP[1]:
         raise SimError(f"deck: a latch sweep to {early:g} ps would end inside the flip-flop sweep to {SWEEP[1]:g} ps")
-    return SWEEP[0], early
+    return (*SWEEP, early)
+
+
+def widening(low, high, further, report=None):
+    """Golden search over low to high, and over low to further where the least D-Q lies at high."""
+    try:
+        return (yield from golden(low, high))
+    except common.EarlyEnd as error:
+        if further is None:
+            raise
+        if report:
+            report(f"{error}; searching again to {further:g} ps")
+    return (yield from golden(low, further))
 
 
 def hold_moves(kind):
@@ -277,7 +293,10 @@ def setup_task(conditions, edge, optimal=True):
         bench.report(", ".join(words))
         return outcomes
 
-    sweeps = lockstep({slot: golden(*bench.sweep) for slot in SLOTS}, measure,
+    def report(slot):
+        return lambda message: bench.report(f"{conditions.name(slot)}: {message}")
+
+    sweeps = lockstep({slot: widening(*bench.sweep, report=report(slot)) for slot in SLOTS}, measure,
                       lambda slot: f"{conditions.name(slot)}, {edge} D")
     results = {}
     for slot in SLOTS:
