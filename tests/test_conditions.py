@@ -132,8 +132,10 @@ def test_committed_decks_pass():
     assert all(passed), "a deck failed or printed an unexpected verdict"
     assert sorted((found[1], found[2]) for found in passed) == sorted(expected)
     assert {Path(found[1]).name for found in passed} == {deck.name for deck in DECKS}
+    # Count the struck copies of the upset deck, which differ by cell
+    struck = {"belas_tgff_1 on the upset bench": 24, "belas_dicelat_1 on the upset bench": 32}
     for found in passed:
-        assert int(found[3]) == flops[Path(found[1]).name]
+        assert int(found[3]) == struck.get(found[2], flops[Path(found[1]).name]), found[0]
 
 
 def test_port_order_matches_the_extracted_netlists():
@@ -426,8 +428,12 @@ def test_fault_patch(tmp_path):
     print("  python3 -m belas.bench.decks on the patched copy")
     result = run("--benches", copy / "benches")
     failed = [line for line in result.stdout.splitlines() if ": FAIL " in line]
-    assert result.returncode == 1 and len(failed) == 1
-    assert "dq.sp: " in failed[0] and message in failed[0] and failed[0].endswith("(belas_tgff_1 on the dq bench)")
+    marked = [benched.name for benched in cells.marked("dq")]
+    print(f"  expecting the dq.sp of each cell marked for the dq bench to fail: {', '.join(marked)}")
+    assert result.returncode == 1 and len(failed) == len(marked)
+    for line, name in zip(sorted(failed), sorted(marked)):
+        assert "dq.sp: " in line and line.endswith(f"({name} on the dq bench)")
+        assert message.replace("belas_tgff_1", name) in line
 
 
 def dq_conditions(tmp_path, template):
