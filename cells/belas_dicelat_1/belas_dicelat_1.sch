@@ -128,16 +128,16 @@ N 2040 60 2040 120 {}
 N 2040 60 1980 60 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1
 l=0.13u
-w=0.88u
-ng=1
+w=1.60u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=MN1
 l=0.13u
-w=0.55u
-ng=1
+w=1.00u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
