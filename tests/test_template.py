@@ -55,7 +55,7 @@ def test_committed_template():
 
 @pytest.mark.parametrize("sites, spines, straps", [
     (20, {"CLK0": 0.24, "CLKB0": 9.36, "CLK1": 4.56, "CLKB1": 5.04}, {"VSS": 8.88, "VDD": 0.72}),
-    (32, {"CLK0": 0.24, "CLKB0": 15.12, "CLK1": 7.44, "CLKB1": 7.92}, {"VSS": 14.64, "VDD": 0.72}),
+    (32, {"CLK0": 0.24, "CLKB0": 15.12, "CLK1": 13.68, "CLKB1": 1.68}, {"VSS": 14.64, "VDD": 0.72}),
 ])
 def test_committed_dice_spines(sites, spines, straps):
     print(f"case: committed DICE spines for {sites} sites")
