@@ -215,8 +215,7 @@ and `--kind` runs alone, in both slots of the deck, and only its own figures are
 | optimal setup, each data edge | from the minimum's offset towards the edge | the bracket is 1 ps wide, within 12 steps | the ends do not differ, or 12 steps are used |
 | hold, each data edge | second D change from 200 ps after to 200 ps before the edge, with D set 800 ps before it | the bracket is 1 ps wide, within 12 steps | the ends do not differ, or 12 steps are used |
 
-A slow latch such as belas_dicelat_1 at ss_1p08V_125C can still be writing at the closing edge
-when D leads it by 450 ps. Where a latch's least D-Q lies at the early end of the sweep, the search
+A slow latch can still be writing at the closing edge when D leads it by 450 ps. Where a latch's least D-Q lies at the early end of the sweep, the search
 therefore runs again from -50 ps to a quarter period plus one ramp, which is 600 ps at the 2 ns
 period. The Clk-Q measures see Q only from a quarter period before the sampling edge, so the sweep
 goes no further. The wide sweep is never the first, because on it the D-Q of sg13g2_dlhq_1 has a
