@@ -1,8 +1,9 @@
 """Cells known to the characteriser"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from belas import cell, template
+from belas.bench import cells as bench_cells
 from belas.char.deck import CharError
 
 
@@ -20,6 +21,16 @@ class Clocked:
     @property
     def inputs(self):
         return tuple(pin for pin in (*self.data_pins, self.clock, self.complement) if pin)
+
+    @property
+    def followers(self):
+        """Pins driven with the clock's own waveform."""
+        return ()
+
+    @property
+    def complements(self):
+        """Pins driven with the clock's inverse."""
+        return (self.complement,) if self.complement else ()
 
     @property
     def ports(self):
@@ -83,6 +94,60 @@ class Column(Clocked):
 
 
 @dataclass(frozen=True)
+class Latch(Clocked):
+    """A latch that is open while its clock is high, on one or more copies of the clock.
+
+    Each spine is a (clock, complement) pair of pins, and every spine carries the same clock. The
+    first spine's clock is the latch's enable. The storage nodes come from cell.toml, and they
+    alternate between the stored level and its inverse in the order listed there.
+    """
+
+    name: str
+    data: str
+    output: str
+    spines: tuple
+    nodes: tuple = ()
+    power: str = "VDD"
+    ground: str = "VSS"
+    kind = "latch"
+
+    @property
+    def bits(self):
+        return ((self.data, self.output),)
+
+    @property
+    def clock(self):
+        return self.spines[0][0]
+
+    @property
+    def complement(self):
+        return self.spines[0][1]
+
+    @property
+    def inputs(self):
+        return (self.data, *(pin for spine in self.spines for pin in spine if pin))
+
+    @property
+    def followers(self):
+        return tuple(clock for clock, _ in self.spines[1:])
+
+    @property
+    def complements(self):
+        return tuple(complement for _, complement in self.spines if complement)
+
+    def stores(self, state, pin, level):
+        """The state {pin: level} after pin moves to level; the output follows its data while the clock is high."""
+        after = dict(state, **{pin: level})
+        if after[self.clock]:
+            after[self.output] = after[self.data]
+        return after
+
+    def node_levels(self, stored):
+        """{storage node: level} with the latch holding stored."""
+        return {node: stored if at % 2 == 0 else 1 - stored for at, node in enumerate(self.nodes)}
+
+
+@dataclass(frozen=True)
 class Driver:
     """A combinational cell with one input and outputs that follow it or its inverse (CLK = CK, CLKB = !CK)."""
 
@@ -138,6 +203,9 @@ def bus(prefix, width):
 FLIP_FLOPS = {flop.name: flop for flop in (
     FlipFlop("belas_tgff_1", clock="CLK", complement="CLKB", data="D", output="Q"),
 )}
+LATCHES = {latch.name: latch for latch in (
+    Latch("belas_dicelat_1", data="D", output="Q", spines=(("CLK0", "CLKB0"), ("CLK1", "CLKB1"))),
+)}
 COLUMNS = {column.name: column for column in (
     Column("belas_col8_tgff", clock="CK", data=bus("D", 8), output=bus("Q", 8)),
 )}
@@ -148,7 +216,7 @@ PHYSICAL = {physical.name: physical for physical in (
     Physical("belas_endcap_20", "endcap"),
     Physical("belas_tap_20", "tap", through=("CLK", "CLKB"), power="VDD"),
 )}
-REGISTRIES = (FLIP_FLOPS, COLUMNS, DRIVERS, PHYSICAL)
+REGISTRIES = (FLIP_FLOPS, LATCHES, COLUMNS, DRIVERS, PHYSICAL)
 
 # cells with logic, which the command line characterises unless told otherwise
 TIMED = (*FLIP_FLOPS, *COLUMNS, *DRIVERS)
@@ -174,8 +242,9 @@ def flip_flop(name):
 def check(known_cell, described):
     """Refuse a cell.toml whose kind or ports are not those that the characteriser drives."""
     path = cell.path_of(known_cell.name)
-    if described.kind != known_cell.kind:
-        raise CharError(f"cells: {path} gives kind {described.kind}, the characteriser {known_cell.kind}")
+    layout = "storage" if known_cell.kind == "latch" else known_cell.kind
+    if described.kind != layout:
+        raise CharError(f"cells: {path} gives kind {described.kind}, the characteriser {layout}")
     ports = tuple(port.name for port in described.ports)
     if ports != known_cell.ports:
         raise CharError(f"cells: {path} gives ports {' '.join(ports)}, the characteriser "
@@ -184,6 +253,32 @@ def check(known_cell, described):
     if known_cell.kind in ("tap", "endcap") and through:
         raise CharError(f"cells: {path} gives {' '.join(through)} of {known_cell.name} a direction other than "
                         "input; its signal pins only pass through")
+
+
+def with_nodes(latch, folder=bench_cells.CELLS):
+    """The latch with the storage nodes of its cell.toml, which must describe it as the characteriser runs it."""
+    path = folder / latch.name / "cell.toml"
+    try:
+        benched = bench_cells.load(latch.name, folder)
+    except bench_cells.SimError as error:
+        raise CharError(f"cells: {error}") from None
+    if benched.kind != "latch":
+        raise CharError(f"cells: {path} gives [bench] kind {benched.kind}, the characteriser latch")
+    if len(benched.latches) != 1:
+        raise CharError(f"cells: {path} gives {len(benched.latches)} [[latch]] entries, the characteriser one")
+    found = benched.latches[0]
+    if found.holds != "low":
+        raise CharError(f"cells: {path} has latch {found.name} hold while the clock is {found.holds}; the "
+                        "characteriser takes a latch that is open while its clock is high")
+    if found.output != latch.output:
+        raise CharError(f"cells: {path} judges latch {found.name} at {found.output}, the characteriser at "
+                        f"{latch.output}")
+
+    # Count the nodes here because each is set to the stored level or its inverse by its place in the list.
+    if len(found.nodes) % 2:
+        raise CharError(f"cells: {path} lists {len(found.nodes)} nodes of latch {found.name}; the nodes "
+                        "alternate between the stored level and its inverse, so their number must be even")
+    return replace(latch, nodes=found.nodes)
 
 
 def area(name):

@@ -97,6 +97,9 @@ class Bench:
             if time - ramp(slew) / 2 < LOADED:
                 raise CharError(f"deck: bench {self.name} moves {pin} at {time * 1e9:.4g} ns, before the start "
                                 f"state is loaded at {LOADED * 1e9:g} ns")
+        # A latch starts from an .ic on its storage nodes, so it needs no load pulse.
+        if flop.kind == "latch":
+            return {pin: (self.start[pin], self.events(pin)) for pin in (*flop.data_pins, flop.clock)}
         found = {}
         for data, output in flop.bits:
             stored = self.start[output]
@@ -105,6 +108,23 @@ class Bench:
         found[flop.clock] = (0, [(LOAD_RISE, QUICK), (LOAD_FALL, QUICK)] + self.events(flop.clock))
         return found
 
+    def initial(self, flop, vdd):
+        """.ic lines that set a latch's storage nodes to hold its start level."""
+        if flop.kind != "latch":
+            return []
+        return [f".ic v(x{self.name}.{node})={level * vdd:g}"
+                for node, level in flop.node_levels(self.start[flop.output]).items()]
+
+
+def subckt_nodes(netlist, name):
+    """Every net named on the lines of the cell's subcircuit."""
+    text = netlist.read_text(errors="replace")
+    match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b", text)
+    if not match:
+        raise CharError(f"netlist: {netlist} has no .subckt {name} ending in .ends")
+    lines = [line for line in match.group(0).splitlines()[1:] if line.strip() and line.lstrip()[0] not in "*."]
+    return {word.lower() for line in lines for word in line.split()[1:] if "=" not in word}
+
 
 def compose(corner, flop, netlist, benches, measures, end, tolerance=None, max_step=MAX_STEP):
     """Text of a deck that runs every bench side by side."""
@@ -112,6 +132,15 @@ def compose(corner, flop, netlist, benches, measures, end, tolerance=None, max_s
     missing = [pin for pin in flop.ports if pin not in ports]
     if missing:
         raise CharError(f"netlist: .subckt {flop.name} in {netlist} lacks {' '.join(missing)}")
+
+    # Check the storage nodes by name because ngspice ignores an .ic on a node that does not exist.
+    if flop.kind == "latch":
+        if not flop.nodes:
+            raise CharError(f"deck: latch {flop.name} has no storage nodes to set")
+        nodes = subckt_nodes(netlist, flop.name)
+        absent = [node for node in flop.nodes if node.lower() not in nodes]
+        if absent:
+            raise CharError(f"netlist: .subckt {flop.name} in {netlist} has no storage node {' '.join(absent)}")
     lines = [f"* {flop.name} at {corner.name}, written by belas.char", spice.header(corner),
              f'.include "{netlist}"']
     for bench in benches:
@@ -121,12 +150,14 @@ def compose(corner, flop, netlist, benches, measures, end, tolerance=None, max_s
         loading = bench.loading(flop)
         for pin, (level, edges) in loading.items():
             lines.append(f"{bench.source(pin)} {bench.node(pin)} 0 pwl({waveform(level, edges, corner.vdd)})")
-        if flop.complement:
-            level, edges = loading[flop.clock]
-            lines.append(f"{bench.source(flop.complement)} {bench.node(flop.complement)} 0 "
-                         f"pwl({waveform(1 - level, edges, corner.vdd)})")
+        level, edges = loading[flop.clock]
+        for pin in flop.followers:
+            lines.append(f"{bench.source(pin)} {bench.node(pin)} 0 pwl({waveform(level, edges, corner.vdd)})")
+        for pin in flop.complements:
+            lines.append(f"{bench.source(pin)} {bench.node(pin)} 0 pwl({waveform(1 - level, edges, corner.vdd)})")
         lines += [f"c{bench.name}_load{flop.tag(output)} {bench.node(output)} 0 {bench.load:.6g}"
                   for output in flop.output_pins]
+        lines += bench.initial(flop, corner.vdd)
     loaded = []
     for bench in benches:
         for output in flop.output_pins:

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from belas import cell, spice
 from belas.char import driver, liberty, measure, pins, search
-from belas.char.cells import area, check, lookup
+from belas.char.cells import area, check, lookup, with_nodes
 from belas.char.deck import CharError
 from belas.char.liberty import Characterised, Grid
 from belas.char.measure import EDGES
@@ -25,10 +25,11 @@ COLUMN_GRID = Grid(slews=(0.02e-9, 0.24e-9), loads=(0.002e-12, 0.04e-12), constr
 # Each output of the driver carries a spine of eight bits, about 0.07 pF.
 DRIVER_GRID = Grid(slews=CI_GRID.slews, loads=(0.035e-12, 0.07e-12, 0.14e-12), constraint_slews=(), name="driver")
 
-GRIDS = {"storage": CI_GRID, "column": COLUMN_GRID, "driver": DRIVER_GRID, "tap": CI_GRID, "endcap": CI_GRID}
+GRIDS = {"storage": CI_GRID, "latch": CI_GRID, "column": COLUMN_GRID, "driver": DRIVER_GRID, "tap": CI_GRID,
+         "endcap": CI_GRID}
 
 # Chains of runs go to the pool first, the longest first.
-ORDER = ("constraints", "constraint", "delays", "delay", "walk", "driver", "through")
+ORDER = ("constraints", "constraint", "delays", "delay", "transparent", "walk", "driver", "through")
 
 
 class Pool:
@@ -72,6 +73,12 @@ def tasks(corner, flop, netlist, grid):
         found.append((f"Clk-Q at {slew * 1e9:g} ns, {load * 1e12:g} pF", "delays" if column else "delay", (slew, load),
                       partial(measure.clock_points if column else measure.clock_edges, corner, flop, netlist, slew,
                               load, (0, 1), name=name)))
+    if flop.kind == "latch":
+        for slew, load in itertools.product(grid.slews, grid.loads):
+            name = f"open_{slew * 1e12:.0f}ps_{load * 1e15:.0f}fF"
+            found.append((f"{flop.data}-{flop.output} at {slew * 1e9:g} ns, {load * 1e12:g} pF", "transparent",
+                          (slew, load), partial(measure.data_points, corner, flop, netlist, slew, load, (0, 1),
+                                                name=name)))
     for slew in grid.slews:
         found.append((f"walk at {slew * 1e9:g} ns", "walk", slew,
                       partial(pins.walk, corner, flop, netlist, slew, name=f"walk_{slew * 1e12:.0f}ps")))
@@ -99,7 +106,7 @@ def shown(label, kind, value):
         return f"{label}: {value * 1e12:.1f} ps"
     if kind == "constraints":
         return f"{label}: {spread(value.values(), 'ps', 1e12)}"
-    if kind == "delay":
+    if kind in ("delay", "transparent"):
         return f"{label}: " + ", ".join(f"{EDGES[edge]} {point.delay * 1e12:.1f} ps" for edge, point in value.items())
     if kind == "delays":
         return f"{label}: " + ", ".join(
@@ -128,6 +135,9 @@ def store(result, kind, key, value, grid):
     elif kind == "delay":
         for edge, point in value.items():
             result.delay[edge, *key] = point
+    elif kind == "transparent":
+        for edge, point in value.items():
+            result.transparent[edge, *key] = point
     elif kind == "delays":
         for (output, edge), point in value.items():
             result.delay[output, edge, *key] = point
@@ -160,6 +170,8 @@ def characterise(corner_names, cell_names, out, work, jobs, grids=None, say=prin
         known = lookup(name)
         netlist = spice.netlist(name) if known.kind not in ("tap", "endcap") or known.through else None
         check(known, cell.load(cell.path_of(name), name))
+        if known.kind == "latch":
+            known = with_nodes(known)
         cells.append((known, netlist, area(name)))
     return characterise_cells(corner_names, cells, out, work, jobs, grids, say)
 

@@ -51,6 +51,7 @@ class Characterised:
     area: float
     netlist: Path = None
     delay: dict = field(default_factory=dict)         # (edge, slew, load): measure.Point
+    transparent: dict = field(default_factory=dict)   # (edge, data slew, load): Point of an open latch
     constraint: dict = field(default_factory=dict)    # (kind, edge, data slew, clock slew): s
     energy: dict = field(default_factory=dict)        # (pin, when, edge, slew): J
     capacitance: dict = field(default_factory=dict)   # (pin, edge): F
@@ -175,18 +176,52 @@ def register_paragraphs(results, grids, alone):
     return [grid_text, search_text, walk_text]
 
 
+def latch_paragraph(results, grids):
+    """Spines, grid, searches and walk of the latches."""
+    text = ""
+    for result in results:
+        flop, grid = result.flop, grid_of(grids, result.flop)
+        clock, data, output = flop.clock, flop.data, flop.output
+        for pins_driven, how in ((flop.followers, f"with {clock}'s own ramp"),
+                                 (flop.complements, f"as the ideal complement of {clock}")):
+            if pins_driven:
+                text += f"{listed(pins_driven)} of {flop.name} {'is' if len(pins_driven) == 1 else 'are'} driven {how}. "
+        text += (
+            f"{flop.name} is a latch, open while {clock} is high. Every run starts from an .ic on its storage nodes "
+            f"({listed(flop.nodes)}), which alternate between the stored level and its inverse in that order. "
+            f"CI grid of {flop.name}: delay, slew and energy of {output} at {clock} slews "
+            f"{values_text(grid.slews, NS)} ns, and of {output} following {data} while {clock} is high at {data} "
+            f"slews {values_text(grid.slews, NS)} ns, at loads {values_text(grid.loads, PF)} pF. Setup and hold of "
+            f"{data} are taken against the falling {clock} edge that closes the latch, at {data} and {clock} slews "
+            f"{values_text(grid.constraint_slews, NS)} ns, each a bisection of {grid.steps} steps to "
+            f"{grid.tolerance * 1e12:g} ps. Setup is the offset at which {data}-{output}, timed from the {data} "
+            f"edge, has grown by {percent(search.PUSH_OUT)} over its value with {data} moved "
+            f"{search.UNSTRESSED / NS:g} ns before the closing edge, at the lightest load of the delay table. "
+            f"{output} does not switch at the closing edge, so hold is the offset after it from which {output} "
+            f"keeps its level, ending within {percent(deck.SETTLED)} of its rail with no glitch beyond "
+            f"{percent(deck.SETTLED)} of the rail. Pin capacitance and leakage come from the walk, as for the "
+            f"flip-flops, at {grid.capacitance_slew / NS:g} ns slew. ")
+    return text.strip()
+
+
 def energy_paragraph(results):
     registers = [result for result in results if result.flop.kind in REGISTERS]
+    latches = [result for result in results if result.flop.kind == "latch"]
     drivers = [result.flop for result in results if result.flop.kind == "driver"]
     pairs = [result for result in registers if result.flop.complement]
-    powered = registers + [result for result in results if result.flop.kind == "driver"]
+    powered = registers + latches + [result for result in results if result.flop.kind == "driver"]
     text = f"Energy is in pJ, drawn from {named(powered, 'power')} less leakage."
-    if registers:
-        output = named(registers, "output")
+    if registers or latches:
+        output = named(registers + latches, "output")
         text += (f" On a rising {output} the load's C*VDD^2 is taken out. Input energy is for edges that leave "
                  f"{output} alone, the greatest over the states of the walk.")
     if pairs:
         text += " A clock edge's input energy is split evenly between the clock and its complement."
+    for result in latches:
+        clocks = (result.flop.clock, *result.flop.followers, *result.flop.complements)
+        if len(clocks) > 1:
+            text += (f" A {result.flop.clock} edge of {result.flop.name} moves {listed(clocks)}, which share its "
+                     "input energy evenly.")
     columns = [result.flop for result in registers if result.flop.kind == "column"]
     if columns:
         clocks = listed(dict.fromkeys(column.clock for column in columns))
@@ -230,7 +265,8 @@ def header(corner, results, grids):
     cells = ", ".join(result.flop.name for result in results)
     netlists = ", ".join(shown(result.netlist) for result in results if result.netlist)
     kinds = {kind: [result for result in results if result.flop.kind in kinds_of]
-             for kind, kinds_of in (("register", REGISTERS), ("driver", ("driver",)), ("physical", ("tap", "endcap")))}
+             for kind, kinds_of in (("register", REGISTERS), ("latch", ("latch",)), ("driver", ("driver",)),
+                                    ("physical", ("tap", "endcap")))}
     pairs = list(dict.fromkeys((result.flop.complement, result.flop.clock) for result in kinds["register"]
                                if result.flop.complement))
     complements = " and ".join(f"{complement} of {clock_pin}" for complement, clock_pin in pairs)
@@ -250,9 +286,11 @@ def header(corner, results, grids):
     alone = not kinds["driver"]
     if kinds["register"]:
         paragraphs += register_paragraphs(kinds["register"], grids, alone)
+    if kinds["latch"]:
+        paragraphs.append(latch_paragraph(kinds["latch"], grids))
     if kinds["driver"]:
         paragraphs.append(driver_paragraph(kinds["driver"], grids))
-    if kinds["register"] or kinds["driver"]:
+    if kinds["register"] or kinds["latch"] or kinds["driver"]:
         paragraphs.append(energy_paragraph(results))
     if kinds["physical"]:
         paragraphs.append(physical_paragraph(kinds["physical"]))
@@ -274,7 +312,8 @@ TEMPLATES = {
     "energy": ("power_lut_template", ("input_transition_time", "total_output_net_capacitance")),
     "input energy": ("power_lut_template", ("input_transition_time",)),
 }
-ROLES_OF = {"storage": tuple(TEMPLATES), "column": tuple(TEMPLATES), "driver": ("delay", "energy")}
+ROLES_OF = {"storage": tuple(TEMPLATES), "column": tuple(TEMPLATES), "latch": tuple(TEMPLATES),
+            "driver": ("delay", "energy")}
 
 
 def template_name(grid, role):
@@ -349,7 +388,8 @@ def library(corner, results, grids):
 
 def cell(result, grid):
     """Lines of one cell group."""
-    writers = {"storage": register, "column": register, "driver": driver, "tap": physical, "endcap": physical}
+    writers = {"storage": register, "column": register, "latch": latch, "driver": driver, "tap": physical,
+               "endcap": physical}
     return writers[result.flop.kind](result, grid)
 
 
@@ -380,22 +420,25 @@ def related(cell):
     return [f"related_power_pin : {cell.power};"] * bool(cell.power) + [f"related_ground_pin : {cell.ground};"]
 
 
-def delay_tables(result, grid, key, what):
-    """cell and transition tables of both output edges; key(edge, slew, load) finds their Point."""
+def delay_tables(result, grid, key, what, points=None):
+    """cell and transition tables of both output edges; key(edge, slew, load) finds their Point in points,
+    which are the clock arcs' unless given."""
+    points = result.delay if points is None else points
     axes = grid.axes()["delay"]
     lines = []
     for edge in (1, 0):
         for kind, attribute in ((f"cell_{EDGES[edge]}", "delay"), (f"{EDGES[edge]}_transition", "transition")):
             lines += nested(table(kind, template_name(grid, "delay"), axes,
                                   lambda slew, load, edge=edge, attribute=attribute:
-                                  figure(result.delay, key(edge, slew, load), attribute),
+                                  figure(points, key(edge, slew, load), attribute),
                                   NS, 5, what))
     return lines
 
 
-def energy_tables(result, grid, key, what, energy=None):
+def energy_tables(result, grid, key, what, energy=None, points=None):
     """rise_power and fall_power tables; energy(edge, slew, load) replaces the Point's own energy where given."""
-    energy = energy or (lambda edge, slew, load: figure(result.delay, key(edge, slew, load), "energy"))
+    points = result.delay if points is None else points
+    energy = energy or (lambda edge, slew, load: figure(points, key(edge, slew, load), "energy"))
     lines = []
     for edge in (1, 0):
         lines += nested(table(f"{EDGES[edge]}_power", template_name(grid, "energy"), grid.axes()["energy"],
@@ -418,6 +461,26 @@ def state_names(flop, at):
     """Names of a bit's state and its inverse; a one-bit cell's carry no number."""
     number = "" if len(flop.bits) == 1 else str(at)
     return f"IQ{number}", f"IQN{number}"
+
+
+def input_energy(result, grid, pin):
+    """internal_power groups of an input pin, one for each state in which its edges were measured."""
+    flop = result.flop
+    whens = sorted({when for (owner, when, _, _) in result.energy if owner == pin})
+    if not whens:
+        raise CharError(f"liberty: {flop.name} has no energy of {pin}")
+    body = []
+    for when in whens:
+        body += ["internal_power () {"]
+        body += [f'  when : "{when}";'] * (when != "1")
+        body += [f"  related_pg_pin : {flop.power};"]
+        for edge in (1, 0):
+            body += nested(table(f"{EDGES[edge]}_power", template_name(grid, "input energy"),
+                                 grid.axes()["input energy"],
+                                 lambda slew, when=when, edge=edge: result.energy.get((pin, when, edge, slew)),
+                                 PJ, 7, f"the energy of {flop.name}/{pin}"))
+        body.append("}")
+    return body
 
 
 def register(result, grid):
@@ -449,19 +512,7 @@ def register(result, grid):
                                          result.constraint.get(keyed(pin, kind, edge, data, clock)),
                                          NS, 5, f"the {kind} of {flop.name}/{pin}"))
                 body.append("}")
-        whens = sorted({when for (owner, when, _, _) in result.energy if owner == pin})
-        if not whens:
-            raise CharError(f"liberty: {flop.name} has no energy of {pin}")
-        for when in whens:
-            body += ["internal_power () {"]
-            body += [f'  when : "{when}";'] * (when != "1")
-            body += [f"  related_pg_pin : {flop.power};"]
-            for edge in (1, 0):
-                body += nested(table(f"{EDGES[edge]}_power", template_name(grid, "input energy"),
-                                     grid.axes()["input energy"],
-                                     lambda slew, when=when, edge=edge: result.energy.get((pin, when, edge, slew)),
-                                     PJ, 7, f"the energy of {flop.name}/{pin}"))
-            body.append("}")
+        body += input_energy(result, grid, pin)
         lines += [f"  pin ({pin}) {{", *nested(body, 2), "  }"]
 
     # outputs
@@ -479,6 +530,49 @@ def register(result, grid):
                               f"the energy of {flop.name}/{output}", energy)
         body.append("}")
         lines += [f"  pin ({output}) {{", *nested(body, 2), "  }"]
+    return lines + ["}", ""]
+
+
+def latch(result, grid):
+    """Lines of a latch that is open while its clock is high, after the kit's own sg13g2_dlhq_1."""
+    flop = result.flop
+    clock, data, output = flop.clock, flop.data, flop.output
+    lines = [f"cell ({flop.name}) {{", f"  area : {result.area:g};", *leakage(result), *supplies(flop),
+             f'  latch (IQ, IQN) {{ enable : "{clock}"; data_in : "{data}"; }}']
+
+    # inputs, with setup and hold against the closing edge
+    for pin in flop.inputs:
+        body = ["direction : input;"]
+        body += ["clock : true;"] * (pin == clock)
+        body += related(flop) + capacitance(result, pin)
+        if pin == data:
+            for kind in ("setup", "hold"):
+                body += ["timing () {", f'  related_pin : "{clock}";', f"  timing_type : {kind}_falling;"]
+                for edge in (1, 0):
+                    body += nested(table(f"{EDGES[edge]}_constraint", template_name(grid, "constraint"),
+                                         grid.axes()["constraint"],
+                                         lambda data_slew, clock_slew, kind=kind, edge=edge:
+                                         result.constraint.get((kind, edge, data_slew, clock_slew)),
+                                         NS, 5, f"the {kind} of {flop.name}/{pin}"))
+                body.append("}")
+        body += input_energy(result, grid, pin)
+        lines += [f"  pin ({pin}) {{", *nested(body, 2), "  }"]
+
+    # output, through the open latch and from the opening edge
+    body = ["direction : output;", 'function : "IQ";', *related(flop), f"max_capacitance : {grid.loads[-1] / PF:.6f};"]
+    arcs = ((data, "positive_unate", "combinational", result.transparent),
+            (clock, "non_unate", "rising_edge", result.delay))
+    for related_pin, sense, kind, points in arcs:
+        body += ["timing () {", f'  related_pin : "{related_pin}";', f"  timing_sense : {sense};",
+                 f"  timing_type : {kind};"]
+        body += delay_tables(result, grid, lambda *key: key, f"{flop.name}/{output} from {related_pin}", points)
+        body.append("}")
+    for related_pin, _, _, points in arcs:
+        body += ["internal_power () {", f'  related_pin : "{related_pin}";', f"  related_pg_pin : {flop.power};"]
+        body += energy_tables(result, grid, lambda *key: key, f"the energy of {flop.name}/{output} from {related_pin}",
+                              points=points)
+        body.append("}")
+    lines += [f"  pin ({output}) {{", *nested(body, 2), "  }"]
     return lines + ["}", ""]
 
 

@@ -14,6 +14,13 @@ EVENT, END = 4 * STEP, 5 * STEP
 # before the clock falls and opens the master. Each leaves other charges inside, and the slower counts.
 WAYS = {"low": (("data", 3.0),), "high": (("clock", 2.0), ("data", 2.5), ("clock", 3.0))}
 
+# A latch opened while its data differs from its output switches at the opening edge, and data set
+# while it is open passes straight through, so its clock edge has only the first way in.
+LATCH_WAYS = ("low",)
+
+# D-Q of an open latch: the clock opens at OPEN and data moves at EVENT.
+OPEN = 3 * STEP
+
 
 @dataclass(frozen=True)
 class Point:
@@ -68,25 +75,42 @@ def figures(flop, bench, edge, way, corner, start, found, where, output=None):
     final = found[f"{name}_final{tag}"]
     if abs(final - edge * vdd) > SETTLED * vdd:
         raise CharError(f"{flop.name} at {corner.name}: {output} ends at {final:.3g} V instead of "
-                        f"{edge * vdd:g} V after the clock edge ({where})")
+                        f"{edge * vdd:g} V after the measured edge ({where})")
     energy = -vdd * (found[f"{name}_charge"] - found[f"{name}_standing"] * (END - start))
     energy -= bench.load * vdd ** 2 * edge * len(flop.output_pins)
     return Point(found[f"{name}_mid{tag}"] - EVENT,
                  abs(found[f"{name}_upper{tag}"] - found[f"{name}_lower{tag}"]) / deck.DERATE, energy, way)
 
 
+def ways(flop):
+    return LATCH_WAYS if flop.kind == "latch" else tuple(WAYS)
+
+
 def clock_points(corner, flop, netlist, slew, load, edges, folder, name="delay"):
     """{(output, edge): the slowest way's Point} of every bit at one clock slew and load."""
     start = EVENT - deck.ramp(slew) / 2 - 10e-12
-    benches = {(edge, way): clock_bench(flop, edge, way, slew, load) for edge in edges for way in WAYS}
+    benches = {(edge, way): clock_bench(flop, edge, way, slew, load) for edge in edges for way in ways(flop)}
     lines = [line for (edge, _), one in benches.items() for line in measures(flop, one, edge, corner.vdd, start)]
     text = deck.compose(corner, flop, netlist, benches.values(), lines, END)
     expected = [line.split()[2] for line in lines]
     found = deck.run(text, folder, name, expected)
     where = f"clock slew {slew * 1e9:g} ns, load {load * 1e12:g} pF; see {folder}/{name}.log"
     return {(output, edge): slowest([figures(flop, benches[edge, way], edge, way, corner, start, found, where, output)
-                                     for way in WAYS])
+                                     for way in ways(flop)])
             for output in flop.output_pins for edge in edges}
+
+
+def data_points(corner, flop, netlist, slew, load, edges, folder, name="through"):
+    """{edge: Point} of an open latch's output following a data edge at one data slew and load."""
+    start = EVENT - deck.ramp(slew) / 2 - 10e-12
+    benches = {edge: deck.Bench(f"d{EDGES[edge][0]}", flop.levels(1 - edge, 0, 1 - edge),
+                                [(flop.clock, OPEN, QUICK), (flop.data, EVENT, slew)], load)
+               for edge in edges}
+    lines = [line for edge, one in benches.items() for line in measures(flop, one, edge, corner.vdd, start)]
+    text = deck.compose(corner, flop, netlist, benches.values(), lines, END)
+    found = deck.run(text, folder, name, [line.split()[2] for line in lines])
+    where = f"data slew {slew * 1e9:g} ns, load {load * 1e12:g} pF, {flop.clock} high; see {folder}/{name}.log"
+    return {edge: figures(flop, benches[edge], edge, "open", corner, start, found, where) for edge in edges}
 
 
 def clock_edges(corner, flop, netlist, slew, load, edges, folder, name="delay"):

@@ -65,13 +65,16 @@ def windows(flop, slew):
 def moved(flop, window):
     """{pin: its edge} of the pins that a window's edge moves."""
     pins = dict.fromkeys(flop.data_pins if window.pin in flop.data_pins else (window.pin,), window.edge)
-    if window.pin == flop.clock and flop.complement:
-        pins[flop.complement] = 1 - window.edge
+    if window.pin == flop.clock:
+        pins.update(dict.fromkeys(flop.followers, window.edge))
+        pins.update(dict.fromkeys(flop.complements, 1 - window.edge))
     return pins
 
 
 def level(flop, state, pin):
-    return 1 - state[flop.clock] if pin == flop.complement else state[pin]
+    if pin in flop.complements:
+        return 1 - state[flop.clock]
+    return state[flop.clock] if pin in flop.followers else state[pin]
 
 
 def state_text(flop, state):
@@ -82,7 +85,7 @@ def walk(corner, flop, netlist, slew, folder, name="walk"):
     """Figures of the walk at one input slew."""
     vdd, spans = corner.vdd, windows(flop, slew)
     edges = [(pin, (at + 1) * SPACING, slew) for at, span in enumerate(spans)
-             for pin in moved(flop, span) if pin != flop.complement]
+             for pin in moved(flop, span) if pin not in (*flop.followers, *flop.complements)]
     bench = deck.Bench("p", flop.levels(0, 0, 0), edges, 2e-15)
     supply, lines = bench.source(flop.power), []
     for at, span in enumerate(spans):

@@ -28,6 +28,10 @@ MOVES = 2
 # edge comes late enough that the earliest data edge of a moved bracket follows the loaded start.
 UNSTRESSED = STEP / 2
 EVENT = 2 * STEP
+
+# A latch opens just after its start state is read, so that the earliest data edge of a moved setup
+# bracket still finds it open.
+OPEN = deck.LOADED + 0.1e-9
 END = {"setup": EVENT + STEP, "hold": EVENT + STEP}
 
 
@@ -174,8 +178,69 @@ class Race:
         return {pin: value / PS for pin, value in found.items()}
 
 
+class LatchRace(Race):
+    """Decks of a latch's setup or hold search against its closing edge at EVENT.
+
+    The latch opens at OPEN and holds the level of D from then on. Setup is judged on D-Q, timed
+    from the data edge, since Q follows D before the closing edge. Q does not switch in a hold race,
+    so hold is judged on the standing race alone, by its final level and its glitch.
+    """
+
+    def __init__(self, *arguments, **options):
+        super().__init__(*arguments, **options)
+        if self.kind == "setup":
+            self.start = OPEN + deck.ramp(deck.QUICK) / 2
+
+    def data_time(self, offset):
+        return EVENT - offset if self.kind == "setup" else EVENT + offset
+
+    def benches(self, offsets, standing=True):
+        flop, edge = self.flop, self.edge
+        clock = [(flop.clock, OPEN, deck.QUICK), (flop.clock, EVENT, self.clock_slew)]
+        data = (flop.data, self.data_time(offsets[flop.data]), self.data_slew)
+        return [deck.Bench("w" if self.kind == "setup" else "t", flop.levels(1 - edge, 0, 1 - edge),
+                           [*clock, data], self.load)]
+
+    def outcomes(self, offsets, standing=True):
+        flop, vdd, end = self.flop, self.corner.vdd, END[self.kind]
+        stored = self.edge if self.kind == "setup" else 1 - self.edge
+        bench = self.benches(offsets)[0]
+        node, label = bench.node(flop.output), bench.name
+        lines = [deck.find(f"{label}_final", f"v({node})", end)]
+        if self.kind == "setup":
+            lines.append(deck.cross(f"{label}_mid", node, deck.MIDDLE, stored, vdd, self.start, "last"))
+        else:
+            lines.append(deck.extreme(f"{label}_peak", ("max", "min")[stored], f"v({node})", self.start, end))
+        name = f"{self.name}_{self.runs:02d}"
+        self.runs += 1
+        found = deck.run(deck.compose(self.corner, flop, self.netlist, [bench], lines, end), self.folder, name,
+                         [lines[0].split()[2]] + [lines[1].split()[2]] * (self.kind == "hold"))
+
+        works = settled(found[f"{label}_final"], stored, vdd)
+        if self.kind == "hold":
+            return {flop.data: (works, None, abs(found[f"{label}_peak"] - stored * vdd))}
+        if works and f"{label}_mid" not in found:
+            raise CharError(f"search: {flop.output} ends right but never crosses {deck.MIDDLE * 100:g} %; "
+                            f"see {self.folder}/{name}.log")
+        delay = found[f"{label}_mid"] - self.data_time(offsets[flop.data]) if works else None
+        return {flop.data: (works, delay, 0.0)}
+
+    def judge(self, outcome, reference):
+        works, delay, glitch = outcome
+        if self.kind == "hold":
+            return works and glitch <= SETTLED * self.corner.vdd
+        return super().judge(outcome, reference)
+
+    def limits(self):
+        raise CharError(f"search: {self.flop.name} is one latch; search it with limit()")
+
+
+def race_of(corner, flop, *arguments, **options):
+    return (LatchRace if flop.kind == "latch" else Race)(corner, flop, *arguments, **options)
+
+
 def constraint(corner, flop, netlist, kind, edge, data_slew, clock_slew, folder, name=None, load=deck.Bench.load):
-    return Race(corner, flop, netlist, kind, edge, data_slew, clock_slew, folder, name, load).limit()
+    return race_of(corner, flop, netlist, kind, edge, data_slew, clock_slew, folder, name, load).limit()
 
 
 def constraints(corner, flop, netlist, kind, edge, data_slew, clock_slew, folder, name=None, load=deck.Bench.load):
