@@ -96,7 +96,10 @@ def write(cell_name, library_path, description=None):
     except (CellError, liberty.LibertyError) as error:
         raise VerilogError(str(error)) from None
     writers = {"column": column, "driver": driver}
-    return writers.get(description.kind, single)(cell_name, library_path, library, description)
+    writer = writers.get(description.kind, single)
+    if description.kind == "storage" and only_cell(cell_name, library).children("latch"):
+        writer = latch
+    return writer(cell_name, library_path, library, description)
 
 
 def single(cell_name, library_path, library, description):
@@ -180,6 +183,67 @@ def values_of(output, data_pin, clock, slew, load):
         "hold_rise": _worst(hold, "rise_constraint"),
         "hold_fall": _worst(hold, "fall_constraint"),
     }
+
+
+def latch(cell_name, library_path, library, description):
+    """A latch that is open while its enable is high, after the kit's own sg13g2_dlhq_1."""
+    cell = only_cell(cell_name, library)
+    groups = cell.children("latch")
+    if len(groups) != 1:
+        raise VerilogError(f"{cell_name}: {len(groups)} latch groups, expected one")
+    try:
+        state = groups[0].args[0]
+        enable, data = groups[0].attribute("enable"), groups[0].attribute("data_in")
+    except (liberty.LibertyError, IndexError) as error:
+        raise VerilogError(f"{cell_name}: {error}") from None
+    if not enable.isidentifier() or not data.isidentifier():
+        raise VerilogError(f"{cell_name}: enable {enable!r} and data_in {data!r} must each name one pin")
+    outputs = [pin for pin in cell.children("pin") if pin.attributes.get("function") == state]
+    if len(outputs) != 1:
+        raise VerilogError(f"{cell_name}: {len(outputs)} pins have the function {state}, expected one")
+    output = outputs[0].args[0]
+
+    try:
+        opening = _timing(outputs[0], enable, "rising_edge")
+        through = _combinational(cell_name, outputs[0], data)
+        data_pin = cell.child("pin", data)
+        setup, hold = (_timing(data_pin, enable, f"{kind}_falling") for kind in ("setup", "hold"))
+        delays = {(arc, kind): _point(group, kind, SLEW_NS, LOAD_PF)
+                  for arc, group in (("opening", opening), ("through", through)) for kind in ("cell_rise", "cell_fall")}
+        checks = {(name, kind): _worst(group, kind)
+                  for name, group in (("setup", setup), ("hold", hold))
+                  for kind in ("rise_constraint", "fall_constraint")}
+    except liberty.LibertyError as error:
+        raise VerilogError(f"{cell_name}: {error}") from None
+    sense = through.attributes.get("timing_sense")
+    if sense != "positive_unate":
+        raise VerilogError(f"{cell_name}: {data} to {output} has timing_sense {sense}, expected positive_unate")
+
+    signals = signal_ports(description)
+    require_ports(cell_name, (enable, data, output), signals)
+    lines = module_head(cell_name, library_path, f"Delays at {SLEW_NS} ns slew and {LOAD_PF} pF, setup and hold "
+                        "the largest of their tables.", signals)
+    lines += [
+        f"  reg {output};",
+        "",
+        "  always @*",
+        f"    if ({enable})",
+        f"      {output} <= {data};",
+        "",
+        "  specify",
+        f"    (posedge {enable} => ({output} +: {data})) = "
+        f"({number(delays['opening', 'cell_rise'])}, {number(delays['opening', 'cell_fall'])});",
+        f"    ({data} => {output}) = ({number(delays['through', 'cell_rise'])}, {number(delays['through', 'cell_fall'])});",
+        f"    $setuphold (negedge {enable}, posedge {data}, {number(checks['setup', 'rise_constraint'])}, "
+        f"{number(checks['hold', 'rise_constraint'])});",
+        f"    $setuphold (negedge {enable}, negedge {data}, {number(checks['setup', 'fall_constraint'])}, "
+        f"{number(checks['hold', 'fall_constraint'])});",
+        "  endspecify",
+        "endmodule",
+        "`endcelldefine",
+        "",
+    ]
+    return "\n".join(lines)
 
 
 def column(cell_name, library_path, library, description):
