@@ -211,3 +211,69 @@ def test_physical_modules():
         text = verilog.write(cell, ROOT / "tests" / "cases" / "absent.lib")
         print(f"  {header}")
         assert header in text and "VDD" not in text and "VSS" not in text and "specify" not in text
+
+
+# the DICE latch
+
+LATCH_CASE = ROOT / "tests" / "cases" / "verilog_latch.lib"
+
+
+def latch_specify(text):
+    """(Clk-Q rise, fall), (D-Q rise, fall), (setup, hold) of a rising D and of a falling D."""
+    patterns = (r"\(posedge CLK0 => \(Q \+: D\)\) = \(([^,]+), ([^)]+)\);",
+                r"\(D => Q\) = \(([^,]+), ([^)]+)\);",
+                r"\$setuphold \(negedge CLK0, posedge D, ([^,]+), ([^)]+)\);",
+                r"\$setuphold \(negedge CLK0, negedge D, ([^,]+), ([^)]+)\);")
+    found = [re.search(pattern, text) for pattern in patterns]
+    assert all(found), text
+    return [tuple(float(value) for value in match.groups()) for match in found]
+
+
+def test_latch_model():
+    print("  writing the model of the latch's case Liberty")
+    text = verilog.write("belas_dicelat_1", LATCH_CASE)
+    assert "module belas_dicelat_1 (D, CLK0, CLKB0, CLK1, CLKB1, Q);" in text
+    assert "VDD" not in text and "VSS" not in text and "posedge CLK0)\n" not in text
+    assert "  always @*\n    if (CLK0)\n      Q <= D;\n" in text
+    opening, through, rising, falling = latch_specify(text)
+
+    # delays at 0.06 ns and 0.04 pF, constraints the largest of each table
+    assert opening == (0.34, 0.315) and through == (0.392, 0.472)
+    assert rising == (0.391, -0.148) and falling == (0.534, -0.263)
+    print(f"  Clk-Q {opening}, D-Q {through}, rising D {rising}, falling D {falling}")
+
+
+def test_latch_largest_constraint_in_either_order(tmp_path):
+    found = []
+    for old, new in (('"0.534, 0.405", "0.403, 0.272"', '"0.272, 0.405", "0.403, 0.534"'),
+                     ('"0.534, 0.405", "0.403, 0.272"', '"0.534, 0.405", "0.403, 0.535"')):
+        found.append(latch_specify(verilog.write("belas_dicelat_1", changed(tmp_path, LATCH_CASE, old, new)))[3][0])
+    print(f"  the largest setup of a falling D wherever it lies: {found}")
+    assert found == [0.534, 0.535]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('enable : "CLK0";', "", "has no enable"),
+    ('enable : "CLK0";', 'enable : "CLK0 & CLK1";', "must each name one pin"),
+    ('data_in : "D";', 'data_in : "DATA";', "DATA"),
+    ("timing_type : hold_falling;", "timing_type : hold_rising;", "0 hold_falling arcs"),
+    ("timing_type : setup_falling;", "timing_type : setup_rising;", "0 setup_falling arcs"),
+    ("timing_type : rising_edge;", "timing_type : falling_edge;", "0 rising_edge arcs from CLK0"),
+    ('related_pin : "D";', 'related_pin : "CLK1";', "0 combinational arcs from D"),
+    ("timing_sense : positive_unate;", "timing_sense : negative_unate;", "expected positive_unate"),
+    ('function : "IQ";', 'function : "IQN";', "0 pins have the function IQ"),
+    ('index_1 ("0.02, 0.06, 0.24");', 'index_1 ("0.02, 0.07, 0.24");', "no point at slew 0.06"),
+], ids=["no enable", "two enables", "unknown data pin", "no hold", "no setup", "no opening arc",
+        "no transparent arc", "inverting", "no output", "missing point"])
+def test_latch_missing_parts_fail(tmp_path, old, new, message):
+    with pytest.raises(verilog.VerilogError, match=re.escape(message)):
+        verilog.write("belas_dicelat_1", changed(tmp_path, LATCH_CASE, old, new))
+    print(f"  failed as expected: {message}")
+
+
+def test_latch_port_not_in_cell_fails(tmp_path):
+    path = changed(tmp_path, LATCH_CASE, '"CLK0"', '"CLK"', count=4)
+    path.write_text(path.read_text().replace("pin (CLK0)", "pin (CLK)"))
+    with pytest.raises(verilog.VerilogError, match="CLK is not a port"):
+        verilog.write("belas_dicelat_1", path)
+    print("  a Liberty enable named CLK, which belas_dicelat_1 does not have, fails")
