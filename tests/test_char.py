@@ -1,7 +1,9 @@
 """Characteriser tests."""
 
+import dataclasses
 import itertools
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -13,7 +15,8 @@ from belas import cell as cells
 from belas.char import deck, driver, engine, liberty, measure, pins, search
 from belas.bench import pins as bench_pins
 from belas.char.__main__ import main
-from belas.char.cells import COLUMNS, DRIVERS, FLIP_FLOPS, PHYSICAL, Column, Driver, FlipFlop, Physical, bus, check
+from belas.char.cells import (COLUMNS, DRIVERS, FLIP_FLOPS, LATCHES, PHYSICAL, Column, Driver, FlipFlop, Latch,
+                               Physical, bus, check, with_nodes)
 from belas.char.deck import CharError
 from belas.char.liberty import Characterised
 from belas.char.measure import Point
@@ -988,3 +991,236 @@ def test_column_data_capacitance_is_the_same_in_both_clock_states(tmp_path, bit)
     print(f"  D{bit}: Liberty {given * 1e15:.3f} fF, charge over swing {low * 1e15:.3f} fF with CK low and "
           f"{high * 1e15:.3f} fF with CK high")
     assert bench_pins.misses({"low": low, "high": high}, given) == []
+
+
+# the DICE latch
+
+SPINES = (("CLK0", "CLKB0"), ("CLK1", "CLKB1"))
+STANDIN_LATCH = Latch("standin_dicelat", data="D", output="Q", spines=SPINES, nodes=("x1", "x2", "x3", "x4"))
+LATCH_NETLIST = CASES / "char_standin_dicelat.spice"
+
+
+def test_latch_read_from_cell_toml():
+    latch = with_nodes(LATCHES["belas_dicelat_1"])
+    described = cells.load(cells.path_of(latch.name), latch.name)
+    print(f"belas_dicelat_1 from its cell.toml: ports {' '.join(latch.ports)}, nodes {' '.join(latch.nodes)}")
+    check(latch, described)
+    assert latch.nodes == ("x1", "x2", "x3", "x4")
+    assert (latch.clock, latch.followers, latch.complements) == ("CLK0", ("CLK1",), ("CLKB0", "CLKB1"))
+    for stored in (1, 0):
+        levels = latch.node_levels(stored)
+        print(f"  holding {stored}: {levels}")
+        assert levels == {"x1": stored, "x2": 1 - stored, "x3": stored, "x4": 1 - stored}
+
+
+def latch_toml(tmp_path, old, new):
+    """A cells folder holding cells/belas_dicelat_1/cell.toml with one change."""
+    text = cells.path_of("belas_dicelat_1").read_text()
+    assert old in text, old
+    folder = tmp_path / "cells" / "belas_dicelat_1"
+    folder.mkdir(parents=True)
+    (folder / "cell.toml").write_text(text.replace(old, new))
+    return folder.parent
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('holds = "low"', 'holds = "high"', "open while its clock is high"),
+    ('kind = "latch"', 'kind = "flip-flop"', "[bench] kind flip-flop"),
+    ('output = "Q"', 'output = "x1"', "judges latch dice at x1"),
+    ('nodes = ["x1", "x2", "x3", "x4"]', 'nodes = ["x1", "x2", "x3"]', "their number must be even"),
+    ("[[latch]]", "[[nolatch]]", "0 [[latch]] entries"),
+    ('holds = "low"', "holds = low", "cell.toml"),
+], ids=["holds high", "flip-flop", "output", "odd nodes", "no latch", "garbled"])
+def test_latch_cell_toml_refused(tmp_path, old, new, words):
+    print(f"belas_dicelat_1's cell.toml with {new}")
+    with pytest.raises(CharError) as error:
+        with_nodes(LATCHES["belas_dicelat_1"], latch_toml(tmp_path, old, new))
+    print(f"  {error.value}")
+    assert words in str(error.value)
+
+
+def pwl(text, source):
+    """The PWL points of a source in a deck."""
+    match = re.search(rf"^{source} \S+ 0 pwl\((.*)\)$", text, re.MULTILINE)
+    assert match, f"{source} not in the deck"
+    return match.group(1)
+
+
+def test_latch_spines_driven_together():
+    bench = deck.Bench("w", STANDIN_LATCH.levels(1, 0, 1), [("CLK0", 3e-9, 60e-12), ("CLK0", 5e-9, 240e-12),
+                                                              ("D", 4e-9, 20e-12)])
+    text = deck.compose(TT, STANDIN_LATCH, LATCH_NETLIST, [bench], [], 6e-9)
+    clock = pwl(text, "vw_clk0")
+    print(f"CLK0 of a latch bench: {clock}")
+    assert pwl(text, "vw_clk1") == clock
+    complement = deck.waveform(1, [(3e-9, 60e-12), (5e-9, 240e-12)], TT.vdd)
+    assert pwl(text, "vw_clkb0") == pwl(text, "vw_clkb1") == complement != clock
+
+    # The start state comes from the .ic lines alone, with no load pulse on D or CLK0.
+    assert pwl(text, "vw_d") == deck.waveform(1, [(4e-9, 20e-12)], TT.vdd)
+    assert clock == deck.waveform(0, [(3e-9, 60e-12), (5e-9, 240e-12)], TT.vdd)
+    initial = re.findall(r"^\.ic (.*)$", text, re.MULTILINE)
+    print(f"  {initial}")
+    assert initial == ["v(xw.x1)=1.2", "v(xw.x2)=0", "v(xw.x3)=1.2", "v(xw.x4)=0"]
+
+
+@pytest.mark.parametrize("change", ["renamed", "comment"])
+def test_missing_latch_node_fails(tmp_path, change):
+    text = LATCH_NETLIST.read_text()
+    if change == "renamed":
+        text = re.sub(r"\bx3\b", "x3a", text)
+    else:
+        text = re.sub(r"\bx3\b", "x3a", text) + "\n* x3 named only in a comment\n"
+        text = text.replace(".ends standin_dicelat", "* x3\n.ends standin_dicelat")
+    netlist = tmp_path / "dicelat.spice"
+    netlist.write_text(text)
+    print(f"a latch netlist whose node x3 is {change}")
+    bench = deck.Bench("w", STANDIN_LATCH.levels(1, 0, 1))
+    with pytest.raises(CharError) as error:
+        deck.compose(TT, STANDIN_LATCH, netlist, [bench], [], 6e-9)
+    print(f"  {error.value}")
+    assert "has no storage node x3" in str(error.value)
+
+
+def test_latch_without_nodes_fails():
+    print("a latch whose cell.toml was not read for its storage nodes")
+    with pytest.raises(CharError) as error:
+        deck.compose(TT, dataclasses.replace(STANDIN_LATCH, nodes=()), LATCH_NETLIST, [], [], 6e-9)
+    assert "no storage nodes" in str(error.value)
+
+
+def test_latch_stores_while_open():
+    state = STANDIN_LATCH.levels(0, 0, 0)
+    for pin, level, output in (("D", 1, 0), ("CLK0", 1, 1), ("D", 0, 0), ("CLK0", 0, 0), ("D", 1, 0)):
+        state = STANDIN_LATCH.stores(state, pin, level)
+        print(f"  {pin} to {level}: Q {state['Q']}")
+        assert state["Q"] == output
+
+
+@pytest.mark.parametrize("glitch, passes", [(0.1199, True), (0.1201, False)])
+def test_latch_hold_glitch_limit(glitch, passes):
+    race = search.LatchRace(TT, STANDIN_LATCH, None, "hold", 1, 20e-12, 20e-12, None)
+    print(f"a latch hold race whose Q glitches by {glitch} V of 1.2 V")
+    assert race.judge((True, None, glitch), None) is passes
+    assert race.judge((False, None, 0.0), None) is False
+
+
+@pytest.mark.parametrize("delay, passes", [(329.9e-12, True), (330.1e-12, False)])
+def test_latch_setup_push_out_limit(delay, passes):
+    race = search.LatchRace(TT, STANDIN_LATCH, None, "setup", 1, 20e-12, 20e-12, None)
+    print(f"a latch setup race with D-Q {delay * 1e12:.1f} ps against 300 ps unstressed")
+    assert race.judge((True, delay, 0.0), 300e-12) is passes
+
+
+@pytest.mark.parametrize("kind, edge", [("setup", 1), ("setup", 0), ("hold", 1), ("hold", 0)])
+def test_latch_race_times(tmp_path, fake_ngspice, kind, edge):
+    offset = 150e-12
+    race = search.LatchRace(TT, STANDIN_LATCH, LATCH_NETLIST, kind, edge, 20e-12, 20e-12, tmp_path)
+    stored = edge if kind == "setup" else 1 - edge
+    name = "w" if kind == "setup" else "t"
+    values = {f"{name}_final": stored * TT.vdd, f"{name}_mid": search.EVENT - offset + 300e-12,
+              f"{name}_peak": stored * TT.vdd + (0.05 if stored == 0 else -0.05)}
+    fake_ngspice.setenv("CHAR_NGSPICE_SET", ",".join(f"{key}={value!r}" for key, value in values.items()))
+    works, delay, glitch = race.outcome(offset)
+    print(f"{kind} of a {measure.EDGES[edge]} D at {offset * 1e12:g} ps: {works}, {delay}, {glitch:.3f} V")
+    text = (tmp_path / f"{race.name}_00.sp").read_text()
+    data = deck.waveform(1 - edge, [(race.data_time(offset), 20e-12)], TT.vdd)
+    assert pwl(text, f"v{name}_d") == data
+    assert pwl(text, f"v{name}_clk0") == deck.waveform(0, [(search.OPEN, deck.QUICK), (search.EVENT, 20e-12)],
+                                                        TT.vdd)
+    assert works and glitch == pytest.approx(0.05 if kind == "hold" else 0.0)
+    assert delay is None if kind == "hold" else delay == pytest.approx(300e-12)
+
+
+# one point of each table of the stand-in latch
+LATCH_GRID = liberty.Grid((60e-12,), (10e-15,), (60e-12,), pin_slew=60e-12)
+
+
+@pytest.fixture(scope="module")
+def latch_library(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("latch")
+    print(f"\ncharacterising the stand-in DICE latch at {TT.name}")
+    written = engine.characterise_cells([TT.name], [(STANDIN_LATCH, LATCH_NETLIST, 49.152)], folder / "lib",
+                                        folder / "work", len(os.sched_getaffinity(0)), LATCH_GRID)
+    return reader.read(written[0]).child("cell", STANDIN_LATCH.name)
+
+
+def test_latch_arcs_read(latch_library):
+    cell = latch_library
+    group = cell.child("latch")
+    assert (group.attribute("enable"), group.attribute("data_in")) == ("CLK0", "D")
+    assert [pin.args[0] for pin in cell.children("pin")] == ["D", "CLK0", "CLKB0", "CLK1", "CLKB1", "Q"]
+    assert cell.child("pin", "CLK0").attributes.get("clock") == "true"
+
+    # arcs of Q and of D, each read back from its table
+    arcs = {}
+    for pin, timing in [(pin, timing) for pin in ("Q", "D") for timing in cell.child("pin", pin).children("timing")]:
+        kind = timing.attributes["timing_type"]
+        tables = ("cell_rise", "cell_fall") if pin == "Q" else ("rise_constraint", "fall_constraint")
+        arcs[kind] = {table: reader.table(timing.child(table))[2][0][0] for table in tables}
+        arcs[kind]["related"] = timing.attributes["related_pin"]
+        print(f"  {pin} {kind} from {arcs[kind].pop('related')}: {arcs[kind]}")
+    assert set(arcs) == {"combinational", "rising_edge", "setup_falling", "hold_falling"}
+    sense = [timing.attributes["timing_sense"] for timing in cell.child("pin", "Q").children("timing")]
+    assert sense == ["positive_unate", "non_unate"]
+    assert all(0.05 < delay < 1.0 for kind in ("combinational", "rising_edge") for delay in arcs[kind].values())
+
+    # A rising D stored at its setup must not also be refused at its hold, so the window is open.
+    for edge in measure.EDGES:
+        setup, hold = arcs["setup_falling"][f"{edge}_constraint"], arcs["hold_falling"][f"{edge}_constraint"]
+        print(f"  {edge} D: setup {setup * 1e3:.1f} ps, hold {hold * 1e3:.1f} ps")
+        assert setup + hold > 0
+
+    # CLK1 gates the same devices as CLK0, and neither copy of CLKB gates any in the stand-in.
+    farads = {pin: float(cell.child("pin", pin).attribute("capacitance")) for pin in ("CLK0", "CLK1", "CLKB0", "CLKB1")}
+    print(f"  capacitance {farads} pF")
+    assert farads["CLK1"] == pytest.approx(farads["CLK0"], rel=0.02) and farads["CLK0"] > 1e-3
+    assert farads["CLKB0"] < 1e-4 and farads["CLKB1"] < 1e-4
+    whens = [power.attributes.get("when") for power in cell.child("pin", "D").children("internal_power")]
+    assert whens == ["!CLK0"]
+
+
+def characterised_latch():
+    """Made-up figures of the stand-in latch on the CI grid."""
+    result = Characterised(STANDIN_LATCH, 49.152, LATCH_NETLIST)
+    for edge, (at, slew), (to, load) in itertools.product((0, 1), enumerate(GRID.slews), enumerate(GRID.loads)):
+        result.delay[edge, slew, load] = Point((250 + 10 * at + to) * 1e-12, (45 + at) * 1e-12, 20e-15, "low")
+        result.transparent[edge, slew, load] = Point((330 + 10 * at + to) * 1e-12, (45 + at) * 1e-12, 30e-15, "open")
+    for kind, edge, data, clock in itertools.product(("setup", "hold"), (0, 1), GRID.constraint_slews,
+                                                      GRID.constraint_slews):
+        result.constraint[kind, edge, data, clock] = (1 if kind == "setup" else -1) * (0.2e-9 + data + clock)
+    for (pin, when), edge, slew in itertools.product((("D", "!CLK0"), *((pin, "1") for pin in STANDIN_LATCH.inputs[1:])),
+                                                     (0, 1), GRID.slews):
+        result.energy[pin, when, edge, slew] = (2 + edge) * 1e-15
+    for pin, edge in itertools.product(STANDIN_LATCH.inputs, (0, 1)):
+        result.capacitance[pin, edge] = 3e-15
+    result.leakage["!D & !CLK0 & !Q"] = 4e-9
+    return result
+
+
+def header_paragraphs(text):
+    """The paragraphs of a library's header comment, each on one line."""
+    comment = text[:text.index("*/")]
+    lines = [line.strip(" /*") for line in comment.splitlines()]
+    return [" ".join(" ".join(part).split()) for key, part in itertools.groupby(lines, bool) if key]
+
+
+def test_flip_flop_unchanged_beside_a_latch():
+    alone = liberty.library(TT, [characterised()], GRID)
+    together = liberty.library(TT, [characterised(), characterised_latch()], engine.GRIDS)
+    start = "  cell (belas_tgff_1) {"
+    print("belas_tgff_1's cell group and header paragraphs in a library that also holds a latch")
+    group = alone[alone.index(start):alone.index("\n  }\n", alone.index(start))]
+    assert group in together
+
+    # Every paragraph but the first, which names the cells, and the energy paragraph, which gains the
+    # latch's spines, stays as it was.
+    before, after = header_paragraphs(alone), header_paragraphs(together)
+    for paragraph in before[1:-1]:
+        assert paragraph in after
+    assert after[-1].startswith(before[-1])
+    latch_text = [paragraph for paragraph in after if paragraph not in before]
+    print(f"  the latch adds: {latch_text[1][:120]}...")
+    assert "CLK1 of standin_dicelat is driven with CLK0's own ramp" in latch_text[1]
+    latch_group = reader.parse(together).child("cell", STANDIN_LATCH.name)
+    assert latch_group.child("latch").attribute("enable") == "CLK0"

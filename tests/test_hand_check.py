@@ -9,6 +9,8 @@ import pytest
 
 from belas import ROOT, char, liberty, spice
 from belas.bench import cells, dq, power
+from belas.char import measure
+from belas.char.cells import Latch
 from belas.kit import pdk_root
 
 CORNER = "tt_1p20V_27C"
@@ -172,3 +174,31 @@ def test_power_order_of_patterns(printed, prefix):
     most = printed[f"{prefix}p_int_0101_uw"]
     for name in ("0000", "1111", "random"):
         assert printed[f"{prefix}p_int_{name}_uw"] < most
+
+
+# the DICE latch, on its schematic stand-in
+
+LATCH_DECK = ROOT / "tests" / "cases" / "hand_latch.sp"
+LATCH = Latch("standin_dicelat", data="D", output="Q", spines=(("CLK0", "CLKB0"), ("CLK1", "CLKB1")),
+              nodes=("x1", "x2", "x3", "x4"))
+LATCH_NETLIST = ROOT / "tests" / "cases" / "char_standin_dicelat.spice"
+
+
+@pytest.mark.parametrize("direction", ["rise", "fall"])
+def test_latch_against_own_deck(tmp_path, direction):
+    corner = spice.corner(CORNER)
+    edge = measure.EDGES.index(direction)
+    start, end = ((1 - edge) * corner.vdd, edge * corner.vdd)
+    text = LATCH_DECK.read_text().format(header=spice.header(corner), netlist=LATCH_NETLIST, cell=LATCH.name,
+                                         start=f"{start:g}", end=f"{end:g}", direction=direction)
+    found = spice.run(text, tmp_path / "hand", ["before", "clkq", "dq", "after"])
+    assert abs(found["before"] - start) < 0.05 * corner.vdd and abs(found["after"] - end) < 0.05 * corner.vdd
+
+    # Measure the same points with the characteriser's own benches.
+    slew, load = SLEW_NS * 1e-9, LOAD_PF * 1e-12
+    opening = measure.clock_edges(corner, LATCH, LATCH_NETLIST, slew, load, (edge,), tmp_path / "clock")[edge]
+    through = measure.data_points(corner, LATCH, LATCH_NETLIST, slew, load, (edge,), tmp_path / "open")[edge]
+    for arc, own, characterised in (("Clk-Q", found["clkq"], opening.delay), ("D-Q", found["dq"], through.delay)):
+        print(f"  {arc} {direction} at {SLEW_NS} ns and {LOAD_PF} pF: characteriser {characterised * 1e12:.2f} ps, "
+              f"own deck {own * 1e12:.2f} ps")
+        assert abs(own - characterised) * 1e12 <= 2.0

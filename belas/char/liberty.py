@@ -199,8 +199,9 @@ def latch_paragraph(results, grids):
             f"{search.UNSTRESSED / NS:g} ns before the closing edge, at the lightest load of the delay table. "
             f"{output} does not switch at the closing edge, so hold is the offset after it from which {output} "
             f"keeps its level, ending within {percent(deck.SETTLED)} of its rail with no glitch beyond "
-            f"{percent(deck.SETTLED)} of the rail. Pin capacitance and leakage come from the walk, as for the "
-            f"flip-flops, at {grid.capacitance_slew / NS:g} ns slew. ")
+            f"{percent(deck.SETTLED)} of the rail. Pin capacitance is charge over swing at "
+            f"{grid.capacitance_slew / NS:g} ns slew, and leakage is read in each state of a walk through the "
+            f"states of {data}, {clock} and {output}. ")
     return text.strip()
 
 
