@@ -257,6 +257,19 @@ Every run clocks its start state in with one clock pulse before its measured edg
 output is not at its start level when the pulse is over. An `.ic` on the output would set nothing
 inside a cell whose output is buffered from its storage nodes, such as a DICE cell with a guard gate.
 
+A latch such as belas_dicelat_1 is timed with CLK0 as its Liberty enable. CLK1 is driven on the same
+ramp as CLK0 and both copies of CLKB on its complement, so the copies of a phase always move
+together. A latch needs no clock pulse to write its start state. It starts from an `.ic` on the
+storage nodes of its [[latch]] table instead, which alternate between the stored level and its
+inverse in the order listed (x1 = x3 = Q). ngspice ignores an `.ic` on a node that does not exist,
+so a run fails when the netlist does not name every storage node. The latch has the arcs of the
+kit's sg13g2_dlhq_1: CLK0 to Q at the opening edge, D to Q while the latch is open, and setup and
+hold of D against the falling CLK0 edge that closes it. The D to Q tables take the data slews on the
+clock-slew axis. Setup is the offset at which D-Q, timed from the data edge, has grown by 10 % over
+its value with D 1 ns before the closing edge. Q does not switch at the closing edge, so hold is the
+offset after it from which Q keeps its level, ending within 10 % of its rail with no glitch beyond
+10 % of the rail.
+
 ## Power and EDP
 
 Power is split as on the survey's "Power Consumption" slide.
