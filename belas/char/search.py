@@ -28,11 +28,11 @@ MOVES = 2
 # edge comes late enough that the earliest data edge of a moved bracket follows the loaded start.
 UNSTRESSED = STEP / 2
 EVENT = 2 * STEP
+END = {"setup": EVENT + STEP, "hold": EVENT + STEP}
 
 # A latch opens just after its start state is read, so that the earliest data edge of a moved setup
 # bracket still finds it open.
 OPEN = deck.LOADED + 0.1e-9
-END = {"setup": EVENT + STEP, "hold": EVENT + STEP}
 
 
 def bisect(passes, passing, failing, steps=STEPS, tolerance=TOLERANCE, moves=MOVES):
