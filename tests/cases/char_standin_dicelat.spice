@@ -2,8 +2,8 @@
 * The characteriser tests run it so that they need no layout of the cell.
 .subckt standin_dicelat D CLK0 CLKB0 CLK1 CLKB1 Q VDD VSS
 * input inverter D -> dn, second inverter dn -> dp (two fingers, one dp strip on each side)
-XMN1 dn D VSS VSS sg13_lv_nmos w=0.55u l=0.13u ng=1
-XMP1 dn D VDD VDD sg13_lv_pmos w=0.88u l=0.13u ng=1
+XMN1 dn D VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=2
+XMP1 dn D VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=2
 XMN2 dp dn VSS VSS sg13_lv_nmos w=1.0u l=0.13u ng=2
 XMP2 dp dn VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=2
 * DICE cell: pull-down of xi gated by x(i+1), pull-up of xi gated by x(i-1)
