@@ -32,6 +32,13 @@ STEPS = 8
 INTO = 1e-9
 BEFORE = 10e-12
 
+# false pulse on one clock copy, flat for each width between edges of GLITCH_EDGE, in s
+GLITCH_WIDTHS = (30e-12, 100e-12, 300e-12, 1000e-12)
+GLITCH_EDGE = 10e-12
+
+# Turn D to the other value this long after the closing ramp, well before the pulse.
+TURN = 300e-12
+
 # limits, as a fraction of vdd or of the charge asked for
 RAIL = 0.10
 CHARGE = 0.02
@@ -77,6 +84,14 @@ class Pulse:
 class Outcome:
     held: bool
     excursion: float
+
+
+@dataclass(frozen=True)
+class Glitch:
+    latch: str
+    copy: str
+    width: float
+    value: int
 
 
 @dataclass(frozen=True)
@@ -224,26 +239,34 @@ def connections(struck, ports, name):
     return nets
 
 
+def loaded(struck, name, nets, load):
+    """Lines of an instance on nets with the bench's load on its Q."""
+    count, load_cell, load_ports = load
+    lines = [f"x{name} {' '.join(nets)} {struck.cell}"]
+    for number in range(1, count + 1):
+        pins = {"a": f"q_{name}", "y": f"y_{name}_{number}", "vdd": "vdd", "vss": "0"}
+        lines.append(f"xload_{name}_{number} {' '.join(pins[port.lower()] for port in load_ports)} {load_cell}")
+    return lines
+
+
+def strike_source(name, target, charge, level, strike, pulse):
+    """The strike current into target, which discharges a node at 1 and charges a node at 0."""
+    if charge <= 0:
+        return f"istrike_{name} {target} 0 0"
+    corners = " ".join(f"{strike + moment:.6e} {current:.6e}" for moment, current in points(charge, pulse))
+    ends = f"{target} 0" if level else f"0 {target}"
+    return f"istrike_{name} {ends} pwl(0 0 {corners})"
+
+
 def instance(struck, ports, latch, node, value, charge, level, timing, pulse, load):
     """Lines of one struck instance with its data, load, strike and measures."""
     name = label(struck, node, value)
-    count, load_cell, load_ports = load
     strike, judge = timing.strike(latch.holds), timing.judge(latch.holds)
     target, output = net(struck, ports, node, name), net(struck, ports, latch.output, name)
     lines = [f"* {struck.cell}, {node} struck with D = {value}",
              f"vd_{name} data_{name} 0 {'{vdd}' if value else '0'}",
-             f"x{name} {' '.join(connections(struck, ports, name))} {struck.cell}"]
-    for number in range(1, count + 1):
-        nets = {"a": f"q_{name}", "y": f"y_{name}_{number}", "vdd": "vdd", "vss": "0"}
-        lines.append(f"xload_{name}_{number} {' '.join(nets[port.lower()] for port in load_ports)} {load_cell}")
-
-    # discharge a node at 1 and charge a node at 0
-    if charge > 0:
-        corners = " ".join(f"{strike + moment:.6e} {current:.6e}" for moment, current in points(charge, pulse))
-        ends = f"{target} 0" if level else f"0 {target}"
-        lines.append(f"istrike_{name} {ends} pwl(0 0 {corners})")
-    else:
-        lines.append(f"istrike_{name} {target} 0 0")
+             *loaded(struck, name, connections(struck, ports, name), load),
+             strike_source(name, target, charge, level, strike, pulse)]
     lines += [f".save @istrike_{name}[current]",
               f".meas tran level_{name} find v({target}) at={strike:.6e}",
               f".meas tran opened_{name} find v({output}) at={strike:.6e}",
@@ -270,16 +293,25 @@ class Conditions:
     folders: tuple = (bench_cells.CELLS,)
 
 
+def bench_load(netlists):
+    """(count, cell, ports) of the load on every Q."""
+    required = bench_conditions.required()
+    return required.loads, required.load_cell, subcircuit_ports(netlists[required.load_cell], required.load_cell)
+
+
+def ports_of(struck, netlists):
+    if struck.ports:
+        return common.checked_ports(struck.cell, struck.ports, netlists[struck.cell])
+    return subcircuit_ports(netlists[struck.cell], struck.cell)
+
+
 def strike_file(template, cells, netlists, runs, levels, pulse):
     """Text of strikes.sp for {key: charge in fC}, with each node's level from an earlier run."""
     timing = Timing.of(template)
-    required = bench_conditions.required()
-    load_ports = subcircuit_ports(netlists[required.load_cell], required.load_cell)
-    load = (required.loads, required.load_cell, load_ports)
+    load = bench_load(netlists)
     table = {struck.cell: struck for struck in cells}
     lines = [".save all"]
-    ports = {struck.cell: common.checked_ports(struck.cell, struck.ports, netlists[struck.cell]) if struck.ports
-             else subcircuit_ports(netlists[struck.cell], struck.cell) for struck in cells}
+    ports = {struck.cell: ports_of(struck, netlists) for struck in cells}
     for (name, latch, node, value), charge in runs.items():
         struck = table[name]
         lines += instance(struck, ports[name], struck.latch(latch), node, value, charge * 1e-15,
@@ -288,10 +320,17 @@ def strike_file(template, cells, netlists, runs, levels, pulse):
 
 
 def written(conditions, cells):
-    """(note, [{file: (text, label)}]) of strikes.sp for the bench conditions check, every node at the cap."""
+    """(note, [{file: (text, label)}]) of strikes.sp for the bench conditions check, every node at the cap,
+    and one more strikes.sp for each clock copy of a cell on split spines with every pulse on that copy."""
+    template = conditions.template.read_text()
     runs = {key: CAP for struck in cells for key in struck.keys()}
-    text = strike_file(conditions.template.read_text(), cells, conditions.netlists, runs, {}, conditions.pulse)
-    return f" with every node struck at the cap in {STRIKES}", [{STRIKES: (text, STRIKES)}]
+    found = [{STRIKES: (strike_file(template, cells, conditions.netlists, runs, {}, conditions.pulse), STRIKES)}]
+    for struck in cells:
+        for copy in copies(struck):
+            text = glitch_file(template, struck, conditions.netlists, glitches(struck, copy))
+            found.append({STRIKES: (text, f"{STRIKES} of the pulses on {copy} of {struck.cell}")})
+    pulsed = f" and every pulse on one clock copy" if len(found) > 1 else ""
+    return f" with every node struck at the cap{pulsed} in {STRIKES}", found
 
 
 def deck(template, header, netlists):
@@ -463,7 +502,171 @@ def measure(conditions, cells, jobs=1):
         key, result = weakest({key: results[key] for key in struck.keys()})
         print(f"upset: {conditions.corner} {struck.cell} weakest node {key[2]} with D = {key[3]}, "
               f"{result.qcrit:g} fC" + (" (capped)" if result.capped else ""), flush=True)
-    return figures(cells, results, conditions.kit, conditions.reference)
+    table = figures(cells, results, conditions.kit, conditions.reference)
+
+    # pulse one clock copy of every cell on split spines
+    for struck in cells:
+        if copies(struck):
+            found = pulse_case(conditions, struck, jobs)
+            writes = sum(found.values())
+            print(f"upset: {conditions.corner} {struck.cell} pulse case, {writes} of {len(found)} pulses on one "
+                  f"clock copy wrote the cell", flush=True)
+            table[f"{struck.prefix}spine_writes"] = writes
+            table[f"{struck.prefix}spine_pulses"] = len(found)
+    return table
+
+
+# split-spine pulse case
+
+def copies(struck):
+    """Every CLK and CLKB port of a cell on split spines, CLK copies first; none where each phase has one port."""
+    found = {"clk": [], "clkb": []}
+    for port in struck.ports:
+        try:
+            kind, _ = common.role(struck.cell, port)
+        except SimError:
+            continue
+        if kind in found:
+            found[kind].append(port)
+    if all(len(names) < 2 for names in found.values()):
+        return ()
+    return (*found["clk"], *found["clkb"])
+
+
+def glitches(struck, copy=None):
+    """Pulse cases of a cell: each latch, clock copy, width and stored value."""
+    return [Glitch(latch.name, name, width, value) for latch in struck.latches
+            for name in ((copy,) if copy else copies(struck)) for width in GLITCH_WIDTHS for value in (1, 0)]
+
+
+def glitch_label(struck, glitch):
+    return re.sub(r"\W", "_", f"{struck.prefix or 'dut'}{glitch.latch}_{glitch.copy}_"
+                              f"{glitch.width * 1e12:.0f}_{glitch.value}").lower()
+
+
+def sits_low(struck, latch, copy):
+    """Whether a clock copy is low while the latch holds."""
+    kind, _ = common.role(struck.cell, copy)
+    return (kind == "clk") == (latch.holds == "low")
+
+
+def glitch_instance(struck, ports, glitch, timing, load):
+    """Lines of one instance that holds a value while D turns and one clock copy pulses to its other rail."""
+    latch = struck.latch(glitch.latch)
+    name = glitch_label(struck, glitch)
+    start, judge = timing.strike(latch.holds), timing.judge(latch.holds)
+    turn = timing.edge(latch.holds) + timing.slew / 2 + TURN
+    stored, other = ("{vdd}", "0") if glitch.value else ("0", "{vdd}")
+    low = sits_low(struck, latch, glitch.copy)
+    spine = ROLE_NETS[common.role(struck.cell, glitch.copy)[0]]
+    level = "{vdd}" if low else "{-vdd}"
+    top, width = start + GLITCH_EDGE, glitch.width
+    nets = [f"glitch_{name}" if port == glitch.copy else found
+            for port, found in zip(ports, connections(struck, ports, name))]
+    output = net(struck, ports, latch.output, name)
+    lines = [f"* {struck.cell}, {glitch.copy} pulsed for {width * 1e12:g} ps with {glitch.value} stored "
+             f"and D = {1 - glitch.value}",
+             f"vd_{name} data_{name} 0 pwl(0 {stored} {turn:.6e} {stored} {turn + timing.slew:.6e} {other})",
+             f"vglitch_{name} glitch_{name} {spine} pwl(0 0 {start:.6e} 0 {top:.6e} {level} {top + width:.6e} "
+             f"{level} {top + width + GLITCH_EDGE:.6e} 0)",
+             *loaded(struck, name, nets, load),
+             f".meas tran stored_{name} find v(q_{name}) at={start:.6e}",
+             f".meas tran opened_{name} find v({output}) at={start:.6e}",
+             f".meas tran judged_{name} find v({output}) at={judge:.6e}",
+             f".meas tran top_{name} max v(glitch_{name}) from={start:.6e} to={top + width + GLITCH_EDGE:.6e}",
+             f".meas tran bottom_{name} min v(glitch_{name}) from={start:.6e} to={top + width + GLITCH_EDGE:.6e}"]
+    for index, node in enumerate(latch.nodes):
+        target = net(struck, ports, node, name)
+        lines += [f".meas tran before_{name}_{index} find v({target}) at={start:.6e}",
+                  f".meas tran after_{name}_{index} find v({target}) at={judge:.6e}"]
+    return lines + [""]
+
+
+def glitch_file(template, struck, netlists, cases):
+    """Text of strikes.sp for the pulse cases of one cell."""
+    timing, load = Timing.of(template), bench_load(netlists)
+    ports = ports_of(struck, netlists)
+    lines = [".save all"]
+    for glitch in cases:
+        lines += glitch_instance(struck, ports, glitch, timing, load)
+    return "\n".join(lines) + "\n"
+
+
+def read_glitches(text, struck, cases, vdd):
+    """{Glitch: written} of one run; an output or node off both rails, or a pulse short of the rail, fails."""
+    measures = ("stored", "opened", "judged", "top", "bottom")
+    expected = []
+    for glitch in cases:
+        name = glitch_label(struck, glitch)
+        expected += [f"{measure}_{name}" for measure in measures]
+        expected += [f"{when}_{name}_{index}" for when in ("before", "after")
+                     for index in range(len(struck.latch(glitch.latch).nodes))]
+    values = spice.parse(text, expected)
+
+    def rail(voltage):
+        if abs(voltage) <= RAIL * vdd:
+            return 0
+        if abs(voltage - vdd) <= RAIL * vdd:
+            return 1
+        return None
+
+    found = {}
+    for glitch in cases:
+        latch = struck.latch(glitch.latch)
+        name = glitch_label(struck, glitch)
+        where = f"{struck.cell} with {glitch.value} stored, {glitch.copy} pulsed for {glitch.width * 1e12:g} ps"
+        if rail(values[f"stored_{name}"]) != glitch.value:
+            raise SimError(f"{where}: Q is at {values[f'stored_{name}']:.3f} V at the pulse, so {glitch.value} "
+                           f"did not load")
+        swing = values[f"top_{name}"] - values[f"bottom_{name}"]
+        if swing < (1 - RAIL) * vdd:
+            raise SimError(f"{where}: the pulse swings {swing:.3f} V, short of the rail")
+        levels = {}
+        for when in ("opened", "judged"):
+            levels[when] = rail(values[f"{when}_{name}"])
+            if levels[when] is None:
+                raise SimError(f"{where}: the output {latch.output} is at {values[f'{when}_{name}']:.3f} V "
+                               f"{'at the pulse' if when == 'opened' else 'before the edge'}, on neither rail")
+        changed = levels["opened"] != levels["judged"]
+        for index, node in enumerate(latch.nodes):
+            before, after = (rail(values[f"{when}_{name}_{index}"]) for when in ("before", "after"))
+            if before is None or after is None:
+                raise SimError(f"{where}: node {node} is off both rails "
+                               f"{'at the pulse' if before is None else 'before the edge'}")
+            changed = changed or before != after
+        found[glitch] = changed
+    return found
+
+
+def glitch_task(conditions, struck, copy, folder_name):
+    """{Glitch: written} of every pulse on one clock copy, in one run of its own folder."""
+    template = conditions.template.read_text()
+    folder = conditions.folder / folder_name
+    cases = glitches(struck, copy)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / STRIKES).write_text(glitch_file(template, struck, conditions.netlists, cases))
+    spice.run(deck(template, conditions.header, conditions.netlists), folder, name="pulses")
+    found = read_glitches((folder / "pulses.log").read_text(), struck, cases, conditions.vdd)
+    for glitch, changed in found.items():
+        print(f"  {conditions.corner} {struck.cell} {glitch.copy} pulsed for {glitch.width * 1e12:g} ps with "
+              f"{glitch.value} stored: {'written' if changed else 'holds'}", flush=True)
+    return found
+
+
+def glitch_run(kind, conditions, item):
+    struck, copy, folder = item
+    return glitch_task(conditions, struck, copy, folder)
+
+
+def pulse_case(conditions, struck, jobs=1):
+    """{Glitch: written} of every pulse on every clock copy of a cell on split spines, one run for each copy."""
+    work = [("pulse", (struck, copy, f"{struck.cell}_{copy.lower()}")) for copy in copies(struck)]
+    if not work:
+        raise SimError(f"{struck.cell}: no clock copies, so the pulse case has nothing to pulse")
+    found = {}
+    for result in common.run_all(glitch_run, conditions, work, jobs):
+        found |= result
+    return found
 
 
 # cells and conditions
