@@ -132,8 +132,11 @@ def test_committed_decks_pass():
     assert all(passed), "a deck failed or printed an unexpected verdict"
     assert sorted((found[1], found[2]) for found in passed) == sorted(expected)
     assert {Path(found[1]).name for found in passed} == {deck.name for deck in DECKS}
+    # The upset deck of belas_dicelat_1 strikes its 8 nodes beside the 24 of belas_tgff_1's bench.
+    counts = {("upset.sp", "belas_dicelat_1 on the upset bench"): 32}
     for found in passed:
-        assert int(found[3]) == flops[Path(found[1]).name]
+        name = Path(found[1]).name
+        assert int(found[3]) == counts.get((name, found[2]), flops[name])
 
 
 def test_port_order_matches_the_extracted_netlists():

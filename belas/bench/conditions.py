@@ -22,6 +22,11 @@ RAMP_TEXT = re.compile(r"\bramps of (\d+(?:\.\d+)?) (ps|ns) from 0 to 100 %")
 # A current source of this name is a particle strike, not a load.
 STRIKE = "istrike"
 
+# A voltage source of this name is a false pulse on one clock copy, in series with that copy's clock
+# source. Its edges are those of a struck spine, not the bench's ramps.
+GLITCH = "vglitch"
+CLOCK_COPY = re.compile(r"clkb?\d*")
+
 # output of a flip-flop, or of one bit of a column, and the clock pins that a buffer may drive
 Q_PORT = re.compile(r"q\d*")
 CLOCK_PORT = re.compile(r"clk|ck")
@@ -430,6 +435,10 @@ def misses_of(circuit, conditions, folders):
     if not flops and not alone:
         misses.append("no flip-flop with an output Q")
     driven = {item.plus: item for item in circuit.sources if item.minus in GROUND}
+    glitches = [item for item in circuit.sources if item.name.startswith(GLITCH)]
+    for item in glitches:
+        misses += glitch_misses(item, circuit, table, driven)
+    pulsed = {item.plus for item in glitches}
     buffered = buffered_nodes(circuit, table, outputs, driven)
     pins = [(flop, index) for flop in flops for index in outputs[flop.cell]]
     for flop, q_index in pins:
@@ -459,7 +468,7 @@ def misses_of(circuit, conditions, folders):
     # ramp unseen. A kit column's clock pins may hang on one buffer that such a source drives.
     for flop in flops:
         for port, node in zip(table[flop.cell], flop.nodes):
-            if port.direction != "input" or node in driven:
+            if port.direction != "input" or node in driven or node in pulsed:
                 continue
             if node not in buffered or not CLOCK_PORT.fullmatch(port.name):
                 misses.append(f"{port.name.upper()} of {flop.name} ({flop.cell}) is not driven by a source "
@@ -467,6 +476,8 @@ def misses_of(circuit, conditions, folders):
 
     ramped = 0
     for item in circuit.sources:
+        if item in glitches:
+            continue
         try:
             found = ramp_misses(item, circuit.parameters, conditions.ramp)
         except ConditionError as error:
@@ -479,6 +490,49 @@ def misses_of(circuit, conditions, folders):
     summary = (f"{len(pins)} Q drive {conditions.loads} {conditions.load_cell} each, and {ramped} sources "
                f"ramp in {conditions.ramp * 1e12:g} ps")
     return misses, summary
+
+
+def glitch_misses(item, circuit, table, driven):
+    """Misses of a false clock pulse: a PWL from 0 to one rail and back to 0, on a grounded clock source,
+    that reaches clock inputs and nothing else."""
+    label = f"{item.name} ({item.origin})"
+    misses = []
+    if item.minus not in driven:
+        misses.append(f"{label} is not in series with a source to ground")
+    if item.kind != "pwl":
+        return misses + [f"{label} is a {item.kind.upper()} source, not a PWL pulse"]
+    try:
+        values = [evaluate(value, circuit.parameters) for value in item.values]
+        vdd = evaluate("vdd", circuit.parameters)
+    except ConditionError as error:
+        return misses + [f"{label}: {error}"]
+    if len(values) < 4 or len(values) % 2:
+        return misses + [f"{label} has {len(values)} PWL values, not time and value pairs"]
+    levels = values[1::2]
+    if abs(levels[0]) > LEVEL_TOLERANCE * vdd or abs(levels[-1]) > LEVEL_TOLERANCE * vdd:
+        misses.append(f"{label} does not start and end at 0 V")
+    for level in levels:
+        if not any(abs(level - rail) <= LEVEL_TOLERANCE * vdd for rail in (0.0, vdd, -vdd)):
+            misses.append(f"{label} reaches {level:g} V, not 0 or one supply away")
+            break
+
+    # Allow clock inputs alone on the pulsed net
+    pins = 0
+    for found in circuit.instances:
+        for index, node in enumerate(found.nodes):
+            if node != item.plus:
+                continue
+            port = table[found.cell][index]
+            pins += 1
+            if port.direction != "input" or not CLOCK_COPY.fullmatch(port.name.lower()):
+                misses.append(f"{label} reaches {port.name.upper()} of {found.name}, which is no clock input")
+    others = [other.name for other in circuit.sources if other is not item and item.plus in (other.plus, other.minus)]
+    others += [name for name, words, _ in circuit.elements if item.plus in words]
+    if others:
+        misses.append(f"{label} also reaches {', '.join(others)}")
+    if not pins:
+        misses.append(f"{label} reaches no clock input")
+    return misses
 
 
 def buffered_nodes(circuit, table, outputs, driven):

@@ -323,13 +323,16 @@ def written(conditions, cells):
     """(note, [{file: (text, label)}]) of strikes.sp for the bench conditions check, every node at the cap,
     and one more strikes.sp for each clock copy of a cell on split spines with every pulse on that copy."""
     template = conditions.template.read_text()
-    runs = {key: CAP for struck in cells for key in struck.keys()}
-    found = [{STRIKES: (strike_file(template, cells, conditions.netlists, runs, {}, conditions.pulse), STRIKES)}]
+    found = []
     for struck in cells:
         for copy in copies(struck):
             text = glitch_file(template, struck, conditions.netlists, glitches(struck, copy))
             found.append({STRIKES: (text, f"{STRIKES} of the pulses on {copy} of {struck.cell}")})
-    pulsed = f" and every pulse on one clock copy" if len(found) > 1 else ""
+    pulsed = " and every pulse on one clock copy" if found else ""
+
+    # Put the strikes last, since the check sums up the last run.
+    runs = {key: CAP for struck in cells for key in struck.keys()}
+    found.append({STRIKES: (strike_file(template, cells, conditions.netlists, runs, {}, conditions.pulse), STRIKES)})
     return f" with every node struck at the cap{pulsed} in {STRIKES}", found
 
 
@@ -618,9 +621,9 @@ def read_glitches(text, struck, cases, vdd):
         if rail(values[f"stored_{name}"]) != glitch.value:
             raise SimError(f"{where}: Q is at {values[f'stored_{name}']:.3f} V at the pulse, so {glitch.value} "
                            f"did not load")
-        swing = values[f"top_{name}"] - values[f"bottom_{name}"]
-        if swing < (1 - RAIL) * vdd:
-            raise SimError(f"{where}: the pulse swings {swing:.3f} V, short of the rail")
+        top, bottom = values[f"top_{name}"], values[f"bottom_{name}"]
+        if abs(bottom) > RAIL * vdd or abs(top - vdd) > RAIL * vdd:
+            raise SimError(f"{where}: the pulsed copy runs from {bottom:.3f} to {top:.3f} V, not from rail to rail")
         levels = {}
         for when in ("opened", "judged"):
             levels[when] = rail(values[f"{when}_{name}"])

@@ -163,8 +163,11 @@ widths from 0.36 um to 10 um. Its load was the same number of minimal inverters 
 under benches/ in which a Q drives another load or a clock or data source ramps in another time.
 Each deck is checked with the files that its bench writes beside it (the cell instances, data
 sources and strikes) for every cell that cell.toml marks for that bench. A current source whose
-name begins with istrike is a particle strike and no load. The check reads the upset bench with
-every node struck at the cap. belas.bench.dq, belas.bench.power, belas.bench.upset and
+name begins with istrike is a particle strike and no load. A voltage source whose name begins with
+vglitch is a false pulse on one clock copy. It must lie in series with a grounded clock source, run
+from 0 V to one supply away and back, and reach clock inputs alone, and its edges are not held to
+the ramp. The check reads the upset bench with every node struck at the cap and with every pulse of
+the split-spine case. belas.bench.dq, belas.bench.power, belas.bench.upset and
 belas.bench.column run the same check before they simulate, so a bench that you start on a wrong
 deck stops before its first run.
 
@@ -409,6 +412,15 @@ sensitive pair and lie at least 2.0 um apart, edge to edge, on the tracks that t
 gives. belas_clkdrvh_W drives the four spines from separate stages, so that no single driver node
 reaches two of them.
 
+The upset bench checks the series form on every slice with split spines. While a latch holds, D
+turns to the other value 300 ps after the closing ramp, and 1 ns into the hold phase one clock copy
+alone (CLK0, CLK1, CLKB0 or CLKB1) is pulsed to its other rail. The pulse stays there for 30, 100,
+300 or 1000 ps between edges of 10 ps, as a struck spine would. Each copy, width and stored value
+is one case. A case writes the cell where Q or any storage node of the latch differs, just before
+the edge that ends the hold phase, from its level at the pulse. The bench prints the count of
+such cases as spine_writes. A case fails where Q did not load, where the pulsed copy does not run
+from rail to rail, or where Q or a storage node is off both rails.
+
 ### Sensitive-pair spacing
 
 The pair bench strikes every pair of storage nodes of a hardened cell at once with the cap charge.
@@ -446,6 +458,7 @@ at -40 C and 150 C, and sensitive pairs, that were proven on the old cell.
 | figure | bound | corners |
 |---|---|---|
 | qcrit_margin_fc | >= 0 | every corner |
+| spine_writes, cases of the split-spine pulse case that write the cell | 0 | every corner |
 | Qcrit of belas_tgff_1's weakest storage node | <= 100 fC | every corner |
 | minimum D-Q of belas_tgff_1 | <= 500 ps | every corner |
 | optimal setup of belas_tgff_1 | <= 200 ps | every corner |
