@@ -10,6 +10,8 @@ TIMED := belas_tgff_1 belas_clkdrv_20 belas_col8_tgff
 # cells whose datasheets carry comparison tables
 REPORTED := belas_tgff_1 belas_col8_tgff
 KIT_CELLS := sg13g2_dfrbp_1 sg13g2_dlhq_1 sg13g2_inv_1 sg13g2_buf_4
+# hardened cells, whose sensitive pairs make pairs writes
+HARDENED := belas_dicelat_1
 CORNERS := tt_1p20V_27C ss_1p08V_125C
 # Read the list only where it is used, so that a bad list stops make corners and nothing else.
 BENCH_CORNERS = $(shell $(PYTHON) -m belas.corners --names)
@@ -30,7 +32,7 @@ LIBS := $(CORNERS:%=build/lib/belas_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .PHONY: all netlist gds lvs-klayout lef extract char verilog views signoff check check-stages \
-        test conditions pending report corners check-corners study study-driver block clean
+        test conditions pending report corners check-corners study study-driver pairs block clean
 
 all: views signoff
 
@@ -153,6 +155,13 @@ study-driver: extract
 	@scripts/stage "sizing sweep of belas_clkdrv_20 on $(STUDY_CORES) cores" 0 \
 		$(PYTHON_EXE) -m belas.study.driver --cores $(STUDY_CORES)
 	@$(PYTHON) -m belas.study.driver --datasheet
+
+# sensitive pairs of every hardened cell, the union over the CI corners, into cells/CELL/pairs.toml
+pairs: extract
+	@for cell in $(HARDENED); do \
+		scripts/stage "pair bench of $$cell" 0 \
+			$(PYTHON) -m belas.bench.pairs --cell $$cell $(CORNERS:%=--corner %) --write || exit 1; \
+	done
 
 block:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1
