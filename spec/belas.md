@@ -425,6 +425,11 @@ from rail to rail, or where Q or a storage node is off both rails.
 
 The pair bench strikes every pair of storage nodes of a hardened cell at once with the cap charge.
 The pairs that flip are the cell's sensitive pairs, and they are written to cells/CELL/pairs.toml.
+Both nodes of a pair belong to one latch and are struck at the same moment, at the time and with
+the sense of the single-node strike, and Q is judged as for Qcrit. Nodes of two latches hold in
+opposite phases, so they are not paired. `make pairs` runs the bench at both CI corners and writes
+the union. Each [[pair]] gives its two nodes and the stored values at which Q flipped. The bench
+fails where no pair flips, because every DICE cell has sensitive pairs.
 
 The source/drain Activ of the two nodes of a sensitive pair must lie at least 2.0 um apart, edge to
 edge, within one bit. The reason is charge sharing. A DICE cell recovers from an upset of one node
