@@ -53,6 +53,7 @@ The other targets run single steps.
 | `make check-corners` | checks that signoff/corners.toml holds exactly the corners of the specification, as the locked limits files define them |
 | `make study` | runs the upset bench at tt_1p20V_27C with the three strike pulses of the sensitivity study, into build/study/, then `make study-driver` |
 | `make study-driver` | sweeps the stage, output and pass gate sizes of belas_clkdrv_20 on the extracted column, into build/study/driver/ and the driver's datasheet |
+| `make pairs` | strikes every pair of storage nodes of each hardened cell at both CI corners and writes the sensitive pairs to cells/CELL/pairs.toml |
 | `make block` | builds and signs off the belas_dp8 demo block (not built yet) |
 
 Everything that is built goes under build/, which is never committed. After a change to a cell
@@ -85,7 +86,12 @@ signoff runs five benches of the project's own on the extracted netlists, beside
 They live in belas/bench/. The D-Q bench (belas.bench.dq) gives the minimum D-Q, the optimal setup,
 hold, Clk-Q and FO4. The power bench (belas.bench.power) gives P_CLK, P_D, P_INT and P_TOT for each
 data pattern and the EDP. The upset bench (belas.bench.upset) gives the critical charge of every
-storage node of the cell and of sg13g2_dfrbp_1 and sg13g2_dlhq_1 for both stored values. The
+storage node of the cell and of sg13g2_dfrbp_1 and sg13g2_dlhq_1 for both stored values. For a
+hardened cell it also strikes belas_tgff_1 and prints qcrit_margin_fc. On a cell with split spines
+(CLK0, CLK1, CLKB0 and CLKB1) it then pulses one clock copy at a time while D differs from the
+stored value and prints spine_writes, the number of pulses that wrote the cell. The pair bench
+(belas.bench.pairs, `make pairs`) strikes both nodes of every pair at once and writes the pairs that
+flip Q to cells/CELL/pairs.toml, which you commit with the change that moved them. The
 column bench (belas.bench.column) gives the CLK to CLKB skew and the spine slew of belas_col8_tgff,
 the least D-Q of bits 0, 3 and 7 and the power per bit, beside eight sg13g2_dfrbp_1 clocked through
 one sg13g2_buf_4. The power is taken with random data and with every D held low, and the kit
