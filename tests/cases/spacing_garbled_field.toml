@@ -1,0 +1,4 @@
+# sensitive pairs of spacing_pairs, the field misnamed
+
+[[pair]]
+node = ["x1", "x2"]

@@ -1,0 +1,4 @@
+# sensitive pairs of spacing_pairs, one node in a pair
+
+[[pair]]
+nodes = ["x1"]

@@ -1,0 +1,1 @@
+# sensitive pairs of spacing_pairs, none found
