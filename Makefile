@@ -30,7 +30,7 @@ LIBS := $(CORNERS:%=build/lib/belas_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
 .PHONY: all netlist gds lvs-klayout lef extract char verilog views signoff check check-stages \
-        test conditions pending report corners check-corners study study-driver block clean
+        test conditions pending report corners check-corners study study-driver block spacing clean
 
 all: views signoff
 
@@ -59,6 +59,12 @@ build/gds/%.gds: cells/$$*/layout.py template/slice.toml belas/layout.py belas/t
 lvs-klayout: $(CELLS:%=lvs-klayout-%)
 lvs-klayout-%: build/gds/%.gds build/netlist/%.lvs.spice
 	$(PYTHON) -m belas.lvs $*
+
+# sensitive-pair spacing of every cell with a pairs.toml, on a fresh KLayout LVS run
+SPACED = $(patsubst cells/%/pairs.toml,%,$(wildcard cells/*/pairs.toml))
+spacing: $(SPACED:%=lvs-klayout-%)
+	@test -n "$(SPACED)" || { echo "make spacing: no cell has a pairs.toml"; exit 1; }
+	$(PYTHON) -m belas.spacing $(SPACED)
 
 # block LEF from the layout
 lef: $(LEFS)

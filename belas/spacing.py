@@ -306,8 +306,8 @@ def check(cell, gds=None, database=None, pairs=None, spec=SPEC):
 
     print(f"spacing: {cell} layout {gds}")
     print(f"spacing: {cell} cross-reference {database}")
-    print(f"spacing: {cell} {len(listed)} sensitive pairs from {pairs_path}, "
-          f"least spacing {limit:.2f} um")
+    print(f"spacing: {cell} {len(listed)} sensitive pair{'' if len(listed) == 1 else 's'} "
+          f"from {pairs_path}, least spacing {limit:.2f} um")
     results = measure(cell, gds, database, listed, limit, pairs_path.name)
 
     # report every pair, then the closest
