@@ -42,6 +42,7 @@ The other targets run single steps.
 | `make gds` | writes build/gds/ from each slice's layout generator, and each column with the tiler |
 | `make lvs-klayout` | runs the PDK's KLayout LVS of each layout against its LVS netlist |
 | `make lef` | writes build/lef/ from the GDS |
+| `make spacing` | runs the KLayout LVS of every cell with a pairs.toml again and checks the spacing of its sensitive pairs |
 | `make extract` | runs `signoff extract` on every cell and on the kit cells that the benches use, into build/extracted/ |
 | `make char` | characterises every cell at the CI corners into build/lib/belas_CORNER.lib |
 | `make verilog` | writes build/verilog/CELL.v with specify values taken from the tt Liberty |
@@ -151,6 +152,43 @@ column bench at tt_1p20V_27C and ss_1p08V_125C. Every run is kept under build/st
 the table goes to build/study/driver/table.md and into the driver's datasheet. The sweep takes about
 half an hour on the 4 cores that it uses by default (`STUDY_CORES`). It changes neither the committed
 driver nor build/extracted/.
+
+## Sensitive-pair spacing
+
+belas.spacing checks that the source and drain Activ of the two nodes of every sensitive pair lie
+at least 2.0 um apart, edge to edge. It reads the pairs from cells/CELL/pairs.toml, which the pair
+bench writes:
+
+```
+[[pair]]
+nodes = ["x1", "x3"]
+```
+
+The node names are schematic nets. The check maps them to layout nets through the cross-reference
+of the newest run of `make lvs-klayout` under build/lvs/CELL/, and it takes the S/D terminal
+shapes of every MOS device on each net from that database. Those shapes must lie on the Activ of
+build/gds/CELL.gds, and the GDS must not be newer than the database. The distance is exact on the
+database grid, so a pair at exactly 2.00 um passes. The limit is read from the specification's
+section "Sensitive-pair spacing".
+
+`make spacing` runs the LVS again and then the check. You can also check one cell against other
+files:
+
+```
+python3 -m belas.spacing belas_dicelat_1
+python3 -m belas.spacing CELL --gds FILE --lvsdb FILE --pairs FILE
+```
+
+The check prints each pair with its distance and the closest pair. A pair that is too close ends
+the run with exit status 1 and a line such as this one on standard error:
+
+```
+FAIL belas_dicelat_1: pair x1/x3 lies 1.950 um apart, closer than 2.00 um
+```
+
+A missing or unreadable GDS, cross-reference or pair list, a pair list without pairs, a node that
+the cross-reference does not hold and a node without S/D diffusion fail the same way. Only flat
+cells are measured, because a net that crosses a cell boundary has no shapes of its own.
 
 ## Characterisation
 
