@@ -180,10 +180,11 @@ python3 -m belas.spacing CELL --gds FILE --lvsdb FILE --pairs FILE
 ```
 
 The check prints each pair with its distance and the closest pair. A pair that is too close ends
-the run with exit status 1 and a line such as this one on standard error:
+the run with exit status 1 and a line on standard error. The test row of tests/cases/spacing_pairs.py
+gives this one:
 
 ```
-FAIL belas_dicelat_1: pair x1/x3 lies 1.950 um apart, closer than 2.00 um
+FAIL spacing_pairs: pair x2/x3 lies 1.990 um apart, closer than 2.00 um
 ```
 
 A missing or unreadable GDS, cross-reference or pair list, a pair list without pairs, a node that
