@@ -23,9 +23,8 @@ AGREEMENT_UM = 0.005
 
 
 def python_exe():
-    python = os.environ.get("PYTHON_EXE")
-    assert python, "PYTHON_EXE is not set, so the layout generator cannot run"
-    return python
+    """KLayout's Python, or this one when PYTHON_EXE is not exported, since both hold klayout."""
+    return os.environ.get("PYTHON_EXE") or sys.executable
 
 
 def run_check(*args):
