@@ -313,3 +313,12 @@ def test_second_calculation_agrees(built):
         other = second_distance(GENERATOR, first, second)
         print(f"  {first}/{second}: check {distance:.3f} um, second {other:.4f} um")
         assert abs(distance - other) <= AGREEMENT_UM
+
+
+def test_make_spacing_without_pair_lists_fails():
+    print("running make spacing with no cell that has a pairs.toml")
+    result = subprocess.run(["make", "--no-print-directory", "spacing", "SPACED="],
+                            capture_output=True, text=True, cwd=ROOT, timeout=60)
+    print((result.stdout + result.stderr).strip())
+    assert result.returncode != 0
+    assert "make spacing: no cell has a pairs.toml" in result.stdout
