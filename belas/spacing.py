@@ -62,7 +62,7 @@ def limit_um(spec=SPEC):
     return float(found[0])
 
 
-def read_pairs(path):
+def read_pairs(path, cell=None):
     """[(node, node)] of a pairs.toml, refusing anything else."""
     path = Path(path)
     try:
@@ -71,6 +71,10 @@ def read_pairs(path):
         raise SpacingError(f"pair list {path} not found") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SpacingError(f"{path.name}: cannot read it: {error}") from None
+
+    named = table.get("cell")
+    if cell is not None and named is not None and named != cell:
+        raise SpacingError(f"{path.name} holds the pairs of {named}, not of {cell}")
 
     entries = table.get("pair")
     if entries is None:
@@ -299,7 +303,7 @@ def check(cell, gds=None, database=None, pairs=None, spec=SPEC):
     gds = Path(gds) if gds else GDS_DIR / f"{cell}.gds"
     pairs_path = Path(pairs) if pairs else CELLS_DIR / cell / "pairs.toml"
     limit = limit_um(spec)
-    listed = read_pairs(pairs_path)
+    listed = read_pairs(pairs_path, cell)
     if not gds.is_file():
         raise SpacingError(f"GDS {gds} not found")
     database = Path(database) if database else latest_database(cell)

@@ -10,7 +10,7 @@ import time
 import klayout.db as db
 import pytest
 
-from belas import ROOT, lvs, spacing
+from belas import ROOT, lvs, netlist, spacing
 
 CASES = ROOT / "tests" / "cases"
 CELL = "spacing_pairs"
@@ -210,6 +210,7 @@ def test_node_without_diffusion_fails(built):
     ("spacing_garbled_table.toml", "array of tables"),
     ("spacing_garbled_field.toml", "needs nodes"),
     ("spacing_no_pairs.toml", "lists no [[pair]]"),
+    ("spacing_wrong_cell.toml", "holds the pairs of belas_diceff_1"),
 ])
 def test_bad_pair_list_fails(built, case, message):
     print(f"checking with {case}")
@@ -322,3 +323,40 @@ def test_make_spacing_without_pair_lists_fails():
     print((result.stdout + result.stderr).strip())
     assert result.returncode != 0
     assert "make spacing: no cell has a pairs.toml" in result.stdout
+
+
+# second calculation on belas_dicelat_1
+
+DICE = "belas_dicelat_1"
+DICE_GENERATOR = ROOT / "cells" / DICE / "layout.py"
+
+
+@pytest.fixture(scope="module")
+def dice_built(tmp_path_factory):
+    """belas_dicelat_1 drawn by its generator, netlisted and run through the kit's LVS."""
+    folder = tmp_path_factory.mktemp("dice")
+    print(f"drawing {DICE} into {folder}")
+    result = subprocess.run([python_exe(), str(DICE_GENERATOR), "--out", str(folder)],
+                            capture_output=True, text=True, cwd=ROOT, timeout=600)
+    print((result.stdout + result.stderr).strip()[-2000:])
+    assert result.returncode == 0, f"{DICE_GENERATOR.name} exited {result.returncode}"
+    gds = folder / f"{DICE}.gds"
+
+    print(f"netlisting {DICE} and running the kit's LVS")
+    schematic = netlist.write_netlists(DICE, out_dir=folder)[1]
+    report = lvs.run(DICE, gds, schematic, folder / "run")
+    assert report.verdict and report.status in lvs.MATCHED
+    return gds, folder / "run" / f"{DICE}.lvsdb"
+
+
+def test_second_calculation_agrees_on_the_dice_latch(dice_built):
+    gds, database = dice_built
+    print(f"measuring every pair of storage nodes of {DICE} both ways")
+    result = run_check(DICE, "--gds", gds, "--lvsdb", database,
+                       "--pairs", CASES / "spacing_every_pair.toml")
+    distances = pair_lines(result)
+    assert len(distances) == 6, result.stdout
+    for (first, second), (distance, _) in distances.items():
+        other = second_distance(DICE_GENERATOR, first, second)
+        print(f"  {first}/{second}: check {distance:.3f} um, second {other:.4f} um")
+        assert abs(distance - other) <= AGREEMENT_UM

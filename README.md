@@ -164,7 +164,8 @@ bench writes:
 nodes = ["x1", "x3"]
 ```
 
-The node names are schematic nets. The check maps them to layout nets through the cross-reference
+The node names are schematic nets. Other keys of the file are not read, except `cell`, which must
+name the cell that is checked where it is given. The check maps them to layout nets through the cross-reference
 of the newest run of `make lvs-klayout` under build/lvs/CELL/, and it takes the S/D terminal
 shapes of every MOS device on each net from that database. Those shapes must lie on the Activ of
 build/gds/CELL.gds, and the GDS must not be newer than the database. The distance is exact on the
