@@ -120,8 +120,8 @@ check:
 	exit $$status
 
 check-stages:
-	@scripts/stage "netlists, layouts, KLayout LVS, LEF, extraction, bench conditions" $(BUDGET_BUILD_S) \
-		$(MAKE) --no-print-directory netlist gds lvs-klayout lef extract conditions
+	@scripts/stage "netlists, layouts, KLayout LVS, LEF, extraction, bench conditions, pair spacing" \
+		$(BUDGET_BUILD_S) $(MAKE) --no-print-directory netlist gds lvs-klayout lef extract conditions spacing
 	@scripts/stage "characterisation at tt and ss, Verilog" $(BUDGET_CHAR_S) $(MAKE) --no-print-directory char verilog
 	@scripts/stage "tests" $(BUDGET_TEST_S) $(MAKE) --no-print-directory test
 	@scripts/stage "signoff run of the library, with its benches and faults" $(BUDGET_SIGNOFF_S) \

@@ -13,7 +13,8 @@ cases that their tests did not hold yet. R31 to R33 record what was found while 
 built, and R34 to R41 what was found while the tiler and the first column were built. R42 to R44 come
 from the review of the first column's capacitance rows, power and budgets, and R43 from the review of
 the generic benches that the DICE cells will run through. R46 records what was found while the
-column's power was split. Each finding is listed with
+column's power was split, and R47 to R52 what was found while belas_dicelat_1 was drawn and signed
+off. Each finding is listed with
 its fix and the test or run that covers it. When you change the architecture later, add the change and its findings to this
 table.
 
@@ -595,3 +596,82 @@ it does, and "open" when none of it is built yet.
        written apart from the bench (tests/cases/column_power_low.sp) within 2 % of the bench's
        held-data P_TOT, which fails on a planted copy of the bench that divides by 4.
      - covered
+   * - R47
+     - medium
+     - The plan proposed 20 sites (9.60 um) for belas_dicelat_1. The pair bench flips the latch
+       with each of its six node pairs, so every node's source and drain Activ must lie at least
+       2.0 um from those of the other three. In one row, four node regions of 0.72 um and three
+       gaps of 2.0 um take 8.88 um, which leaves 0.72 um of the width for the 14 other devices.
+     - belas_dicelat_1 is drawn at 32 sites, the width proposed for belas_diceff_1, so both DICE
+       slices share one width and the hardened driver of the DICE columns is needed at 32 sites.
+       The datasheet states how the groups place the nodes.
+     - signoff's drc and lvs of belas_dicelat_1, and ``make spacing`` in CI (closest pair x3/x4 at
+       2.040 um), with the fault pair_too_close at 1.990 um.
+     - covered
+   * - R48
+     - medium
+     - The 32-site DICE spines on tracks [0, 31, 15, 16] put CLK1 and CLKB1 full height at
+       x = 7.44 and 7.92 um. Each Metal2 line needs 0.21 um to a spine, so 1.1 um across the middle
+       of the slice held no Metal2, where the two node groups of belas_dicelat_1 meet 2.0 um apart
+       with the gate connections of their inner columns.
+     - The tracks are [0, 31, 28, 3]: CLK0 and CLKB0 at the edges, CLK1 at 13.68 um over the
+       output inverter and CLKB1 at 1.68 um between the first node column's pads and its access
+       devices. The copies of each phase lie 13.24 um apart, and each strap stays on the side away
+       from its clock row, as the template reader checks. Metal2 is free from x = 1.99 to 13.37 um.
+     - test_committed_dice_spines and the DICE track cases of tests/test_template.py, and
+       signoff's drc and lvs of belas_dicelat_1.
+     - covered
+   * - R49
+     - medium
+     - The template routes a slice in GatPoly and Metal1, with Metal2 off the spine and strap
+       tracks and Metal3 only on the pin track. Each DICE node drives gates in the other node group
+       and, for x1 and x3, in the guard gate, so four storage nets, both clock copies (four access
+       gates each), D, dn and Q cross the 15.36 um slice, which one Metal2 layer between the gate
+       pads cannot carry.
+     - belas_dicelat_1 runs seven horizontal Metal3 tracks at the 0.42 um track pitch, reached
+       through Metal2 stubs. The tracks at y = 0.42 and 2.94 um stop clear of the strap pads on
+       tracks 30 and 1, and the LEF gives every Metal3 shape but the pins as OBS, so a block routes
+       no Metal3 over the slice.
+     - signoff's drc, lvs and lef of belas_dicelat_1. The strap pads are drawn by the tiler, so
+       their spacing to these tracks is checked only when belas_col8_dicelat is built.
+     - covered in part
+   * - R50
+     - high
+     - With x1 and x2, and x3 and x4, on neighbouring Metal3 tracks, the extracted latch coupled
+       2.56 fF between x1 and x2 and 1.85 fF between x3 and x4, nodes that switch against each
+       other in every write. Its transparent D-Q at ss_1p08V_125C with 25 fF on Q was 888 ps, and
+       the D-Q and power benches found no capture of a falling D within their sweep to 450 ps, so
+       neither gave a figure at ss.
+     - The clock tracks, which hold still during a write, lie between nodes of opposite value
+       (x3, CLK0, x2, pin, x1, CLK1, x4), which gave 766 ps. A latch whose D-Q sweep captures at no
+       offset is swept again to a quarter period plus one ramp, as one whose least D-Q lies at the
+       early end already was (spec/belas.md, "D-Q bench"). The latch's least D-Q is 818.5 ps at ss,
+       and the datasheet compares it with sg13g2_dlhq_1.
+     - tests/test_dq.py on the latch sweep; the dicelat_dq and dicelat_power benches of signoff
+       at both CI corners.
+     - covered
+   * - R51
+     - medium
+     - The characteriser read a latch's leakage 5 ns after each edge of its walk. In the DICE latch
+       the node between the guard gate's pMOS devices sits 0.13 V above VDD and the nodes between
+       the access devices at VDD less a threshold after a write, and both settle over
+       microseconds, so the Liberty gave 1.3 to 8.8 nW where signoff's operating point gives 0.33
+       to 1.8 nW, and six leakage items of the arcs check failed.
+     - A latch's leakage is read in each state from the operating point under the .ic of its
+       storage nodes, with every input held still.
+     - signoff's arcs check of belas_dicelat_1 at both CI corners (leakage items pass).
+     - covered
+   * - R52
+     - medium
+     - signoff's logic check walks the legal input states of a cell by single changes and pairs
+       that switch together. Every legal change of belas_dicelat_1 moves all four clock copies at
+       once, so the walk found one vector and the logic items failed ("the model never gave Q two
+       known levels in 1 steps"). Given a vector sequence instead, the arcs check does not simulate
+       the cell's setup, hold or clock-pin energy.
+     - belas_dicelat_1's [[cell]] gives a vector sequence that opens and closes the latch with both
+       values. The Liberty setup is checked by the project's own test, and the row
+       project:tool:dicelat_constraints in signoff/pending lists what the arcs check leaves out.
+     - signoff's logic check of belas_dicelat_1; test_dice_latch_at_its_liberty_setup in
+       tests/test_hand_check.py (captures at the setup within 10 % of the unstressed D-Q, not at
+       70 % of it). Hold and the clock energy have no own check yet.
+     - covered in part

@@ -202,3 +202,50 @@ def test_latch_against_own_deck(tmp_path, direction):
         print(f"  {arc} {direction} at {SLEW_NS} ns and {LOAD_PF} pF: characteriser {characterised * 1e12:.2f} ps, "
               f"own deck {own * 1e12:.2f} ps")
         assert abs(own - characterised) * 1e12 <= 2.0
+
+
+# the drawn DICE latch at its Liberty setup, which signoff's arcs check does not simulate for it
+
+DICE = "belas_dicelat_1"
+SETUP_DECK = ROOT / "tests" / "cases" / "latch_setup.sp"
+CLOSING_NS = 3.0
+
+
+def latch_capture(tmp_path, corner, offset_ns, direction, name):
+    """(D-Q in s or None, Q at the end in V) with D moving offset_ns before the closing edge."""
+    netlist = ROOT / "build" / "extracted" / f"{DICE}.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} not found; run make extract")
+    edge = measure.EDGES.index(direction)
+    start, end = (1 - edge) * corner.vdd, edge * corner.vdd
+    ramp = f"{0.02 / 0.6:.6f}n"
+    text = SETUP_DECK.read_text().format(header=spice.header(corner), netlist=netlist, cell=DICE,
+                                         start=f"{start:g}", end=f"{end:g}", direction=direction,
+                                         edge=f"{CLOSING_NS - offset_ns:.6f}n", clock_ramp=ramp, data_ramp=ramp)
+    found = spice.run(text, tmp_path / name, ["after"])
+    return found.get("dq"), found["after"], end
+
+
+@pytest.mark.parametrize("direction, table", [("rise", "rise_constraint"), ("fall", "fall_constraint")])
+def test_dice_latch_at_its_liberty_setup(tmp_path, direction, table):
+    if not LIBRARY.is_file():
+        pytest.fail(f"{LIBRARY} not found; run make char")
+    corner = spice.corner(CORNER)
+    pin = liberty.read(LIBRARY).child("cell", DICE).child("pin", "D")
+    setup = [timing for timing in pin.children("timing") if timing.attributes.get("timing_type") == "setup_falling"]
+    assert len(setup) == 1, "the latch has no single setup_falling arc on D"
+    index_1, index_2, rows = liberty.table(setup[0].child(table))
+    offset = rows[index_1.index(0.02)][index_2.index(0.02)]
+
+    # Take D-Q 1 ns before the edge as unstressed, then at the setup and 30 % short of it.
+    unstressed, _, _ = latch_capture(tmp_path, corner, 1.0, direction, "unstressed")
+    assert unstressed is not None, "the latch did not pass D while open"
+    at_setup, q_setup, end = latch_capture(tmp_path, corner, offset, direction, "setup")
+    assert at_setup is not None and abs(q_setup - end) < 0.1 * corner.vdd, "no capture at the setup"
+    short, q_short, _ = latch_capture(tmp_path, corner, 0.7 * offset, direction, "short")
+    print(f"  {direction} D at {corner.name}: setup {offset * 1e3:.1f} ps, D-Q {unstressed * 1e12:.1f} ps "
+          f"unstressed, {at_setup * 1e12:.1f} ps at setup, "
+          f"{'no capture' if short is None or abs(q_short - end) > 0.1 * corner.vdd else f'{short * 1e12:.1f} ps'} "
+          f"at 70 % of it")
+    assert at_setup <= 1.10 * unstressed + 2e-12
+    assert short is None or abs(q_short - end) > 0.1 * corner.vdd or short > 1.10 * unstressed

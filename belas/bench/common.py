@@ -191,6 +191,10 @@ class EarlyEnd(SearchError):
     pass
 
 
+class NeverSwitched(EarlyEnd):
+    """No sample captured: a capture, if any, lies beyond the early end."""
+
+
 # searches
 # Every search below is a generator that yields the point it wants simulated and is sent the
 # outcome. The tests drive them with synthetic curves, and the benches drive the searches of
@@ -226,7 +230,7 @@ def golden(low, high, tolerance=TOLERANCE, steps=GOLDEN_STEPS):
             samples[d] = fd = yield d
 
     if all(value == math.inf for value in samples.values()):
-        raise SearchError(f"Q never switched at any offset from {low:g} to {high:g} ps")
+        raise NeverSwitched(f"Q never switched at any offset from {low:g} to {high:g} ps")
     if a <= low:
         raise SearchError(f"the least D-Q lies at the late end of the sweep ({low:g} ps), so the sweep "
                           f"is too narrow")

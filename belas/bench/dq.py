@@ -23,8 +23,8 @@ SLOTS = ("dut", "ref")
 SWEEP = (-50.0, 450.0)
 HOLD_BRACKET = (200.0, -200.0)
 
-# Search a latch again, to one ramp past a quarter period, where its least D-Q lies at the early end,
-# because a slow latch can still be writing at the closing edge. The deck sees Q only from a quarter
+# Search a latch again, to one ramp past a quarter period, where its least D-Q lies at the early end
+# or no offset captured, because a slow latch can still be writing at the closing edge. The deck sees Q only from a quarter
 # period before that edge, and on the wide sweep sg13g2_dlhq_1 has a second, higher minimum, so the
 # wide sweep never comes first.
 LATCH_LEAD = 1
@@ -60,7 +60,8 @@ def sweep_of(kind, template):
 
 
 def widening(low, high, further, report=None):
-    """Golden search over low to high, and over low to further where the least D-Q lies at high."""
+    """Golden search over low to high, and over low to further where the least D-Q lies at high or
+    nothing captured."""
     try:
         return (yield from golden(low, high))
     except common.EarlyEnd as error:

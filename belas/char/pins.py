@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass, field
 
+from belas import spice
 from belas.char import deck
 from belas.char.deck import CharError, SETTLED
 
@@ -13,6 +14,12 @@ WALK = (("clock", 1), ("clock", 0), ("data", 1), ("clock", 1), ("data", 0), ("cl
 
 # Leakage settles slowly, so each state is held this long before it is read.
 SPACING = 5e-9
+
+# A latch's leakage is read where each state starts, from the operating point under the .ic of its
+# storage nodes. Read 5 ns after an edge of the walk, the DICE latch drew 30 times its settled
+# leakage, because the node between the guard gate's pMOS sits above VDD and the node between the
+# two access devices below it, and both recover over microseconds.
+HELD = 1e-9
 SEQUENCE_MAX_STEP = 1e-9
 
 
@@ -119,7 +126,54 @@ def walk(corner, flop, netlist, slew, folder, name="walk"):
                     when = f"{'' if span.before[flop.clock] else '!'}{flop.clock}"
                 share = energy / len(moved(flop, span))
                 figures.energy.setdefault((pin, when, edge), []).append(share)
+        if flop.kind == "latch":
+            continue
         sources = {flop.power: vdd, **{pin: level(flop, span.after, pin) * vdd for pin in flop.inputs}}
         power = -sum(volts * found[f"w{at}_i{pin}"] for pin, volts in sources.items())
         figures.leakage.setdefault(state_text(flop, span.after), []).append(power)
+    if flop.kind == "latch":
+        for state, power in held(corner, flop, netlist, [span.after for span in spans], folder,
+                                 f"{name}_held").items():
+            figures.leakage.setdefault(state, []).append(power)
     return figures
+
+
+def held(corner, flop, netlist, states, folder, name="held"):
+    """{state: W} of a latch in each state, every input held still from its operating point."""
+    vdd, unique = corner.vdd, {}
+    for state in states:
+        unique.setdefault(state_text(flop, state), state)
+    ports = deck.subckt_ports(netlist, flop.name)
+    lines = [f"* {flop.name} leakage at {corner.name}, written by belas.char",
+             spice.header(corner), f'.include "{netlist}"']
+    measures = []
+    for at, state in enumerate(unique.values()):
+        bench = f"s{at}"
+        lines += ["", f"x{bench} {' '.join(f'{bench}_{port.lower()}' for port in ports)} {flop.name}",
+                  f"v{bench}_{flop.power.lower()} {bench}_{flop.power.lower()} 0 {vdd:g}",
+                  f"v{bench}_{flop.ground.lower()} {bench}_{flop.ground.lower()} 0 0"]
+        lines += [f"v{bench}_{pin.lower()} {bench}_{pin.lower()} 0 {level(flop, state, pin) * vdd:g}"
+                  for pin in flop.inputs]
+        lines += [f"c{bench}_load{flop.tag(output)} {bench}_{output.lower()} 0 2e-15"
+                  for output in flop.output_pins]
+        lines += [f".ic v(x{bench}.{node})={value * vdd:g}"
+                  for node, value in flop.node_levels(state[flop.output]).items()]
+        measures += [deck.find(f"{bench}_i{pin}", f"i(v{bench}_{pin.lower()})", HELD)
+                     for pin in (flop.power, *flop.inputs)]
+        measures += [deck.find(f"{bench}_{output}", f"v({bench}_{output.lower()})", HELD)
+                     for output in flop.output_pins]
+    lines += ["", f".option {deck.OPTIONS} abstol=1e-15",
+              f".tran {deck.TIME_STEP:g} {2 * HELD:g} 0 {deck.MAX_STEP:g}", *measures, ".end", ""]
+    found = deck.Found(spice.run("\n".join(lines), folder, expected=[line.split()[2] for line in measures],
+                                      name=name))
+    powers = {}
+    for at, (text, state) in enumerate(unique.items()):
+        bench = f"s{at}"
+        for output in flop.output_pins:
+            volts = found[f"{bench}_{output}"]
+            if abs(volts - state[output] * vdd) > SETTLED * vdd:
+                raise CharError(f"{flop.name} at {corner.name}: {output} is {volts:.3g} V while held in "
+                                f"{text}, not {state[output] * vdd:g} V; see {folder}/{name}.log")
+        sources = {flop.power: vdd, **{pin: level(flop, state, pin) * vdd for pin in flop.inputs}}
+        powers[text] = -sum(volts * found[f"{bench}_i{pin}"] for pin, volts in sources.items())
+    return powers

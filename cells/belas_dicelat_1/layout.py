@@ -18,7 +18,13 @@ N_WIDTH, P_WIDTH = 0.50, 0.80
 DICE_WIDTH = 0.30
 
 # Metal3 tracks, one net each, except the pin track, which carries D, dn and Q in turn
-TRACK = {"CLK0": 0.42, "x4": 0.84, "x3": 1.26, "pin": 1.68, "x1": 2.10, "x2": 2.52, "CLK1": 2.94}
+# The clocks, which hold still while the latch is written, lie between the nodes of opposite
+# value, because a node beside its opposite switches against twice the coupling (an extracted
+# copy with those couplings grounded wrote 24 % faster at ss_1p08V_125C).
+TRACK = {"x3": 0.42, "CLK0": 0.84, "x2": 1.26, "pin": 1.68, "x1": 2.10, "CLK1": 2.52, "x4": 2.94}
+
+# Via1 of each node's own stack, on its node Metal1 clear of the access strips' ends
+OWN_VIA_Y = {"x1": 2.10, "x2": 1.32, "x3": 0.63, "x4": 2.55}
 
 # gate pad heights in the gap between the bands
 PULL_DOWN_PAD_Y, PULL_UP_PAD_Y = 1.26, 2.07
@@ -41,7 +47,7 @@ MIDDLE = 2.125
 
 # group origins and the guard gate and output inverter
 LEFT_GROUP = 0.905          # x2 and x4, with the D inverter; Metal2 clears the CLKB1 spine
-RIGHT_GROUP = 7.065         # x1 and x3, with the dn inverter
+RIGHT_GROUP = 7.065         # x3 and x1, with the dn inverter
 GUARD = (12.335, 13.185)    # gates on x1 and x3
 OUTPUT = 14.25              # first of two fingers
 Q_VIA_X = 14.40
@@ -209,8 +215,7 @@ def group(cell, origin, left, right, data, data_in, left_crossed, right_crossed,
     for inner, side, spec in ((inner_left, +1, left), (inner_right, -1, right)):
         x = round(inner + side * 0.105, 6)
         y = TRACK[spec["own"]]
-        # land above the access strip's end, clear of the notch it would make there
-        via_y = 1.32 if y == TRACK["x3"] else y
+        via_y = OWN_VIA_Y[spec["own"]]
         cell.metal1_via(x, via_y)
         cell.metal2(x, via_y, y)
         cell.via2(x, y)
@@ -280,10 +285,10 @@ def draw():
                  "dn", "D", left_crossed=False, right_crossed=True,
                  access0_x=LEFT_GROUP + 1.19)
 
-    # right group: x1 and x3 around the dn inverter, which writes dp
+    # right group: x3 and x1 around the dn inverter, which writes dp
     right = group(cell, RIGHT_GROUP,
-                  {"node": "x1", "pull_down": "x2", "pull_up": "x4", "own": "x1"},
                   {"node": "x3", "pull_down": "x4", "pull_up": "x2", "own": "x3"},
+                  {"node": "x1", "pull_down": "x2", "pull_up": "x4", "own": "x1"},
                   "dp", "dn", left_crossed=True, right_crossed=False)
 
     # guard gate: x1 and x3 in series in both bands, from VDD and VSS to h
@@ -301,7 +306,7 @@ def draw():
     cell.tie(strip(first, -1), "p")
     h_x = strip(second, +1)
     cell.box("Metal1", h_x - HALF_STRIP, n_top, h_x + HALF_STRIP, p_bottom)
-    x1_pad, x3_pad = round(first - 0.16, 6), round(second - 0.17, 6)
+    x1_pad, x3_pad = round(first + 0.16, 6), round(second - 0.17, 6)
     cell.gate_pad(first, x1_pad, 1.55, n_top + 0.18)
     cell.stack(x1_pad, 1.55, TRACK["x1"])
     cell.gate_pad(second, x3_pad, ACCESS0_PAD_Y, n_top + 0.18)

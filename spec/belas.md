@@ -218,7 +218,8 @@ and `--kind` runs alone, in both slots of the deck, and only its own figures are
 | optimal setup, each data edge | from the minimum's offset towards the edge | the bracket is 1 ps wide, within 12 steps | the ends do not differ, or 12 steps are used |
 | hold, each data edge | second D change from 200 ps after to 200 ps before the edge, with D set 800 ps before it | the bracket is 1 ps wide, within 12 steps | the ends do not differ, or 12 steps are used |
 
-A slow latch can still be writing at the closing edge when D leads it by 450 ps. Where a latch's least D-Q lies at the early end of the sweep, the search
+A slow latch can still be writing at the closing edge when D leads it by 450 ps. Where a latch's
+least D-Q lies at the early end of the sweep, or no offset of the sweep captures, the search
 therefore runs again from -50 ps to a quarter period plus one ramp, which is 600 ps at the 2 ns
 period. The Clk-Q measures see Q only from a quarter period before the sampling edge, so the sweep
 goes no further. The wide sweep is never the first, because on it the D-Q of sg13g2_dlhq_1 has a
@@ -278,7 +279,9 @@ hold of D against the falling CLK0 edge that closes it. The D to Q tables take t
 clock-slew axis. Setup is the offset at which D-Q, timed from the data edge, has grown by 10 % over
 its value with D 1 ns before the closing edge. Q does not switch at the closing edge, so hold is the
 offset after it from which Q keeps its level, ending within 10 % of its rail with no glitch beyond
-10 % of the rail.
+10 % of the rail. A latch's leakage in each state of the walk is read from the operating point under
+the `.ic` of its storage nodes with every input held still, because the inner nodes of the DICE
+latch's guard gate and access stacks take microseconds to settle after an edge.
 
 ## Power and EDP
 
