@@ -64,8 +64,8 @@ group are 2.68 um apart, and the groups are placed so that x4 and x3 are 2.04 um
 | x2, x3 | 5.440 |
 | x1, x2 | 8.840 |
 
-The distances are those that `make spacing` printed for the layout of this commit, from the GDS
-and the cross-reference of the kit's KLayout LVS.
+The distances are those that `make spacing` printed, from the GDS and the cross-reference of the
+kit's KLayout LVS, in `.ci/run` on a clean clone of commit d2bcc92.
 
 The nodes cross the slice on seven horizontal Metal3 tracks at the bit's 0.42 um track pitch: x3,
 CLK0, x2, the pin track (D, then dn, then Q), x1, CLK1 and x4, from the VSS rail up. The clocks,
@@ -109,8 +109,8 @@ data edge, and Qcrit is that of the weakest storage node at either stored value.
 | D capacitance (Liberty) | 6.09 fF | 2.28 fF | 5.92 fF | |
 
 tt is tt_1p20V_27C and ss is ss_1p08V_125C. The timing, power and Qcrit figures come from the
-benches dicelat_dq, dicelat_power and upset_dicelat of `signoff run signoff/belas.toml` on the
-tree of this commit, on 2026-12-23. The kit cell's device count is that of its extracted netlist
+benches dicelat_dq, dicelat_power and upset_dicelat of `signoff run signoff/belas.toml` in
+`.ci/run` on a clean clone of commit d2bcc92, 2026-12-23. The kit cell's device count is that of its extracted netlist
 (build/extracted/sg13g2_dlhq_1.spice), its D capacitance that of the kit's
 sg13g2_stdcell_typ_1p20V_25C Liberty, and the latch's D capacitance that of lib/.
 
@@ -141,6 +141,22 @@ The pulse case drives one copy at a time (CLK0, CLK1, CLKB0 or CLKB1) to its oth
 100, 300 and 1000 ps while the latch holds the other value of D, at both stored values. The figures
 come from the bench upset_dicelat of the same sign-off run. A struck pair of nodes can flip the
 cell, which is why the pairs are placed apart.
+
+## Corners
+
+`make corners` runs the same benches at the three other corners of signoff/corners.toml.
+
+| corner | minimum D-Q | setup | hold | P_TOT, random | EDP | qcrit_margin_fc | writes by one copy |
+|---|---|---|---|---|---|---|---|
+| ff_1p32V_m40C | 327.1 ps | 315.4 ps | -177.3 ps | 47.93 uW | 15.68 fJ | 967.2 fC | 0 of 32 |
+| ss_1p08V_m40C | 795.6 ps | 523.3 ps | -349.2 ps | 29.90 uW | 23.79 fJ | no value | no value |
+| ss_1p08V_150C (extrapolated) | 825.5 ps | 522.7 ps | -354.7 ps | 30.63 uW | 25.28 fJ | 983.6 fC | 0 of 32 |
+
+The figures come from `signoff run signoff/belas_corners.toml` on the code of commit 1895308,
+2026-12-23. At ss_1p08V_m40C the upset bench stops before the latch's own figures, because the
+strike on Q of its reference belas_tgff_1 with D = 0 at 117.969 fC leaves Q undecided at the
+judging edge, as signoff/pending lists for belas_tgff_1. Every node of belas_dicelat_1 held the cap
+at the four other corners.
 
 ## Liberty
 
