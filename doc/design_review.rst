@@ -598,7 +598,7 @@ it does, and "open" when none of it is built yet.
      - covered
    * - R47
      - medium
-     - The plan proposed 20 sites (9.60 um) for belas_dicelat_1. The pair bench flips the latch
+     - The architecture proposed 20 sites (9.60 um) for belas_dicelat_1. The pair bench flips the latch
        with each of its six node pairs, so every node's source and drain Activ must lie at least
        2.0 um from those of the other three. In one row, four node regions of 0.72 um and three
        gaps of 2.0 um take 8.88 um, which leaves 0.72 um of the width for the 14 other devices.

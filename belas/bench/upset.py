@@ -344,19 +344,21 @@ def deck(template, header, netlists):
     return "\n".join([title, header.rstrip("\n"), *includes, body])
 
 
+def rail(voltage, vdd):
+    """0 or 1 where a voltage lies within RAIL of a rail, else None."""
+    if abs(voltage) <= RAIL * vdd:
+        return 0
+    if abs(voltage - vdd) <= RAIL * vdd:
+        return 1
+    return None
+
+
 def read(text, cells, runs, vdd):
     """({key: Outcome}, {key: level}) of one run; a value off both rails fails the run."""
     table = {struck.cell: struck for struck in cells}
     expected = [f"{measure}_{label(table[key[0]], key[2], key[3])}" for key in runs
                 for measure in ("level", "opened", "judged", "stored", "qhigh", "qlow", "charge")]
     values = spice.parse(text, expected)
-
-    def rail(voltage):
-        if abs(voltage) <= RAIL * vdd:
-            return 0
-        if abs(voltage - vdd) <= RAIL * vdd:
-            return 1
-        return None
 
     outcomes, levels = {}, {}
     for key, charge in runs.items():
@@ -366,16 +368,16 @@ def read(text, cells, runs, vdd):
         figure = {measure: values[f"{measure}_{short}"]
                   for measure in ("level", "opened", "judged", "stored", "qhigh", "qlow", "charge")}
         where = f"{name} {node} with D = {value} at {charge:g} fC"
-        if rail(figure["stored"]) != value:
+        if rail(figure["stored"], vdd) != value:
             raise SimError(f"{where}: Q is at {figure['stored']:.3f} V at the strike, so D = {value} did not load")
-        level = rail(figure["level"])
+        level = rail(figure["level"], vdd)
         if level is None:
             raise SimError(f"{where}: the node is at {figure['level']:.3f} V at the strike, on neither rail")
-        opened = rail(figure["opened"])
+        opened = rail(figure["opened"], vdd)
         if opened is None:
             raise SimError(f"{where}: the output {struck.latch(latch).output} is at {figure['opened']:.3f} V "
                            f"at the strike, on neither rail")
-        judged = rail(figure["judged"])
+        judged = rail(figure["judged"], vdd)
         if judged is None:
             raise SimError(f"{where}: the output {struck.latch(latch).output} is at {figure['judged']:.3f} V "
                            f"before the edge, undecided")
@@ -606,19 +608,12 @@ def read_glitches(text, struck, cases, vdd):
                      for index in range(len(struck.latch(glitch.latch).nodes))]
     values = spice.parse(text, expected)
 
-    def rail(voltage):
-        if abs(voltage) <= RAIL * vdd:
-            return 0
-        if abs(voltage - vdd) <= RAIL * vdd:
-            return 1
-        return None
-
     found = {}
     for glitch in cases:
         latch = struck.latch(glitch.latch)
         name = glitch_label(struck, glitch)
         where = f"{struck.cell} with {glitch.value} stored, {glitch.copy} pulsed for {glitch.width * 1e12:g} ps"
-        if rail(values[f"stored_{name}"]) != glitch.value:
+        if rail(values[f"stored_{name}"], vdd) != glitch.value:
             raise SimError(f"{where}: Q is at {values[f'stored_{name}']:.3f} V at the pulse, so {glitch.value} "
                            f"did not load")
         top, bottom = values[f"top_{name}"], values[f"bottom_{name}"]
@@ -626,13 +621,13 @@ def read_glitches(text, struck, cases, vdd):
             raise SimError(f"{where}: the pulsed copy runs from {bottom:.3f} to {top:.3f} V, not from rail to rail")
         levels = {}
         for when in ("opened", "judged"):
-            levels[when] = rail(values[f"{when}_{name}"])
+            levels[when] = rail(values[f"{when}_{name}"], vdd)
             if levels[when] is None:
                 raise SimError(f"{where}: the output {latch.output} is at {values[f'{when}_{name}']:.3f} V "
                                f"{'at the pulse' if when == 'opened' else 'before the edge'}, on neither rail")
         changed = levels["opened"] != levels["judged"]
         for index, node in enumerate(latch.nodes):
-            before, after = (rail(values[f"{when}_{name}_{index}"]) for when in ("before", "after"))
+            before, after = (rail(values[f"{when}_{name}_{index}"], vdd) for when in ("before", "after"))
             if before is None or after is None:
                 raise SimError(f"{where}: node {node} is off both rails "
                                f"{'at the pulse' if before is None else 'before the edge'}")
