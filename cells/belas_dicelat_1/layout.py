@@ -135,7 +135,7 @@ class Latch(Slice):
                                                              round(x2, 6), round(y2, 6)))
 
 
-def node_column(cell, gate, side, node, pull_down, pull_up, own, crossed):
+def node_column(cell, gate, side, node, pull_down, pull_up, crossed):
     """Pull-down, pull-up and their node strip on one end of a group.
 
     side is -1 where the rail strip lies left of the gate, +1 where it lies right. The gate pads
@@ -180,7 +180,7 @@ def node_column(cell, gate, side, node, pull_down, pull_up, own, crossed):
     return inner
 
 
-def group(cell, origin, left, right, data, data_in, left_crossed, right_crossed, access0_x=None):
+def group(cell, origin, left, right, data, left_crossed, right_crossed, access0_x=None):
     """One group: two node columns, their access devices and the inverter that drives data."""
     g = origin
     a0_left, a1_left = g + ACCESS0, g + ACCESS1
@@ -197,9 +197,9 @@ def group(cell, origin, left, right, data, data_in, left_crossed, right_crossed,
 
     # node columns at both ends, joined to their access strips in the nMOS band
     inner_left = node_column(cell, g, -1, left["node"], left["pull_down"], left["pull_up"],
-                             left["own"], left_crossed)
+                             left_crossed)
     inner_right = node_column(cell, far, +1, right["node"], right["pull_down"],
-                              right["pull_up"], right["own"], right_crossed)
+                              right["pull_up"], right_crossed)
     n_top = N_BOTTOM + DICE_WIDTH
     access_top = N_BOTTOM + N_WIDTH
     cell.box("Metal1", inner_left - HALF_STRIP, N_BOTTOM, strip(a0_left, -1) + HALF_STRIP,
@@ -282,14 +282,14 @@ def draw():
     left = group(cell, LEFT_GROUP,
                  {"node": "x2", "pull_down": "x3", "pull_up": "x1", "own": "x2"},
                  {"node": "x4", "pull_down": "x1", "pull_up": "x3", "own": "x4"},
-                 "dn", "D", left_crossed=False, right_crossed=True,
+                 "dn", left_crossed=False, right_crossed=True,
                  access0_x=LEFT_GROUP + 1.19)
 
     # right group: x3 and x1 around the dn inverter, which writes dp
     right = group(cell, RIGHT_GROUP,
                   {"node": "x3", "pull_down": "x4", "pull_up": "x2", "own": "x3"},
                   {"node": "x1", "pull_down": "x2", "pull_up": "x4", "own": "x1"},
-                  "dp", "dn", left_crossed=True, right_crossed=False)
+                  "dp", left_crossed=True, right_crossed=False)
 
     # guard gate: x1 and x3 in series in both bands, from VDD and VSS to h
     first, second = GUARD
