@@ -14,9 +14,9 @@ built, and R34 to R41 what was found while the tiler and the first column were b
 from the review of the first column's capacitance rows, power and budgets, and R43 from the review of
 the generic benches that the DICE cells will run through. R46 records what was found while the
 column's power was split, and R47 to R52 what was found while belas_dicelat_1 was drawn and signed
-off. Each finding is listed with
-its fix and the test or run that covers it. When you change the architecture later, add the change and its findings to this
-table.
+off. R53 corrects two sentences of belas_tgff_1's datasheet. Each finding is listed with its fix and
+the test or run that covers it. When you change the architecture later, add the change and its
+findings to this table.
 
 The status is "covered" when the covering test or run exists, "covered in part" when only some of
 it does, and "open" when none of it is built yet.
@@ -674,4 +674,11 @@ it does, and "open" when none of it is built yet.
      - signoff's logic check of belas_dicelat_1; test_dice_latch_at_its_liberty_setup in
        tests/test_hand_check.py (captures at the setup within 10 % of the unstressed D-Q, not at
        70 % of it). Hold and the clock energy have no own check yet.
+     - covered in part
+   * - R53
+     - low
+     - belas_tgff_1's datasheet gave the old 447.5 ps D-Q at ss_1p08V_m40C and named one ss
+       corner of three.
+     - It gives the pending rows' 581.8 ps and 236.1 ps.
+     - make corners' sign-off on 13aee88.
      - covered in part

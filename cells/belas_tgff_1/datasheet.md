@@ -85,8 +85,9 @@ The inverter and the slave inverter that restores Q's polarity put two inverters
 path, so D-Q grows by 79 ps at tt and 131 ps at ss from the ideal source, and by 62 ps and 101 ps
 behind sg13g2_inv_1, where the old cell's 8 fF D also slowed the driver. Clk-Q grows by 28 ps at tt,
 because Q is one inverter further from s1. In return, P_D falls from 1.41 to 0.51 uW with random
-data, and the driver of D sees 2.8 fF in both states. At ss_1p08V_125C the cell misses the
-specification's 500 ps least D-Q and 200 ps setup, which signoff/pending lists.
+data, and the driver of D sees 2.8 fF in both states. At the three ss corners the cell misses
+the specification's 500 ps least D-Q and 200 ps setup (581.8 ps and 236.1 ps at ss_1p08V_m40C, the
+worst), which signoff/pending lists.
 
 The inverter is sized for the least D-Q behind one sg13g2_inv_1 that keeps D at or under 3 fF. The
 sizes were first tried by changing the widths in the extracted netlist of the 0.50/0.80 um drawing,
@@ -143,8 +144,8 @@ Written by `python -m belas.report` from the dq bench of `signoff run signoff/be
 <!-- end of the comparison table -->
 
 Both flip-flops are slowest at ss_1p08V_m40C, not at 125 C or 150 C. This is the temperature
-inversion at the low supply for which spec/belas.md ("Corners") runs that corner. The minimum D-Q of
-belas_tgff_1 is 447.5 ps there, 6.7 ps more than at ss_1p08V_125C.
+inversion at the low supply for which spec/belas.md ("Corners") runs that corner. The redrawn
+cell's least D-Q there is 581.8 ps, which misses the specification's 500 ps (signoff/pending).
 
 The Liberty files in lib/, one for each of the five corners, hold the delay tables on the CI grid,
 and setup and hold at 10 % Clk-Q growth at the lightest load. At the bench's slews, the Liberty
